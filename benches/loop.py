@@ -1,0 +1,387 @@
+"""Closed-loop bench: the whole Tamsel PLL on transistors at one corner.
+
+Tamsel architecture, Benches, model and sign-off: one script measures the blocks it needs at the
+run's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, chooses the band and the pump code as
+the logic will, computes the loop's settled state, and runs the whole transistor deck from it
+for about a microsecond.
+
+1. The window: V_LO, V_HI (the window comparator's own thresholds) and V_MID, V_A, V_B (what
+   vhold holds), from benches/window.py on the same cells.
+2. The band search, as the logic does it (Tamsel architecture, Logic sequence and lock time):
+   with V_CTRL held at V_MID by vhold and the pump off, a binary search over the four band bits,
+   each step counting the feedback clock divided by two over 256 reference cycles (128 counts
+   at 2.5 GHz), then the closest-band check between the result and the next code up. Each count
+   comes from a short run of the whole top netlist: the array's frequency at the held V_CTRL,
+   turned into the count that the logic's counter would read (counts are whole: floor).
+3. The gain trim: counts of the undivided feedback clock at V_A and V_B; the count difference
+   against the nominal one (Kvco 0.7 GHz/V over V_B - V_A) sets the pump code in steps of the
+   pump's 14 % trim, so that pump current times oscillator gain stays constant.
+4. The settled state: V_CTRL at lock from the band's frequencies at V_A, V_MID and V_B (quadratic
+   through the three points); the filter's capacitors start there; the divider is held in reset
+   until the array has started, and the reference's first edge is placed on the feedback's
+   first edge, measured in a short run of the same deck with the pump off.
+5. The loop run: about 1 us, the pump on from the first edges. Figures from its last 64
+   reference cycles: freq_err_ppm (row lock), power_mw (both supplies, phase buffers and picker
+   loads included), spur_schematic_dbc (the largest sideband at a multiple of 156.25 MHz in the
+   spectrum of phase 0; spur_dbc only when the array in the netlist is the extracted one: design
+   review R9), and icp_r_v (the pump current at the chosen code times the filter's R: R3).
+
+--ideal GROUP[,GROUP] replaces the cells of those groups by the behavioural models of
+benches/ideal.spice ('all' for every group): the behavioural loop is `--ideal all`. The filter
+is always the lpf cell. Every failed simulation or measurement exits non-zero.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+F_REF = 156.25e6
+N_DIV = 16
+F_OUT = F_REF * N_DIV
+T_REF = 1.0 / F_REF
+IDEAL = spice.ROOT / "benches" / "ideal.spice"
+TOP = spice.ROOT / "cells" / "tamsel_pll.spice"
+
+# Groups of cells that swap together for their behavioural models.
+GROUPS = {
+    "vco": ("banddac", "replica", "array"),
+    "fb": ("divin", "div2", "cml2cmos", "div4"),
+    "pfd": ("pfd",),
+    "pump": ("cp", "lvlup", "lvldn"),
+    "bias": ("bias",),
+    "window": ("vhold", "wincmp"),
+    "outputs": ("phbuf", "sampler"),
+}
+
+# The logic's counts (Tamsel architecture, Frequency and phase plan).
+SEARCH_COUNT_HZ = F_REF / (256 / 2) * N_DIV       # one count of feedback/2 over 256 ref cycles
+TRIM_COUNT_HZ = F_REF / 256 * N_DIV               # one count of feedback over 256 ref cycles
+SEARCH_TARGET = 128
+NO_BAND_COUNTS = 5                                # half a step plus a count
+KVCO_NOMINAL = 0.7e9                              # Hz/V at 2.5 GHz (Loop and noise budget)
+PUMP_STEP = 1.14                                  # geometric trim step of the pump
+PUMP_MID = 4                                      # the code of the nominal pump current
+V_AB_NOMINAL = 0.4                                # V_B - V_A as the logic assumes it
+
+
+class LoopError(RuntimeError):
+    """The loop bench could not produce its figures."""
+
+
+# ---- netlist assembly -------------------------------------------------------------------------
+
+def subckt_blocks(text):
+    """Subcircuit definitions of a netlist, by lower-case name: {name: text}."""
+    blocks = {}
+    for m in re.finditer(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*\n?", text, re.I | re.M | re.S):
+        blocks[m.group(1).lower()] = m.group(0)
+    return blocks
+
+
+def ideal_models(names):
+    """The .model lines and the named subcircuits of benches/ideal.spice."""
+    text = IDEAL.read_text()
+    blocks = subckt_blocks(text)
+    missing = [n for n in names if n not in blocks]
+    if missing:
+        raise LoopError(f"benches/ideal.spice has no model of {', '.join(missing)}")
+    body = re.sub(r"^\s*\.subckt.*?^\s*\.ends\b[^\n]*\n?", "", text, flags=re.I | re.M | re.S)
+    models = "\n".join(line for line in _join_continuations(body) if line.lower().startswith(".model"))
+    return models + "\n" + "".join(blocks[n] for n in names)
+
+
+def _join_continuations(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def cells_for(ideal_groups):
+    """The cells' text for the loop: signoff's netlist, with the named groups behavioural."""
+    netlist = spice.netlist()
+    names = [c for g in ideal_groups for c in GROUPS[g]]
+    blocks = subckt_blocks(netlist)
+    needed = {c for grp in GROUPS.values() for c in grp} | {"lpf"}
+    absent = sorted(n for n in needed - set(names) if n not in blocks)
+    if absent:
+        raise LoopError(f"the netlist lacks the cells {', '.join(absent)}: list them in the "
+                        "loop bench's cells, or run their group behavioural (--ideal)")
+    kept = netlist
+    for n in names:
+        if n in blocks:
+            kept = kept.replace(blocks[n], f"* {n}: behavioural model from benches/ideal.spice\n")
+    return kept + ("\n" + ideal_models(names) if names else "")
+
+
+def top_instance():
+    """The instance line of tamsel_pll, its ports wired to same-named bench nodes."""
+    text = TOP.read_text()
+    m = re.search(r"^\s*\.subckt\s+tamsel_pll\s+(.*?)\n(?!\+)", text, re.I | re.M | re.S)
+    if not m:
+        raise LoopError(f"{TOP} has no .subckt tamsel_pll")
+    ports = m.group(1).replace("\n+", " ").split()
+    return ports, "xpll " + " ".join("0" if p == "vss" else p for p in ports) + " tamsel_pll\n"
+
+
+# ---- the deck ---------------------------------------------------------------------------------
+
+def bits(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def pll_deck(cells, *, band, icp, t_stop, hold=0, hold_sel=0, cp_on_at=None, ref_at=None,
+             rst_release=None, ic_vctrl=None, step=8e-12, saves=(), title="loop"):
+    """A deck of the whole PLL: supplies, control bits, reference, picker loads."""
+    ports, inst = top_instance()
+    vl = "{vdd_logic}"
+    lines = [f"* Tamsel {title}", spice.header(), cells, f".include {TOP}",
+             "vdda vdda 0 {vdd}", f"vddd vddd 0 {vl}", inst]
+    for k in range(30):
+        lines.append(f"cpick{k} clk{k} 0 30f")           # picker load (specification, Definitions)
+    for k, b in enumerate(bits(band, 4)):
+        lines.append(f"vband{k} band{k} 0 {vl if b else 0}")
+    for k, b in enumerate(bits(icp, 3)):
+        lines.append(f"vicp{k} icp{k} 0 {vl if b else 0}")
+    for k, b in enumerate(bits(hold_sel, 2)):
+        lines.append(f"vhs{k} hold_sel{k} 0 {vl if b else 0}")
+    lines.append(f"vhold hold 0 {vl if hold else 0}")
+    lines.append(f"vbias bias_en 0 {vl}")
+    lines += ring_release_lines(vl)
+    if cp_on_at is None:
+        lines.append("vcpen cp_en 0 0")
+    else:
+        lines.append(f"vcpen cp_en 0 pwl(0 0 {cp_on_at:.4e} 0 {cp_on_at + 20e-12:.4e} {vl})")
+    if rst_release is None:
+        lines.append(f"vrst div_rst 0 0")
+    else:
+        lines.append(f"vrst div_rst 0 pwl(0 {vl} {rst_release:.4e} {vl} "
+                     f"{rst_release + 20e-12:.4e} 0)")
+    if ref_at is None:
+        lines.append("vref ref 0 0")
+    else:
+        # a 1.2 V CMOS reference, 50 % duty, 20 ps edges, first rising edge at ref_at
+        lines.append(f"vref ref 0 pulse(0 {vl} {ref_at - 10e-12:.5e} 20p 20p "
+                     f"{T_REF / 2 - 20e-12:.5e} {T_REF:.5e})")
+    if ic_vctrl is not None:
+        lines.append(f".ic v(vctrl)={ic_vctrl:.5f} v(xpll.vc1)={ic_vctrl:.5f}")
+    lines.append(".options method=trap")
+    lines.append(f".tran {step:.3e} {t_stop:.5e} 0 {step:.3e}")
+    save = ["v(xpll.ph0)", "v(xpll.ph15)", "v(vctrl)", "v(fbclk)", "v(ref)", "i(vdda)",
+            "i(vddd)", "v(vdda)", "v(vddd)"] + list(saves)
+    lines.append(".save " + " ".join(save))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# Ring release for the mode preset: every ring's tail off, then released one ring at a time in
+# the order the logic uses, which starts the array near mode -2.
+RING_ORDER = (0, 1, 2, 3, 4)
+RING_START = 0.5e-9
+RING_STEP = 0.2e-9
+
+
+def ring_release_lines(vl):
+    out = []
+    for pos, ring in enumerate(RING_ORDER):
+        t = RING_START + pos * RING_STEP
+        out.append(f"vre{ring} ring_en{ring} 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {vl})")
+    return out
+
+
+# ---- measurements -----------------------------------------------------------------------------
+
+def phase0(plot):
+    return plot["v(xpll.ph0)"] - plot["v(xpll.ph15)"]
+
+
+def held_frequency(cells, band, hold_sel, tag, t_stop=24e-9):
+    """Array frequency and held V_CTRL with vhold holding V_CTRL and the pump off."""
+    deck = pll_deck(cells, band=band, icp=PUMP_MID, t_stop=t_stop, hold=1, hold_sel=hold_sel,
+                    title=f"held {tag}")
+    plots, _ = spice.run(deck, f"held_{tag}")
+    p = plots[0]
+    t = p["time"]
+    f = waves.frequency(t, phase0(p), 0.0, t_from=t_stop / 2, min_edges=10)
+    v = waves.mean_over(t, p["v(vctrl)"], t_stop / 2, t_stop)
+    return f, v
+
+
+def search(cells, log):
+    """The logic's band search at V_MID: binary over four bits, then the closest-band check."""
+    counts = {}
+    freqs = {}
+
+    def count(code):
+        if code not in counts:
+            f, v = held_frequency(cells, code, 0, f"band{code}")
+            freqs[code] = (f, v)
+            counts[code] = math.floor(f / SEARCH_COUNT_HZ)
+            log(f"search: band {code} at V_MID = {v:.4f} V runs {f / 1e9:.4f} GHz, count "
+                f"{counts[code]}")
+        return counts[code]
+
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if count(trial) <= SEARCH_TARGET:
+            code = trial
+    best = code
+    if code < 15 and abs(count(code + 1) - SEARCH_TARGET) < abs(count(code) - SEARCH_TARGET):
+        best = code + 1
+    no_band = abs(count(best) - SEARCH_TARGET) > NO_BAND_COUNTS
+    return best, counts, freqs, no_band
+
+
+def trim(cells, band, log):
+    """Gain trim: counts at V_A and V_B, pump code from their difference."""
+    fa, va = held_frequency(cells, band, 1, "va")
+    fb, vb = held_frequency(cells, band, 2, "vb")
+    ca = math.floor(fa / TRIM_COUNT_HZ)
+    cb = math.floor(fb / TRIM_COUNT_HZ)
+    diff = cb - ca
+    nominal = KVCO_NOMINAL * V_AB_NOMINAL / TRIM_COUNT_HZ
+    if diff <= 0:
+        raise LoopError(f"gain trim: count difference {diff} (V_A {va:.3f} V: {ca}, V_B "
+                        f"{vb:.3f} V: {cb}): the oscillator does not tune upwards")
+    code = PUMP_MID + round(math.log(nominal / diff) / math.log(PUMP_STEP))
+    code = min(7, max(0, code))
+    log(f"trim: V_A {va:.4f} V {fa / 1e9:.4f} GHz count {ca}; V_B {vb:.4f} V {fb / 1e9:.4f} GHz "
+        f"count {cb}; difference {diff} (nominal {nominal:.1f}); pump code {code}")
+    return code, (fa, va), (fb, vb), diff
+
+
+def lock_voltage(points):
+    """V_CTRL where the band runs at 2.5 GHz, quadratic through (V, f) points."""
+    v = np.array([p[1] for p in points])
+    f = np.array([p[0] for p in points])
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    coef = np.polyfit(v, f - F_OUT, 2 if len(v) >= 3 else 1)
+    roots = np.roots(coef)
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and v[0] - 0.3 <= r.real <= v[-1] + 0.3]
+    if not real:
+        raise LoopError(f"no V_CTRL in reach gives 2.5 GHz in this band (points {points})")
+    return min(real, key=lambda r: abs(r - v[len(v) // 2]))
+
+
+def spur_dbc(t, x, t_from, t_to):
+    """Largest sideband at k * 156.25 MHz around the carrier, relative to it, in dBc."""
+    fs = 400e9
+    grid = np.arange(t_from, t_to, 1 / fs)
+    if grid.size < 1000:
+        raise LoopError("spur: the settled window is too short")
+    y = np.interp(grid, t, x)
+    y = y - y.mean()
+    w = np.blackman(y.size)
+    spec = np.abs(np.fft.rfft(y * w))
+    freq = np.fft.rfftfreq(y.size, 1 / fs)
+    df = freq[1]
+
+    def peak(f0):
+        band = (freq > f0 - 4 * df) & (freq < f0 + 4 * df)
+        if not band.any():
+            raise LoopError(f"spur: no bin near {f0 / 1e9:.3f} GHz")
+        return spec[band].max()
+
+    carrier_bin = np.argmax(spec * (freq > 1e9))
+    fc = freq[carrier_bin]
+    carrier = peak(fc)
+    sides = [peak(fc + k * F_REF) for k in (-3, -2, -1, 1, 2, 3)]
+    return 20 * math.log10(max(sides) / carrier), fc
+
+
+def first_feedback_edge(cells, band, icp, v_lock, rst_release, log):
+    """Time of the feedback clock's first rising edge after the divider's reset is released."""
+    t_stop = rst_release + 1.6 * N_DIV / F_OUT + 2e-9
+    deck = pll_deck(cells, band=band, icp=icp, t_stop=t_stop, rst_release=rst_release,
+                    ic_vctrl=v_lock, title="first edge")
+    plots, _ = spice.run(deck, "first_edge")
+    p = plots[0]
+    edges = waves.crossings(p["time"], p["v(fbclk)"], spice.corner()["vdd_logic"] / 2, "rise",
+                            t_from=rst_release)
+    log(f"first edge: feedback rises {1e9 * (edges[0] - rst_release):.3f} ns after the reset")
+    return edges[0]
+
+
+def main():
+    ap = argparse.ArgumentParser(description="Tamsel closed-loop bench")
+    ap.add_argument("--ideal", default="", help="groups to run behavioural, comma-separated, or all")
+    ap.add_argument("--t-loop", type=float, default=1.0e-6, help="loop run length, s")
+    args = ap.parse_args()
+    groups = list(GROUPS) if args.ideal == "all" else [g for g in args.ideal.split(",") if g]
+    unknown = [g for g in groups if g not in GROUPS]
+    if unknown:
+        raise LoopError(f"unknown groups {unknown}; known: {', '.join(GROUPS)}")
+    corner = spice.corner()
+
+    def log(msg):
+        print(f"# {msg}", flush=True)
+
+    log(f"corner {corner['name']}, {corner['temp']:g} C, vdda {corner['vdd']} V, "
+        f"vddd {corner['vdd_logic']} V; behavioural groups: {', '.join(groups) or 'none'}")
+    cells = cells_for(groups)
+
+    band, counts, freqs, no_band = search(cells, log)
+    print(f"band_code = {band}")
+    print(f"search_count = {counts[band]}")
+    if no_band:
+        raise LoopError(f"no band: the best band {band} counts {counts[band]}, more than "
+                        f"{NO_BAND_COUNTS} from {SEARCH_TARGET}")
+    icp, (fa, va), (fb, vb), diff = trim(cells, band, log)
+    print(f"pump_code = {icp}")
+    print(f"trim_count_diff = {diff}")
+    print(f"kvco_ghz_per_v = {(fb - fa) / (vb - va) / 1e9:.4f}")
+    v_lock = lock_voltage([(fa, va), freqs[band], (fb, vb)])
+    log(f"lock point: V_CTRL {v_lock:.4f} V")
+    print(f"v_lock_v = {v_lock:.4f}")
+
+    rst_release = 6e-9
+    t_first = first_feedback_edge(cells, band, icp, v_lock, rst_release, log)
+    t_stop = t_first + args.t_loop
+    deck = pll_deck(cells, band=band, icp=icp, t_stop=t_stop, cp_on_at=t_first - 1e-9,
+                    ref_at=t_first, rst_release=rst_release, ic_vctrl=v_lock, title="loop")
+    plots, _ = spice.run(deck, "loop")
+    p = plots[0]
+    t = p["time"]
+    t_to = t[-1]
+    t_from = t_to - 64 * T_REF
+    edges = waves.crossings(t, phase0(p), 0.0, "rise", t_from=t_from, t_to=t_to)
+    if edges.size < 64 * N_DIV - 2:
+        raise LoopError(f"{edges.size} output edges in the last 64 reference cycles")
+    f_settled = (edges.size - 1) / (edges[-1] - edges[0])
+    print(f"f_out_ghz = {f_settled / 1e9:.6f}")
+    print(f"freq_err_ppm = {abs(f_settled / F_OUT - 1) * 1e6:.2f}")
+    p_a = waves.supply_power(t, p["v(vdda)"], p["i(vdda)"], t_from, t_to)
+    p_d = waves.supply_power(t, p["v(vddd)"], p["i(vddd)"], t_from, t_to)
+    print(f"power_mw = {(p_a + p_d) * 1e3:.3f}")
+    print(f"power_vdda_mw = {p_a * 1e3:.3f}")
+    print(f"power_vddd_mw = {p_d * 1e3:.3f}")
+    vc = p["v(vctrl)"]
+    win = (t >= t_from)
+    print(f"vctrl_settled_v = {waves.mean_over(t, vc, t_from, t_to):.4f}")
+    print(f"vctrl_ripple_mv = {1e3 * (vc[win].max() - vc[win].min()):.3f}")
+    spur, fc = spur_dbc(t, phase0(p), t_from, t_to)
+    print(f"spur_schematic_dbc = {spur:.2f}")
+    for line in spice.cost_lines():
+        print(line)
+    print(f"loop_sim_us = {1e6 * (t_stop):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, spice.SpiceError, waves.WaveError) as err:
+        print(f"loop bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,7 @@
+"""Puts benches/ on the import path for the unit tests."""
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))

@@ -1,0 +1,88 @@
+"""Unit tests of the ngspice runner and raw-file reader (benches/spice.py)."""
+
+import struct
+import tempfile
+import unittest
+from pathlib import Path
+
+from tests import _path  # noqa: F401
+import spice
+
+
+def raw_bytes(npoints=3, nvars=2, cut=0):
+    head = ("Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {nvars}\nNo. Points: {npoints}\nVariables:\n"
+            "\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n").encode()
+    body = b"".join(struct.pack("<dd", k * 1e-9, 0.5 * k) for k in range(npoints))
+    blob = head + body
+    return blob[:len(blob) - cut] if cut else blob
+
+
+class RawReader(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.TemporaryDirectory()
+        self.path = Path(self.dir.name) / "x.raw"
+
+    def tearDown(self):
+        self.dir.cleanup()
+
+    def test_reads_a_whole_file(self):
+        self.path.write_bytes(raw_bytes())
+        plot = spice.read_raw(self.path)[0]
+        self.assertEqual(list(plot["v(out)"]), [0.0, 0.5, 1.0])
+        self.assertEqual(len(plot), 3)
+
+    def test_truncated_file_is_an_error(self):
+        self.path.write_bytes(raw_bytes(cut=5))
+        with self.assertRaises(spice.SpiceError):
+            spice.read_raw(self.path)
+
+    def test_empty_and_missing_files_are_errors(self):
+        self.path.write_bytes(b"")
+        with self.assertRaises(spice.SpiceError):
+            spice.read_raw(self.path)
+        with self.assertRaises(spice.SpiceError):
+            spice.read_raw(Path(self.dir.name) / "none.raw")
+
+    def test_header_only_is_an_error(self):
+        self.path.write_bytes(raw_bytes()[:60])
+        with self.assertRaises(spice.SpiceError):
+            spice.read_raw(self.path)
+
+    def test_unknown_vector_is_an_error(self):
+        self.path.write_bytes(raw_bytes())
+        plot = spice.read_raw(self.path)[0]
+        with self.assertRaises(spice.SpiceError):
+            plot["v(nowhere)"]
+
+
+class LogScan(unittest.TestCase):
+    def test_errors_are_found(self):
+        log = "Circuit: x\nError: unknown subckt: xq c b e npn\nNo. of Data Rows : 0\n"
+        self.assertTrue(spice.fatal_lines(log))
+        self.assertTrue(spice.fatal_lines("doAnalyses: TRAN:  Timestep too small; trouble"))
+
+    def test_clean_log_passes(self):
+        log = ("Note: Compatibility modes selected: hs a\nWarning: m=xx on .subckt line\n"
+               "No. of Data Rows : 1001\n")
+        self.assertEqual(spice.fatal_lines(log), [])
+
+
+class Runner(unittest.TestCase):
+    """Runs ngspice itself: a failing deck must raise, a good one must give its data."""
+
+    def test_good_deck_runs(self):
+        with tempfile.TemporaryDirectory() as d:
+            deck = ("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.dc v1 0 2 1\n.end\n")
+            plots, _ = spice.run(deck, "ok", folder=d)
+            self.assertAlmostEqual(plots[0]["v(b)"][-1], 1.0)
+
+    def test_bad_deck_raises(self):
+        with tempfile.TemporaryDirectory() as d:
+            deck = "* bad\nx1 a 0 nosuchcell\nv1 a 0 1\n.op\n.end\n"
+            with self.assertRaises(spice.SpiceError):
+                spice.run(deck, "bad", folder=d)
+
+
+if __name__ == "__main__":
+    unittest.main()
