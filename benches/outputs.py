@@ -1,0 +1,302 @@
+"""Bench `outputs`: the phase buffer (phbuf) and the mode sampler (sampler) at one corner.
+
+Run by signoff (`make bench BLOCK=outputs CORNER=tt`), which sets the corner's header and the
+cells' netlist.  Every input is a CML source like the array's output (Tamsel architecture,
+The array: Followers): an ideal base drive from vdd down by the swing, with 6 V/ns edges,
+into an npn13G2 emitter follower with a 0.4 mA sink and 40 fF on its node (two buffer bases
+and wire).  So the common mode is vdd - V_BE - swing / 2 with the kit's own V_BE at this
+corner and temperature, and the source impedance is the follower's.
+
+phbuf, at input swings of 0.9, 1.0 and 1.1 V on each side, two buffers wired as in the top
+netlist (one takes the pair as inp/inn, the other as inn/inp), each into 30 fF (the picker
+load):
+  phbuf_delay_ps         differential rising crossing to out rising through vdd_logic / 2,
+                         1.0 V swing, mean of both buffers
+  phbuf_delay_spread_ps  largest less smallest delay over the three swings and both buffers
+  phbuf_duty_err_pct     largest |duty - 50 %| of out
+  phbuf_swing_pct        least (mean high - mean low) of out, as % of vdd_logic, each level
+                         taken in the middle of its phase
+  phbuf_edge_ps          slowest 20-80 % edge of out
+  phbuf_power_mw         largest mean power from both supplies, one buffer, 30 fF included
+  phbuf_cin_ff           input capacitance of the loaded pin (inn) at 2.5 GHz: Im(I1 / V1) / omega
+                         of its current and voltage over whole periods, largest
+  phbuf_gin_us           the conductance Re(I1 / V1) beside it (the DC restore's phase lag)
+  phbuf_cin_inp_ff       the capacitance of inp (not connected inside)
+sampler, one instance per adjacent-ring offset: the five modes (24, 96, 168, -120, -48 deg)
+and two tests of mode0's decision 8 deg (8.9 ps) either side of the equal-time point:
+  sampler_errors         wrong verdicts over the five modes: mode -2 not read (1, 0), or
+                         another mode read (1, 0) at any time of the settled window
+  sampler_margin_errors  wrong bits in the two decision tests
+  sampler_power_mw       mean power of one sampler from both supplies (ib's 20 uA at vdd)
+  sampler_cin_ff         input capacitance of one loaded input (an), as for phbuf
+  sampler_cin_diff_ff    sampler_cin_ff less phbuf's load at the same 1.0 V swing
+Neither cell uses a bias line: phbuf's vbn is tied to vss here and the sampler's ib is fed by
+an ideal 20 uA source (the bias block's reference).  Last, the cost lines (design review R10).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+PERIOD = 400e-12          # 2.5 GHz
+SLEW = 6e9                # V/s, base-drive edges (Tamsel architecture, The array: Followers)
+I_FOLLOWER = 0.4e-3       # A, the array's follower current
+C_NODE = 40e-15           # F, two buffer bases and wire on each array output
+C_PICKER = 30e-15         # F, specification, Definitions: Picker load
+SWINGS = (0.9, 1.0, 1.1)  # V on each side (Tamsel architecture, The array: Saturation)
+T_STEP = 2e-12            # s, maximum time step (200 steps a cycle)
+T_SETTLE = 4e-9           # s, 4.5 time constants of the inputs' DC restore (tau ~0.9 ns)
+N_MEAS = 8                # periods measured after T_SETTLE
+N_SAMPLER = 5             # periods of the sampler's settled window
+
+MODES = (24, 96, 168, -120, -48)              # adjacent-ring offsets, mode -2 first
+# (phi, bit, expected): mode0's decision 8 deg (8.9 ps) either side of the equal-time point;
+# mode1's path is the same circuit, and the five modes test it at 36 deg either side.
+MARGIN_TESTS = ((8, 0, 1), (-8, 0, 0))
+
+
+class BenchError(RuntimeError):
+    """A measurement that cannot give its figure."""
+
+
+def cml_source(name, swing, delay):
+    """A CML pair {name}p/{name}n like an array output: base drive, follower, sink, node C."""
+    tr = swing / SLEW
+    width = PERIOD / 2 - tr
+    td = delay % PERIOD
+    lo = f"{{vdd-{swing}}}"
+    return (f"vb{name}p b{name}p 0 pulse({{vdd}} {lo} {td:.6g} {tr:.6g} {tr:.6g} {width:.6g} "
+            f"{PERIOD:.6g})\n"
+            f"vb{name}n b{name}n 0 pulse({lo} {{vdd}} {td:.6g} {tr:.6g} {tr:.6g} {width:.6g} "
+            f"{PERIOD:.6g})\n"
+            f"xq{name}p vsrc b{name}p {name}p 0 npn13G2 Nx=1\n"
+            f"xq{name}n vsrc b{name}n {name}n 0 npn13G2 Nx=1\n"
+            f"is{name}p {name}p 0 {I_FOLLOWER:g}\nis{name}n {name}n 0 {I_FOLLOWER:g}\n"
+            f"cn{name}p {name}p 0 {C_NODE:g}\ncn{name}n {name}n 0 {C_NODE:g}\n")
+
+
+def supplies():
+    # vsrc feeds the sources' followers, apart from the cells' vdda and vddd
+    return "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_logic}\nvsrc vsrc 0 {vdd}\n"
+
+
+def window(t):
+    t_to = T_SETTLE + N_MEAS * PERIOD
+    if t[-1] < t_to * (1 - 1e-9):
+        raise BenchError(f"run ended at {t[-1]:g} s, before {t_to:g} s: truncated")
+    return T_SETTLE, t_to
+
+
+def paired_delays(t_in, t_out):
+    """For each input edge, the delay to the first output edge after it (less than a period)."""
+    d = []
+    for x in t_in:
+        later = t_out[t_out > x]
+        if later.size == 0:
+            continue
+        if later[0] - x >= PERIOD:
+            raise BenchError(f"no output edge within a period of the input edge at {x:g} s")
+        d.append(later[0] - x)
+    if len(d) < N_MEAS - 2:
+        raise BenchError(f"only {len(d)} output edges follow the {len(t_in)} input edges")
+    return np.array(d)
+
+
+def pin_admittance(t, v, i, t0, n_periods):
+    """Large-signal input admittance of a pin at the clock's fundamental: Y = I1 / V1, from the
+    Fourier components of its voltage and of the current into it over whole periods from t0.
+    Returns (C, G): Im(Y) / omega and Re(Y).  (A charge over an edge would count the current
+    of the AC-coupled input's DC restore, ~15 uA, as load; over whole periods it averages out.)"""
+    t1 = t0 + n_periods * PERIOD
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise BenchError(f"run does not cover {t0:g} to {t1:g} s: truncated")
+    g = np.linspace(t0, t1, n_periods * 400, endpoint=False)
+    vv = np.interp(g, t, v)
+    ii = np.interp(g, t, i)
+    e = np.exp(-2j * np.pi * g / PERIOD)
+    v1 = np.sum(vv * e)
+    if abs(v1) / g.size < 0.1:
+        raise BenchError(f"the pin's voltage has a fundamental of {2 * abs(v1) / g.size:.3f} V: "
+                         "the source does not swing")
+    y = np.sum(ii * e) / v1
+    return float(y.imag / (2 * np.pi / PERIOD)), float(y.real)
+
+
+def phbuf_case(swing, corner):
+    vl = corner["vdd_logic"]
+    t_to = T_SETTLE + N_MEAS * PERIOD
+    deck = (f"* outputs bench: phbuf, swing {swing} V\n{spice.header()}\n{spice.netlist()}\n"
+            + supplies() + cml_source("s", swing, 0.0)
+            + "vmip sp x1p 0\nvmin sn x1n 0\n"
+            "x1 x1p x1n o1 0 vdda vddd 0 phbuf\nx2 sn sp o2 0 vdda vddd 0 phbuf\n"
+            f"c1 o1 0 {C_PICKER:g}\nc2 o2 0 {C_PICKER:g}\n"
+            f".tran {T_STEP:g} {t_to + 20e-12:g} 0 {T_STEP:g}\n"
+            ".save v(sp) v(sn) v(o1) v(o2) i(vdda) i(vddd) i(vmip) i(vmin)\n.end\n")
+    plots, _ = spice.run(deck, f"phbuf_{swing:g}")
+    p = plots[0]
+    t = p["time"]
+    t0, t1 = window(t)
+    diff = p["v(sp)"] - p["v(sn)"]
+    in_r = waves.crossings(t, diff, 0.0, "rise", t_from=t0, t_to=t1 - PERIOD)
+    in_f = waves.crossings(t, diff, 0.0, "fall", t_from=t0, t_to=t1 - PERIOD)
+    res = {"delay": [], "duty": [], "swing": [], "edge": []}
+    for out, rise_in, fall_in in (("v(o1)", in_r, in_f), ("v(o2)", in_f, in_r)):
+        v = p[out]
+        o_r = waves.crossings(t, v, vl / 2, "rise", t_from=t0)
+        o_f = waves.crossings(t, v, vl / 2, "fall", t_from=t0)
+        d_r = paired_delays(rise_in, o_r)
+        d_f = paired_delays(fall_in, o_f)
+        res["delay"].append(float(np.mean(d_r)))
+        # duty: mean high time over mean period of out
+        r_edges = o_r[(o_r > t0) & (o_r < t1)]
+        highs = []
+        for x in r_edges:
+            nxt = o_f[o_f > x]
+            if nxt.size:
+                highs.append(nxt[0] - x)
+        per = waves.periods(t, v, vl / 2, t_from=t0)
+        if len(highs) < N_MEAS - 2:
+            raise BenchError(f"{out}: too few whole high phases to measure the duty cycle")
+        res["duty"].append(100.0 * np.mean(highs) / np.mean(per))
+        # settled levels: out in the middle of each high phase and of each low phase
+        lows = []
+        for x in o_f[(o_f > t0) & (o_f < t1)]:
+            nxt = o_r[o_r > x]
+            if nxt.size:
+                lows.append(float(np.interp(0.5 * (x + nxt[0]), t, v)))
+        mids_hi = [float(np.interp(x + 0.5 * h, t, v)) for x, h in zip(r_edges, highs)]
+        if len(lows) < N_MEAS - 2 or len(mids_hi) < N_MEAS - 2:
+            raise BenchError(f"{out}: too few whole phases to measure the swing")
+        res["swing"].append(100.0 * (np.mean(mids_hi) - np.mean(lows)) / vl)
+        # 20-80 % edges between the rails
+        for lvl_a, lvl_b, kind in ((0.2, 0.8, "rise"), (0.8, 0.2, "fall")):
+            ta = waves.crossings(t, v, lvl_a * vl, kind, t_from=t0)
+            tb = waves.crossings(t, v, lvl_b * vl, kind, t_from=t0)
+            res["edge"].append(float(np.mean(paired_delays(ta, tb))))
+    power = (waves.supply_power(t, np.full_like(t, corner["vdd"]), p["i(vdda)"], t0, t1)
+             + waves.supply_power(t, np.full_like(t, vl), p["i(vddd)"], t0, t1)) / 2
+    cin = pin_admittance(t, p["v(sn)"], p["i(vmin)"], t0, N_MEAS)
+    cin_p = pin_admittance(t, p["v(sp)"], p["i(vmip)"], t0, N_MEAS)
+    hi_in = float(np.max(p["v(sp)"][t >= t0]))
+    lo_in = float(np.min(p["v(sp)"][t >= t0]))
+    return res, power, cin, cin_p, hi_in, lo_in
+
+
+def sampler_cases():
+    """(label, phi, kind, bit, expected) for every sampler instance in the deck."""
+    cases = [(f"m{i}", phi, "mode", None, None) for i, phi in enumerate(MODES)]
+    cases += [(f"t{i}", phi, "margin", bit, exp) for i, (phi, bit, exp) in enumerate(MARGIN_TESTS)]
+    return cases
+
+
+def sampler_run(corner):
+    vl = corner["vdd_logic"]
+    t_to = T_SETTLE + N_SAMPLER * PERIOD
+    lines = [f"* outputs bench: sampler\n{spice.header()}\n{spice.netlist()}\n", supplies()]
+    saves = ["i(vdda)", "i(vddd)", "v(am0n)", "i(vmam0)"]
+    for label, phi, _, _, _ in sampler_cases():
+        # B lags A by phi; B one position earlier lags A by phi - 60 degrees
+        lines.append(cml_source(f"a{label}", 1.0, 0.0))
+        lines.append(cml_source(f"b{label}", 1.0, phi / 360.0 * PERIOD))
+        lines.append(cml_source(f"e{label}", 1.0, (phi - 60) / 360.0 * PERIOD))
+        lines.append(f"vma{label} a{label}n am{label}n 0\n")
+        lines.append(f"ib{label} vdda ib{label} 20u\n")
+        lines.append(f"xs{label} a{label}p am{label}n b{label}p b{label}n e{label}p e{label}n "
+                     f"m0{label} m1{label} ib{label} vdda vddd 0 sampler\n")
+        saves += [f"v(m0{label})", f"v(m1{label})"]
+    # The flip-flops' stacked nodes float between off devices at DC, as dynamic nodes do; a
+    # 1 TOhm shunt on every node (1 pA at 1 V) gives the first time point a solution at ss.
+    lines.append(".option rshunt=1e12\n")
+    lines.append(f".tran {T_STEP:g} {t_to + 20e-12:g} 0 {T_STEP:g}\n")
+    lines.append(".save " + " ".join(saves) + "\n.end\n")
+    plots, _ = spice.run("".join(lines), "sampler")
+    p = plots[0]
+    t = p["time"]
+    t0 = T_SETTLE                        # the settled window: the last N_SAMPLER periods
+    if t[-1] < t_to * (1 - 1e-9):
+        raise BenchError(f"sampler run ended at {t[-1]:g} s: truncated")
+    m = t >= t0
+    errors = 0
+    margin_errors = 0
+    codes = {}
+    for label, phi, kind, bit, exp in sampler_cases():
+        b0 = p[f"v(m0{label})"][m] > vl / 2
+        b1 = p[f"v(m1{label})"][m] > vl / 2
+        static0 = bool(np.all(b0) or not np.any(b0))
+        static1 = bool(np.all(b1) or not np.any(b1))
+        if kind == "mode":
+            reads_m2 = b0 & ~b1
+            if phi == 24:
+                wrong = not (static0 and static1 and np.all(reads_m2))
+            else:
+                wrong = bool(np.any(reads_m2))
+            errors += int(wrong)
+            codes[phi] = (2 * int(b0[-1]) + int(b1[-1])) if (static0 and static1) else -1
+        else:
+            bits = b0 if bit == 0 else b1
+            static = static0 if bit == 0 else static1
+            margin_errors += int(not (static and bool(bits[-1]) == bool(exp)))
+    n_modes = len(MODES)
+    n_all = len(sampler_cases())
+    tw = t[-1]
+    power = (waves.supply_power(t, np.full_like(t, corner["vdd"]), p["i(vdda)"], t0, tw)
+             + waves.supply_power(t, np.full_like(t, vl), p["i(vddd)"], t0, tw)) / n_all
+    cin = pin_admittance(t, p["v(am0n)"], p["i(vmam0)"], t0, N_SAMPLER)
+    return errors, margin_errors, codes, power, cin, n_modes
+
+
+def main():
+    corner = spice.corner()
+    print(f"# outputs bench at {corner['name']}, {corner['temp']:g} C, vdd {corner['vdd']:g} V, "
+          f"vdd_logic {corner['vdd_logic']:g} V")
+    print("# bias: phbuf and sampler use no bias line; phbuf vbn tied to vss, sampler ib fed "
+          "by an ideal 20 uA source in this bench")
+    cases = {}
+    for sw in SWINGS:
+        cases[sw] = phbuf_case(sw, corner)
+        res, pw, cin, cin_p, hi_in, lo_in = cases[sw]
+        print(f"# phbuf swing {sw:g} V: input {lo_in:.3f} to {hi_in:.3f} V, delays "
+              f"{res['delay'][0] * 1e12:.1f} / {res['delay'][1] * 1e12:.1f} ps, duty "
+              f"{res['duty'][0]:.1f} / {res['duty'][1]:.1f} %, power {pw * 1e3:.3f} mW, "
+              f"cin {cin[0] * 1e15:.2f} fF, gin {cin[1] * 1e6:.1f} uS")
+    delays = [d for sw in SWINGS for d in cases[sw][0]["delay"]]
+    nominal = cases[1.0][0]["delay"]
+    out = {
+        "phbuf_delay_ps": 1e12 * float(np.mean(nominal)),
+        "phbuf_delay_spread_ps": 1e12 * (max(delays) - min(delays)),
+        "phbuf_duty_err_pct": max(abs(d - 50.0) for sw in SWINGS for d in cases[sw][0]["duty"]),
+        "phbuf_swing_pct": min(s for sw in SWINGS for s in cases[sw][0]["swing"]),
+        "phbuf_edge_ps": 1e12 * max(e for sw in SWINGS for e in cases[sw][0]["edge"]),
+        "phbuf_power_mw": 1e3 * max(cases[sw][1] for sw in SWINGS),
+        "phbuf_cin_ff": 1e15 * max(cases[sw][2][0] for sw in SWINGS),
+        "phbuf_gin_us": 1e6 * max(cases[sw][2][1] for sw in SWINGS),
+        "phbuf_cin_inp_ff": 1e15 * max(abs(cases[sw][3][0]) for sw in SWINGS),
+    }
+    errors, margin_errors, codes, spower, scin, _ = sampler_run(corner)
+    for phi, code in codes.items():
+        print(f"# sampler at {phi:+d} deg reads "
+              + (f"({code >> 1}, {code & 1})" if code >= 0 else "a toggling code"))
+    out.update({
+        "sampler_errors": errors,
+        "sampler_margin_errors": margin_errors,
+        "sampler_power_mw": 1e3 * spower,
+        "sampler_cin_ff": 1e15 * scin[0],
+        "sampler_cin_diff_ff": 1e15 * (scin[0] - cases[1.0][2][0]),
+    })
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    for line in spice.cost_lines():
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, BenchError) as err:
+        print(f"outputs bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
