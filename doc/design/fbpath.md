@@ -1,0 +1,147 @@
+# fbpath group: divin, div2, cml2cmos, div4, pfd
+
+First cut, sized from the sizing tables (build/tables/, `make tables`). Every device line in
+cells/ carries its reason and the table line it came from. Figures below name the run that made
+them: bench `fbpath`, corner and temperature, run on 2026-12-20 with `signoff sim
+signoff/tamsel.toml fbpath --corner C [--at temp=-40,125]`, schematic netlists.
+
+## For the other groups (read first)
+
+- **Bias (pump group, lead): three 20 uA references for the dividers.** divin and each of the two
+  div2 instances sink their own 20 uA on `ib` (doc/interfaces.md, Bias). The bias block has one
+  output, ib_div; the top netlist wires divin to ib_div and the two div2 to nets ib_div1 and
+  ib_div2 that nothing drives. The bias block needs two more outputs (ib_div1, ib_div2).
+- **cml2cmos needs no bias.** It is AC-coupled and self-biased; its `ib` only terminates the bias
+  block's 20 uA in an NMOS diode (50 uW). ib_c2c can be dropped from the bias block, the
+  interface and the top netlist; until then the port stays.
+- **Array load of divin (vco group, lead).** divin loads ph0 and ph15 by 2.3 to 2.9 fF each
+  (divin_cin_ff, all runs below), about one phase buffer's 2.6 to 3.7 fF (outputs group's design notes). The
+  dummies that keep the 30 outputs alike (Tamsel architecture, The array: Symmetry) copy
+  divin's input stage (two 30 fF MIM caps, two rhigh bias resistors, two npn13G2 followers with
+  their 40 uA sinks), or a cap of divin_cin_ff until drawn.
+- **divin does not use phbuf's input devices.** phbuf's input stage makes 1.2 V CMOS (a MIM cap
+  into a self-biased inverter); divin must drive HBT CML at vdda levels. It keeps an HBT input
+  with the same size of load. If the lead wants the very same devices, divin would become
+  phbuf's stage, a 2.5 GHz CMOS signal, and a CMOS-to-CML stage on vddd: a port (vddd) and
+  power for nothing the array would notice.
+- **The logic's fbclk (SDC, a later issue): constrain fbclk at 281.25 MHz, period 3.556 ns.**
+  That is the divider's bound, 4.5 GHz / 16 (row fbpath_fmax): 3.75 GHz, the highest frequency
+  the band search applies (the top band at V_MID, 1.5 x 2.5 GHz until the vco group measures
+  it), plus 20 % for the drawn divider; it also covers the top band at V_HI (~3.75 x 1.11 =
+  4.2 GHz, 260 MHz). Once the array bench prints the top band's frequency at V_MID and V_HI at
+  every corner, the constraint is 1.2 x (the larger) / 16.
+- **PFD reset pulse for the pump.** up and dn both rise for 0.28 ns (ff -40 degC) to 0.54 ns
+  (ss 125 degC) with aligned edges (pfd_reset_ps). The pump and the lvlup shifters must turn
+  fully on within the shortest (0.28 ns); if they need longer, the pfd's delay grows.
+- Kit standard cells are declared once, in signoff/fbpath.toml, for every group: sg13g2_inv_1,
+  sg13g2_dfrbp_1, sg13g2_xor2_1, sg13g2_buf_1, sg13g2_buf_2, sg13g2_tiehi, sg13g2_nand2_1,
+  sg13g2_dlygate4sd1_1 (the last for the outputs group's sampler).
+
+## Levels
+
+All CML nets of the chain are emitter-follower outputs, like the array's: high vdda - V_BE,
+low 0.3 V below, common mode vdda - V_BE - 0.15 V (1.56 V at tt). A div2 takes its clock at that
+level and gives its outputs at it, so the two div2 are one cell.
+
+| node | tt 27 degC, 2.5 V | ss -40 degC, 2.375 V | from |
+|---|---|---|---|
+| array output (divin in) | 0.7 to 1.6 V | 0.28 to 1.38 V | architecture, The array |
+| divin follower bases | vdda - 0.25 V +- 0.42 V | same | 12.5 kOhm x 20 uA |
+| divin pair tail | ~0.7 V | ~0.43 V | two V_BE below vbb (npn_ss_-40.csv) |
+| div2 latch emitters | 1.68 V | 1.45 V | vdda - V_BE(0.24 mA) |
+| div2 clock pair tail | ~0.88 V | ~0.55 V | clock high - V_BE |
+
+## Blocks
+
+**divin.** The array's common mode (vdda - V_BE - swing/2) is ~0.83 V at ss, -40 degC, less than
+one V_BE: a DC-coupled npn13G2 pair has no tail there (doc/failures.md, fbpath). 30 fF MIM caps
+carry the swing onto npn13G2 followers (40 uA) whose bases sit at vbb = vdda - 0.25 V through
+50 kOhm rhigh resistors (high-pass at 96 MHz); the followers drive a pair (0.2 mA, 1.5 kOhm
+rppd loads, 0.3 V swing) and output followers (0.1 mA) at the chain's level. The followers keep
+the array's load at ~2.6 fF; the first cut, 150 fF onto the pair's bases, loaded it with 13.3 fF.
+The base may rise 0.17 V above its collector (vbb + 0.42 V - vdda), harmless for an HBT.
+
+**div2.** Master-slave HBT CML: each latch a clock pair under a track pair and a cross-coupled
+hold pair, 0.24 mA tails (12 x the 20 uA unit), 1.25 kOhm rppd loads (0.3 V swing, hold loop
+gain 5.8), 80 uA output followers. The slave's outputs drive the master's track pair crossed.
+fT at 0.24 mA is ~190 GHz (npn_tt_27.csv), so the chain's CML part divides far above the band
+search's top: at ss -40 degC, 6 GHz in, the second div2 still gives 1.5 GHz correctly (the
+saved c3p/c3n of the ss -40 degC run's 6 GHz point); it is the 1.2 V side that stops there:
+cml2cmos gives extra edges at 1.5 GHz and div4's first bit stalls (a rerun of that deck with
+c4 saved). The CMOS side sets fmax at ss -40 degC (5 GHz listed, 6 GHz not).
+
+**cml2cmos.** AC-coupled (200 fF MIM) self-biased lv inverters, one a side (Wn 0.5u, Wp 1u, 100
+kOhm rhigh feedback: Rf Cc = 20 ns, five times the longest half period it meets), second-stage
+inverters tied by a weak cross-coupled pair (1/8 strength) so that the output switches at the
+differential crossing, and an output inverter (dummy on the other side). The CML common mode
+moves from ~1.3 to ~1.8 V over the corners, above the 1.2 V domain; the caps take it out.
+
+**div4.** Synchronous two-bit counter of two sg13g2_dfrbp_1 and an sg13g2_xor2_1, both flip-flops
+on the same clock, so fb is one clock-to-Q after the 625 MHz edge (a ripple counter would add the
+first stage's delay and its supply sensitivity). rst (active high) clears both bits through an
+sg13g2_inv_1; out is buffered by an sg13g2_buf_2 for the pfd and the fbclk wire (20 fF).
+
+**pfd.** Two sg13g2_dfrbp_1 with D tied high (sg13g2_tiehi), an sg13g2_nand2_1 and one
+sg13g2_buf_1 as the reset delay, sg13g2_buf_2 on up and dn. The flip-flop's own reset-to-Q is
+most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt (doc/failures.md).
+
+## Bench `fbpath` (benches/fbpath.py)
+
+- Source, until the array exists: a collector-level sine each side (vdda to vdda - 0.9 V, the low
+  end of the architecture's 0.9 to 1.1 V swing) into an npn13G2 follower with a 0.4 mA sink and
+  35 fF; at divin: common mode vdda - V_BE - 0.45 V (1.18 V at tt), peak slope 7.1 V/ns at
+  2.5 GHz, fall slew ~10 V/ns.
+- The whole chain, divin -> div2 -> div2 -> cml2cmos -> div4 (5 fF wire on each CML net, 20 fF on
+  fb), at each of 1.5, 2, 2.5, 3, 3.75, 4.5, 5 and 6 GHz, one transistor run each: a frequency
+  divides when five whole output periods after the reset are each 16 input periods (+-0.25).
+  fmax_ghz is the highest listed frequency up to which every listed one from 2.5 GHz divides,
+  fmin_ghz the lowest down to which every one does.
+- Power at 2.5 GHz over the checked window; divin's input capacitance by .ac at 2.5 GHz; three
+  PFDs side by side (aligned, ref 200 ps ahead, ref 200 ps behind; 5 fF on up and dn).
+- 100 steps a cycle, and each chain run halted on a ramp node short of its tstop: the kit's
+  npn13G2 stops some ngspice runs otherwise (doc/failures.md, fbpath). Cost at each corner and
+  temperature: 10 runs, 125 300 points, 3.5 to 4.2 ms a point (~8 minutes on one core).
+
+## Measured (bench fbpath, schematic, 2026-12-20)
+
+Runs: build/signoff/fbpath_ssff (ss and ff at -40 and 125 degC, `--corner ss,ff --at
+temp=-40,125`), build/signoff/fbpath_tt2 (tt at -40 and 125 degC), build/signoff/fbpath_tt27 (tt
+at 27 degC). All rows of signoff/fbpath.toml are met on the schematic in every one of them.
+
+| figure | tt -40 | tt 27 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | row |
+|---|---|---|---|---|---|---|---|---|
+| ratio_2g5 | 16.000 | 15.998 | 15.999 | 15.999 | 15.998 | 16.000 | 16.000 | 15.99 to 16.01 |
+| fmax_ghz (listed) | 6 | 6 | 6 | 5 | 6 | 6 | 6 | >= 4.5 |
+| fmin_ghz (listed) | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | <= 1.5 |
+| fail_count (of 8) | 0 | 0 | 0 | 1 (6 GHz) | 0 | 0 | 0 | |
+| div_power_mw | 4.91 | 4.98 | 5.07 | 4.40 | 4.62 | 5.46 | 5.55 | <= 6 at tt |
+| c2c_power_mw | 0.106 | 0.110 | 0.120 | 0.093 | 0.098 | 0.132 | 0.160 | <= 0.5 at tt |
+| div4_power_mw | 0.067 | 0.067 | 0.068 | 0.059 | 0.059 | 0.076 | 0.080 | |
+| divin_cin_ff | 2.47 | 2.54 | 2.65 | 2.67 | 2.90 | 2.31 | 2.46 | |
+| pfd_reset_ps | 381 | 386 | 399 | 529 | 544 | 280 | 302 | 150 to 700 |
+| pfd_lead_ps | 206.7 | 206.8 | 207.0 | 208.9 | 208.8 | 205.0 | 205.6 | |
+| pfd_lag_ps | 201.5 | 201.5 | 201.2 | 202.5 | 201.8 | 200.8 | 200.7 | |
+| pfd_gain_err_pct | 3.3 | 3.4 | 3.5 | 4.4 | 4.4 | 2.5 | 2.8 | <= 10 |
+
+The power rows bind at tt only (the architecture's budgets are at tt); at ff the dividers draw up
+to 5.55 mW, still under 6. At tt -40 degC the PFD gives 206.7 ps for a 200 ps lead and 201.5 ps for a 200 ps lag: a
+gain ~2 % high and a ~2.6 ps offset toward up. Where they come from (the nand2's unequal inputs
+are a guess) is not traced yet.
+
+## Case 5 of the second review (the divider at the band search's frequencies)
+
+The chain is now benched on transistors at the frequencies the search applies and above, at
+every corner and both temperature ends, and bound by row fbpath_fmax (fmax_ghz >= 4.5 GHz: the
+top band at V_MID, taken as 1.5 x 2.5 GHz = 3.75 GHz until the vco group measures it, plus 20 %
+for the drawn divider) and fbpath_fmin (<= 1.5 GHz, below the bottom band at V_MID, ~1.76 GHz).
+Highest frequency the search can apply, by corner: 3.75 GHz at tt, ss and ff alike, an estimate
+(the array does not exist yet); the vco group's array bench replaces it with the top band's
+measured frequency at V_MID at each corner and temperature, and this row's bound follows.
+
+## Open
+
+- The array's real outputs replace the bench's source once the array exists; the row bounds
+  follow the measured top and bottom bands.
+- Jitter of the dividers and the PFD (budget 0.5 ps with the phase buffers) is not measured yet
+  (.noise at the cycle's bias points, for the model).
+- Nothing is drawn; the 20 % margin of fbpath_fmax stands for the divider's own wiring.
