@@ -95,11 +95,11 @@ def chain(f, head, net, name):
     t_end = t_need + 4 * T
     vecs = "v(out) v(c3p) v(c3n) i(vdiv) i(vcca) i(vccd) i(vd4)"
     deck = (f"* fbpath chain at {f / 1e9:g} GHz\n{head}\n{net}\n{supplies()}{source(f)}"
-            "ir1 vdiv ib1 20u\nir2 vdiv ib2 20u\nir3 vdiv ib3 20u\nir4 vcca ib4 20u\n"
+            "ir1 vdiv ib1 20u\nir2 vdiv ib2 20u\nir3 vdiv ib3 20u\n"
             "xin ap an c1p c1n ib1 vdiv 0 divin\n"
             "xd1 c1p c1n c2p c2n ib2 vdiv 0 div2\n"
             "xd2 c2p c2n c3p c3n ib3 vdiv 0 div2\n"
-            "xc2c c3p c3n c4 ib4 vcca vccd 0 cml2cmos\n"
+            "xc2c c3p c3n c4 vcca vccd 0 cml2cmos\n"
             "xd4 c4 out rst vd4 0 div4\n"
             + "".join(f"cw_{n} {n} 0 {C_WIRE}\n" for n in
                       ("c1p", "c1n", "c2p", "c2n", "c3p", "c3n"))

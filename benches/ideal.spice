@@ -20,15 +20,16 @@
 * ---- oscillator group -------------------------------------------------------------------
 * banddac: iband carries the band centre as a voltage, in GHz at V_MID: 2.5 GHz at code 8,
 * centres 4.5 % apart (Tamsel architecture, The array: Bands).
-.subckt banddac band0 band1 band2 band3 ib iband vdda vddd vss
+.subckt banddac band0 band1 band2 band3 ib ivc iband vdda vddd vss
 rib ib vss 10k
+rivc ivc vss 10k
 bcode iband vss v='2.5 * pow(1.045, (v(band0) > 0.6 ? 1 : 0) + 2 * (v(band1) > 0.6 ? 1 : 0)
 + + 4 * (v(band2) > 0.6 ? 1 : 0) + 8 * (v(band3) > 0.6 ? 1 : 0) - 8)'
 .ends banddac
 
 * replica: vbp carries the frequency command in GHz: the band centre moved by Kvco
 * (0.7 GHz/V at 2.5 GHz, in proportion to the band) about V_MID = 1.25 V; ring_en0 low stops it.
-.subckt replica vctrl iband ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ib vbp
+.subckt replica vctrl iband ivc ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ib vbp
 + vbn0 vbn1 vbn2 vbn3 vbn4 vdda vddd vss
 rib ib vss 10k
 bf vbp vss v='v(iband) * (1 + 0.28 * (v(vctrl) - 1.25)) * (v(ring_en0) > 0.6 ? 1 : 0)'
@@ -113,8 +114,7 @@ bqn qn vss v='v(vdda) - 1.35 - 0.45 * (2 * v(o) / 1.2 - 1)'
 .ends div2
 
 * cml2cmos: the sign of the differential input as a 1.2 V CMOS level, 20 ps later.
-.subckt cml2cmos inp inn out ib vdda vddd vss
-rib ib vss 10k
+.subckt cml2cmos inp inn out vdda vddd vss
 bd d vss v='v(inp) - v(inn)'
 ad [d] [q] tam_adc_diff
 ao [q] [out] tam_dac12
@@ -153,9 +153,9 @@ ro o out 100
 co out vss 0.3p
 .ends lvlup
 
-* lvldn: the input's level at 1.2 V.
-.subckt lvldn in out vdda vddd vss
-bo o vss v='v(vddd) * (0.5 + 0.5 * tanh(40 * (v(in) - 0.5 * v(vdda))))'
+* lvldn: the input's level at 1.2 V (a 2.5 V input switches at 1.25 V).
+.subckt lvldn in out vddd vss
+bo o vss v='v(vddd) * (0.5 + 0.5 * tanh(40 * (v(in) - 1.25)))'
 ro o out 100
 co out vss 0.3p
 .ends lvldn
@@ -170,19 +170,18 @@ bi vss out i='(v(cp_en) > 0.6 ? 1 : 0) * 100u * pow(1.14, (v(icp0) > 0.6 ? 1 : 0
 .ends cp
 
 * ---- bias, hold, window, outputs ----------------------------------------------------------
-* bias: 20 uA into each consumer, vref = 1.2 V, vbn_ph at 0.8 V; bias_en is not modelled.
-.subckt bias bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div ib_c2c ib_smp vbn_ph vref
+* bias: 20 uA into each consumer, vref = 0.4 V; bias_en is not modelled.
+.subckt bias bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div0 ib_div1 ib_div2 vref
 + vdda vddd vss
 i1 vdda ib_rep 20u
 i2 vdda ib_dac 20u
 i3 vdda ib_cp 20u
 i4 vdda ib_win 20u
 i5 vdda ib_hold 20u
-i6 vdda ib_div 20u
-i7 vdda ib_c2c 20u
-i8 vdda ib_smp 20u
-vph vbn_ph vss 0.8
-vr vref vss 1.2
+i6 vdda ib_div0 20u
+i7 vdda ib_div1 20u
+i8 vdda ib_div2 20u
+vr vref vss 0.4
 .ends bias
 
 * vhold: hold high ties vctrl and vc1 through 1 kOhm to V_MID, V_A or V_B (sel 0, 1, 2);
@@ -203,18 +202,17 @@ bl vc_lo vss v='v(vddd) * (0.5 + 0.5 * tanh(200 * (v(v_lo) - v(vctrl))))'
 bh vc_hi vss v='v(vddd) * (0.5 + 0.5 * tanh(200 * (v(vctrl) - v(v_hi))))'
 .ends wincmp
 
-* phbuf: a 5 fF input load on each side and the sign of the input as a 1.2 V level.
-.subckt phbuf inp inn out vbn vdda vddd vss
-cip inp vss 5f
-cin inn vss 5f
+* phbuf: a 3 fF input load on inn (the cell takes its input from inn alone) and the sign of the
+* differential input as a 1.2 V level.
+.subckt phbuf inp inn out vdda vddd vss
+cin inn vss 3f
 bd d vss v='v(inp) - v(inn)'
 ad [d] [q] tam_adc_diff
 ao [q] [out] tam_dac12
 .ends phbuf
 
 * sampler: mode0 = sign of a at b's rising crossing, mode1 = sign of a at be's rising crossing.
-.subckt sampler ap an bp bn bep ben mode0 mode1 ib vdda vddd vss
-rib ib vss 10k
+.subckt sampler ap an bp bn bep ben mode0 mode1 vdda vddd vss
 ba a vss v='v(ap) - v(an)'
 bb b vss v='v(bp) - v(bn)'
 be e vss v='v(bep) - v(ben)'

@@ -175,8 +175,15 @@ def pll_deck(cells, *, band, icp, t_stop, hold=0, hold_sel=0, cp_on_at=None, ref
         lines.append(f"vref ref 0 pulse(0 {vl} {ref_at - 10e-12:.5e} 20p 20p "
                      f"{T_REF / 2 - 20e-12:.5e} {T_REF:.5e})")
     if ic_vctrl is not None:
-        lines.append(f".ic v(vctrl)={ic_vctrl:.5f} v(xpll.vc1)={ic_vctrl:.5f}")
-    lines.append(".options method=trap")
+        # The filter's settled state: V_CTRL and C1's plate start at the lock point. Two
+        # 0.1 Ohm bench sources hold them there for the operating point and let go after 20 ps
+        # (an .ic does the same, but with KLU the operating point then fails in the bias start-up).
+        for k, node in enumerate(("vctrl", "xpll.vc1")):
+            lines.append(f"binit{k} {node} 0 i='(time < 20e-12 ? 1 : 0) * "
+                         f"(v({node}) - {ic_vctrl:.5f}) * 10'")
+    # KLU: ~30 % faster on this deck (tt, 24 ns held run); rshunt: 1 TOhm from every node to
+    # ground, without which the operating point fails in the bias block's start-up (tt)
+    lines.append(".options method=trap klu rshunt=1e12")
     lines.append(f".tran {step:.3e} {t_stop:.5e} 0 {step:.3e}")
     save = ["v(xpll.ph0)", "v(xpll.ph15)", "v(vctrl)", "v(fbclk)", "v(ref)", "i(vdda)",
             "i(vddd)", "v(vdda)", "v(vddd)"] + list(saves)
@@ -206,7 +213,7 @@ def phase0(plot):
     return plot["v(xpll.ph0)"] - plot["v(xpll.ph15)"]
 
 
-def held_frequency(cells, band, hold_sel, tag, t_stop=24e-9):
+def held_frequency(cells, band, hold_sel, tag, t_stop=16e-9):
     """Array frequency and held V_CTRL with vhold holding V_CTRL and the pump off."""
     deck = pll_deck(cells, band=band, icp=PUMP_MID, t_stop=t_stop, hold=1, hold_sel=hold_sel,
                     title=f"held {tag}")

@@ -27,11 +27,10 @@ and two tests of mode0's decision 8 deg (8.9 ps) either side of the equal-time p
   sampler_errors         wrong verdicts over the five modes: mode -2 not read (1, 0), or
                          another mode read (1, 0) at any time of the settled window
   sampler_margin_errors  wrong bits in the two decision tests
-  sampler_power_mw       mean power of one sampler from both supplies (ib's 20 uA at vdd)
+  sampler_power_mw       mean power of one sampler from both supplies
   sampler_cin_ff         input capacitance of one loaded input (an), as for phbuf
   sampler_cin_diff_ff    sampler_cin_ff less phbuf's load at the same 1.0 V swing
-Neither cell uses a bias line: phbuf's vbn is tied to vss here and the sampler's ib is fed by
-an ideal 20 uA source (the bias block's reference).  Last, the cost lines (design review R10).
+Neither cell uses a bias line.  Last, the cost lines (design review R10).
 """
 
 import sys
@@ -133,7 +132,7 @@ def phbuf_case(swing, corner):
     deck = (f"* outputs bench: phbuf, swing {swing} V\n{spice.header()}\n{spice.netlist()}\n"
             + supplies() + cml_source("s", swing, 0.0)
             + "vmip sp x1p 0\nvmin sn x1n 0\n"
-            "x1 x1p x1n o1 0 vdda vddd 0 phbuf\nx2 sn sp o2 0 vdda vddd 0 phbuf\n"
+            "x1 x1p x1n o1 vdda vddd 0 phbuf\nx2 sn sp o2 vdda vddd 0 phbuf\n"
             f"c1 o1 0 {C_PICKER:g}\nc2 o2 0 {C_PICKER:g}\n"
             f".tran {T_STEP:g} {t_to + 20e-12:g} 0 {T_STEP:g}\n"
             ".save v(sp) v(sn) v(o1) v(o2) i(vdda) i(vddd) i(vmip) i(vmin)\n.end\n")
@@ -205,9 +204,8 @@ def sampler_run(corner):
         lines.append(cml_source(f"b{label}", 1.0, phi / 360.0 * PERIOD))
         lines.append(cml_source(f"e{label}", 1.0, (phi - 60) / 360.0 * PERIOD))
         lines.append(f"vma{label} a{label}n am{label}n 0\n")
-        lines.append(f"ib{label} vdda ib{label} 20u\n")
         lines.append(f"xs{label} a{label}p am{label}n b{label}p b{label}n e{label}p e{label}n "
-                     f"m0{label} m1{label} ib{label} vdda vddd 0 sampler\n")
+                     f"m0{label} m1{label} vdda vddd 0 sampler\n")
         saves += [f"v(m0{label})", f"v(m1{label})"]
     # The flip-flops' stacked nodes float between off devices at DC, as dynamic nodes do; a
     # 1 TOhm shunt on every node (1 pA at 1 V) gives the first time point a solution at ss.
@@ -254,8 +252,7 @@ def main():
     corner = spice.corner()
     print(f"# outputs bench at {corner['name']}, {corner['temp']:g} C, vdd {corner['vdd']:g} V, "
           f"vdd_logic {corner['vdd_logic']:g} V")
-    print("# bias: phbuf and sampler use no bias line; phbuf vbn tied to vss, sampler ib fed "
-          "by an ideal 20 uA source in this bench")
+    print("# bias: phbuf and sampler use no bias line")
     cases = {}
     for sw in SWINGS:
         cases[sw] = phbuf_case(sw, corner)

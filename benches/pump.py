@@ -62,7 +62,7 @@ def bias_block(tag, used):
         pins.append(n)
         if p not in used:
             lines.append(f"xd_{n} {n} {n} 0 0 sg13_hv_nmos w=16u l=2u")
-    lines.insert(0, f"xb_{tag} vddd {' '.join(pins)} {tag}_vbn_ph {tag}_vref vdda vddd 0 bias")
+    lines.insert(0, f"xb_{tag} vddd {' '.join(pins)} {tag}_vref vdda vddd 0 bias")
     return "\n".join(lines) + "\n"
 
 
@@ -88,7 +88,7 @@ def figures_window(head, net, out):
 def figures_bias(head, net, c, out):
     lines = [f"vm_{p} {p} {p}_d 0\nxd_{p} {p}_d {p}_d 0 0 sg13_hv_nmos w=16u l=2u"
              for p in IB_PINS]
-    body = (f"xb vddd {' '.join(IB_PINS)} vbn_ph vref vdda vddd 0 bias\n" + "\n".join(lines) +
+    body = (f"xb vddd {' '.join(IB_PINS)} vref vdda vddd 0 bias\n" + "\n".join(lines) +
             "\n.op\n")
     p = spice.run(deck("bias operating point", head, net, body), "bias_op")[0][0]
     ib = np.array([abs(val(p, f"i(vm_{q})")) for q in IB_PINS]) * 1e6
@@ -131,10 +131,10 @@ def figures_cp_codes(head, net, c, w, out):
     icp = np.zeros(8)
     pwr = None
     for b2 in (0, 1):
-        body = bias_block("ba", ("ib_cp", "ib_div")) + "vcp vdda_cp 0 {vdd}\n"
+        body = bias_block("ba", ("ib_cp", "ib_div0")) + "vcp vdda_cp 0 {vdd}\n"
         body += f"vb0 b0 0 0\nvb1 b1 0 0\nvb2 b2 0 {b2 * vl:.4f}\n"
         body += ("xu vdda 0 b0 b1 b2 vddd ba_vref ba_ib_cp ou vdda_cp vddd 0 cp\n"
-                 "xd 0 vdda b0 b1 b2 vddd ba_vref ba_ib_div od vdda_cp vddd 0 cp\n"
+                 "xd 0 vdda b0 b1 b2 vddd ba_vref ba_ib_div0 od vdda_cp vddd 0 cp\n"
                  f"vou ou 0 {w['v_mid']:.4f}\nvod od 0 {w['v_mid']:.4f}\n"
                  f".options itl2=300\n.dc vb0 0 {vl:.4f} {vl:.4f} vb1 0 {vl:.4f} {vl:.4f}\n")
         p = spice.run(deck(f"pump current at codes {4 * b2}..{4 * b2 + 3}, V_MID", head, net, body),
@@ -263,13 +263,13 @@ def figures_pulse(head, net, c, w, caps, icp_mid, out):
     """
     tref, pw, lead, ncyc = 6.4e-9, 390e-12, 100e-12, 8
     t0 = 2e-9
-    body = bias_block("ba", ("ib_cp", "ib_div")) + "vcp vdda_cp 0 {vdd}\n"
+    body = bias_block("ba", ("ib_cp", "ib_div0")) + "vcp vdda_cp 0 {vdd}\n"
     pulse = "pulse(0 {vdd_logic} %.6g 20p 20p %.6g %.6g)"
     body += "vua ua 0 " + pulse % (t0, pw, tref) + "\n"
     body += "vda da 0 " + pulse % (t0, pw, tref) + "\n"
     body += "vub ub 0 " + pulse % (t0 - lead, pw + lead, tref) + "\n"
     body += "vdb db 0 " + pulse % (t0, pw, tref) + "\n"
-    for x, ib in (("a", "ba_ib_cp"), ("b", "ba_ib_div")):
+    for x, ib in (("a", "ba_ib_cp"), ("b", "ba_ib_div0")):
         body += (f"xlu{x} u{x} u{x}h vdda vddd 0 lvlup\nxld{x} d{x} d{x}h vdda vddd 0 lvlup\n")
         body += cp_line(f"xc{x}", f"u{x}h", f"d{x}h", MID_CODE, ib, f"vc{x}")
         body += f"xf{x} vc{x} v1{x} 0 lpf\n"

@@ -237,6 +237,7 @@ def run(deck, name, folder=None, expect_plots=1):
     if bad:
         raise SpiceError(f"ngspice reported on {sp}: {bad[0].strip()}\n{_tail(text)}")
     plots = read_raw(raw)
+    _check_tstop(deck, plots, sp)
     if len(plots) < expect_plots:
         raise SpiceError(f"{sp}: {len(plots)} plots written, {expect_plots} expected\n"
                          f"{_tail(text)}")
@@ -244,6 +245,33 @@ def run(deck, name, folder=None, expect_plots=1):
     LEDGER["seconds"] += dt
     LEDGER["runs"] += 1
     return plots, text
+
+
+_TRAN = re.compile(r"^\s*\.tran\s+(\S+)\s+(\S+)", re.I | re.M)
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _number(word):
+    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?s?", word.strip().lower())
+    if not m:
+        raise SpiceError(f"cannot read the number {word!r}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def _check_tstop(deck, plots, sp):
+    """A .tran run (with no .control section) must reach its stop time."""
+    if ".control" in deck.lower():
+        return
+    m = _TRAN.search(deck)
+    if not m:
+        return
+    t_stop = _number(m.group(2))
+    for plot in plots:
+        if plot.variables[0] == "time":
+            reached = float(plot.scale[-1])
+            if reached < t_stop * (1 - 1e-9):
+                raise SpiceError(f"{sp}: the transient stopped at {reached:.6g} s, before its "
+                                 f"stop time {t_stop:.6g} s")
 
 
 def _tail(text, n=25):

@@ -47,7 +47,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 CELLS = ("bias", "vhold", "wincmp", "lvlup", "lvldn")
-IB_PINS = ("ib_rep", "ib_dac", "ib_cp", "ib_win", "ib_hold", "ib_div", "ib_c2c", "ib_smp")
+IB_PINS = ("ib_rep", "ib_dac", "ib_cp", "ib_win", "ib_hold", "ib_div0", "ib_div1", "ib_div2")
 
 
 class WindowError(spice.SpiceError):
@@ -80,7 +80,7 @@ def _bias_lines(second=False):
             continue
         pins.append(f"w_{p}")
         lines.append(f"xd_{p} w_{p} w_{p} 0 0 sg13_hv_nmos w=16u l=2u")
-    lines.insert(0, f"xbias vddd {' '.join(pins)} vbn_ph vref vdda vddd 0 bias")
+    lines.insert(0, f"xbias vddd {' '.join(pins)} vref vdda vddd 0 bias")
     lines.append("vmwin ib_win ib_win_c 0")
     return "\n".join(lines) + "\n"
 

@@ -12,12 +12,10 @@
 * lost only after ~5 ns, nearly four half periods at the lowest chain input (1.5 GHz -> 375 MHz
 * here). Limit: at ss -40 degC and 1.5 GHz here (6 GHz into the chain) it gives extra edges.
 *
-* ib: the port of the interface (bias block's ib_c2c). This stage needs no bias current; the
-* reference is terminated in its diode so the bias block sees its usual load (20 uA, 50 uW at
-* 2.5 V). Dropping ib_c2c is proposed to the lead (doc/design/fbpath.md).
+* It needs no bias current, so it takes no reference from the bias block.
 *
-* Ports: inp inn (CML in), out (1.2 V CMOS, in phase with inp), ib, vdda vddd vss.
-.subckt cml2cmos inp inn out ib vdda vddd vss
+* Ports: inp inn (CML in), out (1.2 V CMOS, in phase with inp), vdda vddd vss.
+.subckt cml2cmos inp inn out vdda vddd vss
 * --- coupling and self-biased first inverters
 xcp inp gp cap_cmim w=11.5u l=11.5u ; 200 fF: the inverter's ~10 fF (gate + Miller) keeps 95 % of the swing
 xcn inn gn cap_cmim w=11.5u l=11.5u ; matched to xcp
@@ -42,5 +40,4 @@ xp3 out bn vddd vddd sg13_lv_pmos w=2.4u l=0.13u ; Wp = 2 Wn
 xn3d bpd bp vss vss sg13_lv_nmos w=1.2u l=0.13u ; dummy driver on bp: equal loads on both sides
 xp3d bpd bp vddd vddd sg13_lv_pmos w=2.4u l=0.13u ; dummy, matched to xp3
 * --- reference termination
-xm0 ib ib vss vss sg13_hv_nmos w=4u l=0.45u m=1 ; diode for the 20 uA reference, as in div2 (mos_sg13_hv_nmos_L0.45_tt_27.csv)
 .ends cml2cmos

@@ -9,12 +9,12 @@
 * switching point, and three inverters at fan-out ~2 give the clock. No bias is needed.
 *
 * out = NOT inn after three inversions, i.e. out is in phase with inp: out rises at the rising
-* crossing of inp - inn. Only inn is loaded (one input stage, phbuf_cin_ff); inp, vbn and vdda
-* are not connected inside. In the top netlist every array output is the inn of exactly one
+* crossing of inp - inn. Only inn is loaded (one input stage, phbuf_cin_ff); inp and vdda are
+* not connected inside. In the top netlist every array output is the inn of exactly one
 * buffer (phbuf k takes ph(k+15) as inn, phbuf k+15 takes ph k), so the 30 outputs see equal loads.
 *
 * Sizes from build/tables/ (make tables): lv devices at L = 0.13 um, |vds| = 0.4 V.
-.subckt phbuf inp inn out vbn vdda vddd vss
+.subckt phbuf inp inn out vdda vddd vss
 * Input coupling: 3.5 x 3.5 um of MIM (~18 fF at 1.5 fF/um2) against ~4 fF at node b (I1's gate
 * and the resistor's end) passes ~0.8 of the input swing to b, which switches I1 fully at every
 * corner. The bottom plate (MINUS) faces inn, where the array's follower drives its substrate

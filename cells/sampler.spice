@@ -54,8 +54,7 @@ xpo q qb vddd vddd sg13_lv_pmos w=1.12u l=0.13u ; output inverter, inv_1 sizes (
 xno q qb vss vss sg13_lv_nmos w=0.74u l=0.13u ; as sg13g2_inv_1
 .ends sampler_ff
 
-.subckt sampler ap an bp bn bep ben mode0 mode1 ib vdda vddd vss
-xmib ib ib vss vss sg13_hv_nmos w=2u l=2u ; terminates the 20 uA reference at ~1.25 V (10 A/m near vgs 1.2 V, mos_sg13_hv_nmos_L2_tt_27.csv), inside the bias outputs' range; no other use
+.subckt sampler ap an bp bn bep ben mode0 mode1 vdda vddd vss
 * three matched converters: ca, cb, ce are in phase with ap, bp, bep
 xca an ca vddd vss sampler_cv
 xcb bn cb vddd vss sampler_cv

@@ -56,6 +56,26 @@ class RawReader(unittest.TestCase):
             plot["v(nowhere)"]
 
 
+class StopTime(unittest.TestCase):
+    def test_numbers_with_suffixes(self):
+        self.assertAlmostEqual(spice._number("8p"), 8e-12)
+        self.assertAlmostEqual(spice._number("1.5u"), 1.5e-6)
+        self.assertAlmostEqual(spice._number("3.08824e-07"), 3.08824e-7)
+        self.assertAlmostEqual(spice._number("2meg"), 2e6)
+        with self.assertRaises(spice.SpiceError):
+            spice._number("fast")
+
+    def test_short_transient_is_an_error(self):
+        d = tempfile.TemporaryDirectory()
+        path = Path(d.name) / "x.raw"
+        path.write_bytes(raw_bytes(npoints=3))          # time runs to 2 ns
+        plots = spice.read_raw(path)
+        with self.assertRaises(spice.SpiceError):
+            spice._check_tstop("* t\n.tran 1n 5n\n.end\n", plots, "x.sp")
+        spice._check_tstop("* t\n.tran 1n 2n\n.end\n", plots, "x.sp")
+        d.cleanup()
+
+
 class LogScan(unittest.TestCase):
     def test_errors_are_found(self):
         log = "Circuit: x\nError: unknown subckt: xq c b e npn\nNo. of Data Rows : 0\n"

@@ -16,31 +16,33 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
   up through zero. The ports are listed in mode -2's phase order: phK+1 rises T/30 after phK.
 
 ## Bias
-- The bias block sends each consumer its own 20 µA reference current, flowing out of the bias
-  pin into the consumer's `ib` port, which sinks it to vss through an NMOS diode (hv or lv as the
-  consumer needs). A consumer scales it with its own mirrors.
-- vref is the V_BE-based reference voltage for the pump (Icp = V_ref / R_rppd).
+- The bias block sends each consumer that needs one its own 20 µA reference current, flowing out
+  of the bias pin into the consumer's `ib` port, which sinks it to vss through an NMOS diode. A
+  consumer scales it with its own mirrors. The phase buffers, the CML-to-CMOS stage and the mode
+  sampler need none (capacitively coupled, self-biased inverters and clocked latches).
+- vref is the bandgap reference for the pump (Icp = 4 V_ref / R_rppd, a ratio of rppd with the
+  filter's R: design review R3).
 
 ## Ports (besides supplies)
 | cell | ports, in order |
 |---|---|
-| abuf | inp inn cp cn outp outn vbp vbn (followers' sink bias as the cell needs it) |
-| array | ph0 .. ph29 vbp vbn0 vbn1 vbn2 vbn3 vbn4 (and follower bias as abuf needs) |
-| replica | vctrl iband ring_en0 .. ring_en4 ib vbp vbn0 .. vbn4 (and follower bias) |
-| banddac | band0 band1 band2 band3 ib iband |
-| bias | bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div ib_c2c ib_smp vbn_ph vref |
+| abuf | inp inn cp cn lp ln outp outn vbp vbn (lp, ln: load nodes, which drive the next buffers' pairs; outp, outn: emitter followers, to the outputs only) |
+| array | ph0 .. ph29 vbp vbn0 vbn1 vbn2 vbn3 vbn4 |
+| replica | vctrl iband ivc ring_en0 .. ring_en4 ib vbp vbn0 .. vbn4 |
+| banddac | band0 band1 band2 band3 ib ivc iband |
+| bias | bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div0 ib_div1 ib_div2 vref |
 | divin | inp inn outp outn ib |
 | div2 | ckp ckn qp qn ib |
-| cml2cmos | inp inn out ib |
+| cml2cmos | inp inn out |
 | div4 | in out rst |
 | pfd | ref fb up dn |
 | lvlup | in out (1.2 V to 2.5 V; up and dn use matched instances) |
-| lvldn | in out (2.5 V to 1.2 V) |
-| cp | up dn icp0 icp1 icp2 cp_en vref ib out |
+| lvldn | in out (2.5 V to 1.2 V; supplies vddd vss only) |
+| cp | up dn icp0 icp1 icp2 cp_en vref ib out (up, dn at 2.5 V) |
 | lpf | vctrl vc1 (vc1 is C1's top plate, which vhold holds with V_CTRL) |
-| vhold | hold hold_sel0 hold_sel1 ib vctrl vc1 v_lo v_hi |
-| wincmp | vctrl v_lo v_hi ib vc_lo vc_hi |
-| sampler | ap an bp bn bep ben mode0 mode1 ib |
-| phbuf | inp inn out vbn (vbn: the shared gate line vbn_ph that the bias block makes for the 30 phase buffers) |
+| vhold | hold hold_sel0 hold_sel1 ib vctrl vc1 v_lo v_hi (hold_sel 00 V_MID, 01 V_A, 10 V_B, 11 V_MID) |
+| wincmp | vctrl v_lo v_hi ib vc_lo vc_hi (vc_lo high while V_CTRL < V_LO, vc_hi high while V_CTRL > V_HI) |
+| sampler | ap an bp bn bep ben mode0 mode1 |
+| phbuf | inp inn out (takes its input from inn alone; inp and vdda are not connected inside) |
 
 Where a cell needs a port that this table lacks, its owner adds it here and in the top netlist.
