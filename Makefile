@@ -35,7 +35,7 @@ bench: $(VENV)/ok
 
 # The closed loop on transistors at one corner (the main job: the typical corner).
 loop: $(VENV)/ok
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D closed_loop=$(CORNER)
 
 unit: $(VENV)/ok
 	$(PY) -m unittest discover -s tests -t . -v

@@ -5,8 +5,9 @@ run's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, chooses the band and 
 the logic will, computes the loop's settled state, and runs the whole transistor deck from it
 for about a microsecond.
 
-1. The window: V_LO, V_HI (the window comparator's own thresholds) and V_MID, V_A, V_B (what
-   vhold holds), from benches/window.py on the same cells.
+1. The pump's figure for design review R3: icp_r_v, the pump current at the mid code (with its
+   output at the lock point) times the filter's R, from the pump bench's own DC and AC runs on
+   the same cells (benches/pump.py); icp_chosen_ua is the current at the code the trim chose.
 2. The band search, as the logic does it (Tamsel architecture, Logic sequence and lock time):
    with V_CTRL held at V_MID by vhold and the pump off, a binary search over the four band bits,
    each step counting the feedback clock divided by two over 256 reference cycles (128 counts
@@ -24,7 +25,13 @@ for about a microsecond.
    reference cycles: freq_err_ppm (row lock), power_mw (both supplies, phase buffers and picker
    loads included), spur_schematic_dbc (the largest sideband at a multiple of 156.25 MHz in the
    spectrum of phase 0; spur_dbc only when the array in the netlist is the extracted one: design
-   review R9), and icp_r_v (the pump current at the chosen code times the filter's R: R3).
+   review R9).
+
+--closed-loop CORNER[,CORNER] names the corners at which step 5 runs (default: all). At the
+others the bench prints the search, trim and pump figures and says on stderr that the loop run
+was left out, so freq_err_ppm is not printed and a row on it cannot pass there. The sign-off
+configuration runs it at tt only: one loop run takes ~80 minutes on one core, and CI's time
+holds one (signoff/pending, lock_corners).
 
 --ideal GROUP[,GROUP] replaces the cells of those groups by the behavioural models of
 benches/ideal.spice ('all' for every group): the behavioural loop is `--ideal all`. The filter
@@ -40,6 +47,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -326,6 +334,8 @@ def main():
     ap = argparse.ArgumentParser(description="Tamsel closed-loop bench")
     ap.add_argument("--ideal", default="", help="groups to run behavioural, comma-separated, or all")
     ap.add_argument("--t-loop", type=float, default=1.0e-6, help="loop run length, s")
+    ap.add_argument("--closed-loop", default="tt,ss,ff",
+                    help="corners at which the closed-loop run is made, comma-separated")
     args = ap.parse_args()
     groups = list(GROUPS) if args.ideal == "all" else [g for g in args.ideal.split(",") if g]
     unknown = [g for g in groups if g not in GROUPS]
@@ -353,6 +363,21 @@ def main():
     v_lock = lock_voltage([(fa, va), freqs[band], (fb, vb)])
     log(f"lock point: V_CTRL {v_lock:.4f} V")
     print(f"v_lock_v = {v_lock:.4f}")
+    if not {"pump", "bias"} & set(groups):
+        out = {}
+        r = pump.figures_lpf(spice.header(), spice.netlist(), out)
+        icp_ua = pump.figures_cp_codes(spice.header(), spice.netlist(), corner,
+                                       {"v_mid": v_lock}, out)
+        print(f"icp_r_v = {icp_ua[pump.MID_CODE] * 1e-6 * r:.4f}")
+        print(f"icp_chosen_ua = {icp_ua[icp]:.3f}")
+        print(f"lpf_r_kohm = {r / 1e3:.4f}")
+    if corner["name"] not in [c.strip() for c in args.closed_loop.split(",")]:
+        print(f"loop bench: the closed-loop run is not made at {corner['name']} "
+              f"(--closed-loop {args.closed_loop}); freq_err_ppm, power_mw and the spur are "
+              "not measured here", file=sys.stderr)
+        for line in spice.cost_lines():
+            print(line)
+        return
 
     rst_release = 6e-9
     t_first = first_feedback_edge(cells, band, icp, v_lock, rst_release, log)
@@ -389,6 +414,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, spice.SpiceError, waves.WaveError) as err:
+    except (LoopError, spice.SpiceError, waves.WaveError, pump.BenchError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -14,9 +14,10 @@ measure(folder=None, header=None, netlist=None) -> dict
     folder   where the decks are written (default: spice.workdir() / "window")
     header   the corner's deck header: model .lib sections, .temp, .param vdd and vdd_logic
              (default: spice.header())
-    netlist  the cells' subcircuits (default: spice.netlist()). It should hold bias, vhold,
-             wincmp, lvlup and lvldn (list them in the bench's cells); any of them that it lacks
-             is read from cells/NAME.spice, and the result's "included" names them.
+    netlist  the cells' subcircuits (default: spice.netlist()). It must hold bias, vhold,
+             wincmp, lvlup and lvldn (list them in the bench's cells): a cell it lacks raises
+             WindowError, so the window is never measured on a copy that the sign-off did not
+             hand over. The result's "included" is always empty (kept for its callers).
 
 It runs three decks on the bias, vhold and wincmp cells, fed from {vdd} and {vdd_logic}:
   1. Slow transient ramps of V_CTRL with hold low: one over 0.4 V to vdd - 0.4 V at 0.34 V/us
@@ -55,17 +56,12 @@ class WindowError(spice.SpiceError):
 
 
 def _cells_text(netlist):
-    """The netlist, plus any of CELLS that it lacks, read from cells/."""
-    added = []
-    text = netlist
-    for name in CELLS:
-        if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M):
-            path = spice.ROOT / "cells" / f"{name}.spice"
-            if not path.is_file():
-                raise WindowError(f"cell {name} is in neither the netlist nor {path}")
-            text += "\n" + path.read_text()
-            added.append(name)
-    return text, added
+    """The netlist, checked to hold every one of CELLS."""
+    missing = [name for name in CELLS
+               if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M)]
+    if missing:
+        raise WindowError(f"the bench's netlist lacks {', '.join(missing)}: list them in its cells")
+    return netlist, []
 
 
 def _bias_lines(second=False):
