@@ -13,20 +13,31 @@ What it measures:
                    2.5 GHz divides by 16 (each a transistor run of the whole chain)
   fmin_ghz         lowest frequency of FREQS_GHZ down to which every listed one divides
   fail_count       listed frequencies that do not divide by 16
+  in_swing_pp_v    the swing a side at divin's input in the 2.5 GHz run (peak to peak), a check
+                   of the source: it must be SWING within 15 %, or the bench fails
+  in_cm_v          the common mode at divin's input in the 2.5 GHz run
+  hi_fail_count    of HI_FREQS_GHZ, the frequencies that do not divide by 16 at the array's
+                   largest swing, SWING_HI (no row; printed for the design notes)
   div_power_mw     divin + both div2 at 2.5 GHz, their three 20 uA references included
-  c2c_power_mw     cml2cmos at 2.5 GHz (625 MHz in), both supplies, its reference included
+  c2c_power_mw     cml2cmos at 2.5 GHz (625 MHz in), both supplies (it takes no reference)
   div4_power_mw    div4 at 2.5 GHz (156.25 MHz out), into 20 fF
   pfd_reset_ps     the PFD's reset pulse: the narrower of up and dn with ref and fb aligned
   pfd_lead_ps      up width less dn width with ref 200 ps ahead of fb (200 ideally)
   pfd_lag_ps       dn width less up width with ref 200 ps behind fb (200 ideally)
   pfd_gain_err_pct the larger error of lead and lag against 200 ps, in %
 
-The array-like source (until the array exists; Tamsel architecture, The array): each side is
-a sine at collector level, from vdda down to vdda - 0.9 V (0.9 V swing, the low end of the
-architecture's 0.9 to 1.1 V a side), into an npn13G2 emitter follower with a 0.4 mA sink and
-35 fF of wire and base load besides divin. At its output: common mode vdda - V_BE - 0.45 V
-(1.18 V at tt), peak slope 2 pi f 0.45 V = 7.1 V/ns at 2.5 GHz, and the follower's fall slew
-0.4 mA / ~40 fF = 10 V/ns.
+The array-like source: the output stage of the array as built (cells/abuf.spice; vco group's
+design notes, For the other groups). Each side is a sine on the load node, centred 0.2 V below
+vdda, into an npn13G2 emitter follower with the array's 0.19 mA sink (0.6 of its 0.3 mA tail)
+and its 10 fF of output wire besides divin. The array's outputs swing only 0.14 to 0.36 V peak
+to peak a side (0.28 to 0.72 V differential), nearly sinusoidal, around vdda - 0.2 V - V_BE;
+the plan's 0.9 to 1.1 V is not reached. The rows are measured at the smallest swing,
+SWING = 0.14 V; the follower sets the common mode at the run's own supply and V_BE, as the
+array does (in_cm_v: 1.30 V at ss -40 degC to 1.72 V at ff 125 degC, 2026-12-20). At divin:
+peak slope 2 pi f 0.07 V = 2.0 V/ns at 4.5 GHz, far under the follower's fall slew
+0.19 mA / ~15 fF.
+A shorter list at the largest swing, SWING_HI = 0.36 V, checks that nothing fails with more
+drive (hi_fail_count).
 """
 
 import sys
@@ -47,9 +58,14 @@ F_NOM = 2.5e9
 # Time steps an input cycle. The notes ask 50 for frequency; at 50 the kit's npn13G2 (VBIC with
 # self-heating) stops some runs with 'timestep too small' (doc/failures.md, fbpath): 100 runs.
 STEPS = 100
-SWING = 0.9          # array-like source: V a side, peak to peak
-I_FOLLOWER = 0.4e-3  # the array's follower current (Tamsel architecture, The array)
-C_WIRE_SRC = 35e-15  # the array node's other load: two bases and wire
+SWING = 0.14         # array-like source: V a side, peak to peak: the array's smallest (band 0,
+                     # ss -40 degC; vco group's design notes, For the other groups)
+SWING_HI = 0.36      # the array's largest (the top bands, hot)
+HI_FREQS_GHZ = (1.5, 2.5, 4.5)  # listed frequencies run again at SWING_HI
+V_LOAD = 0.2         # the array's load nodes: mid level below vdda (output cm vdda - 0.2 V - V_BE)
+I_FOLLOWER = 0.19e-3  # the array's follower sink: 0.6 of its 0.3 mA tail (cells/abuf.spice)
+C_WIRE_SRC = 10e-15  # the array output's wire to its phase buffer or divin (vco group, Sizing)
+SWING_TOL = 0.15     # the source's swing at divin must be SWING within 15 %
 C_WIRE = 5e-15       # wire on each CML net of the chain until drawn
 C_FB = 20e-15        # div4's load: the pfd's fb pin and the fbclk wire to the logic
 C_UPDN = 5e-15       # the pfd's load on up and dn: one level shifter's input
@@ -72,17 +88,17 @@ def supplies():
             "vd4 vd4 0 {vdd_logic}\n")  # div4
 
 
-def source(f):
-    a = SWING / 2
-    return (f"vsp cpk vdda sin({-a} {a} {f:.6g} 0 0 0)\n"
-            f"vsn cnk vdda sin({-a} {-a} {f:.6g} 0 0 0)\n"
+def source(f, swing):
+    a = swing / 2
+    return (f"vsp cpk vdda sin({-V_LOAD} {a} {f:.6g} 0 0 0)\n"
+            f"vsn cnk vdda sin({-V_LOAD} {-a} {f:.6g} 0 0 0)\n"
             "xfp vdda cpk ap 0 npn13G2 Nx=1\nxfn vdda cnk an 0 npn13G2 Nx=1\n"
             f"ifp ap 0 {I_FOLLOWER}\nifn an 0 {I_FOLLOWER}\n"
             f"cwp ap 0 {C_WIRE_SRC}\ncwn an 0 {C_WIRE_SRC}\n")
 
 
-def chain(f, head, net, name):
-    """The whole divider chain at input frequency f: deck text and its input period."""
+def chain(f, swing, head, net, name):
+    """The whole divider chain at input frequency f and source swing: deck and its input period."""
     T = 1.0 / f
     t_rst = R_CYC * T
     t_need = (CHECK_CYC + 16 * (N_OUT + 1) + TAIL_CYC) * T
@@ -93,8 +109,8 @@ def chain(f, head, net, name):
     # prints 'Too many iterations without convergence' and 'tran simulation interrupted': both
     # mean only that the stop was reached (the run is checked to reach t_need).
     t_end = t_need + 4 * T
-    vecs = "v(out) v(c3p) v(c3n) i(vdiv) i(vcca) i(vccd) i(vd4)"
-    deck = (f"* fbpath chain at {f / 1e9:g} GHz\n{head}\n{net}\n{supplies()}{source(f)}"
+    vecs = "v(out) v(ap) v(an) v(c3p) v(c3n) i(vdiv) i(vcca) i(vccd) i(vd4)"
+    deck = (f"* fbpath chain at {f / 1e9:g} GHz\n{head}\n{net}\n{supplies()}{source(f, swing)}"
             "ir1 vdiv ib1 20u\nir2 vdiv ib2 20u\nir3 vdiv ib3 20u\n"
             "xin ap an c1p c1n ib1 vdiv 0 divin\n"
             "xd1 c1p c1n c2p c2n ib2 vdiv 0 div2\n"
@@ -126,9 +142,9 @@ def divides(t, out, T, vl):
     return ok, edges[:N_OUT + 1]
 
 
-def run_chain(f, head, net, c, want_power=False):
-    name = f"chain_{f / 1e9:g}ghz"
-    deck, T, t_need = chain(f, head, net, name)
+def run_chain(f, head, net, c, swing=SWING, want_power=False):
+    name = f"chain_{f / 1e9:g}ghz" + ("" if swing == SWING else f"_{swing:g}v")
+    deck, T, t_need = chain(f, swing, head, net, name)
     plots, log = spice.run(deck, name)
     p = plots[0]
     t = p["time"]
@@ -150,6 +166,14 @@ def run_chain(f, head, net, c, want_power=False):
         res["c2c_mw"] = 1e3 * (waves.supply_power(t, vdd, p["i(vcca)"], t0, t1)
                                + waves.supply_power(t, vl, p["i(vccd)"], t0, t1))
         res["div4_mw"] = 1e3 * waves.supply_power(t, vl, p["i(vd4)"], t0, t1)
+        # the source's swing and common mode at divin's input, over the same window
+        w = (t >= t0) & (t <= t1)
+        ap, an = p["v(ap)"][w], p["v(an)"][w]
+        res["in_swing"] = 0.5 * ((ap.max() - ap.min()) + (an.max() - an.min()))
+        res["in_cm"] = waves.mean_over(t, 0.5 * (p["v(ap)"] + p["v(an)"]), t0, t1)
+        if abs(res["in_swing"] - swing) > SWING_TOL * swing:
+            raise BenchError(f"{name}: divin's input swings {res['in_swing']:.3f} V a side, "
+                             f"not {swing:g} V: the source is not the array's output")
     return res
 
 
@@ -157,7 +181,7 @@ def cin(head, net, c):
     """divin's input capacitance a side at 2.5 GHz, driven differentially at the array's level."""
     deck = (f"* divin input capacitance\n{head}\n{net}\n{supplies()}"
             # the array-like source's operating point, with the AC drive on the collector sines
-            f"vsp cpk vdda dc {-SWING / 2} ac 0.5\nvsn cnk vdda dc {-SWING / 2} ac 0.5 180\n"
+            f"vsp cpk vdda dc {-V_LOAD} ac 0.5\nvsn cnk vdda dc {-V_LOAD} ac 0.5 180\n"
             "xfp vdda cpk ap0 0 npn13G2 Nx=1\nxfn vdda cnk an0 0 npn13G2 Nx=1\n"
             f"ifp ap0 0 {I_FOLLOWER}\nifn an0 0 {I_FOLLOWER}\n"
             "vmp ap0 ap 0\nvmn an0 an 0\n"
@@ -232,6 +256,10 @@ def main():
             fig["div_power_mw"] = r["div_mw"]
             fig["c2c_power_mw"] = r["c2c_mw"]
             fig["div4_power_mw"] = r["div4_mw"]
+            fig["in_swing_pp_v"] = r["in_swing"]
+            fig["in_cm_v"] = r["in_cm"]
+    passed_hi = {fg: run_chain(fg * 1e9, head, net, c, swing=SWING_HI)["ok"]
+                 for fg in HI_FREQS_GHZ}
     up = [fg for fg in FREQS_GHZ if fg >= F_NOM / 1e9]
     down = [fg for fg in reversed(FREQS_GHZ) if fg <= F_NOM / 1e9]
     fmax = 0.0
@@ -247,9 +275,13 @@ def main():
     fig["fmax_ghz"] = fmax
     fig["fmin_ghz"] = fmin
     fig["fail_count"] = sum(1 for v in passed.values() if not v)
+    fig["hi_fail_count"] = sum(1 for v in passed_hi.values() if not v)
     fig.update(pfd(head, net, c))
     for fg in FREQS_GHZ:
-        print(f"# {fg:g} GHz: {'divides by 16' if passed[fg] else 'FAILS'}")
+        print(f"# {fg:g} GHz, {SWING:g} V pp a side: {'divides by 16' if passed[fg] else 'FAILS'}")
+    for fg in HI_FREQS_GHZ:
+        print(f"# {fg:g} GHz, {SWING_HI:g} V pp a side: "
+              f"{'divides by 16' if passed_hi[fg] else 'FAILS'}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     for line in spice.cost_lines():

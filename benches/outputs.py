@@ -1,35 +1,44 @@
 """Bench `outputs`: the phase buffer (phbuf) and the mode sampler (sampler) at one corner.
 
 Run by signoff (`make bench BLOCK=outputs CORNER=tt`), which sets the corner's header and the
-cells' netlist.  Every input is a CML source like the array's output (Tamsel architecture,
-The array: Followers): an ideal base drive from vdd down by the swing, with 6 V/ns edges,
-into an npn13G2 emitter follower with a 0.4 mA sink and 40 fF on its node (two buffer bases
-and wire).  So the common mode is vdd - V_BE - swing / 2 with the kit's own V_BE at this
-corner and temperature, and the source impedance is the follower's.
+cells' netlist.  Every input is a source like the array's output as built (Tamsel VCO design
+notes, For the other groups: 0.14 to 0.36 V peak to peak on each side, nearly sinusoidal, around
+vdda - 0.2 V - V_BE): an ideal sinusoidal base drive at 2.5 GHz whose high level is
+vdd - 0.2 V, into an npn13G2 emitter follower with a 0.2 mA sink and 10 fF of wire on its node
+beside the real loads.  So the common mode is vdd - 0.2 V - V_BE - swing / 2 with the kit's own
+V_BE at this corner and temperature, and the source impedance is the follower's.
 
-phbuf, at input swings of 0.9, 1.0 and 1.1 V on each side, two buffers wired as in the top
-netlist (one takes the pair as inp/inn, the other as inn/inp), each into 30 fF (the picker
-load):
+phbuf, at input swings of 0.14, 0.25 and 0.36 V peak to peak on each side, two buffers wired as
+in the top netlist (one takes the pair as inp/inn, the other as inn/inp, so each net carries
+two buffer inputs as in the top netlist), each into 30 fF (the picker load):
   phbuf_delay_ps         differential rising crossing to out rising through vdd_logic / 2,
-                         1.0 V swing, mean of both buffers
+                         0.25 V swing, mean of both buffers; taken modulo the period (the
+                         output is periodic, so a delay past a whole period reads its
+                         remainder), the six delays brought within half a period of their
+                         circular mean
   phbuf_delay_spread_ps  largest less smallest delay over the three swings and both buffers
   phbuf_duty_err_pct     largest |duty - 50 %| of out
   phbuf_swing_pct        least (mean high - mean low) of out, as % of vdd_logic, each level
                          taken in the middle of its phase
   phbuf_edge_ps          slowest 20-80 % edge of out
   phbuf_power_mw         largest mean power from both supplies, one buffer, 30 fF included
-  phbuf_cin_ff           input capacitance of the loaded pin (inn) at 2.5 GHz: Im(I1 / V1) / omega
-                         of its current and voltage over whole periods, largest
-  phbuf_gin_us           the conductance Re(I1 / V1) beside it (the DC restore's phase lag)
-  phbuf_cin_inp_ff       the capacitance of inp (not connected inside)
+  phbuf_cin_ff           input capacitance of one buffer's pin at 2.5 GHz: Im(I1 / V1) / omega
+                         of its current and voltage over whole periods, largest over inp and
+                         inn (a buffer may load either pin or both; the cell of 2026-12-20
+                         loads inp only)
+  phbuf_gin_us           the conductance Re(I1 / V1) beside it (the DC restore's phase lag),
+                         largest over both pins
+  phbuf_cin_inp_ff       the capacitance of inp alone
 sampler, one instance per adjacent-ring offset: the five modes (24, 96, 168, -120, -48 deg)
-and two tests of mode0's decision 8 deg (8.9 ps) either side of the equal-time point:
+and two tests of mode0's decision 8 deg (8.9 ps) either side of the equal-time point, every
+source at the least swing (0.14 V), each net also carrying two phase buffers' load as a
+capacitor of twice the phbuf_cin_ff that this run measured at that swing:
   sampler_errors         wrong verdicts over the five modes: mode -2 not read (1, 0), or
                          another mode read (1, 0) at any time of the settled window
   sampler_margin_errors  wrong bits in the two decision tests
   sampler_power_mw       mean power of one sampler from both supplies
-  sampler_cin_ff         input capacitance of one loaded input (an), as for phbuf
-  sampler_cin_diff_ff    sampler_cin_ff less phbuf's load at the same 1.0 V swing
+  sampler_cin_ff         input capacitance of one loaded input (ap), as for phbuf
+  sampler_cin_diff_ff    sampler_cin_ff less phbuf's load (its larger pin) at the same 0.14 V swing
 Neither cell uses a bias line.  Last, the cost lines (design review R10).
 """
 
@@ -43,13 +52,15 @@ import spice  # noqa: E402
 import waves  # noqa: E402
 
 PERIOD = 400e-12          # 2.5 GHz
-SLEW = 6e9                # V/s, base-drive edges (Tamsel architecture, The array: Followers)
-I_FOLLOWER = 0.4e-3       # A, the array's follower current
-C_NODE = 40e-15           # F, two buffer bases and wire on each array output
+V_HEAD = 0.2              # V, base drive's high level below vdd (the array's load nodes)
+I_FOLLOWER = 0.2e-3       # A, the array's follower sinks carry ~0.1 to 0.3 mA
+C_NODE = 10e-15           # F, wire on each array output; the buffers' own loads are real
 C_PICKER = 30e-15         # F, specification, Definitions: Picker load
-SWINGS = (0.9, 1.0, 1.1)  # V on each side (Tamsel architecture, The array: Saturation)
+SWINGS = (0.14, 0.25, 0.36)  # V pp a side (Tamsel VCO design notes, For the other groups)
+SWING_NOM = 0.25          # V, the swing of phbuf_delay_ps
+SWING_SMP = 0.14          # V, the sampler's sources: the least swing
 T_STEP = 2e-12            # s, maximum time step (200 steps a cycle)
-T_SETTLE = 4e-9           # s, 4.5 time constants of the inputs' DC restore (tau ~0.9 ns)
+T_SETTLE = 4e-9           # s, ~3.5 time constants of the inputs' DC restore (tau ~1.2 ns at ss 125 C)
 N_MEAS = 8                # periods measured after T_SETTLE
 N_SAMPLER = 5             # periods of the sampler's settled window
 
@@ -63,20 +74,21 @@ class BenchError(RuntimeError):
     """A measurement that cannot give its figure."""
 
 
-def cml_source(name, swing, delay):
-    """A CML pair {name}p/{name}n like an array output: base drive, follower, sink, node C."""
-    tr = swing / SLEW
-    width = PERIOD / 2 - tr
+def cml_source(name, swing, delay, c_extra=0.0):
+    """A pair {name}p/{name}n like an array output: sinusoidal base drive from vdd - V_HEAD down
+    by the swing, follower, sink, wire C (plus c_extra), its differential crossing rising at
+    delay (mod the period).  Each drive sits at its mean until it starts, at that delay: so
+    every AC-coupled input starts centred (a drive started at another phase leaves its coupling
+    capacitor off-centre, which the inputs' DC restore takes several ns to remove)."""
+    mid = f"{{vdd-{V_HEAD}-{swing / 2:g}}}"
     td = delay % PERIOD
-    lo = f"{{vdd-{swing}}}"
-    return (f"vb{name}p b{name}p 0 pulse({{vdd}} {lo} {td:.6g} {tr:.6g} {tr:.6g} {width:.6g} "
-            f"{PERIOD:.6g})\n"
-            f"vb{name}n b{name}n 0 pulse({lo} {{vdd}} {td:.6g} {tr:.6g} {tr:.6g} {width:.6g} "
-            f"{PERIOD:.6g})\n"
+    c = C_NODE + c_extra
+    return (f"vb{name}p b{name}p 0 sin({mid} {swing / 2:g} {1 / PERIOD:.6g} {td:.6g} 0)\n"
+            f"vb{name}n b{name}n 0 sin({mid} {-swing / 2:g} {1 / PERIOD:.6g} {td:.6g} 0)\n"
             f"xq{name}p vsrc b{name}p {name}p 0 npn13G2 Nx=1\n"
             f"xq{name}n vsrc b{name}n {name}n 0 npn13G2 Nx=1\n"
             f"is{name}p {name}p 0 {I_FOLLOWER:g}\nis{name}n {name}n 0 {I_FOLLOWER:g}\n"
-            f"cn{name}p {name}p 0 {C_NODE:g}\ncn{name}n {name}n 0 {C_NODE:g}\n")
+            f"cn{name}p {name}p 0 {c:g}\ncn{name}n {name}n 0 {c:g}\n")
 
 
 def supplies():
@@ -106,6 +118,32 @@ def paired_delays(t_in, t_out):
     return np.array(d)
 
 
+def unwrap(lags):
+    """Delays modulo the period, brought within half a period of their circular mean, which is
+    taken in [0, PERIOD): a delay near a whole period does not split between ~0 and ~PERIOD."""
+    lags = np.asarray(lags, dtype=float)
+    ph = float(np.angle(np.mean(np.exp(2j * np.pi * lags / PERIOD))))
+    mean = (ph % (2 * np.pi)) / (2 * np.pi) * PERIOD
+    return mean + (lags - mean + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def phase_lags(t_in, t_out):
+    """For each input edge, the delay to the first output edge after it, modulo the period and
+    unwrapped (unwrap).  An output edge more than 1.1 periods after an input edge is a missing
+    edge (1.1: the DC restore still moves the delay by a few ps a period in the window)."""
+    d = []
+    for x in t_in:
+        later = t_out[t_out > x]
+        if later.size == 0:
+            continue
+        if later[0] - x >= 1.1 * PERIOD:
+            raise BenchError(f"no output edge within 1.1 periods of the input edge at {x:g} s")
+        d.append((later[0] - x) % PERIOD)
+    if len(d) < N_MEAS - 2:
+        raise BenchError(f"only {len(d)} output edges follow the {len(t_in)} input edges")
+    return unwrap(d)
+
+
 def pin_admittance(t, v, i, t0, n_periods):
     """Large-signal input admittance of a pin at the clock's fundamental: Y = I1 / V1, from the
     Fourier components of its voltage and of the current into it over whole periods from t0.
@@ -119,7 +157,7 @@ def pin_admittance(t, v, i, t0, n_periods):
     ii = np.interp(g, t, i)
     e = np.exp(-2j * np.pi * g / PERIOD)
     v1 = np.sum(vv * e)
-    if abs(v1) / g.size < 0.1:
+    if 2 * abs(v1) / g.size < 0.25 * min(SWINGS) / 2:
         raise BenchError(f"the pin's voltage has a fundamental of {2 * abs(v1) / g.size:.3f} V: "
                          "the source does not swing")
     y = np.sum(ii * e) / v1
@@ -148,8 +186,8 @@ def phbuf_case(swing, corner):
         v = p[out]
         o_r = waves.crossings(t, v, vl / 2, "rise", t_from=t0)
         o_f = waves.crossings(t, v, vl / 2, "fall", t_from=t0)
-        d_r = paired_delays(rise_in, o_r)
-        d_f = paired_delays(fall_in, o_f)
+        d_r = phase_lags(rise_in, o_r)
+        phase_lags(fall_in, o_f)           # every falling input edge has its output edge
         res["delay"].append(float(np.mean(d_r)))
         # duty: mean high time over mean period of out
         r_edges = o_r[(o_r > t0) & (o_r < t1)]
@@ -193,18 +231,18 @@ def sampler_cases():
     return cases
 
 
-def sampler_run(corner):
+def sampler_run(corner, c_phbuf):
     vl = corner["vdd_logic"]
     t_to = T_SETTLE + N_SAMPLER * PERIOD
     lines = [f"* outputs bench: sampler\n{spice.header()}\n{spice.netlist()}\n", supplies()]
-    saves = ["i(vdda)", "i(vddd)", "v(am0n)", "i(vmam0)"]
+    saves = ["i(vdda)", "i(vddd)", "v(am0p)", "i(vmam0)"]
     for label, phi, _, _, _ in sampler_cases():
         # B lags A by phi; B one position earlier lags A by phi - 60 degrees
-        lines.append(cml_source(f"a{label}", 1.0, 0.0))
-        lines.append(cml_source(f"b{label}", 1.0, phi / 360.0 * PERIOD))
-        lines.append(cml_source(f"e{label}", 1.0, (phi - 60) / 360.0 * PERIOD))
-        lines.append(f"vma{label} a{label}n am{label}n 0\n")
-        lines.append(f"xs{label} a{label}p am{label}n b{label}p b{label}n e{label}p e{label}n "
+        # each array output also carries two phase buffers (top netlist): their measured load
+        for src, dly in (("a", 0.0), ("b", phi / 360.0 * PERIOD), ("e", (phi - 60) / 360.0 * PERIOD)):
+            lines.append(cml_source(f"{src}{label}", SWING_SMP, dly, 2 * c_phbuf))
+        lines.append(f"vma{label} a{label}p am{label}p 0\n")
+        lines.append(f"xs{label} am{label}p a{label}n b{label}p b{label}n e{label}p e{label}n "
                      f"m0{label} m1{label} vdda vddd 0 sampler\n")
         saves += [f"v(m0{label})", f"v(m1{label})"]
     # The flip-flops' stacked nodes float between off devices at DC, as dynamic nodes do; a
@@ -244,7 +282,7 @@ def sampler_run(corner):
     tw = t[-1]
     power = (waves.supply_power(t, np.full_like(t, corner["vdd"]), p["i(vdda)"], t0, tw)
              + waves.supply_power(t, np.full_like(t, vl), p["i(vddd)"], t0, tw)) / n_all
-    cin = pin_admittance(t, p["v(am0n)"], p["i(vmam0)"], t0, N_SAMPLER)
+    cin = pin_admittance(t, p["v(am0p)"], p["i(vmam0)"], t0, N_SAMPLER)
     return errors, margin_errors, codes, power, cin, n_modes
 
 
@@ -259,10 +297,12 @@ def main():
         res, pw, cin, cin_p, hi_in, lo_in = cases[sw]
         print(f"# phbuf swing {sw:g} V: input {lo_in:.3f} to {hi_in:.3f} V, delays "
               f"{res['delay'][0] * 1e12:.1f} / {res['delay'][1] * 1e12:.1f} ps, duty "
-              f"{res['duty'][0]:.1f} / {res['duty'][1]:.1f} %, power {pw * 1e3:.3f} mW, "
-              f"cin {cin[0] * 1e15:.2f} fF, gin {cin[1] * 1e6:.1f} uS")
-    delays = [d for sw in SWINGS for d in cases[sw][0]["delay"]]
-    nominal = cases[1.0][0]["delay"]
+              f"{res['duty'][0]:.1f} / {res['duty'][1]:.1f} %, swing "
+              f"{min(res['swing']):.1f} %, edge {max(res['edge']) * 1e12:.1f} ps, power "
+              f"{pw * 1e3:.3f} mW, cin inn {cin[0] * 1e15:.2f} / inp {cin_p[0] * 1e15:.2f} fF, "
+              f"gin {cin[1] * 1e6:.1f} / {cin_p[1] * 1e6:.1f} uS")
+    delays = unwrap([d for sw in SWINGS for d in cases[sw][0]["delay"]])
+    nominal = delays[2 * SWINGS.index(SWING_NOM):2 * SWINGS.index(SWING_NOM) + 2]
     out = {
         "phbuf_delay_ps": 1e12 * float(np.mean(nominal)),
         "phbuf_delay_spread_ps": 1e12 * (max(delays) - min(delays)),
@@ -270,11 +310,12 @@ def main():
         "phbuf_swing_pct": min(s for sw in SWINGS for s in cases[sw][0]["swing"]),
         "phbuf_edge_ps": 1e12 * max(e for sw in SWINGS for e in cases[sw][0]["edge"]),
         "phbuf_power_mw": 1e3 * max(cases[sw][1] for sw in SWINGS),
-        "phbuf_cin_ff": 1e15 * max(cases[sw][2][0] for sw in SWINGS),
-        "phbuf_gin_us": 1e6 * max(cases[sw][2][1] for sw in SWINGS),
+        "phbuf_cin_ff": 1e15 * max(max(cases[sw][2][0], cases[sw][3][0]) for sw in SWINGS),
+        "phbuf_gin_us": 1e6 * max(max(cases[sw][2][1], cases[sw][3][1]) for sw in SWINGS),
         "phbuf_cin_inp_ff": 1e15 * max(abs(cases[sw][3][0]) for sw in SWINGS),
     }
-    errors, margin_errors, codes, spower, scin, _ = sampler_run(corner)
+    c_smp = max(cases[SWING_SMP][2][0], cases[SWING_SMP][3][0])
+    errors, margin_errors, codes, spower, scin, _ = sampler_run(corner, c_smp)
     for phi, code in codes.items():
         print(f"# sampler at {phi:+d} deg reads "
               + (f"({code >> 1}, {code & 1})" if code >= 0 else "a toggling code"))
@@ -283,7 +324,7 @@ def main():
         "sampler_margin_errors": margin_errors,
         "sampler_power_mw": 1e3 * spower,
         "sampler_cin_ff": 1e15 * scin[0],
-        "sampler_cin_diff_ff": 1e15 * (scin[0] - cases[1.0][2][0]),
+        "sampler_cin_diff_ff": 1e15 * (scin[0] - c_smp),
     })
     for k, v in out.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")

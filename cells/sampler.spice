@@ -9,9 +9,9 @@
 * 96 and 168 give (1, 1), -120 gives (0, x) and -48 gives (0, 0). The tightest margins are 24
 * deg (26.7 ps, mode -2's mode0) and 36 deg (40 ps, mode -2's mode1 and the 96 deg mode's).
 *
-* Each of the three inputs (an, bn, ben) passes through a copy of phbuf's input stage, so the
-* three CMOS clocks come out with equal delays and each array net sees one phbuf input load;
-* ap, bp and bep are not connected inside. Then, for each bit, a NAND latch (a mutual-exclusion
+* Each of the three inputs (ap, bp, bep) passes through a copy of phbuf's chain, so the three
+* CMOS clocks come out with equal delays and each array net sees one phbuf input load; an, bn
+* and ben are not connected inside. Then, for each bit, a NAND latch (a mutual-exclusion
 * element) decides which of the two clocks rose first: it is symmetric, so its decision point
 * is the equal-time point whatever the corner, with no flip-flop set-up offset in the race. A
 * flip-flop reads the latch's grant a few gate delays after B's edge, when it is settled.
@@ -20,19 +20,31 @@
 *
 * ib: the sampler needs no bias; the diode only terminates the bias block's 20 uA reference.
 
-* Converter: phbuf's input stage and its inverter I2 unchanged, so that I1 sees the same load
-* and the input the same Miller charge (a half-size I2 raised the load by up to 0.7 fF at ff,
-* bench outputs at ff, both ends); a smaller last inverter for two gate loads (~6 fF).
-* out = NOT in (three inversions).
+* Converter: phbuf's chain (cells/phbuf.spice) unchanged up to I5, so that the three clocks keep
+* phbuf's gain at the array's 0.14 to 0.36 V swing at every corner and come out with equal delays
+* (its own replica in each copy), and a small I6 for two gate loads (~6 fF). Six inversions: out
+* is in phase with in, as phbuf's out is with inp. The clocks' high phase is phbuf's: 51 to 57 %
+* of the period (bench outputs); the complement (five inversions, 43 to 49 % high) shortened the
+* window in which a grant stays valid, and the 96 degree mode toggled at ss -40 C (Design failures).
 .subckt sampler_cv in out vddd vss
-xcc b in cap_cmim w=3.5u l=3.5u ; as phbuf: 18 fF, bottom plate on the array net
-xrfb b1 b vss rhigh w=0.5u l=12u ; as phbuf: ~39 kOhm, tau ~0.9 ns
-xn1 b1 b vss vss sg13_lv_nmos w=0.7u l=0.13u ; as phbuf (19 uA at vgs 0.6 V, mos_sg13_lv_nmos_L0.13_tt_27.csv)
-xp1 b1 b vddd vddd sg13_lv_pmos w=1.4u l=0.13u ; as phbuf, Wp/Wn 2.0
-xn2 b2 b1 vss vss sg13_lv_nmos w=1.2u l=0.13u ; as phbuf, so that I1 sees the same load
-xp2 b2 b1 vddd vddd sg13_lv_pmos w=2.64u l=0.13u ; as phbuf
-xn3 out b2 vss vss sg13_lv_nmos w=1u l=0.13u ; two inv_1-sized inputs (~6 fF): 0.38 mA at full drive (381 A/m, mos_sg13_lv_nmos_L0.13_tt_27.csv), ~20 ps edges
-xp3 out b2 vddd vddd sg13_lv_pmos w=2.2u l=0.13u ; Wp/Wn 2.2 as phbuf's I2 and I3
+xmr vb vb vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf: replica of xm1, vb = V*
+xpr vb vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf
+xcc g1 in cap_cmim w=4u l=4u ; as phbuf: 24 fF, bottom plate on the array net
+xrb vb g1 vss rhigh w=0.5u l=12u ; as phbuf: ~39 kOhm, tau ~1 ns
+xm1 d1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf (15 to 27 A/m, mos_sg13_lv_nmos_L0.13_ss_-40.csv, _tt_27.csv)
+xpl1 d1 vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf (27 to 49 A/m, mos_sg13_lv_pmos_L0.5_ss_125.csv, _ff_-40.csv)
+xm2 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf
+xpl2 d2 vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf
+xm3 d3 d2 vss vss sg13_lv_nmos w=1u l=0.13u ; as phbuf
+xpl3 d3 vss vddd vddd sg13_lv_pmos w=0.8u l=0.5u ; as phbuf
+xc4 b4 d3 cap_cmim w=3.5u l=3.5u ; as phbuf: 18 fF
+xrf4 o4 b4 vss rhigh w=0.5u l=12u ; as phbuf: ~39 kOhm, tau ~0.9 ns
+xn4 o4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as phbuf (27.3 A/m at 0.6 V, mos_sg13_lv_nmos_L0.13_tt_27.csv)
+xp4 o4 b4 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ; as phbuf, Wp/Wn 2.3
+xn5 o5 o4 vss vss sg13_lv_nmos w=0.8u l=0.13u ; as phbuf's I5
+xp5 o5 o4 vddd vddd sg13_lv_pmos w=1.8u l=0.13u ; as phbuf's I5, Wp/Wn 2.25
+xn6 out o5 vss vss sg13_lv_nmos w=1u l=0.13u ; two inv_1-sized inputs (~6 fF): 0.38 mA at full drive (381 A/m, mos_sg13_lv_nmos_L0.13_tt_27.csv), ~20 ps edges; fan-out ~1.2 from I5 as phbuf's I6 is
+xp6 out o5 vddd vddd sg13_lv_pmos w=2.2u l=0.13u ; Wp/Wn 2.2 as phbuf's I6
 .ends sampler_cv
 
 * Flip-flop: true single-phase clock (TSPC), positive edge. The kit's sg13g2_dfrbp_1 decides
@@ -56,9 +68,9 @@ xno q qb vss vss sg13_lv_nmos w=0.74u l=0.13u ; as sg13g2_inv_1
 
 .subckt sampler ap an bp bn bep ben mode0 mode1 vdda vddd vss
 * three matched converters: ca, cb, ce are in phase with ap, bp, bep
-xca an ca vddd vss sampler_cv
-xcb bn cb vddd vss sampler_cv
-xce ben ce vddd vss sampler_cv
+xca ap ca vddd vss sampler_cv
+xcb bp cb vddd vss sampler_cv
+xce bep ce vddd vss sampler_cv
 * bit 0: A against B. ga low = A rose first (held until A falls); gb low = B rose first.
 * Each clock drives one NAND input pin A; ca drives two (both latches), cb and ce drive one
 * NAND and one inverter of the same input size (inv_1 = nand2_1 pin: 0.74 n + 1.12 p um).

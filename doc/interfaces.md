@@ -42,7 +42,7 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
 | lpf | vctrl vc1 (vc1 is C1's top plate, which vhold holds with V_CTRL) |
 | vhold | hold hold_sel0 hold_sel1 ib vctrl vc1 v_lo v_hi (hold_sel 00 V_MID, 01 V_A, 10 V_B, 11 V_MID) |
 | wincmp | vctrl v_lo v_hi ib vc_lo vc_hi (vc_lo high while V_CTRL < V_LO, vc_hi high while V_CTRL > V_HI) |
-| sampler | ap an bp bn bep ben mode0 mode1 |
-| phbuf | inp inn out (takes its input from inn alone; inp and vdda are not connected inside) |
+| sampler | ap an bp bn bep ben mode0 mode1 (takes ap, bp, bep; an, bn, ben and vdda are not connected inside) |
+| phbuf | inp inn out (takes its input from inp alone; inn and vdda are not connected inside) |
 
 Where a cell needs a port that this table lacks, its owner adds it here and in the top netlist.

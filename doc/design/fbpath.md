@@ -3,22 +3,24 @@
 First cut, sized from the sizing tables (build/tables/, `make tables`). Every device line in
 cells/ carries its reason and the table line it came from. Figures below name the run that made
 them: bench `fbpath`, corner and temperature, run on 2026-12-20 with `signoff sim
-signoff/tamsel.toml fbpath --corner C [--at temp=-40,125]`, schematic netlists.
+signoff/tamsel.toml fbpath --corner C [--at temp=27]`, schematic netlists, the source at the
+array's real output swing (Bench `fbpath`).
 
 ## For the other groups (read first)
 
-- **Bias (pump group, lead): three 20 uA references for the dividers.** divin and each of the two
-  div2 instances sink their own 20 uA on `ib` (doc/interfaces.md, Bias). The bias block has one
-  output, ib_div; the top netlist wires divin to ib_div and the two div2 to nets ib_div1 and
-  ib_div2 that nothing drives. The bias block needs two more outputs (ib_div1, ib_div2).
-- **cml2cmos needs no bias.** It is AC-coupled and self-biased; its `ib` only terminates the bias
-  block's 20 uA in an NMOS diode (50 uW). ib_c2c can be dropped from the bias block, the
-  interface and the top netlist; until then the port stays.
+- **divin works on the array's real swing (vco group, lead).** The bench now drives it like the
+  array as built: 0.14 V pp a side (and 0.36 V at three frequencies) around vdda - 0.2 V - V_BE,
+  through the array's own follower. Every row is met at tt, ss and ff, -40 and 125 degC, and tt
+  27 degC (Measured, below); no cell changed. The chain needs no more swing than the array's
+  smallest.
+- **Bias: three 20 uA references for the dividers.** divin and each of the two div2 instances sink
+  their own 20 uA on `ib`; the bias block gives ib_div0, ib_div1 and ib_div2 (Tamsel block
+  interfaces, Bias and Ports). cml2cmos takes none (its ib port is gone).
 - **Array load of divin (vco group, lead).** divin loads ph0 and ph15 by 2.3 to 2.9 fF each
-  (divin_cin_ff, all runs below), about one phase buffer's 2.6 to 3.7 fF (outputs group's design notes). The
-  dummies that keep the 30 outputs alike (Tamsel architecture, The array: Symmetry) copy
-  divin's input stage (two 30 fF MIM caps, two rhigh bias resistors, two npn13G2 followers with
-  their 40 uA sinks), or a cap of divin_cin_ff until drawn.
+  (divin_cin_ff, all runs below, at the array's output common mode), about one phase buffer's 2.6 to
+  3.7 fF (outputs group's design notes). The dummies that keep the 30 outputs alike (Tamsel
+  architecture, The array: Symmetry) copy divin's input stage (two 30 fF MIM caps, two rhigh bias
+  resistors, two npn13G2 followers with their 40 uA sinks), or a cap of divin_cin_ff until drawn.
 - **divin does not use phbuf's input devices.** phbuf's input stage makes 1.2 V CMOS (a MIM cap
   into a self-biased inverter); divin must drive HBT CML at vdda levels. It keeps an HBT input
   with the same size of load. If the lead wants the very same devices, divin would become
@@ -45,21 +47,29 @@ level and gives its outputs at it, so the two div2 are one cell.
 
 | node | tt 27 degC, 2.5 V | ss -40 degC, 2.375 V | from |
 |---|---|---|---|
-| array output (divin in) | 0.7 to 1.6 V | 0.28 to 1.38 V | architecture, The array |
-| divin follower bases | vdda - 0.25 V +- 0.42 V | same | 12.5 kOhm x 20 uA |
+| array output (divin in), 0.14 V pp | 1.42 to 1.56 V | 1.23 to 1.37 V | vdda - 0.2 V - V_BE(0.19 mA) +- 0.07 V; ss: in_cm_v |
+| array output (divin in), 0.36 V pp | 1.31 to 1.67 V | 1.12 to 1.48 V | same, +- 0.18 V |
+| divin follower bases | vdda - 0.25 V +- 0.06 to 0.16 V | same | 12.5 kOhm x 20 uA; ~90 % of the swing |
 | divin pair tail | ~0.7 V | ~0.43 V | two V_BE below vbb (npn_ss_-40.csv) |
 | div2 latch emitters | 1.68 V | 1.45 V | vdda - V_BE(0.24 mA) |
 | div2 clock pair tail | ~0.88 V | ~0.55 V | clock high - V_BE |
 
 ## Blocks
 
-**divin.** The array's common mode (vdda - V_BE - swing/2) is ~0.83 V at ss, -40 degC, less than
-one V_BE: a DC-coupled npn13G2 pair has no tail there (doc/failures.md, fbpath). 30 fF MIM caps
-carry the swing onto npn13G2 followers (40 uA) whose bases sit at vbb = vdda - 0.25 V through
-50 kOhm rhigh resistors (high-pass at 96 MHz); the followers drive a pair (0.2 mA, 1.5 kOhm
-rppd loads, 0.3 V swing) and output followers (0.1 mA) at the chain's level. The followers keep
-the array's load at ~2.6 fF; the first cut, 150 fF onto the pair's bases, loaded it with 13.3 fF.
-The base may rise 0.17 V above its collector (vbb + 0.42 V - vdda), harmless for an HBT.
+**divin.** The plan's array output (0.9 to 1.1 V a side) had its common mode at vdda - V_BE -
+swing/2, ~0.83 V at ss, -40 degC, less than one V_BE: a DC-coupled npn13G2 pair has no tail there
+(doc/failures.md, fbpath). The array as built swings far less (0.14 to 0.36 V pp a side) around
+vdda - 0.2 V - V_BE, 1.30 V at ss -40 degC in the bench (in_cm_v); the AC coupling stays: it keeps
+divin's levels independent of the array's common mode, which moves ~0.4 V over the corners and
+temperature, and its load on the array is that of a phase buffer. With 0.14 V pp a side (0.28 V pp
+differential, ~0.25 V at the pair's bases after the cap divider) the pair still switches fully
+(Measured: margin on the swing). 30 fF MIM caps carry the swing onto npn13G2 followers (40 uA) whose
+bases sit at vbb = vdda - 0.25 V through 50 kOhm rhigh resistors (high-pass at 96 MHz); the
+followers drive a pair (0.2 mA, 1.5 kOhm rppd loads, 0.3 V swing) and output followers (0.1 mA) at
+the chain's level. The followers keep the array's load at ~2.6 fF; the first cut, 150 fF onto the
+pair's bases, loaded it with 13.3 fF. At the array's largest swing a follower's base peaks at vbb +
+0.16 V = vdda - 0.09 V, below its collector (the plan's 0.9 V would have put it 0.17 V above,
+harmless for an HBT).
 
 **div2.** Master-slave HBT CML: each latch a clock pair under a track pair and a cross-coupled
 hold pair, 0.24 mA tails (12 x the 20 uA unit), 1.25 kOhm rppd loads (0.3 V swing, hold loop
@@ -87,10 +97,20 @@ most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt (doc/failures.md
 
 ## Bench `fbpath` (benches/fbpath.py)
 
-- Source, until the array exists: a collector-level sine each side (vdda to vdda - 0.9 V, the low
-  end of the architecture's 0.9 to 1.1 V swing) into an npn13G2 follower with a 0.4 mA sink and
-  35 fF; at divin: common mode vdda - V_BE - 0.45 V (1.18 V at tt), peak slope 7.1 V/ns at
-  2.5 GHz, fall slew ~10 V/ns.
+- Source: the array's output stage as built (cells/abuf.spice; vco group's design notes, For the
+  other groups). The array's outputs swing only 0.14 to 0.36 V peak to peak a side (0.28 to
+  0.72 V differential), nearly sinusoidal at 2.5 GHz, around vdda - 0.2 V - V_BE, not the plan's
+  0.9 to 1.1 V; a larger drive would hide a divider that fails on the real one. Each side is a
+  sine on a load node centred 0.2 V below vdda into an npn13G2 follower with the array's 0.19 mA
+  sink (0.6 of its 0.3 mA tail) and 10 fF of output wire, so the common mode at divin is the
+  run's own vdda - 0.2 V - V_BE: 1.30 V (ss -40 degC) to 1.72 V (ff 125 degC) (in_cm_v). The rows
+  are measured at the smallest swing, 0.14 V pp a side (band 0, ss -40 degC, in the array
+  bench); the bench checks that divin's input really swings that (in_swing_pp_v, within 15 %, or
+  it fails). 1.5, 2.5 and 4.5 GHz run again at the largest, 0.36 V (hi_fail_count; no row).
+  (Until 2026-12-20 the source swung 0.9 V a side at vdda - V_BE - 0.45 V, the plan's level.)
+  The array's own ss runs (build/signoff/tamsel.sim.array, bands 0 and 15 at V_CTRL 1.187 V,
+  read 2026-12-20) put ph0 at 1.39 to 1.54 V common mode, 0.01 to 0.15 V above this source,
+  with 0.16 to 0.33 V pp: divin is AC-coupled, so the common mode does not reach its pair.
 - The whole chain, divin -> div2 -> div2 -> cml2cmos -> div4 (5 fF wire on each CML net, 20 fF on
   fb), at each of 1.5, 2, 2.5, 3, 3.75, 4.5, 5 and 6 GHz, one transistor run each: a frequency
   divides when five whole output periods after the reset are each 16 input periods (+-0.25).
@@ -100,33 +120,61 @@ most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt (doc/failures.md
   PFDs side by side (aligned, ref 200 ps ahead, ref 200 ps behind; 5 fF on up and dn).
 - 100 steps a cycle, and each chain run halted on a ramp node short of its tstop: the kit's
   npn13G2 stops some ngspice runs otherwise (doc/failures.md, fbpath). Cost at each corner and
-  temperature: 10 runs, 125 300 points, 3.5 to 4.2 ms a point (~8 minutes on one core).
+  temperature: 13 runs, 162 560 points, 2.9 to 3.5 ms a point (~9 minutes on one core).
 
-## Measured (bench fbpath, schematic, 2026-12-20)
+## Measured (bench fbpath, schematic, 2026-12-20, at the array's real swing)
 
-Runs: build/signoff/fbpath_ssff (ss and ff at -40 and 125 degC, `--corner ss,ff --at
-temp=-40,125`), build/signoff/fbpath_tt2 (tt at -40 and 125 degC), build/signoff/fbpath_tt27 (tt
-at 27 degC). All rows of signoff/fbpath.toml are met on the schematic in every one of them.
+Runs: `signoff sim signoff/tamsel.toml fbpath --corner C`, 2026-12-20, for C = tt, ss and ff
+(each at -40 and 125 degC; build/signoff/fbpath_rs_tt, fbpath_rs_ss, fbpath_rs_ff), and
+`--corner tt --at temp=27` (build/signoff/fbpath_rs_tt27), all with the source at 0.14 V pp a
+side. All rows of signoff/fbpath.toml are met on the schematic in every one of them; no cell
+was changed for the smaller swing.
 
 | figure | tt -40 | tt 27 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | row |
 |---|---|---|---|---|---|---|---|---|
-| ratio_2g5 | 16.000 | 15.998 | 15.999 | 15.999 | 15.998 | 16.000 | 16.000 | 15.99 to 16.01 |
+| in_swing_pp_v | 0.140 | 0.140 | 0.139 | 0.140 | 0.140 | 0.140 | 0.139 |  |
+| in_cm_v | 1.43 | 1.49 | 1.59 | 1.30 | 1.45 | 1.56 | 1.72 |  |
+| ratio_2g5 | 15.999 | 15.998 | 15.999 | 16.001 | 15.998 | 15.999 | 16.000 | 15.99 to 16.01 |
 | fmax_ghz (listed) | 6 | 6 | 6 | 5 | 6 | 6 | 6 | >= 4.5 |
 | fmin_ghz (listed) | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | <= 1.5 |
-| fail_count (of 8) | 0 | 0 | 0 | 1 (6 GHz) | 0 | 0 | 0 | |
-| div_power_mw | 4.91 | 4.98 | 5.07 | 4.40 | 4.62 | 5.46 | 5.55 | <= 6 at tt |
-| c2c_power_mw | 0.106 | 0.110 | 0.120 | 0.093 | 0.098 | 0.132 | 0.160 | <= 0.5 at tt |
-| div4_power_mw | 0.067 | 0.067 | 0.068 | 0.059 | 0.059 | 0.076 | 0.080 | |
-| divin_cin_ff | 2.47 | 2.54 | 2.65 | 2.67 | 2.90 | 2.31 | 2.46 | |
+| fail_count (of 8) | 0 | 0 | 0 | 1 (6 GHz) | 0 | 0 | 0 |  |
+| hi_fail_count (of 3, 0.36 V) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| div_power_mw | 4.86 | 4.94 | 5.04 | 4.35 | 4.59 | 5.41 | 5.51 | <= 6 at tt |
+| c2c_power_mw | 0.056 | 0.060 | 0.070 | 0.045 | 0.050 | 0.080 | 0.107 | <= 0.5 at tt |
+| div4_power_mw | 0.067 | 0.067 | 0.068 | 0.059 | 0.059 | 0.076 | 0.080 |  |
+| divin_cin_ff | 2.47 | 2.54 | 2.65 | 2.67 | 2.90 | 2.31 | 2.46 |  |
 | pfd_reset_ps | 381 | 386 | 399 | 529 | 544 | 280 | 302 | 150 to 700 |
-| pfd_lead_ps | 206.7 | 206.8 | 207.0 | 208.9 | 208.8 | 205.0 | 205.6 | |
-| pfd_lag_ps | 201.5 | 201.5 | 201.2 | 202.5 | 201.8 | 200.8 | 200.7 | |
+| pfd_lead_ps | 206.7 | 206.8 | 207.0 | 208.9 | 208.8 | 205.0 | 205.6 |  |
+| pfd_lag_ps | 201.5 | 201.5 | 201.2 | 202.5 | 201.8 | 200.8 | 200.7 |  |
 | pfd_gain_err_pct | 3.3 | 3.4 | 3.5 | 4.4 | 4.4 | 2.5 | 2.8 | <= 10 |
 
+Against the earlier runs at the plan's 0.9 V swing (same divin, div2, div4 and pfd): every figure
+within 1.2 %, fail_count the same (ss -40 degC: 6 GHz only), except c2c_power_mw, which lost
+cml2cmos's 20 uA reference diode (50 uW) with its ib port in the interfaces change. divin's smaller
+drive costs nothing in frequency: the CMOS side still sets fmax at ss -40 degC (5 GHz listed, 6 GHz
+not; in that run's 6 GHz point c3p - c3n still crosses every 4 input periods, out gives no edge),
+and the second div2's swing (c3p - c3n, 0.32 to 0.37 V peak at 2.5 and 4.5 GHz, tt and ss) is within
+0.01 V of the one it gave on the 0.9 V drive (build/signoff/fbpath_tt2 and fbpath_ssff, saved c3p
+and c3n). At 0.36 V pp (1.5, 2.5, 4.5 GHz) every corner divides too (hi_fail_count 0).
+
+Margin on the swing (plain ngspice, the ss run's 4.5 GHz chain deck with the source's amplitude
+cut and divin's outputs saved; build/scratch/fbpath2/margin, 2026-12-20): divin's output,
+c1p - c1n peak, and whether the chain divides by 16.
+
+| input, V pp a side | ss -40 degC | ss 125 degC |
+|---|---|---|
+| 0.14 (the array's smallest) | 0.28 V, divides | 0.27 V, divides |
+| 0.07 | 0.23 V, divides | 0.18 V, divides |
+| 0.035 | 0.14 V, divides | 0.09 V, divides |
+
+divin's pair is fully switched at the array's smallest swing (0.27 to 0.28 V of its 0.3 V), and the
+chain still divides at a quarter of it: at least 12 dB of margin on the swing at 4.5 GHz (lower
+swings not run).
+
 The power rows bind at tt only (the architecture's budgets are at tt); at ff the dividers draw up
-to 5.55 mW, still under 6. At tt -40 degC the PFD gives 206.7 ps for a 200 ps lead and 201.5 ps for a 200 ps lag: a
-gain ~2 % high and a ~2.6 ps offset toward up. Where they come from (the nand2's unequal inputs
-are a guess) is not traced yet.
+to 5.51 mW, still under 6. At tt -40 degC the PFD gives 206.7 ps for a 200 ps lead and 201.5 ps
+for a 200 ps lag: a gain ~2 % high and a ~2.6 ps offset toward up. Where they come from (the
+nand2's unequal inputs are a guess) is not traced yet.
 
 ## Case 5 of the second review (the divider at the band search's frequencies)
 
@@ -134,14 +182,18 @@ The chain is now benched on transistors at the frequencies the search applies an
 every corner and both temperature ends, and bound by row fbpath_fmax (fmax_ghz >= 4.5 GHz: the
 top band at V_MID, taken as 1.5 x 2.5 GHz = 3.75 GHz until the vco group measures it, plus 20 %
 for the drawn divider) and fbpath_fmin (<= 1.5 GHz, below the bottom band at V_MID, ~1.76 GHz).
-Highest frequency the search can apply, by corner: 3.75 GHz at tt, ss and ff alike, an estimate
-(the array does not exist yet); the vco group's array bench replaces it with the top band's
-measured frequency at V_MID at each corner and temperature, and this row's bound follows.
+Highest frequency the search can apply, by corner: 3.75 GHz at tt, ss and ff alike, an estimate;
+the vco group's array bench replaces it with the top band's measured frequency at V_MID at each
+corner and temperature, and this row's bound follows. Since 2026-12-20 the chain is driven at the
+array's smallest real output swing (0.14 V pp a side), and meets fmax_ghz >= 4.5 GHz there at
+every corner and both temperature ends (5 GHz at ss -40 degC, 6 GHz elsewhere).
 
 ## Open
 
-- The array's real outputs replace the bench's source once the array exists; the row bounds
-  follow the measured top and bottom bands.
+- The bench drives divin from a copy of the array's output stage at the array's measured swing,
+  not from cells/array.spice itself (a whole-array transient per listed frequency would cost
+  far more); if the array's swing or common mode changes, SWING, SWING_HI and V_LOAD follow.
+  The row bounds follow the measured top and bottom bands.
 - Jitter of the dividers and the PFD (budget 0.5 ps with the phase buffers) is not measured yet
   (.noise at the cycle's bias points, for the model).
 - Nothing is drawn; the 20 % margin of fbpath_fmax stands for the divider's own wiring.

@@ -2,97 +2,115 @@
 
 ## For the other groups (read first)
 
-- **Bias: phbuf needs none.** phbuf is AC-coupled and self-biased (below): it has no tail and
-  no use for vbn_ph. The bias block's ninth output (xo9) and its diode (xdph) can go, and with
-  them vbn_ph from the bias block's ports and from phbuf's (20 uA and 50 uW saved). Until
-  doc/interfaces.md and the top netlist drop it, phbuf keeps its vbn port and leaves it
-  unconnected inside (no load, no current): a bias block that still drives vbn_ph into its own
-  diode does no harm.
-- **Bias: the sampler needs none either.** Its ib port only terminates the bias block's 20 uA
-  in an hv NMOS diode at ~1.25 V (as doc/interfaces.md, Bias, says a consumer does), so the
-  bias block's output device stays in its range; ib_smp can go with vbn_ph.
-- **Input load of one phbuf: 2.6 to 3.7 fF** (input capacitance at 2.5 GHz, Im(I1/V1)/omega of
-  the pin's current and voltage; see the table below for each corner; bench outputs,
-  2026-12-20). Only inn is loaded; inp is not connected inside (0 fF). In the top netlist every
-  array output is the inn of exactly one phase buffer, so each array output carries one such
-  load. Beside the capacitance the input has 34 to 77 uS at 2.5 GHz (the DC restore's phase lag),
-  negligible against a follower's ~65 Ohm.
-- **Divider input stage (divin copies the input stage).** phbuf's input stage is: a cap_cmim
-  3.5 x 3.5 um (bottom plate on the array net) onto node b; an inverter sg13_lv_nmos 0.7/0.13 +
-  sg13_lv_pmos 1.4/0.13 on b; an rhigh 0.5 x 12 um from that inverter's output back to b. A
-  divin that is not this stage should still put the same load on its array output.
-- **Sampler loads.** The sampler's three converters are phbuf's input stage on an, bn and ben:
-  each of these three nets carries one more phbuf input load (the bench prints the difference,
-  sampler_cin_diff_ff: 0.02 to 0.13 fF below phbuf's); ap, bp and bep carry none. Dummies that
-  copy it on the other outputs are phbuf input stages.
-- **Sampler wiring (top netlist).** ap/an = ring A's output; bp/bn = the output of the adjacent
-  ring B that rises 24 degrees after ap in mode -2; bep/ben = ring B's output one position
-  (60 degrees) earlier. With ph0 as A: **bp = ph2, bn = ph17, bep = ph27, ben = ph12**. The
-  first top netlist takes ph6/ph21 and ph1/ph16, which are ring 3's outputs (72 and 12 degrees
-  after ph0 in mode -2): that reads (1, 1) in mode -2 and also in the 168 degree mode.
-- **When to read the sampler.** Its inputs' DC restore settles in ~4 ns after the array starts
-  oscillating; the bench reads right verdicts from 4 ns on. The logic should read mode[1:0] one
-  logic clock (12.8 ns) or more after releasing the last ring.
+- **The buffers are redesigned for the array as built** (0.14 to 0.36 V pp a side, Tamsel VCO
+  design notes, For the other groups). Figures below: `signoff sim outputs --corner C`,
+  2026-12-20, schematic, with the changed bench (sinusoidal sources at those swings).
+- **phbuf now takes inp, not inn.** It is single-ended on inp; inn and vdda are not connected
+  inside (Tamsel block interfaces, cell table, now says so). In the top netlist every array
+  output is the inp of exactly one phase buffer (phbuf k takes ph k, phbuf k+15 takes ph k+15),
+  so each array output still carries one buffer input, now on the other buffer of its pair.
+- **Input load of one phbuf: 1.85 to 2.38 fF** (phbuf_cin_ff, Im(I1/V1)/omega at 2.5 GHz over
+  whole periods; table below), with 23 to 38 uS beside it: less than the ~5 fF the array's
+  followers were sized for.
+- **Bias: none from the bias block.** Each buffer (and each sampler converter) makes its own
+  first-gate bias with a replica stage (~10 uA at tt). vbn_ph and ib_smp stay unneeded.
+- **Power: 0.23 to 0.40 mW a buffer** at 2.5 GHz into 30 fF (was 0.21 to 0.31 mW on the plan's
+  swing): 0.327 mW at tt -40 C, 0.305 at tt 125 C, 9.2 to 9.8 mW for the thirty at tt, inside
+  the architecture's 12 mW (tt 27 C not run). The ff -40 C figure (0.398 mW) is at the 0.4 mW bound.
+- **Delay 232 to 398 ps** (ff -40 C to ss 125 C): about one period at ss 125 C. It is not bound
+  (the phase spacing is specified at the array outputs) and moves all thirty phases together.
+- **Divider input (fbpath).** phbuf's input stage is now a 24 fF MIM onto the gate of an lv NMOS
+  biased from a replica (cells/phbuf.spice, xcc, xrb, xm1): ~2 fF on the array net. A divin that
+  is not this stage should still put about this load on its array output.
+- **Sampler loads moved to ap, bp, bep** (ph0, ph2, ph27 in the top netlist), 1.85 to 2.35 fF
+  each, the same as one phbuf input (sampler_cin_diff_ff within 0.001 fF); an, bn, ben are not
+  connected. The top netlist's wiring (bp = ph2, bn = ph17, bep = ph27, ben = ph12) is unchanged.
+- **When to read the sampler.** The converters' DC-coupled gain after the input's DC restore
+  (time constant ~1.2 ns) turns a start off-centre into a slow drift: in the first ss run of
+  the changed bench (signoff sim outputs --corner ss, 2026-12-20, sources started at their phase
+  rather than at their mean) the -48 and -120 degree modes read (1, 0) at ss 125 C, and a rerun
+  of that deck showed two converters still ~0.2 V off at their third stage 5 ns after the start. Read mode[1:0] one logic clock (12.8 ns) or more after releasing
+  the last ring (as before; now needed), and the check's repeat after lock is safe.
 - **Standard cells.** The sampler uses sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_dlygate4sd1_1
   (a bench that includes the sampler must list them, as signoff/outputs.toml does).
-- **With the array stopped** (tails off, outputs static) each phase buffer's first inverter
-  sits at its switching point: ~70 uA at tt, ~150 uA at ff -40 C from vddd a buffer (scratch
-  .op), ~2 to 4.5 mA for the thirty. Only during the mode preset.
+- **With the array stopped** the chains sit at their bias: not re-measured since the change
+  (each NMOS stage keeps its load current, 8 to 40 uA, and I4 sits at its switching point).
 
 ## phbuf
 
-### Why AC coupling
-The array's outputs swing 0.9 to 1.1 V a side around vdd - V_BE - swing/2: V_BE at 0.4 mA is
-0.735 V (ff 125 C) to 0.90 V (ss -40 C) (npn_ff_125.csv, npn_ss_-40.csv), so the input's high
-level runs from 1.47 V (ss -40 C) to 1.89 V (ff 125 C) and its low level from 0.38 to 0.99 V.
-The first cut was the planned one: an lv NMOS pair on a vbn tail, PMOS diode loads, PMOS and
-NMOS mirrors into a push-pull node and inverters. Its tail node rides at the input's high level
-less V_GS, so the pair's drains must sit above ~0.65 V at ff 125 C, while the 1.2 V PMOS loads
-drop up to 0.9 V at ss: no headroom at ss, and three mirror nodes each slewing at tail current
-over ~5 fF. It took 190 to 240 ps at tt and never swung at ss (doc/failures.md). A DC-free input
-removes the common mode altogether, and an inverter gives the gain that a 6 V/ns edge needs.
+### What changed, and why (2026-12-20)
+The first buffer (a 18 fF MIM onto an inverter held at its switching point, then two inverters)
+was designed for 0.9 to 1.1 V a side. On the array's 0.14 to 0.36 V it did not switch when cold:
+the array bench read 0.55 V pp out and 42 % duty error at tt -40 C, and the changed outputs bench
+0.06 to 0.58 V at tt -40 C with 0.14 V in (scratch run). An inverter at its switching point has
+both devices just above threshold: at ss -40 C (1.14 V against 0.49 + 0.52 V) their fT is 11
+and 5 GHz at 0.57 V (mos_sg13_lv_*_L0.13_ss_-40.csv), and scratch runs read ~1x a stage at 2.5
+GHz (0.12 V pp in, 0.08 to 0.19 V pp out). The brief's differential version (a self-biased
+inverter on each side, the two combined by a cross-coupled pair) stuck in one state for the same
+reason: the halves had too little gain to flip even a weak pair (Design failures, outputs).
+
+An lv NMOS at ~20 A/m, well above threshold, has fT ~20 to 25 GHz at those corners
+(mos_sg13_lv_nmos_L0.13_ss_-40.csv, _tt_27.csv). So the new buffer amplifies
+first with three NMOS common-source stages and only then goes to CMOS, through the old buffer's
+AC-coupled self-biased inverter, which now gets 0.6 to 0.9 V pp instead of 0.1.
 
 ### Circuit (cells/phbuf.spice)
-inn -> 18 fF MIM -> node b -> I1 (0.7/1.4) -> I2 (1.2/2.64) -> I3 (2.5/5.5) -> out (30 fF).
-An rhigh of ~39 kOhm from I1's output back to b holds b at I1's switching point: a high-pass
-at ~180 MHz (tau ~0.9 ns). Three inversions: out = NOT inn, in phase with inp. inp, vbn and vdda
-are not connected. Sizes and the table lines behind them are beside each device; in short:
-- I1: 27.3 A/m (NMOS) and 11.5 A/m (PMOS) at 0.6 V (mos_sg13_lv_*_L0.13_tt_27.csv) put the trip
-  just under mid-rail at Wp/Wn 2.0. Its size is set by ss -40 C, where vdd_logic (1.14 V) is
-  barely the sum of the two thresholds (0.49 + 0.52 V): at 0.5/1.1 um the duty cycle was 60 %
-  and a 25 % weaker PMOS collapsed the output; at 0.7/1.4 um +-20 % of Wp/Wn moves it -5 to +4 %.
-- I2, I3: fan-out ~2 a stage, because the FO4 delay at ss is 81 to 94 ps (inv_ss_*.csv) and a
-  full swing must fit in the 200 ps half period. I3 gives ~0.95 mA at full drive (381 A/m at
-  1.2 V) into 30 fF and its own ~5 fF.
-- MIM: 18 fF against ~4 fF at b passes ~0.8 of the input swing to b.
-- rhigh at its narrowest and only 12 um long: a 60 um one (~195 kOhm) put ~3 fF on each end and
-  slowed I1 by ~25 ps.
-Single-ended on purpose: each buffer uses one side and its partner buffer the other side of the
-same pair, so the thirty rising edges come from the thirty nets alike. A cross-coupled keeper
-between two halves was tried: it slowed both (latch fight) and oscillated at idle.
+inp -> 24 fF MIM -> g1 -> three NMOS common-source stages (0.5, 0.5, 1.0 um; loads: PMOS 0.28,
+0.28, 0.8 / 0.5 um, gates on vss) -> 18 fF MIM -> self-biased inverter I4 (0.6/1.4, 39 kOhm
+rhigh feedback) -> I5 (0.8/1.8) -> I6 (1.6/3.5) -> out (30 fF). Six inversions: out in phase with
+inp. Sizes and the table lines behind them are beside each device; in short:
+- **Loads.** A PMOS with its gate on vss at |Vds| ~0.4 V carries 27 A/m at ss 125 C, 35 at tt, 49
+  at ff -40 C (mos_sg13_lv_pmos_L0.5_*.csv): the stages' currents move ~1.8x over the corners.
+  rhigh loads moved them 3.2x (rhigh itself spans 2.4x from wcs -40 C to bcs 125 C, scratch .op),
+  which left too little gain at ss and 0.6 mW at ff 125 C.
+- **DC.** All stages run at one current density, so each drain sits at V*, the voltage at which
+  an NMOS with gate = drain carries its load's current (0.63 V at ss 125 C to 0.73 V at ss -40 C).
+  A replica (xmr, xpr) makes V* and holds g1 there through a 39 kOhm rhigh (tau ~1.2 ns with the
+  24 fF); each later gate is the previous drain, already at V*. The third stage has ~1.5x the
+  current density and sits higher; it is AC-coupled on.
+- **Gain.** ~2.3 a stage at 2.5 GHz (0.13 V pp at g1, ~0.3 at d1, ~0.75 at d2, 0.7 to 0.9 at d3,
+  scratch runs at ss -40 C); the third stage is twice as wide to drive the MIM.
+- **I4 to I6** as the old buffer's chain, a little smaller (its 0.7/1.4, 1.2/2.64, 2.5/5.5 put
+  ff -40 C at 0.42 mW): fan-out ~1.3 and ~2.1, below the FO4 of 81 to 94 ps at ss (inv_ss_*.csv).
+- **Single-ended, on purpose.** A second chain on inn, combined with the first, would set the
+  duty by the differential crossing, but it doubles the front end: ~0.15 mW more at ff, and
+  ff -40 C is already at 0.398 mW. The self-bias of I4 centres the decision on the mean of the
+  sinusoid, which for a balanced pair is its differential crossing; the residual duty error is
+  1.3 to 7.1 % (table).
 
-### Measured (bench outputs, signoff sim, 2026-12-20; schematic; 30 fF; 6 V/ns edges)
-Each row: worst over input swings 0.9, 1.0 and 1.1 V, except the delay (1.0 V).
+Tried on the way (scratch runs; Design failures, outputs): NMOS pairs with rhigh loads and tails (gain
+~1.6 a stage for 50 uA); DC coupling of the last NMOS stage into the inverters (duty 58 to 68 %);
+a DCVSL converter (stuck, or too slow at ss -40 C); a fourth NMOS stage on inn instead of the MIM
+(d4's rise too slow to drive the MIM).
+
+### Measured (signoff sim outputs --corner tt, ss, ff, 2026-12-20; schematic; 30 fF)
+Each row: worst over input swings 0.14, 0.25 and 0.36 V pp, except the delay (0.25 V). Delays
+are modulo the period (see Bench); at ss 125 C the six delays straddle 400 ps.
 
 | corner | delay ps | spread in run ps | duty err % | swing % | 20-80 % edge ps | power mW | Cin fF |
 |---|---|---|---|---|---|---|---|
-| tt 27 C | 153.8 | 2.2 | 0.23 | 99.9 | 39.0 | 0.255 | 2.83 |
-| tt -40 C | 156.5 | 2.8 | 0.47 | 99.8 | 36.6 | 0.254 | 2.82 |
-| tt 125 C | 149.3 | 1.6 | 0.47 | 100.1 | 42.3 | 0.260 | 2.89 |
-| ss -40 C | 206.8 | 6.5 | 0.43 | 101.4 | 53.2 | 0.213 | 2.64 |
-| ss 125 C | 198.6 | 3.2 | 0.14 | 101.2 | 57.1 | 0.215 | 2.56 |
-| ff -40 C | 113.8 | 1.0 | 0.65 | 99.9 | 27.9 | 0.291 | 3.35 |
-| ff 125 C | 106.6 | 1.2 | 0.89 | 99.9 | 33.5 | 0.308 | 3.66 |
+| tt -40 C | 297.1 | 6.2 | 3.47 | 99.4 | 48.5 | 0.327 | 2.20 |
+| tt 125 C | 322.5 | 3.4 | 2.50 | 99.3 | 57.0 | 0.305 | 2.04 |
+| ss -40 C | 377.1 | 6.7 | 7.08 | 99.8 | 65.7 | 0.261 | 2.05 |
+| ss 125 C | 398.3 | 9.7 | 5.59 | 92.6 | 79.2 | 0.234 | 1.87 |
+| ff -40 C | 231.5 | 11.7 | 2.14 | 99.8 | 37.3 | 0.398 | 2.38 |
+| ff 125 C | 255.4 | 11.9 | 1.29 | 99.3 | 45.8 | 0.378 | 2.24 |
 
-Delay spread over the corners: 106.6 ps (ff 125 C) to 206.8 ps (ss -40 C), 100 ps. The delay is not bound (the phase spacing is
-specified at the array outputs); the thirty buffers are alike, so it moves all phases together.
+The rows hold at every corner and both ends, with thin margins at two: power at ff -40 C (0.398
+against 0.4 mW) and swing at ss 125 C (92.6 against 90 %, at 0.14 V in; 95 % at 0.25 and 0.36 V).
+Delay over the corners: 232 ps (ff -40 C) to 398 ps (ss 125 C).
 
 ### Open
-- Jitter: not yet estimated (.noise of I1 at its switching point and the edge rates give it; the
-  budget for dividers and phase buffers is 0.5 ps).
-- Mismatch of the thirty delays (the pickers see it, the dnl row does not): not yet run.
-- Layout: the MIM's bottom plate faces inn; its substrate capacitance (~0.2 fF) and the wire
-  add to the load once drawn.
+- **Margins.** ff -40 C power and ss 125 C swing (above) leave nothing for layout parasitics or
+  mismatch. A constant-current bias for the NMOS stages (a reference from vdda through rhigh into
+  an NMOS diode, mirrored) would take ~40 uW out at ff and put it back at ss; not done.
+- **Mismatch.** The three stages are DC-coupled with a DC gain of ~3 to 7 each, set by matching
+  to the replica: an offset of a few mV at g1 moves d3 by ~0.1 V and the duty through I4's
+  centring only partly. No Monte Carlo run yet.
+- **Duty error** 1.3 to 7.1 % (ss -40 C worst); no row binds it. The pickers see it.
+- **Differential input** (the brief's advice): not done, for power (above).
+- Jitter: not yet estimated (.noise of the three stages and I4; budget 0.5 ps with the dividers).
+- Layout: the MIMs' bottom plates face inp and d3; their substrate capacitance adds to the load.
 
 ## sampler
 
@@ -109,47 +127,60 @@ phi - 60 in (0, 180).
 | -48 | 0 (53 ps) | 0 | wrong mode |
 
 ### Circuit (cells/sampler.spice)
-Three converters (phbuf's input stage and I2, a small I3) on an, bn, ben make CMOS clocks with
-equal delays. For each bit a NAND latch (mutual-exclusion element) takes the two clocks: the one
-that rises first holds its grant until it falls. The race is symmetric, so the decision point
-is the equal-time point at every corner (no set-up offset in it). A flip-flop reads the A grant
-~145 ps (tt) after B's edge, through two inv_1 and a dlygate4sd1: after a 24 degree race's grant
-has settled (~55 ps at tt, ~100 ps at ss 125 C) and before A's fall takes it away.
+Three converters make CMOS clocks with equal delays from ap, bp and bep. Since 2026-12-20 each is
+phbuf's chain up to I5 (replica, three NMOS stages, MIM, self-biased I4, I5) and a small I6 for
+the two gate loads: the old converter (the old buffer's input stage) does not switch on the
+array's real swing. Six inversions, so each converter takes the p side (the old one, three
+inversions, took an, bn, ben). The clocks are high 51 to 57 % of the period, as phbuf's output;
+a five-inversion converter on an, bn, ben gave the complement (43 to 49 % high), A's grant ended
+before the flip-flop read it, and the 96 degree mode toggled at ss -40 C (Design failures, outputs).
+For each bit a NAND latch (mutual-exclusion element) takes the two clocks: the one that rises
+first holds its grant until it falls. The race is symmetric, so the decision point is the
+equal-time point at every corner (no set-up offset in it). A flip-flop reads the A grant ~145
+ps (tt) after B's edge, through two inv_1 and a dlygate4sd1: after a 24 degree race's grant has
+settled (~55 ps at tt, ~100 ps at ss 125 C) and before A's fall takes it away.
 The flip-flop is a TSPC (true single-phase clock) of nine lv devices and an output inverter.
 The kit's sg13g2_dfrbp_1 decides ~95 ps (tt) to ~170 ps (ss 125 C) before its clock edge
 (scratch set-up sweep), as long as the grant stays valid at ss, and missed the race
 (doc/failures.md).
 
-### Measured (bench outputs, same runs)
+### Measured (signoff sim outputs, the same runs; every source at 0.14 V pp, the least swing)
 
 | corner | errors (5 modes) | margin errors (+-8 deg) | power mW | Cin fF | Cin less phbuf's fF |
 |---|---|---|---|---|---|
-| tt 27 C | 0 | 0 | 0.803 | 2.71 | -0.11 |
-| tt -40 C | 0 | 0 | 0.799 | 2.71 | -0.10 |
-| tt 125 C | 0 | 0 | 0.822 | 2.76 | -0.12 |
-| ss -40 C | 0 | 0 | 0.662 | 2.61 | -0.02 |
-| ss 125 C | 0 | 0 | 0.675 | 2.50 | -0.06 |
-| ff -40 C | 0 | 0 | 0.943 | 3.28 | -0.06 |
-| ff 125 C | 0 | 0 | 1.002 | 3.55 | -0.10 |
+| tt -40 C | 0 | 0 | 1.061 | 2.16 | -0.000 |
+| tt 125 C | 0 | 0 | 1.003 | 2.03 | -0.000 |
+| ss -40 C | 0 | 0 | 0.846 | 2.00 | -0.001 |
+| ss 125 C | 0 | 0 | 0.784 | 1.85 | -0.000 |
+| ff -40 C | 0 | 0 | 1.318 | 2.35 | -0.000 |
+| ff 125 C | 0 | 0 | 1.269 | 2.24 | 0.000 |
 
 The five modes read: 24 -> (1, 0); 96 -> (1, 1); 168 -> (0, 1); -120 -> (0, 0); -48 -> (0, 0)
-at every corner and temperature run.
+at every corner and temperature run, as before the change.
 
 ### Open
-- Power: 0.66 to 1.0 mW, of which ~0.25 mW the three converters and ~0.45 mW the latches,
-  delay and flip-flops clocked at 2.5 GHz (scratch split at tt). The architecture lumps the
-  sampler with the pump, filter, comparators and shifters at 2 mW. A sampler enable from the
-  logic (a port) would stop it outside the mode check.
+- Power: 0.78 to 1.32 mW (was 0.66 to 1.0): the three converters now carry phbuf's front end.
+  The architecture lumps the sampler with the pump, filter, comparators and shifters at 2 mW. A
+  sampler enable from the logic (a port) would stop it outside the mode check.
 - The bench's sources have exact offsets; the array's own offsets (mismatch, the preset's
-  transients) are the preset bench's (row mode).
+  transients) are the preset bench's (row mode). The converters' mismatch (phbuf, Open) adds to
+  the race's offset: not yet run.
+- Sampler runs at 0.25 and 0.36 V pp: not run (the bench's sampler deck takes the least swing).
 
 ## Bench (benches/outputs.py, bench outputs in signoff/outputs.toml)
-CML sources like the array's: ideal base drive from vdd down by the swing with 6 V/ns edges,
-an npn13G2 follower with a 0.4 mA sink and 40 fF on its node, so the common mode and source
-impedance are the kit's at each corner. phbuf: two buffers wired as in the top netlist, three
-swings, 8 ns a run. sampler: seven instances in one deck (five modes, two decision tests 8 deg
-either side), 6 ns. No bias line is used; the sampler's ib gets an ideal 20 uA. Cost: ~18000
-points at ~6 ms a point, ~2 minutes a corner and temperature (design review R10).
+Sources like the array's outputs as built: an ideal sinusoidal base drive at 2.5 GHz whose high
+level is vdd - 0.2 V, into an npn13G2 follower with a 0.2 mA sink and 10 fF of wire on its node
+beside the real loads, so the common mode (vdd - 0.2 V - V_BE - swing/2) and the source impedance
+are the kit's at each corner. Each drive sits at its mean until its start (its phase offset), so
+every AC-coupled input starts centred. phbuf: two buffers wired as in the top netlist (each net
+carries both buffers' pins), swings 0.14, 0.25 and 0.36 V pp, 7.2 ns a run. sampler: seven
+instances in one deck (five modes, two decision tests 8 deg either side), every source at 0.14 V
+pp with twice the measured phbuf_cin_ff on its node for the two buffers it also drives, 6 ns.
+Delays are taken modulo the period and unwrapped around their circular mean (at ss 125 C the
+delay is ~one period); an output edge later than 1.1 periods after an input edge fails the run.
+phbuf_cin_ff is the larger of the two pins. No bias line is used; the sampler's ib gets an
+ideal 20 uA. Cost: ~13900 points at ~4.5 ms a point, about a minute a corner and temperature
+(design review R10).
 Rows (signoff/outputs.toml, all at both temperature ends): phbuf_power <= 0.4 mW, phbuf_swing
 >= 90 %, phbuf_edge <= 100 ps, phbuf_cin <= 5 fF, sampler_verdicts = 0, sampler_margin = 0,
-sampler_cin <= 5 fF.
+sampler_cin <= 5 fF. No row was eased; only the two cin rows' descriptions changed.
