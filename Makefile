@@ -18,7 +18,9 @@ export PDK := ihp-sg13g2
 all: loop
 
 # The project's Python: numpy, scipy, matplotlib and gdstk, nothing else from a registry.
+# tools/apt-deps first installs the Debian packages it needs where they are missing (as root).
 $(VENV)/ok: requirements.txt
+	bash tools/apt-deps
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@

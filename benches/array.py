@@ -48,9 +48,12 @@ second review of the plan, cases 1 and 2):
   bandK_f_lo_ghz, bandK_f_mid_ghz, bandK_f_hi_ghz   every band's frequencies (tuning curves;
                                       drift from two runs at the temperature ends)
   phbuf_out_swing_min_v, phbuf_duty_err_max_pct   the phase buffers' outputs (not this group's
-                                      cell; for the outputs group)
+                                      cell; for the outputs group), every run (1.4 to 4.8 GHz)
+  phbuf_out_swing_range_v, phbuf_duty_err_range_pct   the same over the runs whose frequency is
+                                      inside the specified output range, 2.40 to 2.60 GHz
 and last the cost lines (design review R10). `python benches/array.py --plot OUT LOG...` draws the
-tuning curves from such runs' printed figures.
+tuning curves from such runs' printed figures, and `--drift COLD_LOG HOT_LOG` prints each band's
+end-to-end drift between one corner's two temperature ends (design review R4).
 """
 
 import re
@@ -65,6 +68,7 @@ import waves  # noqa: E402
 
 N_BANDS = 16
 F_TARGET = 2.5e9
+F_RANGE = (2.40e9, 2.60e9)   # the specified output range (specification, Rows: range_low, range_high)
 C_PICKER = 30e-15          # F, picker load on every phase buffer output (specification)
 I_REF = 20e-6              # A, the bias block's reference to each consumer
 T_KICK = 0.1e-9            # s, the kick that starts a run with the rings enabled
@@ -448,6 +452,9 @@ def main():
     print(f"banddac_power_mw = {1e3 * bands[lock][1]['p_dac']:.3f}")
     print(f"phbuf_out_swing_min_v = {min(r['clk_swing'] for r in runs):.4f}")
     print(f"phbuf_duty_err_max_pct = {max(r['clk_duty_err'] for r in runs):.3f}")
+    near = [r for r in runs if F_RANGE[0] <= r["f"] <= F_RANGE[1]] or [bands[lock][1]]
+    print(f"phbuf_out_swing_range_v = {min(r['clk_swing'] for r in near):.4f}")
+    print(f"phbuf_duty_err_range_pct = {max(r['clk_duty_err'] for r in near):.3f}")
     print(f"sink_vds_margin_v = {min(r['sink_margin'] for r in runs):.4f}")
     print(f"tail_vds_margin_v = {min(r['tail_margin'] for r in runs):.4f}")
     print(f"hbt_vbc_max_v = {max(r['vbc'] for r in runs):.4f}")
@@ -457,6 +464,31 @@ def main():
     print(f"lv_vmax_v = {worst['lv']:.4f}")
     for line in spice.cost_lines():
         print(line)
+
+
+def figures_of(log):
+    vals = dict(re.findall(r"^(\w+) = ([-0-9.eE+]+)$", Path(log).read_text(), re.M))
+    if "v_lo_v" not in vals:
+        raise BenchError(f"{log}: no figures (a failed run?)")
+    return {k: float(v) for k, v in vals.items()}
+
+
+def drift(cold, hot):
+    """End-to-end drift at a fixed code and V_CTRL level (design review R4), from two runs of this
+    bench at one corner's temperature ends: python benches/array.py --drift COLD_LOG HOT_LOG.
+    The levels are each run's own V_LO, V_MID and V_HI, which move by a few mV between the ends."""
+    a, b = figures_of(cold), figures_of(hot)
+    worst = (0.0, None)
+    for k in range(N_BANDS):
+        row = []
+        for x in ("lo", "mid", "hi"):
+            fa, fb = a[f"band{k}_f_{x}_ghz"], b[f"band{k}_f_{x}_ghz"]
+            d = 100.0 * (fb - fa) / (0.5 * (fa + fb))
+            row.append(d)
+            if abs(d) > abs(worst[0]):
+                worst = (d, f"band {k} at V_{x.upper()}")
+        print(f"band{k}_drift_pct = {row[1]:.3f}  # at V_LO {row[0]:.2f}, V_HI {row[2]:.2f}")
+    print(f"drift_worst_pct = {worst[0]:.3f}  # {worst[1]}")
 
 
 def plot(out, logs):
@@ -491,6 +523,13 @@ def plot(out, logs):
 if __name__ == "__main__":
     if len(sys.argv) > 2 and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3:])
+        sys.exit(0)
+    if len(sys.argv) == 4 and sys.argv[1] == "--drift":
+        try:
+            drift(sys.argv[2], sys.argv[3])
+        except (BenchError, OSError, KeyError) as err:
+            print(f"array: {err}", file=sys.stderr)
+            sys.exit(1)
         sys.exit(0)
     try:
         main()

@@ -411,7 +411,41 @@ def main():
     print(f"loop_sim_us = {1e6 * (t_stop):.3f}")
 
 
+def plot(out, raw, vdd_logic=1.2):
+    """Lock transient from a loop run's raw file: python benches/loop.py --plot OUT.png loop.raw.
+    Top: V_CTRL. Bottom: each feedback edge's time less the nearest reference edge's (the
+    static phase error), and the output frequency over each reference period."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    p = spice.read_raw(raw)[0]
+    t = p["time"]
+    fb = waves.crossings(t, p["v(fbclk)"], vdd_logic / 2, "rise")
+    ref = waves.crossings(t, p["v(ref)"], vdd_logic / 2, "rise")
+    if fb.size < 8 or ref.size < 8:
+        raise LoopError(f"{raw}: too few feedback or reference edges to plot")
+    err = np.array([e - ref[np.argmin(abs(ref - e))] for e in fb])
+    ph = waves.crossings(t, phase0(p), 0.0, "rise")
+    k = np.searchsorted(ph, ref)
+    f_ref = [(k[i + 1] - k[i]) * F_REF / 1e9 for i in range(len(k) - 1)]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    a1.plot(t * 1e6, p["v(vctrl)"], lw=0.6)
+    a1.set_ylabel("V_CTRL (V)")
+    a1.set_title(f"Tamsel closed loop: {'/'.join(Path(raw).resolve().parts[-3:-1])}")
+    a2.plot(fb * 1e6, err * 1e12, ".", ms=2, label="fb - ref edge (ps)")
+    a2.set_ylabel("phase error (ps)")
+    a2.set_xlabel("time (us)")
+    a3 = a2.twinx()
+    a3.step(ref[1:] * 1e6, f_ref, where="pre", color="C1", lw=0.8, label="f_out (GHz)")
+    a3.set_ylabel("f_out per ref period (GHz)", color="C1")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) in (4, 5) and sys.argv[1] == "--plot":
+        plot(sys.argv[2], sys.argv[3], *(float(x) for x in sys.argv[4:]))
+        sys.exit(0)
     try:
         main()
     except (LoopError, spice.SpiceError, waves.WaveError, pump.BenchError) as err:

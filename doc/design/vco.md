@@ -9,12 +9,16 @@ each corner), "scratch" means a deck run by hand under build/scratch/vco/ on an 
 ## For the other groups (read first)
 
 - **The phases swing little.** Each array output swings 0.14 to 0.36 V peak to peak (bench: ph0
-  at band 0, ss -40 C, to the top bands hot), around vdda - ~0.2 V - V_BE (1.4 to 1.9 V). The
-  phase buffers, the divider input and the sampler were planned for 0.9 to 1.1 V. With
-  cells/phbuf.spice as it stands, the bench reads phase-buffer outputs of 0.55 V peak to peak
-  and 42 % duty error at tt -40 C (phbuf_out_swing_min_v, phbuf_duty_err_max_pct), 0.93 V and
-  1.5 % at tt 125 C: the AC-coupled single-ended input does not switch fully on this swing when
-  cold. A differential input stage would see 0.3 to 0.7 V peak to peak.
+  at band 0, ss -40 C, to the top bands hot), around vdda - ~0.2 V - V_BE (about 1.3 to 1.8 V over corners and temperature). The
+  phase buffers, the divider input and the sampler were planned for 0.9 to 1.1 V. With the
+  first phase buffer (one AC-coupled self-biased inverter) the bench read outputs of 0.55 V
+  peak to peak and 42 % duty error at tt -40 C. The outputs group has since given phbuf three
+  NMOS gain stages (doc/design/outputs.md): on the array at tt (array bench at tt, 2026-12-20, with
+  that phbuf; duty read from its two release runs) the run near 2.5 GHz reads 3.7 % duty error at -40 C and 2.1 % at
+  125 C; over every band and level, 1.6 to 3.8 GHz, the worst is 37 % with 0.87 V of swing (at
+  125 C), so the buffers are specified inside the range only (phbuf_out_swing_range_v,
+  phbuf_duty_err_range_pct). The divider's input stage divides on the smallest swing at every
+  corner (doc/design/fbpath.md).
 - **New net ivc** between replica and banddac (doc/interfaces.md already lists it).
 - **Kvco** is proportional to the band's frequency: 0.77 to 0.82 GHz/V in the lock band at tt
   (bench), 0.6 to 1.0 at the corners' lock bands. The V_CTRL-to-tail path has a pole near
@@ -93,8 +97,44 @@ temperature-flat offset subtracted at the DAC output) would fit both ends; not d
 
 ## Runs
 
-RUNS_TABLE
+Runs of `signoff sim signoff/tamsel.toml array --corner C` on 2026-12-20 (21:00 to 21:25 UTC),
+on the cells of commit 5e8a7b9, each corner at both temperature ends; worst value of each run.
+
+| row | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | bound |
+|---|---|---|---|---|---|---|---|
+| range_low (GHz) | 1.684 | 1.610 | 1.447 | 1.372 | 1.961 | 1.912 | <= 2.40 |
+| range_high (GHz) | 3.690 | 3.779 | 3.029 | 3.062 | 4.594 | 4.762 | >= 2.60 |
+| band_tuning (%) | 26.5 | 23.9 | 22.7 | 20.4 | 31.8 | 28.0 | >= 18 |
+| band_step (%) | 3.78 | 4.46 | 3.73 | 4.39 | 4.15 | 4.62 | <= 6 |
+| band_overlap (%) | 23.3 | 20.2 | 19.6 | 16.9 | 28.6 | 24.2 | >= 12 |
+| vco_kvco_ratio | 1.183 | 1.118 | 1.096 | 1.101 | **1.264** | 1.135 | <= 1.25 |
+| vco_slew_margin | 2.16 | 2.52 | 2.17 | 2.51 | 2.14 | 2.52 | >= 1.5 |
+| vco_array_power (mW) | 12.8 | 22.0 | 13.8 | 22.7 | 12.1 | 20.7 | <= 56 (tt) |
+| vco_replica_power (mW) | 1.34 | 1.77 | 1.35 | 1.77 | 1.36 | 1.77 | <= 2 (tt) |
+| vco_sink_vds_margin (V) | 1.12 | 0.99 | 1.01 | 0.88 | 1.22 | 1.08 | >= 0.1 |
+| vco_hbt_vbc (V) | 0.393 | 0.412 | 0.384 | 0.407 | 0.403 | 0.421 | <= 0.45 |
+| vco_hbt_vce (V) | 1.127 | 1.100 | 1.121 | 1.099 | 1.139 | 1.109 | <= 1.6 |
+| vco_tail_headroom (V) | 1.29 | 1.24 | 1.18 | 1.12 | 1.40 | 1.33 | >= 0.3 |
+| vco_lv_vmax (V) | 1.247 | 1.239 | 1.194 | 1.187 | 1.296 | 1.290 | <= 1.5 |
+
+Lock band (f_c nearest 2.5 GHz) and its Kvco at V_MID: band 12 at ss (0.73 and 0.68 GHz/V),
+band 2 and 3 at ff (0.96 and 0.85 GHz/V). Band 8 at V_MID, the search's first step, runs
+2.11 to 2.15 GHz at ss and 3.11 GHz at ff (both ends): the highest frequency the search applies
+is ~3.1 GHz (ff), inside the feedback path's bound of 4.5 GHz (row fbpath_fmax).
+
+Drift from -40 to 125 C at a fixed code and level (`python benches/array.py --drift`, the two
+runs of a corner): at ss -0.05 to +0.53 % in bands 11 and 12 at V_MID, worst -7.2 % (band 0 at
+V_HI); at ff -3.5 % and -4.3 % in bands 3 and 2 at V_MID, worst +7.7 % (band 15 at V_LO).
 
 ## Open
 
-OPEN_LIST
+- vco_kvco_ratio is 1.264 at ff, -40 C (bound 1.25): Kvco 0.78 to 1.69 GHz/V across the window
+  in the worst band; f(I) bends most there. A smaller V-to-I share (rdeg up) trades it against
+  tuning range (doc/failures.md). Listed in signoff/pending.
+- Temperature drift (design review R4, <= 3 % end to end): met near the lock bands at ss, not at
+  ff (3.5 to 4.3 % in the lock bands at V_MID) nor at the band ends (to 7.7 %). One PTAT term
+  cannot serve every band (Temperature, above). Listed in signoff/pending (tempsweep, ramp).
+- Tuning at ss, 125 C is 20.4 %: the row's 18 % is met, the design review's aim of 22 % (R4) is
+  not.
+- The outputs swing 0.14 to 0.36 V a side: the phase buffers and the divider's input stage are
+  being checked at that swing by their groups (doc/design/outputs.md, doc/design/fbpath.md).
