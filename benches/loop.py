@@ -5,33 +5,42 @@ run's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, chooses the band and 
 the logic will, computes the loop's settled state, and runs the whole transistor deck from it
 for about a microsecond.
 
-1. The pump's figure for design review R3: icp_r_v, the pump current at the mid code (with its
-   output at the lock point) times the filter's R, from the pump bench's own DC and AC runs on
-   the same cells (benches/pump.py); icp_chosen_ua is the current at the code the trim chose.
-2. The band search, as the logic does it (Tamsel architecture, Logic sequence and lock time):
+Every run of the whole top netlist starts the array from its operating point with the rings
+enabled and a short kick (as the array bench does); the preset sequence that releases the rings
+one by one is the preset bench's concern (the mode row).
+
+1. The band search, as the logic does it (Tamsel architecture, Logic sequence and lock time):
    with V_CTRL held at V_MID by vhold and the pump off, a binary search over the four band bits,
    each step counting the feedback clock divided by two over 256 reference cycles (128 counts
    at 2.5 GHz), then the closest-band check between the result and the next code up. Each count
-   comes from a short run of the whole top netlist: the array's frequency at the held V_CTRL,
-   turned into the count that the logic's counter would read (counts are whole: floor).
-3. The gain trim: counts of the undivided feedback clock at V_A and V_B; the count difference
+   comes from a 10 ns run of the whole top netlist: the array's frequency at the held V_CTRL,
+   read from 5 ns on, turned into the count that the logic's counter would read (floor).
+2. The gain trim: counts of the undivided feedback clock at V_A and V_B; the count difference
    against the nominal one (Kvco 0.7 GHz/V over V_B - V_A) sets the pump code in steps of the
    pump's 14 % trim, so that pump current times oscillator gain stays constant.
-4. The settled state: V_CTRL at lock from the band's frequencies at V_A, V_MID and V_B (quadratic
+3. The settled state: V_CTRL at lock from the band's frequencies at V_A, V_MID and V_B (quadratic
    through the three points); the filter's capacitors start there; the divider is held in reset
-   until the array has started, and the reference's first edge is placed on the feedback's
+   for 4 ns while the array starts, and the reference's first edge is placed on the feedback's
    first edge, measured in a short run of the same deck with the pump off.
-5. The loop run: about 1 us, the pump on from the first edges. Figures from its last 64
-   reference cycles: freq_err_ppm (row lock), power_mw (both supplies, phase buffers and picker
-   loads included), spur_schematic_dbc (the largest sideband at a multiple of 156.25 MHz in the
-   spectrum of phase 0; spur_dbc only when the array in the netlist is the extracted one: design
-   review R9).
+4. The pump's figure for design review R3: icp_r_v, the pump current at the mid code (with its
+   output at the lock point) times the filter's R, from the pump bench's own DC and AC runs on
+   the same cells (benches/pump.py); icp_chosen_ua is the current at the code the trim chose.
+5. The loop run: 0.8 us (--t-loop), the pump on from the first edges; with steps 1 to 3 the
+   bench simulates ~0.9 us of the whole top, about the microsecond that the architecture keeps
+   the transistor loop to (Benches, model and sign-off). Figures from its last 64 reference
+   cycles: freq_err_ppm (row lock), power_mw (both supplies, phase buffers and picker loads
+   included), vctrl_settled_v, vctrl_ripple_mv, spur_schematic_dbc (the largest sideband at a
+   multiple of 156.25 MHz in the spectrum of phase 0; spur_dbc only when the array in the
+   netlist is the extracted one: design review R9).
 
 --closed-loop CORNER[,CORNER] names the corners at which step 5 runs (default: all). At the
 others the bench prints the search, trim and pump figures and says on stderr that the loop run
 was left out, so freq_err_ppm is not printed and a row on it cannot pass there. The sign-off
 configuration runs it at tt only: one loop run takes ~80 minutes on one core, and CI's time
 holds one (signoff/pending, lock_corners).
+
+`python benches/loop.py --plot OUT.png RUN/loop.raw` draws V_CTRL and the feedback edges' phase
+error over a loop run.
 
 --ideal GROUP[,GROUP] replaces the cells of those groups by the behavioural models of
 benches/ideal.spice ('all' for every group): the behavioural loop is `--ideal all`. The filter
@@ -166,7 +175,16 @@ def pll_deck(cells, *, band, icp, t_stop, hold=0, hold_sel=0, cp_on_at=None, ref
         lines.append(f"vhs{k} hold_sel{k} 0 {vl if b else 0}")
     lines.append(f"vhold hold 0 {vl if hold else 0}")
     lines.append(f"vbias bias_en 0 {vl}")
-    lines += ring_release_lines(vl)
+    # Every run starts the array as the array bench does: rings enabled from the operating point
+    # and a 0.1 mA, 40 ps kick into one of ring 0's load nodes (on the schematic no noise starts
+    # it). The array then settles to 0.2 % of its frequency in ~2 ns and to 0.05 % in ~5 ns;
+    # started by releasing the rings in order instead (the logic's preset, which the preset
+    # bench judges), its replica loops ring for ~30 ns and the frequency read at 8 to 16 ns
+    # was 0.66 % off the settled one (tt, band 8, V_MID; doc/failures.md, loop).
+    lines += [f"vre{ring} ring_en{ring} 0 {vl}" for ring in RING_ORDER]
+    if re.search(r"^\s*\.subckt\s+abuf\s", cells, re.I | re.M):
+        # the transistor array (the behavioural one starts by itself)
+        lines.append(f"ikick xpll.xarr.l00p 0 pulse(0 0.1m {T_KICK:.3e} 10p 10p 40p)")
     if cp_on_at is None:
         lines.append("vcpen cp_en 0 0")
     else:
@@ -200,19 +218,10 @@ def pll_deck(cells, *, band, icp, t_stop, hold=0, hold_sel=0, cp_on_at=None, ref
     return "\n".join(lines) + "\n"
 
 
-# Ring release for the mode preset: every ring's tail off, then released one ring at a time in
-# the order the logic uses, which starts the array near mode -2.
 RING_ORDER = (0, 1, 2, 3, 4)
-RING_START = 0.5e-9
-RING_STEP = 0.2e-9
-
-
-def ring_release_lines(vl):
-    out = []
-    for pos, ring in enumerate(RING_ORDER):
-        t = RING_START + pos * RING_STEP
-        out.append(f"vre{ring} ring_en{ring} 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {vl})")
-    return out
+T_KICK = 0.1e-9          # s, the kick that starts the array
+HELD_STOP = 10e-9        # s, a held run's length
+HELD_FROM = 5e-9         # s, its frequency is read from here to its end (>= 12 periods)
 
 
 # ---- measurements -----------------------------------------------------------------------------
@@ -221,15 +230,15 @@ def phase0(plot):
     return plot["v(xpll.ph0)"] - plot["v(xpll.ph15)"]
 
 
-def held_frequency(cells, band, hold_sel, tag, t_stop=16e-9):
+def held_frequency(cells, band, hold_sel, tag, t_stop=HELD_STOP):
     """Array frequency and held V_CTRL with vhold holding V_CTRL and the pump off."""
     deck = pll_deck(cells, band=band, icp=PUMP_MID, t_stop=t_stop, hold=1, hold_sel=hold_sel,
                     title=f"held {tag}")
     plots, _ = spice.run(deck, f"held_{tag}")
     p = plots[0]
     t = p["time"]
-    f = waves.frequency(t, phase0(p), 0.0, t_from=t_stop / 2, min_edges=10)
-    v = waves.mean_over(t, p["v(vctrl)"], t_stop / 2, t_stop)
+    f = waves.frequency(t, phase0(p), 0.0, t_from=HELD_FROM, min_edges=10)
+    v = waves.mean_over(t, p["v(vctrl)"], HELD_FROM, t_stop)
     return f, v
 
 
@@ -333,7 +342,7 @@ def first_feedback_edge(cells, band, icp, v_lock, rst_release, log):
 def main():
     ap = argparse.ArgumentParser(description="Tamsel closed-loop bench")
     ap.add_argument("--ideal", default="", help="groups to run behavioural, comma-separated, or all")
-    ap.add_argument("--t-loop", type=float, default=1.0e-6, help="loop run length, s")
+    ap.add_argument("--t-loop", type=float, default=0.8e-6, help="loop run length, s")
     ap.add_argument("--closed-loop", default="tt,ss,ff",
                     help="corners at which the closed-loop run is made, comma-separated")
     args = ap.parse_args()
@@ -379,7 +388,7 @@ def main():
             print(line)
         return
 
-    rst_release = 6e-9
+    rst_release = 4e-9
     t_first = first_feedback_edge(cells, band, icp, v_lock, rst_release, log)
     t_stop = t_first + args.t_loop
     deck = pll_deck(cells, band=band, icp=icp, t_stop=t_stop, cp_on_at=t_first - 1e-9,

@@ -207,3 +207,11 @@ within each block's section.
   suspect (the same runs with selft=0 on every HBT stopped the same way, at the bias block's
   nodes). Kept: an 8 ps maximum step, at which every run of the loop bench has finished (~50
   steps a cycle; at ~35 ms a step the 1 us loop run takes ~70 minutes).
+- Loop bench, first whole run at tt (old phase buffer, 1 us): the loop locked but read
+  107 ppm over the last 64 reference cycles; V_CTRL settled at 1.274 V against the computed
+  1.2525 V, and the phase error decayed from 230 ps with the filter zero's ~0.3 us time constant.
+  Cause: the held runs started the array by the ring-release preset and read it at 8 to 16 ns,
+  while its replica loops still rang: 0.66 % above the settled frequency (an 80 ns held run,
+  band 8, V_MID: 2.4983 GHz at 8 to 16 ns, 2.4818 GHz from 30 ns on). Fix: every run starts the
+  array from its operating point with the rings enabled and a kick, as the array bench does
+  (0.2 % by 2 ns, 2.4813 GHz from 6 ns on); held runs are 10 ns long and read from 5 ns.
