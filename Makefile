@@ -49,11 +49,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# Unit tests, then the whole sign-off, then the open items. The sign-off's verdict is its
-# last line; only SIGNOFF PASS is signed off.
+# Unit tests, then the whole sign-off, then each bench run's wall time (design review R10), then
+# the open items. The sign-off's verdict is its last line; only SIGNOFF PASS is signed off.
 test: $(VENV)/ok
 	$(MAKE) unit
-	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(PY) benches/bench_times.py build/signoff/tamsel/spec || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # Parts of the specification that later issues build; each says so and fails.
 model bringup array-gds tempsweep datasheet:
