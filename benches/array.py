@@ -48,9 +48,12 @@ second review of the plan, cases 1 and 2):
   bandK_f_lo_ghz, bandK_f_mid_ghz, bandK_f_hi_ghz   every band's frequencies (tuning curves;
                                       drift from two runs at the temperature ends)
   phbuf_out_swing_min_v, phbuf_duty_err_max_pct   the phase buffers' outputs (not this group's
-                                      cell; for the outputs group), every run (1.4 to 4.8 GHz)
-  phbuf_out_swing_range_v, phbuf_duty_err_range_pct   the same over the runs whose frequency is
-                                      inside the specified output range, 2.40 to 2.60 GHz
+                                      cell; for the outputs group), every run (1.4 to 4.8 GHz);
+                                      in the kick-started runs, read 1 ns after the kick, the
+                                      buffers' input coupling (tau ~1 ns) has not settled, so
+                                      these are no settled duty
+  phbuf_out_swing_lock_v, phbuf_duty_err_lock_pct   the same in the ring-release run (lock band,
+                                      V_MID, read 24 ns after the last release): settled
 and last the cost lines (design review R10). `python benches/array.py --plot OUT LOG...` draws the
 tuning curves from such runs' printed figures, and `--drift COLD_LOG HOT_LOG` prints each band's
 end-to-end drift between one corner's two temperature ends (design review R4).
@@ -68,7 +71,6 @@ import waves  # noqa: E402
 
 N_BANDS = 16
 F_TARGET = 2.5e9
-F_RANGE = (2.40e9, 2.60e9)   # the specified output range (specification, Rows: range_low, range_high)
 C_PICKER = 30e-15          # F, picker load on every phase buffer output (specification)
 I_REF = 20e-6              # A, the bias block's reference to each consumer
 T_KICK = 0.1e-9            # s, the kick that starts a run with the rings enabled
@@ -452,9 +454,8 @@ def main():
     print(f"banddac_power_mw = {1e3 * bands[lock][1]['p_dac']:.3f}")
     print(f"phbuf_out_swing_min_v = {min(r['clk_swing'] for r in runs):.4f}")
     print(f"phbuf_duty_err_max_pct = {max(r['clk_duty_err'] for r in runs):.3f}")
-    near = [r for r in runs if F_RANGE[0] <= r["f"] <= F_RANGE[1]] or [bands[lock][1]]
-    print(f"phbuf_out_swing_range_v = {min(r['clk_swing'] for r in near):.4f}")
-    print(f"phbuf_duty_err_range_pct = {max(r['clk_duty_err'] for r in near):.3f}")
+    print(f"phbuf_out_swing_lock_v = {rel['clk_swing']:.4f}")
+    print(f"phbuf_duty_err_lock_pct = {rel['clk_duty_err']:.3f}")
     print(f"sink_vds_margin_v = {min(r['sink_margin'] for r in runs):.4f}")
     print(f"tail_vds_margin_v = {min(r['tail_margin'] for r in runs):.4f}")
     print(f"hbt_vbc_max_v = {max(r['vbc'] for r in runs):.4f}")

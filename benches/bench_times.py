@@ -5,8 +5,9 @@
 signoff writes each run's command line (command.log.cmd) when the run starts and its output
 (command.log) until it ends; the time between the two files' modification times is the run's
 wall time. Prints one line a run (bench, point, minutes, and the run's sim_points and
-ms_per_point where it printed them), then each bench's total and longest run. A run folder
-without both files stops the script with an error: no time is guessed.
+ms_per_point where it printed them), then each bench's total and longest run. A run that printed
+no cost lines failed or was stopped (a time-out): its line says so, and its time is only that to
+its last output. A run folder without both files stops the script with an error.
 """
 
 import re
@@ -31,7 +32,8 @@ def main():
         raise SystemExit(f"bench_times: no runs under {spec}")
     print(f"== bench times (wall, from the run folders under {spec})")
     for bench, point, minutes, cost in runs:
-        extra = "  ".join(f"{k} {v}" for k, v in cost.items())
+        extra = ("  ".join(f"{k} {v}" for k, v in cost.items()) if "sim_points" in cost else
+                 "no cost lines: failed or stopped; the time is to its last output")
         print(f"{bench:12s} {point:16s} {minutes:7.1f} min  {extra}")
     for bench in sorted({r[0] for r in runs}):
         mine = [r[2] for r in runs if r[0] == bench]

@@ -9,16 +9,18 @@ each corner), "scratch" means a deck run by hand under build/scratch/vco/ on an 
 ## For the other groups (read first)
 
 - **The phases swing little.** Each array output swings 0.14 to 0.36 V peak to peak (bench: ph0
-  at band 0, ss -40 C, to the top bands hot), around vdda - ~0.2 V - V_BE (about 1.3 to 1.8 V over corners and temperature). The
-  phase buffers, the divider input and the sampler were planned for 0.9 to 1.1 V. With the
-  first phase buffer (one AC-coupled self-biased inverter) the bench read outputs of 0.55 V
-  peak to peak and 42 % duty error at tt -40 C. The outputs group has since given phbuf three
-  NMOS gain stages (doc/design/outputs.md): on the array at tt (array bench at tt, 2026-12-20, with
-  that phbuf; duty read from its two release runs) the run near 2.5 GHz reads 3.7 % duty error at -40 C and 2.1 % at
-  125 C; over every band and level, 1.6 to 3.8 GHz, the worst is 37 % with 0.87 V of swing (at
-  125 C), so the buffers are specified inside the range only (phbuf_out_swing_range_v,
-  phbuf_duty_err_range_pct). The divider's input stage divides on the smallest swing at every
-  corner (doc/design/fbpath.md).
+  at band 0, ss -40 C, to the top bands hot), around vdda - ~0.2 V - V_BE (about 1.3 to 1.8 V
+  over corners and temperature). The phase buffers, the divider input and the sampler were
+  planned for 0.9 to 1.1 V. The first phase buffer (one AC-coupled self-biased inverter) has
+  too little gain for that swing when cold (outputs bench at 0.14 V; doc/design/outputs.md),
+  and the outputs group has since given it three NMOS gain stages. On the array, settled (the
+  ring-release run of each array bench run, lock band, V_MID, 24 ns after the release), the
+  buffers' duty error is 2.1 % (tt), 3.4 % (ss) and 2.0 % (ff) at 125 C, and 3.7 % at tt
+  -40 C (read from those runs' waveforms, 2026-12-20; the bench now prints it as
+  phbuf_duty_err_lock_pct). The bench's kick-started runs are read 1 ns after the kick, before
+  the buffers' input coupling (tau ~1 ns) settles; their worst, up to 37 %, is no settled
+  duty. The divider's input stage divides on the smallest swing at every corner
+  (doc/design/fbpath.md).
 - **New net ivc** between replica and banddac (doc/interfaces.md already lists it).
 - **Kvco** is proportional to the band's frequency: 0.77 to 0.82 GHz/V in the lock band at tt
   (bench), 0.6 to 1.0 at the corners' lock bands. The V_CTRL-to-tail path has a pole near
