@@ -497,21 +497,18 @@ def plot(out, logs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for log in logs:
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    for i, log in enumerate(logs):
         vals = dict(re.findall(r"^(\w+) = ([-0-9.eE+]+)$", Path(log).read_text(), re.M))
         if "v_lo_v" not in vals:
             raise BenchError(f"{log}: no figures (a failed run?)")
         v = [float(vals["v_lo_v"]), 0.5 * (float(vals["v_lo_v"]) + float(vals["v_hi_v"])),
              float(vals["v_hi_v"])]
-        label = Path(log).stem
+        label = Path(log).parent.name if Path(log).stem == "command" else Path(log).stem
         for k in range(N_BANDS):
             f = [float(vals[f"band{k}_f_{x}_ghz"]) for x in ("lo", "mid", "hi")]
-            line, = ax.plot(v, f, lw=0.8, marker=".", ms=3)
-            if k == 0:
-                line.set_label(label)
-                color = line.get_color()
-            line.set_color(color)
+            ax.plot(v, f, lw=0.7, marker=".", ms=2, color=f"C{i % 10}",
+                    label=label if k == 0 else None)
     ax.axhspan(2.40, 2.60, color="0.85", zorder=0)
     ax.set_xlabel("V_CTRL (V)")
     ax.set_ylabel("f (GHz)")
