@@ -94,7 +94,8 @@ signoff/pending, which also lists every part of the specification not built yet.
 On a fresh machine with the tools below, from the repository's root:
 
     make loop      # the main job: the whole PLL on transistors, closed at the typical corner
-    make test      # unit tests, then `signoff run signoff/tamsel.toml`, then signoff/pending
+    make test      # unit tests, then `signoff run signoff/tamsel.toml`, each bench run's wall
+                   # time, then signoff/pending
 
 Both do their own set-up: tools/apt-deps installs the Debian packages that are missing (a Python
 with venv, ngspice, gcc; as root), then the Python environment .venv is made with numpy, scipy,
@@ -124,9 +125,11 @@ parts not built yet; each says so and fails.
   cells/tamsel_pll.spice is the top netlist that benches include.
 - benches/: the benches (Python scripts that write plain ngspice decks), the measurement code
   (waves.py), the ngspice runner (spice.py), the sizing tables (tables.py) and the behavioural
-  block models (ideal.spice) of the behavioural loop.
+  block models (ideal.spice) of the behavioural loop; results.py writes the table above from a
+  sign-off run, bench_times.py the runs' wall times.
 - signoff/: the sign-off configuration (tamsel.toml and the files it includes), the locked
   limits (tamsel.limits.toml) and signoff/pending.
 - doc/: design notes of each block group (doc/design/), the review table (review.md), the second
   review's cases (design_review.rst), design failures (failures.md), plots.
-- tests/: unit tests of the measurement code.
+- tests/: unit tests of the measurement code (Python's unittest: `make unit`).
+- tools/apt-deps: the Debian packages the set-up installs where they are missing.
