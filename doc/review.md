@@ -31,7 +31,10 @@ The loop at tt is the long pole: 94.4 minutes (search, trim and first-edge runs 
 then the 0.8 us loop run, 112,404 points at 50.4 ms). The three array runs at -40 C were
 stopped at the bench's 30-minute limit: a run of 49 array transients took 27 to 29 minutes at 125 C and more than 30 at -40 C
 under that load. The array's limit is now 75 minutes and the loop's 115; with the array runs at
--40 C run out, the whole is expected near 97 minutes of CI's 120. `make test` now prints this
+-40 C run out, the whole is expected near 97 minutes of CI's 120. A second `.ci/run` on a clean
+clone of the final commit, started 2026-12-21 00:36 and stopped by hand at 00:57 (the session's
+time), had all six array runs finished within ~19 minutes, with figures (vco_kvco_ratio 1.268
+at ff -40 C again); its loop was not waited for. `make test` now prints this
 table after the sign-off (benches/bench_times.py); the run above printed it by the same script
 afterwards, from its run folders.
 

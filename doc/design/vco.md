@@ -15,9 +15,9 @@ each corner), "scratch" means a deck run by hand under build/scratch/vco/ on an 
   too little gain for that swing when cold (outputs bench at 0.14 V; doc/design/outputs.md),
   and the outputs group has since given it three NMOS gain stages. On the array, settled (the
   ring-release run of each array bench run, lock band, V_MID, 24 ns after the release), the
-  buffers' duty error is 2.1 % (tt), 3.4 % (ss) and 2.0 % (ff) at 125 C, and 3.7 % at tt
-  -40 C (read from those runs' waveforms, 2026-12-20; the bench now prints it as
-  phbuf_duty_err_lock_pct). The bench's kick-started runs are read 1 ns after the kick, before
+  buffers' duty error (phbuf_duty_err_lock_pct) is 3.7 / 2.0 % at tt, 4.9 / 4.8 % at ss and
+  2.9 / 1.1 % at ff, at -40 / 125 C (array bench runs of a second, partial CI run on a clean
+  clone, 2026-12-21 00:36, whose array runs all finished in ~19 minutes). The bench's kick-started runs are read 1 ns after the kick, before
   the buffers' input coupling (tau ~1 ns) settles; their worst, up to 37 %, is no settled
   duty. The divider's input stage divides on the smallest swing at every corner
   (doc/design/fbpath.md).
