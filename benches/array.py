@@ -88,39 +88,13 @@ class BenchError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------- netlist
-def subckts(text):
-    """name -> (ports, device lines) of every .subckt in a netlist (continuations joined)."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    out, cur = {}, None
-    for line in lines:
-        low = line.lower()
-        if low.startswith(".subckt"):
-            f = line.split()
-            ports = [p for p in f[2:] if "=" not in p]
-            cur = f[1].lower()
-            out[cur] = (ports, [])
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur is not None:
-            out[cur][1].append(line)
-    return out
-
-
 def lv_devices(text, tops):
     """Every sg13_lv_* instance under the top instances, as (name, [d, g, s, b] nets).
 
     tops: (instance name, cell, [nets]) as the deck places them. Nets inside a cell are named
     as ngspice names them (x1.x2.net); ports map to the parent's nets.
     """
-    cells = subckts(text)
+    cells = spice.subckts(text)
     found = []
 
     def walk(path, cell, nets):
@@ -162,7 +136,7 @@ def phbuf_nets(cells, k):
     """The nets of phase buffer k, by the port names of the phbuf cell in the netlist."""
     net = {"inp": PH[k], "inn": PH[(k + 15) % 30], "out": f"clk{k}", "vbn": "0",
            "vdda": "vdda", "vddd": "vddd", "vss": "0"}
-    ports = subckts(cells)["phbuf"][0]
+    ports = spice.subckts(cells)["phbuf"][0]
     unknown = [p for p in ports if p.lower() not in net]
     if unknown:
         raise BenchError(f"phbuf has ports this bench cannot place: {unknown}")
@@ -357,7 +331,7 @@ def run_point(code, vctrl, release, header, cells, vdd, vdd_logic, lv, f_guess):
 def connections(cells):
     """(ring, position, ring-in p/n, coupling-in p/n) load-node names, from the array cell."""
     rows = []
-    for line in subckts(cells)["array"][1]:
+    for line in spice.subckts(cells)["array"][1]:
         m = re.match(r"xb(\d)(\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line, re.I)
         if m:
             rows.append((int(m.group(1)), int(m.group(2)), m.group(3).lower(),
@@ -381,9 +355,9 @@ def main():
     cells = spice.netlist()
     corner = spice.corner()
     vdd, vdd_logic = corner["vdd"], corner["vdd_logic"]
-    for need in ("array", "abuf", "replica", "banddac", "phbuf"):
-        if not re.search(rf"^\s*\.subckt\s+{need}\s", cells, re.I | re.M):
-            raise BenchError(f"the netlist lacks cell {need}")
+    missing = spice.missing_cells(cells, ("array", "abuf", "replica", "banddac", "phbuf"))
+    if missing:
+        raise BenchError(f"the netlist lacks cells {', '.join(missing)}")
     v_lo, v_hi, source = window_levels()
     v_mid = 0.5 * (v_lo + v_hi)
     levels = [v_lo, v_mid, v_hi]

@@ -144,11 +144,10 @@ def cells_for(ideal_groups):
 
 def top_instance():
     """The instance line of tamsel_pll, its ports wired to same-named bench nodes."""
-    text = TOP.read_text()
-    m = re.search(r"^\s*\.subckt\s+tamsel_pll\s+(.*?)\n(?!\+)", text, re.I | re.M | re.S)
-    if not m:
+    top = spice.subckts(TOP.read_text()).get("tamsel_pll")
+    if top is None:
         raise LoopError(f"{TOP} has no .subckt tamsel_pll")
-    ports = m.group(1).replace("\n+", " ").split()
+    ports = top[0]
     return ports, "xpll " + " ".join("0" if p == "vss" else p for p in ports) + " tamsel_pll\n"
 
 
@@ -182,7 +181,7 @@ def pll_deck(cells, *, band, icp, t_stop, hold=0, hold_sel=0, cp_on_at=None, ref
     # bench judges), its replica loops ring for ~30 ns and the frequency read at 8 to 16 ns
     # was 0.66 % off the settled one (tt, band 8, V_MID; doc/failures.md, loop).
     lines += [f"vre{ring} ring_en{ring} 0 {vl}" for ring in RING_ORDER]
-    if re.search(r"^\s*\.subckt\s+abuf\s", cells, re.I | re.M):
+    if not spice.missing_cells(cells, ("abuf",)):
         # the transistor array (the behavioural one starts by itself)
         lines.append(f"ikick xpll.xarr.l00p 0 pulse(0 0.1m {T_KICK:.3e} 10p 10p 40p)")
     if cp_on_at is None:

@@ -73,8 +73,6 @@ def deck(title, head, net, body):
 
 def figures_window(head, net, out):
     w = window.measure(spice.workdir() / "window", head, net)
-    if w["included"]:
-        raise BenchError(f"cells {w['included']} are missing from the bench's netlist")
     out["v_lo_v"] = w["v_lo"]
     out["v_hi_v"] = w["v_hi"]
     out["v_mid_v"] = w["v_mid"]

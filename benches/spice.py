@@ -94,6 +94,39 @@ def include_cells(names):
     return "".join(f".include {ROOT / 'cells' / (n + '.spice')}\n" for n in names)
 
 
+def subckts(text):
+    """name -> (ports, device lines) of every .subckt in a netlist, names in lower case.
+    Comments (* lines, ; tails) are dropped and + continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    out, cur = {}, None
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            f = line.split()
+            ports = [p for p in f[2:] if "=" not in p]
+            cur = f[1].lower()
+            out[cur] = (ports, [])
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(line)
+    return out
+
+
+def missing_cells(text, names):
+    """The names of NAMES that the netlist TEXT defines no .subckt for."""
+    have = subckts(text)
+    return [n for n in names if n.lower() not in have]
+
+
 class Plot:
     """One analysis of a raw file: vectors by lower-case name, plus the scale."""
 

@@ -17,7 +17,7 @@ measure(folder=None, header=None, netlist=None) -> dict
     netlist  the cells' subcircuits (default: spice.netlist()). It must hold bias, vhold,
              wincmp, lvlup and lvldn (list them in the bench's cells): a cell it lacks raises
              WindowError, so the window is never measured on a copy that the sign-off did not
-             hand over. The result's "included" is always empty (kept for its callers).
+             hand over.
 
 It runs three decks on the bias, vhold and wincmp cells, fed from {vdd} and {vdd_logic}:
   1. Slow transient ramps of V_CTRL with hold low: one over 0.4 V to vdd - 0.4 V at 0.34 V/us
@@ -55,13 +55,11 @@ class WindowError(spice.SpiceError):
     """The window could not be measured."""
 
 
-def _cells_text(netlist):
-    """The netlist, checked to hold every one of CELLS."""
-    missing = [name for name in CELLS
-               if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M)]
+def _check_cells(netlist):
+    """Raise WindowError unless the netlist defines every one of CELLS."""
+    missing = spice.missing_cells(netlist, CELLS)
     if missing:
         raise WindowError(f"the bench's netlist lacks {', '.join(missing)}: list them in its cells")
-    return netlist, []
 
 
 def _bias_lines(second=False):
@@ -110,7 +108,8 @@ def measure(folder=None, header=None, netlist=None):
     header = spice.header() if header is None else header
     netlist = spice.netlist() if netlist is None else netlist
     folder = Path(folder) if folder else spice.workdir() / "window"
-    cells, added = _cells_text(netlist)
+    _check_cells(netlist)
+    cells = netlist
     vdd = _param(header, "vdd")
     vl = _param(header, "vdd_logic")
 
@@ -207,7 +206,7 @@ def measure(folder=None, header=None, netlist=None):
 
     res = {"v_lo": v_lo, "v_hi": v_hi, "v_mid": 0.5 * (v_lo + v_hi),
            "v_mid_held": at(0, 0), "v_a": at(1, 0), "v_b": at(0, 1),
-           "vref_v": vref, "ib_ua": ib, "included": added}
+           "vref_v": vref, "ib_ua": ib}
     order = [res[k] for k in ("v_lo", "v_a", "v_mid", "v_b", "v_hi")]
     if not all(a < b for a, b in zip(order, order[1:])):
         raise WindowError("the levels are out of order (V_LO < V_A < V_MID < V_B < V_HI): "

@@ -106,3 +106,19 @@ class Runner(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Subckts(unittest.TestCase):
+    NET = (".SUBCKT Buf in out\n+ vdd vss w=1u ; a parameter is no port\n"
+           "* a comment line\nx1 out in vss vss sg13_lv_nmos w=1u ; sized\n.ends Buf\n"
+           ".subckt top a b vdd vss\nxb a b vdd vss buf\n.ends\n")
+
+    def test_ports_and_devices(self):
+        cells = spice.subckts(self.NET)
+        self.assertEqual(sorted(cells), ["buf", "top"])
+        self.assertEqual(cells["buf"][0], ["in", "out", "vdd", "vss"])
+        self.assertEqual(cells["buf"][1], ["x1 out in vss vss sg13_lv_nmos w=1u"])
+
+    def test_missing_cells_named(self):
+        self.assertEqual(spice.missing_cells(self.NET, ("Buf", "top", "abuf")), ["abuf"])
+        self.assertEqual(spice.missing_cells("", ("buf",)), ["buf"])
