@@ -1,60 +1,50 @@
-"""Bench `array`: the oscillator array, its replica bias and band DAC, at one corner.
+"""Bench `array`: the oscillator group (array, replica, banddac, bias) at one corner.
 
-Run by signoff (`make bench BLOCK=array CORNER=ss`), which sets the corner's header and the
-cells' netlist (array, replica, banddac, phbuf and the window comparator's cells).
+Run by signoff (`make bench BLOCK=array CORNER=ss`), which writes the corner's header and the
+cells' netlist. The decks are benches/osc.py's: the bias cell feeds the replica and banddac
+(design review R15), and each of the 30 outputs drives its own phase buffer into 30 fF. The
+V_CTRL window is the window comparator's own (benches/window.py, measured in this run; no
+default), V_MID its middle.
 
-The V_CTRL window is the window comparator's own: V_LO and V_HI come from benches/window.py
-(the bias, vhold and wincmp cells at this corner and temperature, measured in this run), and
-V_MID is their middle; window_source = 1 says so. There is no default window: when the window
-cannot be measured, the bench fails.
+The array's frequency depends on the band and V_CTRL only through iband, the band + V_CTRL
+current that the banddac sinks from the replica: both the tail lines and vbp are set from it.
+So the bench takes iband at every band and level from one cheap transient of bias, banddac and
+replica (osc.control_points), runs the whole group, kick-started, at a few (band, level) points
+spread over iband's range, and reads every band's frequencies off a cubic spline of log f
+against log iband through those runs. One of them, at the lock band's V_LO or V_HI, is left out
+once to check the spline (interp_err_max_pct), then every run is used. Every transient checks
+that the 30 phases rise in mode -2's order with even steps, or the bench stops.
 
-For every band code (0..15) and each of V_LO, V_MID and V_HI, one transient runs the product's
-array: array, replica and banddac, each of the 30 outputs into its own phase buffer
-(cells/phbuf.spice) and the phase buffer's 30 fF picker load. The replica's and banddac's ib take
-ideal 20 uA sources (the bias block's outputs). Each run starts from the operating point with the
-rings enabled and V_CTRL at its level, and a 0.1 mA, 40 ps kick into one of ring 0's load nodes
-starts the array (on the schematic, noise that would start it is absent); the frequency is read
-over whole periods once settled. Besides, one run at the lock band and V_MID starts with every
-ring off and releases the rings in order 0, 1, 2, 3, 4 through ring_en, 1 ns apart, as the logic
-does (its 12.8 ns steps are the preset bench's concern), and is read 24 ns after the last release,
-when the swing loop may still ring a little (periods within 5 % there, 2 % elsewhere).
-In every run the 30 rising differential crossings, each placed within the period of ph0 it falls
-in, must come in the order ph0, ph1, .. ph29 with even steps (mode -2, Tamsel architecture,
-Frequency and phase plan): any other order stops the bench with an error.
+Then, at the lock band and V_MID: the control path's noise referred to V_CTRL (osc.ctrl_noise;
+design review R11, R19) and the settling of the frequency after a band step of four codes
+(osc.band_settle; design review R16).
 
-Figures (Tamsel specification, part 2, Definitions, Band figures; design review R1, R5, R7;
-second review of the plan, cases 1 and 2):
+Figures (Tamsel specification, part 2, Definitions, Band figures; design review R1, R5, R7, R11,
+R16, R19; second review of the plan, cases 1 and 2):
   window_source, v_lo_v, v_hi_v       the window used
-  fmin_ghz, fmax_ghz                  least f_lo and greatest f_hi over the 16 bands
-  tuning_min_pct, step_max_pct, overlap_min_pct
+  fmin_ghz, fmax_ghz, tuning_min_pct, step_max_pct, overlap_min_pct, bandK_f_{lo,mid,hi}_ghz
   kvco_ratio                          largest over smallest Kvco of one band across V_LO, V_MID,
-                                      V_HI, worst band; Kvco from the parabola through the three
-                                      points (second-order differences)
-  kvco_lock_ghz_per_v                 Kvco at V_MID in the band whose f_c is nearest 2.5 GHz
-  lock_band                           that band
-  slew_margin                         least, over the 30 followers and every step, of the sink's
-                                      current over the most the load ever takes from it
-                                      (sink - follower collector current): 1 means slewing
-  array_power_mw, replica_power_mw, banddac_power_mw
-                                      mean power of each from vdda at V_MID in the lock band (phase
-                                      buffers not included; the master load's current, which banddac
-                                      sinks, is the replica's)
-  sink_vds_margin_v                   least follower-sink Vds less its vdsat, any time
-  tail_vds_margin_v                   least tail Vds less its vdsat, any time (case 1)
-  hbt_vbc_max_v                       largest forward V_BC of any npn13G2 in array or replica
-  hbt_vce_max_v                       largest V_CE of any npn13G2 in the array (BV_CEO 1.6 V)
-  lv_vmax_v                           largest voltage between any two terminals of any lv MOS
-                                      in the simulated cells, rings off and on (case 2)
-  bandK_f_lo_ghz, bandK_f_mid_ghz, bandK_f_hi_ghz   every band's frequencies (tuning curves;
-                                      drift from two runs at the temperature ends)
-  phbuf_out_swing_min_v, phbuf_duty_err_max_pct   the phase buffers' outputs (not this group's
-                                      cell; for the outputs group), every run (1.4 to 4.8 GHz);
-                                      in the kick-started runs, read 1 ns after the kick, the
-                                      buffers' input coupling (tau ~1 ns) has not settled, so
-                                      these are no settled duty
-  phbuf_out_swing_lock_v, phbuf_duty_err_lock_pct   the same in the ring-release run (lock band,
-                                      V_MID, read 24 ns after the last release): settled
-and last the cost lines (design review R10). `python benches/array.py --plot OUT LOG...` draws the
+                                      V_HI (parabola through the three), worst band
+  lock_band, kvco_lock_ghz_per_v      the band whose f_c is nearest 2.5 GHz, its Kvco at V_MID
+  interp_err_max_pct                  the spline, without the check run, against it
+  slew_margin, sink_vds_margin_v, tail_vds_margin_v, hbt_vbc_max_v, hbt_vce_max_v
+                                      worst over the transients (which span band 0 at V_LO to
+                                      band 15 at V_HI)
+  lv_vmax_v                           largest voltage across two terminals of any lv MOS of
+                                      replica, banddac and phase buffers, band bits static: the
+                                      control run's first point (rings off) and the transients
+  lv_vmax_switching_v                 the same over the whole control run, its 47 code and level
+                                      changes included (no row: the decoder's stack nodes)
+  array_power_mw, replica_power_mw, banddac_power_mw   from vdda at the lock band, V_MID (the
+                                      current that banddac sinks from the replica's master load
+                                      counts as the replica's)
+  ctrl_noise_{1,3,10,30}mhz_nv        the control path's density at V_CTRL (nV/rtHz)
+  ctrl_fnoise_max_hz                  Kvco at the lock point times the largest density from 1
+                                      to 40 MHz (Hz/rtHz)
+  ctrl_lag_6mhz_deg, ctrl_gain_6mhz_rel  V_CTRL to frequency at the loop's bandwidth: phase lag
+                                      (degrees) and gain against the sweep's lowest point
+  band_settle_ns                      the slower of the step up and down
+and the cost lines (design review R10). `python benches/array.py --plot OUT LOG...` draws the
 tuning curves from such runs' printed figures, and `--drift COLD_LOG HOT_LOG` prints each band's
 end-to-end drift between one corner's two temperature ends (design review R4).
 """
@@ -66,21 +56,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import osc  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
 N_BANDS = 16
 F_TARGET = 2.5e9
-C_PICKER = 30e-15          # F, picker load on every phase buffer output (specification)
-I_REF = 20e-6              # A, the bias block's reference to each consumer
-T_KICK = 0.1e-9            # s, the kick that starts a run with the rings enabled
-T_SETTLE = 1.0e-9          # s, a kick-started run settles in ~1 ns (seen: 0.2 % by 1 ns)
-T_REL0, T_REL_GAP = 0.5e-9, 1.0e-9   # s, release run: ring_en0 rises first, then one a gap
-T_REL_SETTLE = 24e-9       # s after the last release before the release run is read (tt -40 C: ~20 ns)
-TOL = 0.02                 # largest spread of the read periods, share of the period
-TOL_RELEASE = 0.05         # the release run only confirms the mode; its swing loop still rings
-N_MEAS = 4                 # whole periods read in each run
-STEPS_PER_CYCLE = 50       # notes: trap, 50 steps a cycle for frequency
+N_ANCHORS = 3              # transients spread over iband's range, the ends included
+NOISE_FREQS = (1e6, 3e6, 10e6, 30e6)
+FNOISE_BAND = (1e6, 40e6)  # Hz, where the frequency-noise figure takes its largest density
+SETTLE_STEP = 4            # codes, the band step of the settling run (design review R16)
 
 
 class BenchError(RuntimeError):
@@ -127,147 +112,60 @@ def lv_devices(text, tops):
     return found
 
 
-# ----------------------------------------------------------------------------- deck
-PH = [f"ph{k}" for k in range(30)]
-RINGS = range(5)
-
-
-def phbuf_nets(cells, k):
-    """The nets of phase buffer k, by the port names of the phbuf cell in the netlist."""
-    net = {"inp": PH[k], "inn": PH[(k + 15) % 30], "out": f"clk{k}", "vbn": "0",
-           "vdda": "vdda", "vddd": "vddd", "vss": "0"}
-    ports = spice.subckts(cells)["phbuf"][0]
-    unknown = [p for p in ports if p.lower() not in net]
-    if unknown:
-        raise BenchError(f"phbuf has ports this bench cannot place: {unknown}")
-    return [net[p.lower()] for p in ports]
-
-
-def deck(header, cells, code, vctrl, release, tmax, t_stop, saves, vdd_logic):
-    """One run: band code, V_CTRL held at vctrl; rings enabled from the start (kick) or released."""
-    bits = [(code >> k) & 1 for k in range(4)]
-    s = [f"* array bench: band {code}, V_CTRL {vctrl:.4f} V, {'release' if release else 'kick'}",
-         header, cells,
-         "vdda vdda 0 {vdd}", "vdda2 vddb 0 {vdd}", "vdda3 vddc 0 {vdd}",
-         "vddd vddd 0 {vdd_logic}",
-         f"ibr vddb ibr {I_REF:g}", f"ibd vddc ibd {I_REF:g}", f"vctl vctrl 0 {vctrl:.5f}"]
-    for k, b in enumerate(bits):
-        s.append(f"vband{k} band{k} 0 {b * vdd_logic:g}")
-    for i in RINGS:
-        if release:
-            t0 = T_REL0 + i * T_REL_GAP
-            s.append(f"ven{i} en{i} 0 pwl(0 0 {t0:.4g} 0 {t0 + 50e-12:.4g} {{vdd_logic}})")
-        else:
-            s.append(f"ven{i} en{i} 0 {{vdd_logic}}")
-    # array, replica and banddac each on its own analog source, for their powers
-    s.append("xrep vctrl iband ivc en0 en1 en2 en3 en4 ibr vbp vbn0 vbn1 vbn2 vbn3 vbn4 "
-             "vddb vddd 0 replica")
-    s.append("xdac band0 band1 band2 band3 ibd ivc iband vddc vddd 0 banddac")
-    s.append("xarr " + " ".join(PH) + " vbp vbn0 vbn1 vbn2 vbn3 vbn4 vdda 0 array")
-    for k in range(30):
-        j = (k + 15) % 30
-        s.append(f"xpb{k} {PH[k]} {PH[j]} clk{k} vdda vddd 0 phbuf")
-        s.append(f"cpk{k} clk{k} 0 {C_PICKER:g}")
-    t_kick = T_REL0 if release else T_KICK
-    s.append(f"ikick xarr.l00p 0 pulse(0 0.1m {t_kick:.4g} 10p 10p 40p)")
-    # rshunt: 1 TOhm from every node to ground, a guard for the operating point at the
-    # temperature ends (the replica's npn once made it fail there; doc/failures.md)
-    s.append(".options method=trap rshunt=1e12")
-    s.append(f".tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}")
-    s.append(".save " + " ".join(saves))
-    s.append(".end")
-    return "\n".join(s) + "\n"
+# ----------------------------------------------------------------------------- runs
+PH = osc.PH
+RINGS = osc.RINGS
 
 
 def save_list(lv):
-    v = [f"v({p})" for p in PH] + ["v(vbp)", "v(xrep.r)", "v(xrep.vbnr)",
-                                    "i(vdda)", "i(vdda2)", "i(vdda3)", "v(clk0)",
-                                    "v(clk7)"]
+    """Vectors each transient saves: phases, load and emitter nodes, followers, supplies,
+    and every net of an lv device."""
+    v = [f"v({p})" for p in PH] + ["v(vbp)", "v(xrep.r)", "i(vdda)", "i(vdda_rep)",
+                                    "i(vdda_dac)"]
     for i in RINGS:
         for j in range(3):
             b = f"xarr.xb{i}{j}"
-            v += [f"v(xarr.l{i}{j}p)", f"v(xarr.l{i}{j}n)", f"v({b}.e)"]
+            v += [f"v(xarr.l{i}{j}p)", f"v(xarr.l{i}{j}n)", f"v({b}.e)",
+                  f"@n.{b}.xmt.nsg13_hv_nmos[vds]"]
             for f in ("xqf1", "xqf2"):
                 v.append(f"@q.{b}.{f}.qnpn13g2[ic]")
             for f in ("xmf1", "xmf2"):
-                v.append(f"@n.{b}.{f}.nsg13_hv_nmos[ids]")
+                v += [f"@n.{b}.{f}.nsg13_hv_nmos[ids]", f"@n.{b}.{f}.nsg13_hv_nmos[vds]"]
     for j in range(3):
         b = f"xarr.xb0{j}"
         v += [f"@n.{b}.xmt.nsg13_hv_nmos[vdss]", f"@n.{b}.xmf1.nsg13_hv_nmos[vdss]",
               f"@n.{b}.xmf2.nsg13_hv_nmos[vdss]"]
-    nets = sorted({n for _, ns in lv for n in ns if n != "0"})
-    v += [f"v({n})" for n in nets]
-    return sorted(set(v)), nets
+    v += [f"v({n})" for n in lv_nets(lv)]
+    return sorted(set(v))
 
 
-# ----------------------------------------------------------------------------- measures
-def phase_positions(t, pl, t_from, t_to):
-    """Each phase's rising crossing as a share of ph0's period it falls in, over [t_from, t_to].
-
-    For every pair of successive ph0 crossings (a, b) in the window, phase K's first crossing in
-    [a, b) gives (t_K - a) / (b - a); the shares are averaged over the pairs. Periods that drift
-    (a swing loop still ringing) then cost nothing.
-    """
-    d0 = pl["v(ph0)"] - pl["v(ph15)"]
-    tc0 = waves.crossings(t, d0, 0.0, "rise", t_from=t_from, t_to=t_to)
-    if tc0.size < 3:
-        raise BenchError("fewer than three ph0 edges to read the phases in")
-    pos = np.zeros((tc0.size - 1, 30))
-    for k in range(30):
-        d = pl[f"v({PH[k]})"] - pl[f"v({PH[(k + 15) % 30]})"]
-        tk = waves.crossings(t, d, 0.0, "rise", t_from=tc0[0], t_to=tc0[-1])
-        for i, (a, b) in enumerate(zip(tc0[:-1], tc0[1:])):
-            inside = tk[(tk >= a) & (tk < b)]
-            if inside.size != 1:
-                raise BenchError(f"ph{k} rises {inside.size} times in one period of ph0")
-            pos[i, k] = (inside[0] - a) / (b - a)
-    return pos.mean(axis=0)
+def lv_nets(lv):
+    return sorted({n for _, ns in lv for n in ns if n != "0"})
 
 
-def check_mode(pos, where):
-    """Mode -2: phK+1 rises T/30 after phK, for every K, going once around the circle."""
-    order = list(np.argsort(pos))
-    if order != list(range(30)):
-        raise BenchError(f"{where}: the array is not in mode -2: phases rise in the order "
-                         f"{order}")
-    waves.circular_dnl(pos, 1.0)        # raises unless the order goes once around
-    steps = np.mod(np.diff(np.concatenate((pos, pos[:1]))), 1.0) * 30
-    if steps.min() < 0.5 or steps.max() > 1.5:
-        raise BenchError(f"{where}: phase steps {steps.min():.2f} to {steps.max():.2f} LSB: "
-                         "not mode -2's even 12 degree spacing")
+def lv_max(pl, lv, where, keep=None):
+    """Largest voltage between two terminals of any lv device over a run, or over the samples
+    where keep is true: (volts, device)."""
+    t = pl["time"]
+    keep = np.ones_like(t, dtype=bool) if keep is None else keep
+    worst, dev = 0.0, ""
+    for name, ns in lv:
+        vs = [np.zeros_like(t) if n == "0" else pl[f"v({n})"] for n in ns]
+        for x in range(4):
+            for y in range(x + 1, 4):
+                m = float(np.max(np.abs(vs[x] - vs[y])[keep]))
+                if m > worst:
+                    worst, dev = m, f"{name} ({where})"
+    return worst, dev
 
 
-def plateau(pl, t, t_a, t_b, where, tol=TOL):
-    """Frequency and mode, read over the last N_MEAS periods in [t_a, t_b]."""
-    d0 = pl["v(ph0)"] - pl["v(ph15)"]
-    tc = waves.crossings(t, d0, 0.0, "rise", t_from=t_a, t_to=t_b)
-    if tc.size < N_MEAS + 2:
-        raise BenchError(f"{where}: {tc.size} rising edges in the settled window; "
-                         f"{N_MEAS + 2} are needed (the array is not oscillating)")
-    tc = tc[-(N_MEAS + 1):]
-    f = N_MEAS / (tc[-1] - tc[0])
-    per = np.diff(tc)
-    if per.max() - per.min() > tol / f:
-        raise BenchError(f"{where}: periods spread {1e12 * (per.max() - per.min()):.2f} ps "
-                         "over the read window: not settled")
-    check_mode(phase_positions(t, pl, tc[0], tc[-1]), where)
-    return f, tc[0], tc[-1]
-
-
-def run_point(code, vctrl, release, header, cells, vdd, vdd_logic, lv, f_guess):
-    """One run; its frequency, the window it was read in, and the bench's other measures."""
-    tmax = 1.0 / (STEPS_PER_CYCLE * f_guess)
-    t_read = T_REL0 + 4 * T_REL_GAP + T_REL_SETTLE if release else T_SETTLE
-    t_stop = t_read + (N_MEAS + 1.5) / (0.8 * f_guess)   # room for 20 % below the guess
-    saves, _ = save_list(lv)
-    name = f"band{code:02d}_{'release' if release else f'{vctrl:.3f}'}"
-    plots, _ = spice.run(deck(header, cells, code, vctrl, release, tmax, t_stop, saves,
-                              vdd_logic), name)
-    pl = plots[0]
+def transient(cells, code, vctrl, f_guess, tag, lv, vdd):
+    """One kick-started run of the whole group: its frequency and the bench's other measures."""
+    where = f"band {code}, V_CTRL {vctrl:.3f} V"
+    f, (w0, w1), pl = osc.measure(cells, code, vctrl, tag=tag, f_guess=f_guess,
+                                  step=step_for(f_guess), saves=save_list(lv))
     tt = pl["time"]
-    where = f"band {code}, V_CTRL {vctrl:.3f} V{', ring release' if release else ''}"
-    f, w0, w1 = plateau(pl, tt, t_read, t_stop, where, TOL_RELEASE if release else TOL)
-    res = {"f": f, "window": (w0, w1)}
+    res = {"f": f, "f_guess": f_guess, "where": where}
     w = (tt >= w0) & (tt <= w1)
     # followers: slew margin
     slew = np.inf
@@ -283,13 +181,16 @@ def run_point(code, vctrl, release, header, cells, vdd, vdd_logic, lv, f_guess):
                                      "sink's")
                 slew = min(slew, float(np.mean(isink) / need))
     res["slew"] = slew
-    # sinks and tails: least Vds less vdsat (vdsat of ring 0's devices, all alike)
+    # sinks and tails: least Vds less vdsat (vdsat of ring 0's devices, all alike); Vds is the
+    # device's own, its source above vss by its rppd's drop
     vdss_sink = max(float(np.max(pl[f"@n.xarr.xb0{j}.{m}.nsg13_hv_nmos[vdss]"][w]))
                     for j in range(3) for m in ("xmf1", "xmf2"))
     vdss_tail = max(float(np.max(pl[f"@n.xarr.xb0{j}.xmt.nsg13_hv_nmos[vdss]"][w]))
                     for j in range(3))
-    res["sink_margin"] = min(float(np.min(pl[f"v({p})"][w])) for p in PH) - vdss_sink
-    res["tail_margin"] = min(float(np.min(pl[f"v(xarr.xb{i}{j}.e)"][w]))
+    res["sink_margin"] = min(float(np.min(pl[f"@n.xarr.xb{i}{j}.{m}.nsg13_hv_nmos[vds]"][w]))
+                             for i in RINGS for j in range(3)
+                             for m in ("xmf1", "xmf2")) - vdss_sink
+    res["tail_margin"] = min(float(np.min(pl[f"@n.xarr.xb{i}{j}.xmt.nsg13_hv_nmos[vds]"][w]))
                              for i in RINGS for j in range(3)) - vdss_tail
     # HBT junctions: pairs' V_BC (base = the input load node, collector = own load node), the
     # replica's, and V_CE of pairs and followers
@@ -304,28 +205,35 @@ def run_point(code, vctrl, release, header, cells, vdd, vdd_logic, lv, f_guess):
     for p in PH:
         vce = max(vce, float(np.max(vdd - pl[f"v({p})"][w])))
     res["vbc"], res["vce"] = vbc, vce
-    # lv devices: largest voltage between any two terminals over the whole run
-    lvmax, worst = 0.0, ""
-    for dev, ns in lv:
-        vs = [np.zeros_like(tt) if n == "0" else pl[f"v({n})"] for n in ns]
-        for x in range(4):
-            for y in range(x + 1, 4):
-                m = float(np.max(np.abs(vs[x] - vs[y])))
-                if m > lvmax:
-                    lvmax, worst = m, dev
-    res["lv"], res["lv_worst"] = lvmax, worst
-    # the phase buffers' outputs (not this group's cell; printed for the outputs group)
-    sw_min, duty_err = np.inf, 0.0
-    for clk in ("v(clk0)", "v(clk7)"):
-        y = pl[clk][w]
-        sw_min = min(sw_min, float(np.max(y) - np.min(y)))
-        duty_err = max(duty_err, abs(100.0 * waves.mean_over(tt, (pl[clk] > 0.5 * vdd_logic)
-                                                             .astype(float), w0, w1) - 50.0))
-    res["clk_swing"], res["clk_duty_err"] = sw_min, duty_err
-    res["p_array"] = waves.supply_power(tt, np.full_like(tt, vdd), pl["i(vdda)"], w0, w1)
-    res["p_rep"] = waves.supply_power(tt, np.full_like(tt, vdd), pl["i(vdda2)"], w0, w1)
-    res["p_dac"] = waves.supply_power(tt, np.full_like(tt, vdd), pl["i(vdda3)"], w0, w1)
+    res["lv"] = lv_max(pl, lv, where)
+    one = np.full_like(tt, vdd)
+    res["p_array"] = waves.supply_power(tt, one, pl["i(vdda)"], w0, w1)
+    res["p_rep"] = waves.supply_power(tt, one, pl["i(vdda_rep)"], w0, w1)
+    res["p_dac"] = waves.supply_power(tt, one, pl["i(vdda_dac)"], w0, w1)
     return res
+
+
+def step_for(f_guess):
+    """Time step of a transient: 50 a period (ngspice notes: trap, 50 steps a cycle for
+    frequency)."""
+    return 1.0 / (50 * f_guess)
+
+
+def spline(points):
+    """f(iband) through (iband, f) points: a cubic spline of log f against log iband."""
+    from scipy.interpolate import CubicSpline
+    pts = sorted(points)
+    x = np.log([p[0] for p in pts])
+    if np.any(np.diff(x) <= 0):
+        raise BenchError("two runs at the same iband: the spline needs distinct points")
+    cs = CubicSpline(x, np.log([p[1] for p in pts]), bc_type="natural")
+
+    def f(ib):
+        lx = np.log(ib)
+        if np.any(lx < x[0] - 1e-9) or np.any(lx > x[-1] + 1e-9):
+            raise BenchError("iband outside the runs' range: the spline would extrapolate")
+        return np.exp(cs(lx))
+    return f
 
 
 def connections(cells):
@@ -350,39 +258,92 @@ def window_levels():
     return w["v_lo"], w["v_hi"], 1
 
 
+def tops():
+    """The deck's instances whose lv devices the bench watches, with their nets."""
+    t = [("xrep", "replica", ["vctrl", "iband", "ivc"] + [f"en{i}" for i in RINGS]
+          + ["ibr", "vbp"] + [f"vbn{i}" for i in RINGS] + ["vdd_rep", "vddd", "0"]),
+         ("xdac", "banddac", [f"band{k}" for k in range(4)]
+          + ["ibd", "ivc", "iband_dac", "vdd_dac", "vddd", "0"])]
+    for k in range(30):
+        t.append((f"xpb{k}", "phbuf", [PH[k], PH[(k + 15) % 30], f"clk{k}", "vdda", "vddd",
+                                       "0"]))
+    return t
+
+
+def pick_anchors(ib, n):
+    """n (band, level) points spread evenly over log iband, the least and the greatest
+    included."""
+    flat = sorted((float(np.log(ib[b, k])), b, k) for b in range(N_BANDS) for k in range(3))
+    lo, hi = flat[0][0], flat[-1][0]
+    picked = []
+    for target in np.linspace(lo, hi, n):
+        best = min(flat, key=lambda e: abs(e[0] - target))
+        if (best[1], best[2]) not in picked:
+            picked.append((best[1], best[2]))
+    return picked
+
+
 def main():
-    header = spice.header()
     cells = spice.netlist()
     corner = spice.corner()
-    vdd, vdd_logic = corner["vdd"], corner["vdd_logic"]
-    missing = spice.missing_cells(cells, ("array", "abuf", "replica", "banddac", "phbuf"))
+    vdd = corner["vdd"]
+    missing = spice.missing_cells(cells, ("array", "abuf", "replica", "banddac", "phbuf",
+                                          "bias", "lvlup"))
     if missing:
         raise BenchError(f"the netlist lacks cells {', '.join(missing)}")
     v_lo, v_hi, source = window_levels()
     v_mid = 0.5 * (v_lo + v_hi)
     levels = [v_lo, v_mid, v_hi]
-    tops = [("xrep", "replica", ["vctrl", "iband", "ivc"] + [f"en{i}" for i in RINGS]
-             + ["ibr", "vbp"] + [f"vbn{i}" for i in RINGS] + ["vddb", "vddd", "0"]),
-            ("xdac", "banddac", [f"band{k}" for k in range(4)]
-             + ["ibd", "ivc", "iband", "vddc", "vddd", "0"])]
-    for k in range(30):
-        tops.append((f"xpb{k}", "phbuf", [PH[k], PH[(k + 15) % 30], f"clk{k}", "vdda",
-                                          "vddd", "0"]))
-    lv = lv_devices(cells, tops)
+    lv = lv_devices(cells, tops())
     if not lv:
         raise BenchError("no lv MOS found in the simulated cells: the netlist parse failed")
 
-    f_guess = [1.3e9, 1.3e9, 1.3e9]      # band 0: below any corner's lowest band
-    bands, runs = [], []
-    for code in range(N_BANDS):
-        row = []
-        for k, v in enumerate(levels):
-            r = run_point(code, v, False, header, cells, vdd, vdd_logic, lv, f_guess[k])
-            row.append(r)
-            runs.append(r)
-            f_guess[k] = r["f"]
-        bands.append(row)
-    f = np.array([[r["f"] for r in row] for row in bands])     # [band, level]
+    # iband at every band and level; rings off over the first point (lv stress)
+    ctrl_plot = []
+    lv_ctrl = [(n, ns) for n, ns in lv if not n.startswith("xpb")]
+    pts = osc.control_points(cells, range(N_BANDS), levels, rings_off_for=1,
+                             saves=[f"v({n})" for n in lv_nets(lv_ctrl)], plot=ctrl_plot)
+    ib = np.array([[pts[(b, v)] for v in levels] for b in range(N_BANDS)])
+    # lv stress with the rings off (the control run's first point, before any code change) and
+    # on (the transients), band bits static as the logic holds them; the code changes of the
+    # control run are printed apart: the decoder's NMOS stacks' inner nodes are pushed below
+    # vss by the falling inputs and recover over ~0.3 us
+    t_ctrl = ctrl_plot[0]["time"]
+    lv_worst = [lv_max(ctrl_plot[0], lv_ctrl, "control run, rings off", t_ctrl < osc.T_HOLD)]
+    lv_switching = lv_max(ctrl_plot[0], lv_ctrl, "control run, code changes")
+
+    # transients over iband's range, lowest first; each guesses its frequency from the last
+    runs = {}
+
+    def run(b, k, tag):
+        done = sorted((ib[bb, kk], r["f"]) for (bb, kk), r in runs.items())
+        if not done:
+            guess = osc.F_LOWEST / 0.8
+        else:
+            i0, f0 = min(done, key=lambda e: abs(np.log(e[0] / ib[b, k])))
+            guess = f0 * (ib[b, k] / i0) ** 0.6
+        runs[(b, k)] = transient(cells, b, levels[k], guess, tag, lv, vdd)
+        return runs[(b, k)]
+
+    for (b, k) in pick_anchors(ib, N_ANCHORS):
+        run(b, k, f"anchor_b{b:02d}_{'lmh'[k]}")
+    first = spline([(ib[key], r["f"]) for key, r in runs.items()])
+    f_c = 0.5 * (first(ib[:, 0]) + first(ib[:, 2]))
+    lock = int(np.argmin(np.abs(f_c - F_TARGET)))
+    if (lock, 1) not in runs:
+        run(lock, 1, f"lock_b{lock:02d}_m")
+    trial = spline([(ib[key], r["f"]) for key, r in runs.items()])
+    # the check: the lock band's window end that lies farther from every run so far
+    def gap(k):
+        return min(abs(np.log(ib[lock, k] / ib[key])) for key in runs)
+    k_check = max((0, 2), key=gap)
+    if gap(k_check) < 0.02:
+        raise BenchError("every point of the lock band lies on a run: nothing checks the spline")
+    r = run(lock, k_check, f"check_b{lock:02d}_{'lmh'[k_check]}")
+    check = 100.0 * abs(float(trial(ib[lock, k_check])) / r["f"] - 1.0)
+    fit = spline([(ib[key], r["f"]) for key, r in runs.items()])
+
+    f = fit(ib)                                       # [band, level]
     f_lo, f_mid, f_hi = f[:, 0], f[:, 1], f[:, 2]
     f_c = 0.5 * (f_lo + f_hi)
     tuning = (f_hi - f_lo) / f_c
@@ -397,46 +358,85 @@ def main():
         raise BenchError("Kvco is not positive across the window in every band")
     kratio = np.max(kv, axis=0) / np.min(kv, axis=0)
     lock = int(np.argmin(np.abs(f_c - F_TARGET)))
-    rel = run_point(lock, v_mid, True, header, cells, vdd, vdd_logic, lv, f_mid[lock])
-    runs.append(rel)
+    if (lock, 1) not in runs:
+        run(lock, 1, f"lock_b{lock:02d}_m")
+    at_lock = runs[(lock, 1)]
 
-    print("# ib of replica and banddac: ideal 20 uA sources; outputs into cells/phbuf.spice "
-          "with 30 fF each")
+    # control path at the lock point: noise (R11, R19) and band settling (R16)
+    detail = {}
+    dens = osc.ctrl_noise(cells, lock, v_mid, NOISE_FREQS, detail=detail,
+                          f_guess=at_lock["f_guess"], f_base=at_lock["f"],
+                          step=step_for(at_lock["f_guess"]))
+    fr, sweep = detail["sweep"]
+    inband = (fr >= FNOISE_BAND[0] * 0.9999) & (fr <= FNOISE_BAND[1] * 1.0001)
+    if inband.sum() < 10:
+        raise BenchError("the noise sweep holds too few points from 1 to 40 MHz")
+    fnoise = k_mid[lock] * float(sweep[inband].max())
+    b_from = lock - SETTLE_STEP if lock >= SETTLE_STEP else lock + SETTLE_STEP
+    t_up, t_down, _ = osc.band_settle(cells, b_from, lock, v_mid, detail)
+
+    print("# ib of replica and banddac from the bias cell (design review R15); outputs into "
+          "cells/phbuf.spice with 30 fF each")
     print(f"window_source = {source}")
     print(f"v_lo_v = {v_lo:.4f}")
     print(f"v_hi_v = {v_hi:.4f}")
     for k in range(N_BANDS):
+        print(f"# band {k}: iband {1e6 * ib[k, 0]:.3f}, {1e6 * ib[k, 1]:.3f}, "
+              f"{1e6 * ib[k, 2]:.3f} uA at V_LO, V_MID, V_HI")
         print(f"band{k}_f_lo_ghz = {f_lo[k] / 1e9:.4f}")
         print(f"band{k}_f_mid_ghz = {f_mid[k] / 1e9:.4f}")
         print(f"band{k}_f_hi_ghz = {f_hi[k] / 1e9:.4f}")
+    for (b, k), r in sorted(runs.items()):
+        print(f"# transient: band {b} at V_{'LO MID HI'.split()[k]}, iband "
+              f"{1e6 * ib[b, k]:.3f} uA: {r['f'] / 1e9:.4f} GHz")
+    print(f"transients = {len(runs)}")
+    print(f"# spline check at band {lock}, V_{'LO MID HI'.split()[k_check]}")
+    print(f"interp_err_max_pct = {check:.4f}")
     print(f"fmin_ghz = {f_lo.min() / 1e9:.4f}")
     print(f"fmax_ghz = {f_hi.max() / 1e9:.4f}")
     print(f"tuning_min_pct = {100 * tuning.min():.3f}")
     print(f"step_max_pct = {100 * step.max():.3f}")
     print(f"step_min_pct = {100 * step.min():.3f}")
     print(f"overlap_min_pct = {100 * overlap.min():.3f}")
+    print(f"# kvco_ratio's band: {int(np.argmax(kratio))}")
     print(f"kvco_ratio = {kratio.max():.4f}")
     print(f"kvco_min_ghz_per_v = {kv.min() / 1e9:.4f}")
     print(f"kvco_max_ghz_per_v = {kv.max() / 1e9:.4f}")
     print(f"lock_band = {lock}")
     print(f"kvco_lock_ghz_per_v = {k_mid[lock] / 1e9:.4f}")
-    print(f"release_f_ghz = {rel['f'] / 1e9:.4f}")
-    print(f"slew_margin = {min(r['slew'] for r in runs):.3f}")
-    print(f"array_power_mw = {1e3 * bands[lock][1]['p_array']:.3f}")
-    print(f"array_power_max_mw = {1e3 * max(r['p_array'] for r in runs):.3f}")
-    print(f"replica_power_mw = {1e3 * bands[lock][1]['p_rep']:.3f}")
-    print(f"banddac_power_mw = {1e3 * bands[lock][1]['p_dac']:.3f}")
-    print(f"phbuf_out_swing_min_v = {min(r['clk_swing'] for r in runs):.4f}")
-    print(f"phbuf_duty_err_max_pct = {max(r['clk_duty_err'] for r in runs):.3f}")
-    print(f"phbuf_out_swing_lock_v = {rel['clk_swing']:.4f}")
-    print(f"phbuf_duty_err_lock_pct = {rel['clk_duty_err']:.3f}")
-    print(f"sink_vds_margin_v = {min(r['sink_margin'] for r in runs):.4f}")
-    print(f"tail_vds_margin_v = {min(r['tail_margin'] for r in runs):.4f}")
-    print(f"hbt_vbc_max_v = {max(r['vbc'] for r in runs):.4f}")
-    print(f"hbt_vce_max_v = {max(r['vce'] for r in runs):.4f}")
-    worst = max(runs, key=lambda r: r["lv"])
-    print(f"# worst lv device: {worst['lv_worst']}")
-    print(f"lv_vmax_v = {worst['lv']:.4f}")
+    all_runs = list(runs.values())
+    print(f"slew_margin = {min(r['slew'] for r in all_runs):.3f}")
+    print(f"array_power_mw = {1e3 * at_lock['p_array']:.3f}")
+    print(f"array_power_max_mw = {1e3 * max(r['p_array'] for r in all_runs):.3f}")
+    print(f"replica_power_mw = {1e3 * at_lock['p_rep']:.3f}")
+    print(f"banddac_power_mw = {1e3 * at_lock['p_dac']:.3f}")
+    print(f"sink_vds_margin_v = {min(r['sink_margin'] for r in all_runs):.4f}")
+    print(f"tail_vds_margin_v = {min(r['tail_margin'] for r in all_runs):.4f}")
+    print(f"hbt_vbc_max_v = {max(r['vbc'] for r in all_runs):.4f}")
+    print(f"hbt_vce_max_v = {max(r['vce'] for r in all_runs):.4f}")
+    worst = max(lv_worst + [r["lv"] for r in all_runs])
+    print(f"# worst lv device: {worst[1]}")
+    print(f"lv_vmax_v = {worst[0]:.4f}")
+    print(f"# worst lv device at a code change: {lv_switching[1]}")
+    print(f"lv_vmax_switching_v = {lv_switching[0]:.4f}")
+    print(f"# control path at band {lock}, V_MID: df/dvbn {detail['df_dvbn'] / 1e9:.3f} GHz/V "
+          f"(mean tail line), df/dvbp {detail['df_dvbp'] / 1e9:.3f} GHz/V")
+    if "gain_hz_per_v" in detail:
+        print("# the noise probe's gain from V_CTRL (small-signal Kvco), beside "
+              "kvco_lock_ghz_per_v")
+        print(f"ctrl_noise_gain_ghz_per_v = {detail['gain_hz_per_v'] / 1e9:.4f}")
+    # the loop's model takes Kvco as flat: the path's lag and gain at the loop's bandwidth
+    mhz = f"{osc.F_LAG / 1e6:g}mhz"
+    print(f"# V_CTRL to frequency at {osc.F_LAG / 1e6:g} MHz (.ac of the noise probe), against "
+          f"{detail['f_ac_lo'] / 1e6:.2f} MHz")
+    print(f"ctrl_lag_{mhz}_deg = {detail['lag_deg_at_f_lag']:.2f}")
+    print(f"ctrl_gain_{mhz}_rel = {detail['gain_rel_at_f_lag']:.4f}")
+    for fq in NOISE_FREQS:
+        print(f"ctrl_noise_{fq / 1e6:g}mhz_nv = {1e9 * dens[fq]:.2f}")
+    print(f"ctrl_noise_max_nv = {1e9 * float(sweep[inband].max()):.2f}")
+    print(f"ctrl_fnoise_max_hz = {fnoise:.2f}")
+    print(f"# band step {b_from} -> {lock}: {1e9 * t_up:.1f} ns; back: {1e9 * t_down:.1f} ns")
+    print(f"band_settle_ns = {1e9 * max(t_up, t_down):.2f}")
     for line in spice.cost_lines():
         print(line)
 
@@ -505,6 +505,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main()
-    except (spice.SpiceError, waves.WaveError, BenchError, OSError) as err:
+    except (spice.SpiceError, waves.WaveError, BenchError, osc.OscError, OSError) as err:
         print(f"array: {err}", file=sys.stderr)
         sys.exit(1)

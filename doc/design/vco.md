@@ -1,142 +1,317 @@
 # Oscillator array: design notes (block group vco)
 
-Cells: abuf, array (cells/array.spice with cells/abuf.spice), replica, banddac. Bench `array`
-(benches/array.py); rows in signoff/vco.toml. First cut for issue 2: schematic with planned wire
-loads, nothing drawn. Every figure below names its run: "bench" means `signoff sim
-signoff/tamsel.toml array --corner C` of 2026-12-20 on the final cells (both temperature ends of
-each corner), "scratch" means a deck run by hand under build/scratch/vco/ on an earlier cut.
+The oscillator group is the array (cells/array.spice with cells/abuf.spice), the replica bias
+(cells/replica.spice) and the band DAC (cells/banddac.spice), fed by the bias cell. Bench
+`array` (benches/array.py) measures it on transistors at each corner and both temperature ends;
+its project rows are in signoff/vco.toml. The decks come from benches/osc.py, which the array,
+model, loop and preset benches share (never their results). Everything here is schematic with
+planned wire loads; nothing is drawn yet. "Bench" below means the runs of
+`signoff sim signoff/tamsel.toml array --corner tt,ss,ff --out build/work/vco2/final2 -j 2` of
+2026-12-21 (started 10:12 UTC) on the cells as they are now, both temperature ends of each
+corner; "first cut's bench" the same command's runs of 07:10 UTC on the cells before the
+control path's attempts 2 and 3; "scratch" a deck run by hand through benches/osc.py.
 
-## For the other groups (read first)
+## For the other groups
 
-- **The phases swing little.** Each array output swings 0.14 to 0.36 V peak to peak (bench: ph0
-  at band 0, ss -40 C, to the top bands hot), around vdda - ~0.2 V - V_BE (about 1.3 to 1.8 V
-  over corners and temperature). The phase buffers, the divider input and the sampler were
-  planned for 0.9 to 1.1 V. The first phase buffer (one AC-coupled self-biased inverter) has
-  too little gain for that swing when cold (outputs bench at 0.14 V; doc/design/outputs.md),
-  and the outputs group has since given it three NMOS gain stages. On the array, settled (the
-  ring-release run of each array bench run, lock band, V_MID, 24 ns after the release), the
-  buffers' duty error (phbuf_duty_err_lock_pct) is 3.7 / 2.0 % at tt, 4.9 / 4.8 % at ss and
-  2.9 / 1.1 % at ff, at -40 / 125 C (array bench runs of a second, partial CI run on a clean
-  clone, 2026-12-21 00:36, whose array runs all finished in ~19 minutes). The bench's kick-started runs are read 1 ns after the kick, before
-  the buffers' input coupling (tau ~1 ns) settles; their worst, up to 37 %, is no settled
-  duty. The divider's input stage divides on the smallest swing at every corner
-  (doc/design/fbpath.md).
-- **New net ivc** between replica and banddac (doc/interfaces.md already lists it).
-- **Kvco** is proportional to the band's frequency: 0.77 to 0.82 GHz/V in the lock band at tt
-  (bench), 0.6 to 1.0 at the corners' lock bands. The V_CTRL-to-tail path has a pole near
-  0.1 GHz (vbn0/vctrl -3 dB at 68 to 96 MHz, -5.4 to -6.4 degrees at 4 MHz; scratch AC, tt, ss,
-  ff), plus the swing loop's doublet at 24 to 170 MHz (below).
-- V_MID of the V-to-I is the replica's own vdda / 2 (rhigh divider), not vhold's.
+- **iband now carries the tail line.** banddac sources 5 times its DAC current into the
+  replica's tail diode through the port iband (the first cut sank the band current from a
+  master load in the replica). The ports of both cells and the top netlist are unchanged.
+- **The tail line is degenerated.** Every buffer's tail has 1 kOhm of rppd under it, every
+  follower sink 1.6 kOhm, the tail diode 250 Ohm and the replica's tail 0.9 kOhm, so the line
+  sits 0.1 to 0.5 V higher (up to ~1.75 V; the ring switches are hv now). The tails' own
+  flicker, the array's line of the jitter estimate, is ~2.4 times weaker with it.
+- **No fast mode.** After a band step of four codes the frequency settles to 0.04 % in 16 to
+  25 ns (band_settle_ns, bench), inside the search's 16 settle cycles (design review R16), so
+  there is no `band_fast` pin.
+- **The control path is still ~7 times too noisy** for the architecture's line: 148 to 179
+  Hz/rtHz against 22 (Control-path noise, below), from 225 to 272 before. The model's jitter
+  by source should take `osc.ctrl_noise` as it is.
+- **V_CTRL reaches the frequency with a lag**: 9.5 to 25 degrees at 6 MHz, the loop's bandwidth,
+  with the gain within 3 % of its low-frequency value (ctrl_lag_6mhz_deg, ctrl_gain_6mhz_rel,
+  bench), as from a delay of 4.4 to 11.5 ns. A flat gain with a lag is an all-pass: the tail
+  lines answer first and lower the frequency (df/dvbn < 0), and the swing loop's move of vbp
+  then raises it by more. The first cut's cells lag the same (17.9 degrees at tt 125 C, 25.5 at
+  ss 125 C, scratch, the bench's own .ac). A model that takes Kvco as flat should add this lag
+  to its loop (as a delay), or its phase margin reads high by up to 25 degrees.
+- **Ring release.** After the rings' release (each ring 12.8 ns after the last, band 8,
+  V_MID, tt -40 C, scratch) the period is within 1 % of its final value 5.2 ns after the last
+  release and within 0.1 % after 11.2 ns (the first cut's cells: 4.3 and 10.4 ns); the preset
+  bench's own runs have not been repeated on these cells here.
+- **The phases swing little.** Each array output swings 0.14 to 0.36 V peak to peak around
+  vdda - ~0.2 V - V_BE, nearly sinusoidal. The phase buffers and the divider's input stage are
+  built for that swing (outputs and fbpath design notes).
+- **Kvco** is roughly proportional to the band's frequency: 0.76 to 0.84 GHz/V in the lock
+  band at tt, 0.71 to 0.97 over the corners (bench). The noise probe's gain from V_CTRL
+  (ctrl_noise_gain_ghz_per_v), the small-signal Kvco at 1 to 40 MHz, is within 6 % of the
+  static one at every corner; it falls ~19 % from 3 to 30 MHz (scratch .noise, tt 125 C; ~8 %
+  on the first cut's cells at tt 27 C), most likely from the degenerated tail diode, whose
+  line now has the higher impedance.
+- `osc.deck`, `osc.frequency`, `osc.ctrl_noise` and `osc.NODES` keep the contract's
+  signatures (with added keyword arguments); `osc.measure`, `osc.control_points` and
+  `osc.band_settle` are added. The deck's supplies are per block: vdda (array), vdda_rep,
+  vdda_dac, vdda_bias.
 
-## What changed against the plan, and why
+## The circuit
 
-1. **Pairs driven straight from the load nodes; followers drive only the outputs** (second
-   review of the plan, case 1). With followers in the loop the stack at the crossing is
-   swing/2 + 2 V_BE = 0.55 + 1.82 V at ss, -40 C, 2.375 V (npn_ss_-40.csv: V_BE 0.895 V at
-   0.35 mA, 0.923 V at 0.7 mA): no room for a tail. Direct drive leaves ~1.2 V, if the swing is
-   small enough not to saturate the pairs. So the replica holds the load nodes' low level
-   V_sw = 0.16 vdda (0.38 to 0.42 V) below vdda: a base is at most V_sw above the collector it
-   faces (hbt_vbc_max_v <= 0.43 V at every corner, bench), and the tails keep >= 1.1 V above
-   their vdsat (tail_vds_margin_v, bench).
-2. **The symmetric load cannot stay symmetric at that swing.** Its diode device would need
-   V_SG = V_sw ~0.4 V, below the hv PMOS |Vt| (0.46 V at ff 125 C to 0.74 V at ss -40 C,
-   mos_sg13_hv_pmos_L0.4_*.csv), and a Maneatis load fast enough for 2.5 GHz swings its V_SG,
-   1.2 to 1.8 V (the hv PMOS fT passes 2 to 5 GHz only above V_SG ~1.1 V). Each load keeps the
-   brief's two devices in shunt: the biased one (12 um) works in triode as the resistance; the
-   diode (2 um) passes < 1 % of the tail and clamps the node if the tail outruns the load.
-   Supply rejection comes from the replica (V_sw follows vdda, vbp has 1.2 pF to vdda).
-3. **Coupling from the same position of the ring above.** Buffer (i, j) takes its coupling
-   input from (i-1, j); ring 0 takes ring 4's nodes two positions back (j-2, crossed where it
-   wraps). The closure allows 24, 96, 168, -120, -48 degrees; mode -2 is the 24 degree one (ring
-   i lags ring i-1), interleaving at 12 degrees in ring order 0,3,1,4,2. With the paper's wiring,
-   (i-1, j-1), mode -2's coupling leads by 24 degrees and needs ~2.3x the stage gain of the
-   -48 degree mode: the array fell into -48 from every release order (scratch, tt). With
-   (i-1, j) mode -2's coupling lags by 36 degrees and needs the least gain of the five modes;
-   every run of the bench (kick-started and released) reads mode -2.
-4. **Tails mirror the band + V_CTRL current; the replica's amplifier sets vbp, not vbn.** With
-   an amplifier on vbp (master load at V_sw) and another on vbn, V_CTRL reached the tails
-   through two loops in series whose gain moves 4x with the triode load's overdrive: Kvco's
-   bandwidth fell to 12 MHz at ss 125 C (scratch AC). Now the sum flows in a diode-connected
-   master load, a x4 copy feeds vbnr's NMOS diode (a buffer tail's twin) and every tail mirrors
-   it. The swing loop (quarter-size half buffer, amplifier A on vbp) is off that path: 24 to
-   170 MHz, phase margin 64 to 87 degrees over the corners (scratch AC, final cells).
-5. **Kvco scales with the band.** The V-to-I (a degenerated lv PMOS pair, vctrl against
-   vdda/2 across rdeg) sends its difference current into banddac's summing diode beside the
-   PTAT unit current, and the DAC multiplies the sum, so every band tunes by the same share.
-6. **Geometric, thermometer-coded DAC.** The frequency goes as ~I^0.6 over the band range, so a
-   linear 4-bit DAC gives 6 % steps at the bottom and too little range. banddac switches 15
-   segments of one unit device (m counts): each code adds 6 to 7 % of current, band centres
-   3.2 to 4.7 % apart (bench, all corners), range 2.2x (tt) in frequency.
+- **Buffers.** Each abuf is an npn13G2 ring pair and coupling pair on one hv NMOS tail, with
+  symmetric loads (a biased hv PMOS in triode and a small diode) and emitter followers for the
+  outputs only. The pairs are driven straight from the load nodes, and the replica holds the
+  load nodes' low level V_sw = 0.16 vdda below vdda, so no HBT saturates and the tails keep
+  more than 1.1 V of headroom at ss -40 C (second review of the plan, case 1).
+- **Coupling.** Buffer (i, j) takes its coupling input from (i-1, j); ring 0 takes ring 4's
+  nodes two positions back. Mode -2 (24 degrees between adjacent rings) then needs the least
+  stage gain of the five modes, and every run of the bench reads mode -2.
+- **Tail line.** The band + V_CTRL current sets every tail through one NMOS diode (four tails'
+  twin, in the tails' finger width) and the five ring switches (hv PMOS pass gates, hv
+  pull-downs). Diode, tails, follower sinks and the replica's tail each stand on rppd in one
+  ratio (0.2 V at a 0.2 mA tail), so that the line's common devices copy with gm R ~1.4 and
+  their flicker reaches the swing ~2.4 times weaker.
+- **Replica and swing loop.** A replica half buffer (one buffer's size: load, npn with
+  its base on its collector, tail on the tail line) and amplifier A, which sets vbp so that
+  the replica's low level sits at vref = vdda - V_sw. The frequency falls as either line rises
+  (df/dvbn -0.75 to -3.9 GHz/V, df/dvbp -2.8 to -9.7 GHz/V at the lock band, bench), so the
+  swing loop is part of the V_CTRL path: V_CTRL moves the tail current, the amplifier moves
+  vbp to hold V_sw, and that second move is what raises the frequency.
+- **V-to-I.** A degenerated lv PMOS pair compares V_CTRL with vdda / 2 across rdeg (rhigh) and
+  sends 2 (V_CTRL - V_MID) / rdeg into banddac's summing node, +-24 % of the unit current over
+  the window, so every band tunes by the same share. Its NMOS mirror is lv over 5 kOhm of
+  rppd: the lv device's lower Vgs leaves room for the degeneration below the cascode.
+- **Band DAC.** A PTAT cell (dVbe over r2, r2 a series rppd and rsil) gives the unit current,
+  copied through a mirror behind two RC poles near 0.5 MHz into the summing diode; the DAC
+  mirrors the sum into 64 base units and 15 thermometer segments of 6 to 7 % each (codes rise
+  with frequency), all hv NMOS units of one size; a degenerated PMOS master and its x5 copy
+  then source it into the tail diode.
+- **Buffer's signs.** Each abuf is non-inverting (lp follows inp and cp); its sizes serve tails
+  of 0.10 to 0.50 mA, the bands' and the window's range.
+
+## Control-path noise (design review R11, R19)
+
+The architecture's line is Kvco times the path's density at V_CTRL, at most 22 Hz/rtHz from 1
+to 40 MHz (its text says kHz, but 0.96 GHz/V x 23 nV/rtHz is 22 Hz/rtHz, and the row binds
+that). `osc.ctrl_noise` measures it: two short transients offset the tail lines and vbp by 5 mV
+in turn to give df/dvbn and df/dvbp, and .noise of a probe that sums the two lines with those
+weights, referred to the V_CTRL source, gives the density that the loop sees. A probe on the
+tail lines alone, as in the review, misses the replica's share, the largest one.
+
+The same deck's .ac of the probe gives the path's lag and gain at the loop's bandwidth
+(`osc.F_LAG`, 6 MHz), printed as ctrl_lag_6mhz_deg and ctrl_gain_6mhz_rel.
+
+| at V_CTRL, nV/rtHz | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| 1 MHz | 205 | 204 | 213 | 221 | 189 | 188 |
+| 3 MHz | 168 | 164 | 177 | 181 | 153 | 149 |
+| 10 MHz | 155 | 151 | 164 | 167 | 140 | 136 |
+| 30 MHz | 153 | 153 | 161 | 167 | 139 | 139 |
+| Kvco x largest, Hz/rtHz (row <= 22) | 154 | 169 | 148 | 166 | 166 | 179 |
+| the same, attempt 1 (first cut's bench) | 246 | 249 | 225 | 233 | 270 | 272 |
+| the same, before attempt 1 | | 456 | | | | |
+
+All at the lock band and V_MID (bench); the last row is the bench on the cells before attempt
+1 (run of 2026-12-21 05:52, tt 125 C only).
+
+Attempt 1 (Design failures, vco, has each step's figure): the V-to-I at 2.5
+times the current with rdeg a quarter; the PTAT copy at 4 times the current through a
+degenerated mirror; the DAC units at 3 A/m (gm/ID ~5.5) at 4 times the current; the master
+and its copy degenerated and moved into banddac; the tail diode four tails wide; the replica
+half buffer three quarters of a buffer; 8 pF on vref.
+
+Attempt 2 degenerated every device of the tail line with rppd in one ratio, since the
+replica's tail (an hv NMOS at L = 0.45 um) was the largest part, mostly flicker (227 nV/rtHz
+at 1 MHz of 349, scratch .noise, tt 27 C), and a tail can only be degenerated with the diode
+and the buffers' tails it copies. Kvco times the largest density fell to 180 to 186 Hz/rtHz at
+tt, but the frequency at a fixed code rose 13 % from -40 to 125 C (the replica's narrow
+fingers no longer held it), kvco_ratio read 1.29 at tt 125 C and the ring switches' lv
+devices saw 1.76 V (Design failures, vco). Attempt 3 repaired those and took the next parts:
+
+- r2 of the PTAT cell a series rppd and rsil, so that the unit current rises x1.42 over the
+  range (Temperature, below); hv ring switches; the master and its copy 1.5 times wider;
+- the replica's half buffer a whole buffer (its power 1.85 mW at tt 125 C, row <= 2);
+- the V-to-I's NMOS mirror lv over 5 kOhm of rppd;
+- the PTAT cell at twice the current, behind two RC poles near 0.5 MHz in place of one at
+  0.4 MHz (the same settling); vref's divider at half the resistance with 32 pF.
+
+A wider input pair for amplifier A (1.5 times the gm, with vbp's capacitor scaled to keep the
+loop's unity gain) cut its noise but slowed the band settling to 133 ns at ff -40 C; it was
+taken back (Design failures, vco).
+
+Where the noise is now, by device (scratch .noise of the final cells, tt 125 C, band 7, V_MID,
+nV/rtHz at V_CTRL; total 205 at 1 MHz and 151 at 30 MHz):
+
+| part | 1 MHz | 30 MHz |
+|---|---|---|
+| amplifier A: output mirror 50 and 49, input pair 32 and 31, PMOS mirrors 30 to 32 each | 103 | 75 |
+| replica's half buffer: load 82, tail 53, tail's rppd 29 | 102 | 61 |
+| DAC: summing diode 47, base units 35, segments ~10 each | ~65 | ~55 |
+| V-to-I: tails 33 and 34, rdeg 20, mirror | ~52 | ~48 |
+| master and PTAT copy: master's rppd 31, master 24, copy's rppd 23 | ~45 | ~44 |
+| vmid's divider (19 and 19), vref's (22), PTAT filter (22) | ~41 | ~2 |
+
+Why the line is out of reach in this scheme. A device that carries a current I, and whose
+noise is that of a resistor dropping V_eq (a triode load: its V_sw, 0.4 V; a source at gm/ID
+~5.5: ~0.45 V; a degenerated one: about its drop), adds a relative current noise of
+sqrt(4 kT / (V_eq I)): ~1.5e-8/rtHz for the replica's ~0.25 mA, which the frequency follows
+about one for one (the replica tail's rppd, ~1.2e-8 of the replica's current at 125 C, gives
+29 nV/rtHz at V_CTRL: 28 Hz/rtHz, 1.1e-8 of the frequency). The line allows
+22 Hz/rtHz for the whole path, ~9e-9 of 2.5 GHz; the replica's load alone gives 78 at 1 MHz.
+Filtering cannot help the swing loop: it must follow a band step to 0.04 % within the search's
+102 ns (design review R16), so its bandwidth stays above ~10 MHz and its noise passes from 1 to
+10 MHz. Below 2 mW for the replica and without a fast mode, the floor is set by the currents
+of the replica, amplifier A and the DAC, and the noise falls only as their square root. The
+line needs one of two decisions beyond this group: a `band_fast` pin (the logic holds a fast
+mode through search and trim, design review R16), so that the band current and the swing loop
+can be filtered below ~100 kHz while V_CTRL reaches the tails and vbp through a path of
+<= ~15 nV/rtHz (a V-to-I with rdeg <= ~10 kOhm, its tails' noise cancelled, and a feed-forward
+into vbp matched to the static Kvco); or the replica, amplifier A and the DAC at some 50 times
+their current (the noise falls as its square root), far beyond the architecture's 3 mW for
+bias and replica. Listed in signoff/pending with the best figure.
+
+## Band settling (design review R16)
+
+`osc.band_settle` steps the band code by four into the lock band and back, in a transient of
+bias, banddac and replica, and takes the frequency's error from the tail lines and vbp with the
+ctrl_noise weights. The array is not in that run: a whole-array transient needs steps of 8 ps or
+less (the kit's npn13G2 in ngspice; tried at 0.1 ns, it stopped), ~25 000 of them for the 400
+ns, while the array follows its lines within a few periods. Its gates (0.25 pF a ring line, 0.45
+pF on vbp, against the replica's own 1 pF and 1.2 pF) are missing from the lines, which settle a
+little faster for it. Two slow tails were found and removed on the way: the DAC cascode's gate
+(75 ns) and vref loaded by the replica npn's base current (0.2 us; Design failures, vco).
+
+## The bench and its time
+
+The frequency depends on the band and V_CTRL only through iband, so the bench takes iband at
+all 48 (band, level) points from one cheap transient of bias, banddac and replica, runs the
+whole group kick-started at the least and greatest iband, one point between and the lock
+band's V_MID, and reads the band figures off a cubic spline of log f against log iband. One
+more run, at the lock band's V_LO or V_HI, is first compared with the spline
+(interp_err_max_pct, row vco_interp_err at most 0.3 %), then joins it. On the first-cut cells
+the method gave, at tt 125 C, fmin 1.6155 and fmax 3.786 GHz, tuning 24.26 %, step 4.46 %,
+overlap 20.35 % (bench run of 2026-12-21 05:52) against 1.610, 3.779, 23.9, 4.46 and 20.2 from
+the 49 direct transients of the CI run of 2026-12-20, with its spline check at 0.017 %.
+
+Each run takes 13 ngspice runs: the window (three decks, ~60 s, benches/window.py), the
+control run (~40 s), five transients of the whole group (30 to 45 s each), the two weighing
+runs, the .noise and .ac (~10 s) and the band step (~15 s). In the bench's runs, two at a time
+beside the other groups' runs (load average ~7 on 8 cores), each took 5.2 to 6.9 minutes of
+wall time (from its command's start to its log's last write), 36 core-minutes for the six
+(the first cut's bench: 38.7; the bench before it, 253 in CI). ms_per_point is 30 to 41.
+
+The tuning curves (doc/plots/tuning_curves.png) are the bench's six runs, drawn by `python
+benches/array.py --plot doc/plots/tuning_curves.png build/work/vco2/final2/spec/array/*/command.log`.
 
 ## Sizing (tables in build/tables, cited beside each device)
 
-- Pairs and followers npn13G2 Nx=1 at 0.1 to 0.5 mA (npn_tt_27.csv).
-- Tail hv NMOS 16/0.45 um, 0.3 mA at 19 A/m (mos_sg13_hv_nmos_L0.45_tt_27.csv); short L keeps
-  a ring's gate line at ~0.25 pF for the mirror's speed.
-- Follower sinks hv NMOS 10/0.45 um on the tail line (0.625 of the tail): follower current
-  tracks the frequency (slew_margin >= 1.98, bench); hv, they stand 1.9 V with a ring off.
-- Loads: biased hv PMOS 12/0.4 um at ~0.8 V overdrive (close to a resistor), diode 2/0.4 um.
-- Wire loads (cap_cmim) from the planned floorplan: 10 fF on each load node (two bases and its
-  own follower over ~70 um of Metal2/3 at ~0.12 fF/um plus in-cell wiring), 10 fF on each output
-  (~80 um to the phase buffers). They go when the array is drawn.
-- V_sw = 0.16 vdda from an rhigh divider (a ratio; TC cancels), 2 pF to vdda.
-- V-to-I: lv PMOS 20/0.5 um pair (an hv pair has no headroom at V_HI at ss -40 C), hv cascodes
-  hold the lv V_DS under 1.3 V, rdeg 101 kOhm rhigh.
-- banddac: dVbe PTAT cell (Nx=1 against Nx=8), r2 = 3.9 kOhm rppd in parallel with 20 kOhm
-  rhigh, output filtered at 0.4 MHz; DAC units hv NMOS 0.5/1 um with m counts, cascodes on the
-  summing diode and on the output so all units share one V_DS.
+- Pairs and followers npn13G2 Nx=1 at 0.1 to 0.5 mA (npn_tt_27.csv); tails hv NMOS 16/0.45 um
+  in two fingers at ~19 A/m (mos_sg13_hv_nmos_L0.45_tt_27.csv); follower sinks 10/0.45 um on the
+  tail line; loads a biased hv PMOS 12/0.4 um at ~0.8 V overdrive and a 2/0.4 um diode.
+- Tail diode 64/0.45 um in eight fingers, the tails' width a finger: the kit's MOS model depends
+  on finger width (a one-finger diode ran the tails 43 % high, Design failures, vco). Under it
+  250 Ohm of rppd, under each tail 1 kOhm (2/7.7 um), under each follower sink 1.6 kOhm (2/12.3
+  um), under the replica's tail 0.9 kOhm: gm R ~1.4 at a 0.2 mA tail (gm/ID ~7,
+  mos_sg13_hv_nmos_L0.45_tt_27.csv), 0.5 V at the top band's 0.5 mA.
+- DAC units hv NMOS 0.5/2 um at ~1.6 uA (3.1 A/m, gm/ID ~5.5, mos_sg13_hv_nmos_L2_tt_27.csv),
+  cascodes on the summing diode and the output at 0.64 vdda.
+- Master hv PMOS 90/0.4 um at 2.8 A/m (mos_sg13_hv_pmos_L0.4_tt_27.csv) over 0.8 kOhm of rppd,
+  its copy 450/0.4 um over 0.16 kOhm, both in 15 um fingers: the copy's vdsat ~0.29 V against
+  the ~0.35 V that the degenerated tail diode leaves it at the top band, ss 125 C.
+- PTAT cell at 33 uA a branch: r2 1.0 kOhm of rppd in series with 0.6 kOhm of rsil; mirror
+  hv PMOS 32/2 um over 9 kOhm; the copy 128/2 um over 2.25 kOhm behind 35 kOhm and 8 pF twice.
+- V-to-I: lv PMOS pair 80/0.5 um in 20 um fingers (one 80 um finger needs ~0.2 V more Vsg and
+  starved the tail at V_HI, ss -40 C), hv PMOS tails 100/0.8 um at 50 uA, rdeg 25.3 kOhm rhigh;
+  NMOS mirror lv 6/1 um at 8 A/m (mos_sg13_lv_nmos_L1_tt_27.csv) over 5 kOhm of rppd.
+- Replica half buffer: load 12/0.4 um in 3 um fingers, tail 16/0.45 um in 4 um fingers, the
+  first cut's finger widths (Temperature, below).
+- vref: 16 and 84 kOhm of rhigh with 32 pF to vdda (0.37 MHz); the dividers are on with the
+  supply, so their filters settle during reset, before bias_en.
+- Wire loads (cap_cmim) from the planned floorplan: 10 fF on each load node and each output.
+  They go when the array is drawn.
 
-## Temperature (design review R4: <= 3 % end to end at a fixed code and V_CTRL)
+## Temperature (design review R4)
 
-At a fixed frequency the array's tail current must rise x1.6 (3 GHz) to x1.9 (2 GHz) from -40
-to 125 C (scratch, kick-started, bands 0 and 15): the pairs switch over a few Vt, and the triode
-load's small-signal resistance rises as its mobility falls. The unit current rises x1.79 (PTAT
-over r2, a sixth of r2's conductance in rhigh); 1/rdeg rises x1.46 (rhigh), so the V_CTRL part
-lags. The drift is therefore smallest near each corner's lock band and grows toward the band
-ends and toward V_LO / V_HI; see the table in Runs. Open: one TC cannot serve every band;
-lower bands need more. A second unit current with its own TC for the DAC's base (or a
-temperature-flat offset subtracted at the DAC output) would fit both ends; not done.
+At a fixed frequency the array's tail current must rise from -40 to 125 C; with the tail line
+degenerated (attempt 2 of the control path) it must rise less than before, since the replica's
+narrow fingers, which carry relatively more current when cold, no longer set it: with the first
+cut's x1.70 the frequency at a fixed code rose 13 % end to end at tt (Design failures, vco). r2
+is now 1.0 kOhm of rppd in series with 0.6 kOhm of rsil (+3100 ppm/K), so the unit current rises
+x1.42 (iband x1.42 at tt band 6, V_MID); the V_CTRL part rises x1.46 (rdeg, rhigh).
+
+The replica's devices keep the first cut's finger widths (a 4 um tail finger, 3 um load
+fingers) where the buffers have 8 um and 12 um: with the buffers' own widths the cold end ran
+~25 % slower (band 7 at V_MID, tt -40 C: 1.91 against 2.40 GHz, scratch, before the
+degeneration). Its tail's rppd is 10 % under the buffers' in proportion, which keeps the
+replica's share of the current, and so the swing, as in the first cut (V_BC <= 0.423 V, bench).
+
+Drift from -40 to 125 C at a fixed code and level (`python benches/array.py --drift`, the
+two runs of each corner of the bench), at V_MID:
+
+| corner | lock bands | their drift | worst, band at level |
+|---|---|---|---|
+| tt | 6 | -0.16 % | -5.3 %, band 0 at V_LO |
+| ss | 10, 11 | +1.36, +1.82 % | -5.5 %, band 0 at V_LO |
+| ff | 2 | -2.11 % | -5.2 %, band 0 at V_LO |
+
+The first cut's bench had +0.06 % at tt, +3.0 to +3.6 % at ss and -3.1 to -3.8 % at ff in the
+lock bands, up to +7.1 % at band 15, V_LO. Design review R4's 3 % is now met in every corner's
+lock bands at V_MID, not across every band and level: the low bands fall and the high bands rise
+with temperature (-5.5 % to +4.8 % at the window's edges), which one PTAT term cannot serve.
 
 ## Runs
 
-Runs of `signoff sim signoff/tamsel.toml array --corner C` on 2026-12-20 (21:00 to 21:25 UTC),
-on the cells of commit 5e8a7b9, each corner at both temperature ends; worst value of each run.
+Worst value of each run (bench); banddac's power, lv_vmax_switching_v and the rows below
+ctrl_noise_30mhz_nv bind no row. The headroom rows take each tail's and sink's own Vds (its
+source sits on rppd now); the bench's runs of 09:33, before that fix, read them 0.2 to 0.5 V
+higher and every other figure the same.
 
 | row | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | bound |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | 1.684 | 1.610 | 1.447 | 1.372 | 1.961 | 1.912 | <= 2.40 |
-| range_high (GHz) | 3.690 | 3.779 | 3.029 | 3.062 | 4.594 | 4.762 | >= 2.60 |
-| band_tuning (%) | 26.5 | 23.9 | 22.7 | 20.4 | 31.8 | 28.0 | >= 18 |
-| band_step (%) | 3.78 | 4.46 | 3.73 | 4.39 | 4.15 | 4.62 | <= 6 |
-| band_overlap (%) | 23.3 | 20.2 | 19.6 | 16.9 | 28.6 | 24.2 | >= 12 |
-| vco_kvco_ratio | 1.183 | 1.118 | 1.096 | 1.101 | **1.264** | 1.135 | <= 1.25 |
-| vco_slew_margin | 2.16 | 2.52 | 2.17 | 2.51 | 2.14 | 2.52 | >= 1.5 |
-| vco_array_power (mW) | 12.8 | 22.0 | 13.8 | 22.7 | 12.1 | 20.7 | <= 56 (tt) |
-| vco_replica_power (mW) | 1.34 | 1.77 | 1.35 | 1.77 | 1.36 | 1.77 | <= 2 (tt) |
-| vco_sink_vds_margin (V) | 1.12 | 0.99 | 1.01 | 0.88 | 1.22 | 1.08 | >= 0.1 |
-| vco_hbt_vbc (V) | 0.393 | 0.412 | 0.384 | 0.407 | 0.403 | 0.421 | <= 0.45 |
-| vco_hbt_vce (V) | 1.127 | 1.100 | 1.121 | 1.099 | 1.139 | 1.109 | <= 1.6 |
-| vco_tail_headroom (V) | 1.29 | 1.24 | 1.18 | 1.12 | 1.40 | 1.33 | >= 0.3 |
-| vco_lv_vmax (V) | 1.247 | 1.239 | 1.194 | 1.187 | 1.296 | 1.290 | <= 1.5 |
-
-Lock band (f_c nearest 2.5 GHz) and its Kvco at V_MID: band 12 at ss (0.73 and 0.68 GHz/V),
-band 2 and 3 at ff (0.96 and 0.85 GHz/V). Band 8 at V_MID, the search's first step, runs
-2.11 to 2.15 GHz at ss and 3.11 GHz at ff (both ends): the highest frequency the search applies
-is ~3.1 GHz (ff), inside the feedback path's bound of 4.5 GHz (row fbpath_fmax).
-
-Drift from -40 to 125 C at a fixed code and level (`python benches/array.py --drift`, the two
-runs of a corner): at ss -0.05 to +0.53 % in bands 11 and 12 at V_MID, worst -7.2 % (band 0 at
-V_HI); at ff -3.5 % and -4.3 % in bands 3 and 2 at V_MID, worst +7.7 % (band 15 at V_LO).
+| range_low (GHz) | 1.733 | 1.643 | 1.501 | 1.420 | 2.007 | 1.905 | <= 2.40 |
+| range_high (GHz) | 3.931 | 4.094 | 3.257 | 3.338 | 4.852 | 5.089 | >= 2.60 |
+| band_tuning (%) | 24.1 | 27.1 | 20.6 | 21.8 | 29.4 | 32.9 | >= 18 |
+| band_step (%) | 4.10 | 4.72 | 4.07 | 4.67 | 4.17 | 4.75 | <= 6 |
+| band_overlap (%) | 20.8 | 23.4 | 17.1 | 18.5 | 26.4 | 29.1 | >= 12 |
+| vco_kvco_ratio | 1.109 | 1.122 | 1.086 | 1.233 | 1.138 | 1.115 | <= 1.25 |
+| vco_slew_margin | 2.25 | 2.65 | 2.26 | 2.64 | 2.24 | 2.64 | >= 1.5 |
+| vco_array_power (mW) | 14.0 | 19.8 | 15.7 | 20.9 | 13.4 | 18.9 | <= 56 (tt) |
+| vco_replica_power (mW) | 1.32 | 1.85 | 1.22 | 1.66 | 1.51 | 2.12 | <= 2 (tt) |
+| banddac power (mW) | 2.40 | 3.42 | 2.62 | 3.51 | 2.37 | 3.39 | none |
+| vco_sink_vds_margin (V) | 0.73 | 0.51 | 0.64 | 0.43 | 0.82 | 0.57 | >= 0.1 |
+| vco_hbt_vbc (V) | 0.392 | 0.412 | 0.381 | 0.405 | 0.402 | 0.423 | <= 0.45 |
+| vco_hbt_vce (V) | 1.156 | 1.080 | 1.152 | 1.081 | 1.164 | 1.087 | <= 1.6 |
+| vco_tail_headroom (V) | 0.92 | 0.73 | 0.82 | 0.65 | 1.01 | 0.80 | >= 0.3 |
+| vco_lv_vmax (V) | 1.338 | 1.246 | 1.284 | 1.218 | 1.363 | 1.315 | <= 1.5 |
+| lv_vmax_switching_v (V) | 1.530 | 1.427 | 1.523 | 1.423 | 1.544 | 1.458 | none |
+| vco_interp_err (%) | 0.062 | 0.114 | 0.016 | 0.156 | 0.066 | 0.023 | <= 0.3 |
+| vco_band_settle (ns) | 16.3 | 18.0 | 15.7 | 24.9 | 16.9 | 16.4 | <= 102 |
+| vco_ctrl_fnoise (Hz/rtHz) | 154 | 169 | 148 | 166 | 166 | 179 | <= 22 |
+| ctrl_noise_1mhz_nv | 205 | 204 | 213 | 221 | 189 | 188 |  |
+| ctrl_noise_3mhz_nv | 168 | 164 | 177 | 181 | 153 | 149 |  |
+| ctrl_noise_10mhz_nv | 155 | 151 | 164 | 167 | 140 | 136 |  |
+| ctrl_noise_30mhz_nv | 153 | 153 | 161 | 167 | 139 | 139 |  |
+| lock_band | 6 | 6 | 11 | 10 | 2 | 2 |  |
+| kvco_lock_ghz_per_v | 0.76 | 0.84 | 0.71 | 0.76 | 0.89 | 0.97 |  |
+| ctrl_noise_gain_ghz_per_v | 0.76 | 0.84 | 0.71 | 0.74 | 0.88 | 0.92 |  |
+| ctrl_lag_6mhz_deg | 11.0 | 18.5 | 14.0 | 24.8 | 9.5 | 15.1 |  |
+| ctrl_gain_6mhz_rel | 0.997 | 0.987 | 0.997 | 0.972 | 0.994 | 0.988 |  |
+| transients | 5 | 5 | 5 | 5 | 5 | 5 |  |
+| ms_per_point | 37.2 | 32.1 | 40.7 | 35.3 | 35.5 | 30.2 |  |
 
 ## Open
 
-- vco_kvco_ratio is 1.264 at ff, -40 C (bound 1.25): Kvco 0.78 to 1.69 GHz/V across the window
-  in the worst band; f(I) bends most there. A smaller V-to-I share (rdeg up) trades it against
-  tuning range (doc/failures.md). Listed in signoff/pending.
-- Temperature drift (design review R4, <= 3 % end to end): met near the lock bands at ss, not at
-  ff (3.5 to 4.3 % in the lock bands at V_MID) nor at the band ends (to 7.7 %). One PTAT term
-  cannot serve every band (Temperature, above). Listed in signoff/pending (tempsweep, ramp).
-- Tuning at ss, 125 C is 20.4 %: the row's 18 % is met, the design review's aim of 22 % (R4) is
-  not.
-- The outputs swing 0.14 to 0.36 V a side: the phase buffers and the divider's input stage are
-  being checked at that swing by their groups (doc/design/outputs.md, doc/design/fbpath.md).
+- Control-path noise: 148 to 179 Hz/rtHz against the line's 22 (row vco_ctrl_fnoise, on
+  signoff/pending) after three recorded attempts. Meeting it needs a `band_fast` pin or far
+  more current (Control-path noise, above); both are beyond this group.
+- V_CTRL's path lags 9.5 to 25 degrees at 6 MHz (ctrl_lag_6mhz_deg); the model takes Kvco as
+  flat.
+- Temperature drift within 3 % in the lock bands at V_MID, not across every band and level
+  (to -5.5 %); on signoff/pending (array-drift, tempsweep).
+- The replica keeps narrower fingers than the buffers (Temperature).
+- vco_kvco_ratio is met at every corner and end, but thin at ss 125 C (1.233 against 1.25,
+  band 15); vco_replica_power is met at tt (1.85 mW at 125 C) and reads 2.12 mW at ff 125 C,
+  where the row does not apply.
+- The band decoder's NMOS stacks push their inner nodes below vss at each code change: 1.42 to
+  1.54 V across one lv device for a moment (lv_vmax_switching_v, no row); the row's
+  lv_vmax_v, band bits static as the logic holds them, is 1.22 to 1.36 V.
+- The band settling is measured without the array's gates on the lines; one whole-array run of a
+  band step would show what they add.
+- Amplifier A is now as large a part of the control path's noise as the replica's half buffer; a
+  wider input pair cut it but slowed the band settling (Design failures, vco), and was not
+  pursued.
