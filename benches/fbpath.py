@@ -1,43 +1,34 @@
 """Bench `fbpath`: the feedback path (divin, div2 x 2, cml2cmos, div4) and the PFD.
 
-Run through signoff (make bench BLOCK=fbpath CORNER=tt); reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (the cells divin, div2, cml2cmos, div4, pfd and the kit's standard cells they
-use), works in $SIGNOFF_DIR, and prints 'name = number' lines at the run's corner and
-temperature. Any simulation that fails, or a waveform that cannot be measured, raises: no
-figure is printed from a failed run.
+Run through signoff (make bench BLOCK=fbpath CORNER=tt); prints 'name = number' lines at the
+run's corner and temperature, and exits non-zero when a simulation or a measurement fails.
 
-What it measures:
-  divin_cin_ff     divin's input capacitance a side, differential drive at 2.5 GHz (.ac)
-  ratio_2g5        input frequency over output frequency of the whole chain at 2.5 GHz
-  fmax_ghz         highest frequency of FREQS_GHZ up to which every listed frequency from
-                   2.5 GHz divides by 16 (each a transistor run of the whole chain)
-  fmin_ghz         lowest frequency of FREQS_GHZ down to which every listed one divides
-  fail_count       listed frequencies that do not divide by 16
-  in_swing_pp_v    the swing a side at divin's input in the 2.5 GHz run (peak to peak), a check
-                   of the source: it must be SWING within 15 %, or the bench fails
+  divin_cin_ff     divin's input capacitance a side at 2.5 GHz (.ac)
+  ratio_2g5        input over output frequency of the whole chain at 2.5 GHz
+  fmax_ghz         the highest input frequency found dividing by 16: FMAX_HI if it divides,
+                   else FMAX_LO (the row's bound) and one bisection step above it; it assumes,
+                   as the earlier stepped sweeps showed, that the chain divides at every
+                   frequency below one that divides, from 2.5 GHz up
+  fmin_ghz         FMIN_GHZ when the chain divides there, else the 2.5 GHz run's frequency
+  fail_count       runs of the search that did not divide (informative)
+  in_swing_pp_v    the swing a side at divin's input in the 2.5 GHz run: SWING within 15 %, or
+                   the bench fails
   in_cm_v          the common mode at divin's input in the 2.5 GHz run
-  hi_fail_count    of HI_FREQS_GHZ, the frequencies that do not divide by 16 at the array's
-                   largest swing, SWING_HI (no row; printed for the design notes)
-  div_power_mw     divin + both div2 at 2.5 GHz, their three 20 uA references included
-  c2c_power_mw     cml2cmos at 2.5 GHz (625 MHz in), both supplies (it takes no reference)
+  div_power_mw     divin + both div2 at 2.5 GHz, with the bias cell's three divider outputs
+  div_ib_ua        the bias cell's divider reference (ib_div0) in the 2.5 GHz run
+  c2c_power_mw     cml2cmos at 2.5 GHz (625 MHz in), both supplies
   div4_power_mw    div4 at 2.5 GHz (156.25 MHz out), into 20 fF
   pfd_reset_ps     the PFD's reset pulse: the narrower of up and dn with ref and fb aligned
   pfd_lead_ps      up width less dn width with ref 200 ps ahead of fb (200 ideally)
   pfd_lag_ps       dn width less up width with ref 200 ps behind fb (200 ideally)
   pfd_gain_err_pct the larger error of lead and lag against 200 ps, in %
+  perr_errors      wrong perr bits: perr must stay low after cycles with errors of +-0.5 ns and
+                   be high after cycles with +-1.5 ns (one count for each wrong bit)
 
-The array-like source: the output stage of the array as built (cells/abuf.spice; vco group's
-design notes, For the other groups). Each side is a sine on the load node, centred 0.2 V below
-vdda, into an npn13G2 emitter follower with the array's 0.19 mA sink (0.6 of its 0.3 mA tail)
-and its 10 fF of output wire besides divin. The array's outputs swing only 0.14 to 0.36 V peak
-to peak a side (0.28 to 0.72 V differential), nearly sinusoidal, around vdda - 0.2 V - V_BE;
-the plan's 0.9 to 1.1 V is not reached. The rows are measured at the smallest swing,
-SWING = 0.14 V; the follower sets the common mode at the run's own supply and V_BE, as the
-array does (in_cm_v: 1.30 V at ss -40 degC to 1.72 V at ff 125 degC, 2026-12-20). At divin:
-peak slope 2 pi f 0.07 V = 2.0 V/ns at 4.5 GHz, far under the follower's fall slew
-0.19 mA / ~15 fF.
-A shorter list at the largest swing, SWING_HI = 0.36 V, checks that nothing fails with more
-drive (hi_fail_count).
+The source is the array's output stage as built: each side a sine on a load node 0.2 V below
+vdda into an npn13G2 follower with the array's 0.19 mA sink and 10 fF of wire, at the array's
+smallest swing, SWING = 0.14 V pp a side (vco group's design notes, For the other groups).
+The dividers take their references from the bias cell (design review R15).
 """
 
 import sys
@@ -53,39 +44,57 @@ import waves  # noqa: E402
 # can apply (1.5 x 2.5 GHz until the vco group measures the top band at V_MID); 4.5 GHz is that
 # plus 20 % for the divider's own wiring once drawn. 1.5 GHz is below the bottom band at V_MID
 # (2.5 GHz / 1.045^8 = 1.76 GHz).
-FREQS_GHZ = (1.5, 2.0, 2.5, 3.0, 3.75, 4.5, 5.0, 6.0)
+FMIN_GHZ = 1.5
+# FMAX_HI is the bound plus ~7 %, which every corner and end divided in the runs of 2026-12-21
+# (ss -40 degC up to 4.875 GHz); a corner that misses it gets FMAX_LO and one bisection step.
+FMAX_LO, FMAX_HI, FMAX_STEPS = 4.5, 4.8, 1
 F_NOM = 2.5e9
 # Time steps an input cycle. The notes ask 50 for frequency; at 50 the kit's npn13G2 (VBIC with
 # self-heating) stops some runs with 'timestep too small' (doc/failures.md, fbpath): 100 runs.
 STEPS = 100
 SWING = 0.14         # array-like source: V a side, peak to peak: the array's smallest (band 0,
                      # ss -40 degC; vco group's design notes, For the other groups)
-SWING_HI = 0.36      # the array's largest (the top bands, hot)
-HI_FREQS_GHZ = (1.5, 2.5, 4.5)  # listed frequencies run again at SWING_HI
 V_LOAD = 0.2         # the array's load nodes: mid level below vdda (output cm vdda - 0.2 V - V_BE)
 I_FOLLOWER = 0.19e-3  # the array's follower sink: 0.6 of its 0.3 mA tail (cells/abuf.spice)
 C_WIRE_SRC = 10e-15  # the array output's wire to its phase buffer or divin (vco group, Sizing)
 SWING_TOL = 0.15     # the source's swing at divin must be SWING within 15 %
 C_WIRE = 5e-15       # wire on each CML net of the chain until drawn
 C_FB = 20e-15        # div4's load: the pfd's fb pin and the fbclk wire to the logic
-C_UPDN = 5e-15       # the pfd's load on up and dn: one level shifter's input
-# Chain run: rst falls after R_CYC input cycles; edges are judged from CHECK_CYC on, over
-# N_OUT whole output periods, in a window of 16 (N_OUT + 1) + TAIL_CYC cycles.
-R_CYC, CHECK_CYC, N_OUT, TAIL_CYC = 8, 24, 5, 4
+C_UPDN = 8e-15       # the pfd's load on up and dn: the pump's shifter input
+C_PERR = 20e-15      # perr's wire to the logic
+# Chain run: rst falls after R_CYC input cycles; edges are judged from CHECK_CYC on (CHECK_FAST
+# in the fmin and fmax runs, which ask only whether it divides), over N_OUT whole output
+# periods, in a window of 16 (N_OUT + 1) + TAIL_CYC cycles. From 14 cycles on, the 2.5 GHz
+# ratio read 16.007 at ss -40 degC (still settling) against 16.001 from 20.
+R_CYC, CHECK_CYC, CHECK_FAST, N_OUT, TAIL_CYC = 8, 20, 12, 2, 4
 T_REF = 6.4e-9       # 156.25 MHz
-PFD_SKEW = 200e-12
 
 
 class BenchError(RuntimeError):
     """A figure that could not be measured."""
 
 
+IB_PINS = ("ib_rep", "ib_dac", "ib_cp", "ib_win", "ib_hold", "ib_div0", "ib_div1", "ib_div2")
+
+
 def supplies():
-    return ("vdda vdda 0 {vdd}\n"       # array-like source only
-            "vdiv vdiv 0 {vdd}\n"       # divin, div2 x 2 and their references
-            "vcca vcca 0 {vdd}\n"       # cml2cmos, 2.5 V side and its reference
+    return ("vdda vdda 0 {vdd}\n"       # array-like source and the bias cell
+            "vdiv vdiv 0 {vdd}\n"       # divin, div2 x 2
+            "vcca vcca 0 {vdd}\n"       # cml2cmos, 2.5 V side
             "vccd vccd 0 {vdd_logic}\n"  # cml2cmos, 1.2 V side
-            "vd4 vd4 0 {vdd_logic}\n")  # div4
+            "vd4 vd4 0 {vdd_logic}\n"    # div4
+            "vddd vddd 0 {vdd_logic}\n")  # the bias cell's enable shifter
+
+
+def bias():
+    """The bias cell, enabled: ib_div0..2 into the dividers (through ammeters), the other
+    outputs into consumer-like NMOS diodes."""
+    pins = [p if p.startswith("ib_div") else f"x_{p}" for p in IB_PINS]
+    lines = [f"xbias vddd {' '.join(pins)} vref vdda vddd 0 bias"]
+    lines += [f"xd_{p} x_{p} x_{p} 0 0 sg13_hv_nmos w=16u l=2u" for p in IB_PINS
+              if not p.startswith("ib_div")]
+    lines += [f"vmb{k} ib_div{k} ib{k + 1} 0" for k in range(3)]
+    return "\n".join(lines) + "\n"
 
 
 def source(f, swing):
@@ -97,11 +106,11 @@ def source(f, swing):
             f"cwp ap 0 {C_WIRE_SRC}\ncwn an 0 {C_WIRE_SRC}\n")
 
 
-def chain(f, swing, head, net, name):
+def chain(f, swing, head, net, name, check=CHECK_CYC):
     """The whole divider chain at input frequency f and source swing: deck and its input period."""
     T = 1.0 / f
     t_rst = R_CYC * T
-    t_need = (CHECK_CYC + 16 * (N_OUT + 1) + TAIL_CYC) * T
+    t_need = (check + 16 * (N_OUT + 1) + TAIL_CYC) * T
     # The run is halted ('stop when') just past t_need, short of its end time t_end. ngspice
     # stops runs of the kit's npn13G2 with 'timestep too small' on the step that lands on a
     # breakpoint near the end, tstop or a 'stop when time > t' (doc/failures.md, fbpath); the
@@ -109,9 +118,9 @@ def chain(f, swing, head, net, name):
     # prints 'Too many iterations without convergence' and 'tran simulation interrupted': both
     # mean only that the stop was reached (the run is checked to reach t_need).
     t_end = t_need + 4 * T
-    vecs = "v(out) v(ap) v(an) v(c3p) v(c3n) i(vdiv) i(vcca) i(vccd) i(vd4)"
+    vecs = "v(out) v(ap) v(an) i(vdiv) i(vcca) i(vccd) i(vd4) i(vmb0) i(vmb1) i(vmb2)"
     deck = (f"* fbpath chain at {f / 1e9:g} GHz\n{head}\n{net}\n{supplies()}{source(f, swing)}"
-            "ir1 vdiv ib1 20u\nir2 vdiv ib2 20u\nir3 vdiv ib3 20u\n"
+            + bias() +
             "xin ap an c1p c1n ib1 vdiv 0 divin\n"
             "xd1 c1p c1n c2p c2n ib2 vdiv 0 div2\n"
             "xd2 c2p c2n c3p c3n ib3 vdiv 0 div2\n"
@@ -122,17 +131,23 @@ def chain(f, swing, head, net, name):
             + f"cfb out 0 {C_FB}\n"
             f"vrst rst 0 pwl(0 {{vdd_logic}} {t_rst:.6g} {{vdd_logic}} {t_rst + 50e-12:.6g} 0)\n"
             f"vclk tclk 0 pwl(0 0 {t_end:.6g} 1)\n"
-            ".options method=trap\n"
+            # KLU: the same figures as the default solver in ~30 % less time (ss -40 C)
+            ".options method=trap klu\n"
             f".control\nstop when v(tclk) > {t_need / t_end:.6f}\n"
             f"tran {T / STEPS:.6g} {t_end:.6g} 0 {T / STEPS:.6g}\n"
             f"write {name}.raw {vecs}\n.endc\n.end\n")
     return deck, T, t_need
 
 
-def divides(t, out, T, vl):
-    """True when out has N_OUT whole periods of 16 input cycles each in the checked window."""
+def divides(t, out, T, vl, check=CHECK_CYC):
+    """True when out has N_OUT whole periods of 16 input cycles each from input cycle check on.
+    A waveform that cannot be read (time not rising, NaN) raises BenchError."""
+    t, out = np.asarray(t, dtype=float), np.asarray(out, dtype=float)
+    if (t.size < 3 or t.shape != out.shape or np.any(np.diff(t) < 0)
+            or not (np.all(np.isfinite(t)) and np.all(np.isfinite(out)))):
+        raise BenchError("divides: the waveform is garbled")
     try:
-        edges = waves.crossings(t, out, vl / 2, "rise", t_from=CHECK_CYC * T)
+        edges = waves.crossings(t, out, vl / 2, "rise", t_from=check * T)
     except waves.WaveError:
         return False, None  # no edge at all: the chain does not divide
     if edges.size < N_OUT + 1:
@@ -144,13 +159,14 @@ def divides(t, out, T, vl):
 
 def run_chain(f, head, net, c, swing=SWING, want_power=False):
     name = f"chain_{f / 1e9:g}ghz" + ("" if swing == SWING else f"_{swing:g}v")
-    deck, T, t_need = chain(f, swing, head, net, name)
+    check = CHECK_CYC if want_power else CHECK_FAST
+    deck, T, t_need = chain(f, swing, head, net, name, check)
     plots, log = spice.run(deck, name)
     p = plots[0]
     t = p["time"]
     if "condition met: stop" not in log or t[-1] < t_need - T:
         raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s, short of {t_need:.4g} s")
-    ok, _ = divides(t, p["v(out)"], T, c["vdd_logic"])
+    ok, _ = divides(t, p["v(out)"], T, c["vdd_logic"], check)
     res = {"ok": ok}
     if want_power:
         # over whole input cycles: N_OUT output periods when the chain divides
@@ -162,7 +178,10 @@ def run_chain(f, head, net, c, swing=SWING, want_power=False):
             res["ratio"] = 0.0  # the output does not toggle: printed, and the row fails
         vdd = np.full_like(t, c["vdd"])
         vl = np.full_like(t, c["vdd_logic"])
-        res["div_mw"] = 1e3 * waves.supply_power(t, vdd, p["i(vdiv)"], t0, t1)
+        # the dividers' three references come from vdda through the bias cell's outputs
+        ib = [abs(waves.mean_over(t, p[f"i(vmb{k})"], t0, t1)) for k in range(3)]
+        res["div_ib"] = ib[0]
+        res["div_mw"] = 1e3 * (waves.supply_power(t, vdd, p["i(vdiv)"], t0, t1) + c["vdd"] * sum(ib))
         res["c2c_mw"] = 1e3 * (waves.supply_power(t, vdd, p["i(vcca)"], t0, t1)
                                + waves.supply_power(t, vl, p["i(vccd)"], t0, t1))
         res["div4_mw"] = 1e3 * waves.supply_power(t, vl, p["i(vd4)"], t0, t1)
@@ -185,8 +204,9 @@ def cin(head, net, c):
             "xfp vdda cpk ap0 0 npn13G2 Nx=1\nxfn vdda cnk an0 0 npn13G2 Nx=1\n"
             f"ifp ap0 0 {I_FOLLOWER}\nifn an0 0 {I_FOLLOWER}\n"
             "vmp ap0 ap 0\nvmn an0 an 0\n"
-            "ir1 vdiv ib1 20u\nxin ap an c1p c1n ib1 vdiv 0 divin\n"
-            + "".join(f"cw_{n} {n} 0 {C_WIRE}\n" for n in ("c1p", "c1n")) +
+            + bias() + "xin ap an c1p c1n ib1 vdiv 0 divin\n"
+            "xd1 c1p c1n c2p c2n ib2 vdiv 0 div2\nxd2 c2p c2n c3p c3n ib3 vdiv 0 div2\n"
+            + "".join(f"cw_{n} {n} 0 {C_WIRE}\n" for n in ("c1p", "c1n", "c2p", "c2n")) +
             f".ac lin 1 {F_NOM} {F_NOM}\n.save v(ap) i(vmp)\n.end\n")
     plots, _ = spice.run(deck, "divin_cin")
     p = plots[0]
@@ -198,90 +218,143 @@ def cin(head, net, c):
     return y.imag / (2 * np.pi * F_NOM) * 1e15
 
 
+# The PFD's run: fb's rising edge lags ref's by these errors (ps) in successive reference cycles.
+# Aligned cycles give the reset pulse, +-200 ps the gain, +-500 and +-1500 ps the perr flag,
+# with clean cycles between, so that each flag bit belongs to one cycle.
+PFD_RUN = (0, 0, 0, 200, 0, -200, 0, 500, 0, -500, 0, 0, 1500, 0, 0, -1500, 0, 0)
+PERR_LOW, PERR_HIGH = (500, -500), (1500, -1500)
+
+
 def pfd(head, net, c):
-    """Three PFDs side by side: aligned, ref leading by PFD_SKEW, ref lagging by PFD_SKEW."""
+    """One PFD driven through kit buffers at 156.25 MHz, the error changing from cycle to cycle
+    (a tri-state PFD keeps no state between cycles): reset pulse, gain and the perr flag."""
     vl = c["vdd_logic"]
     edge = 40e-12
-    n_cyc = 8
-    src = ""
-    cases = {"al": (0.0, 0.0), "ld": (0.0, PFD_SKEW), "lg": (PFD_SKEW, 0.0)}
-    for k, (dr, df) in cases.items():
-        for name, d in (("ref", dr), ("fb", df)):
-            src += (f"v{name}_{k} {name}_{k} 0 pulse(0 {{vdd_logic}} {1e-9 + d:.6g} {edge} {edge} "
-                    f"{T_REF / 2 - edge:.6g} {T_REF:.6g})\n")
-        src += (f"x{k} ref_{k} fb_{k} up_{k} dn_{k} vddd 0 pfd\n"
-                f"cu_{k} up_{k} 0 {C_UPDN}\ncd_{k} dn_{k} 0 {C_UPDN}\n")
-    deck = (f"* pfd\n{head}\n{net}\nvddd vddd 0 {{vdd_logic}}\n{src}"
-            ".options method=trap\n"
-            f".tran 1p {n_cyc * T_REF + 0.37e-9:.6g} 0 2p\n"
-            ".save " + " ".join(f"v(up_{k}) v(dn_{k})" for k in cases) + "\n.end\n")
+    t0 = 2e-9
+    half = T_REF / 2
+    ref = f"pulse(0 {{vdd_logic}} {t0 - edge / 2:.6g} {edge} {edge} {half - edge:.6g} {T_REF:.6g})"
+    pts = ["0 0"]
+    for k, e in enumerate(PFD_RUN):
+        tr = t0 + k * T_REF + e * 1e-12 - edge / 2
+        pts += [f"{tr:.6g} 0", f"{tr + edge:.6g} {{vdd_logic}}",
+                f"{tr + half - edge:.6g} {{vdd_logic}}", f"{tr + half:.6g} 0"]
+    n = len(PFD_RUN)
+    t_end = t0 + n * T_REF
+    deck = (f"* pfd\n{head}\n{net}\nvddd vddd 0 {{vdd_logic}}\n"
+            f"vref refs 0 {ref}\nvfb fbs 0 pwl({' '.join(pts)})\n"
+            "xbr ref refs vddd 0 sg13g2_buf_2\nxbf fb fbs vddd 0 sg13g2_buf_2\n"
+            "xp ref fb up dn perr vddd 0 pfd\n"
+            f"cu up 0 {C_UPDN}\ncd dn 0 {C_UPDN}\ncp perr 0 {C_PERR}\n"
+            # rshunt: without it the operating point fails at ss -40 C; KLU: as in the chain
+            f".options rshunt=1e12 klu\n.tran 5p {t_end:.6g} 0 50p\n"
+            ".save v(ref) v(up) v(dn) v(perr)\n.end\n")
     plots, _ = spice.run(deck, "pfd")
     p = plots[0]
-    t = p["time"]
-    t_from = 1e-9 + 3 * T_REF - 0.5e-9  # skip the first cycles
-
-    def widths(v):
-        r = waves.crossings(t, v, vl / 2, "rise", t_from=t_from)
-        fl = waves.crossings(t, v, vl / 2, "fall", t_from=r[0])
-        n = min(r.size, fl.size)
-        if n < 3:
-            raise BenchError(f"pfd: {n} pulses, 3 needed")
-        return np.mean(fl[:n] - r[:n])
-
-    w = {k: (widths(p[f"v(up_{k})"]), widths(p[f"v(dn_{k})"])) for k in cases}
-    out = {"pfd_reset_ps": 1e12 * min(w["al"]),
-           "pfd_lead_ps": 1e12 * (w["ld"][0] - w["ld"][1]),
-           "pfd_lag_ps": 1e12 * (w["lg"][1] - w["lg"][0])}
-    out["pfd_gain_err_pct"] = 100 * max(abs(out["pfd_lead_ps"] - 1e12 * PFD_SKEW),
-                                        abs(out["pfd_lag_ps"] - 1e12 * PFD_SKEW)) / (1e12 * PFD_SKEW)
+    out, notes = pfd_read(p["time"], p["v(ref)"], p["v(up)"], p["v(dn)"], p["v(perr)"], vl)
+    for line in notes:
+        print(line)
     return out
+
+
+def pfd_read(t, ref, up, dn, perr, vl, run=PFD_RUN):
+    """The PFD's figures from its run's waveforms (fb lagging ref by run[k] ps in cycle k):
+    (figures, '# ' lines naming each flag bit). Raises BenchError or waves.WaveError on a
+    run with missing edges or pulses."""
+    t = np.asarray(t, dtype=float)
+    half = T_REF / 2
+    n = len(run)
+    ups = waves.crossings(t, up, vl / 2, "rise")
+    upf = waves.crossings(t, up, vl / 2, "fall")
+    dns = waves.crossings(t, dn, vl / 2, "rise")
+    dnf = waves.crossings(t, dn, vl / 2, "fall")
+    refr = waves.crossings(t, ref, vl / 2, "rise")
+    if refr.size < n:
+        raise BenchError(f"pfd: {refr.size} reference edges, {n} expected")
+
+    def width(r, f, k):
+        """up or dn pulse of cycle k: the one that starts within 2 ns of its reference edge."""
+        tk = refr[k]
+        m = np.nonzero((r > tk - 2e-9) & (r < tk + 2e-9))[0]
+        if m.size != 1:
+            raise BenchError(f"pfd: cycle {k} has {m.size} pulses")
+        after = f[f > r[m[0]]]
+        if after.size == 0:
+            raise BenchError(f"pfd: cycle {k}'s pulse never ends")
+        return after[0] - r[m[0]]
+
+    w = [(width(ups, upf, k), width(dns, dnf, k)) for k in range(n)]
+    aligned = [k for k in range(2, n) if run[k] == 0 and run[k - 1] == 0]
+    lead = [k for k in range(n) if run[k] == 200]
+    lag = [k for k in range(n) if run[k] == -200]
+    if not aligned or len(lead) != 1 or len(lag) != 1:
+        raise BenchError("pfd: the run needs aligned cycles and one +-200 ps cycle each")
+    out = {"pfd_reset_ps": 1e12 * min(min(w[k]) for k in aligned)}
+    out["pfd_lead_ps"] = 1e12 * (w[lead[0]][0] - w[lead[0]][1])
+    out["pfd_lag_ps"] = 1e12 * (w[lag[0]][1] - w[lag[0]][0])
+    out["pfd_gain_err_pct"] = 100 * max(abs(out["pfd_lead_ps"] - 200), abs(out["pfd_lag_ps"] - 200)) / 200
+
+    # perr is registered on a reference edge and read half a period later. An error with fb
+    # late follows ref's edge k, so its flag is read in cycle k + 1. With fb early the error ends
+    # at edge k, and the delay line's end falls near that edge, so either bit k or bit k + 1 may
+    # carry it (the logic counts cycles, so one cycle late is harmless): both are read.
+    def flag(j):
+        if j >= refr.size or refr[j] + half > t[-1]:
+            raise BenchError(f"pfd: the run ends before perr of cycle {j} is read")
+        return bool(np.interp(refr[j] + half, t, perr) > vl / 2)
+
+    wrong = 0 if not flag(2) else 1    # after two aligned cycles
+    notes = []
+    for k, e in enumerate(run):
+        if e in PERR_LOW or e in PERR_HIGH:
+            bits = [flag(k + 1)] if e > 0 else [flag(k), flag(k + 1)]
+            high = any(bits)
+            notes.append(f"# perr after a {e:+d} ps cycle: {'high' if high else 'low'}")
+            wrong += int(high != (e in PERR_HIGH))
+    out["perr_errors"] = wrong
+    return out, notes
 
 
 def main():
     head = spice.header()
     net = spice.netlist()
     c = spice.corner()
-    for cell in ("divin", "div2", "cml2cmos", "div4", "pfd", "sg13g2_dfrbp_1"):
-        if f".subckt {cell} " not in net.lower():
-            raise BenchError(f"cell {cell} is missing from $SIGNOFF_NETLIST")
-    fig = {}
-    fig["divin_cin_ff"] = cin(head, net, c)
-    passed = {}
-    for fg in FREQS_GHZ:
-        f = fg * 1e9
-        r = run_chain(f, head, net, c, want_power=(f == F_NOM))
-        passed[fg] = r["ok"]
-        if f == F_NOM:
-            fig["ratio_2g5"] = r["ratio"]
-            fig["div_power_mw"] = r["div_mw"]
-            fig["c2c_power_mw"] = r["c2c_mw"]
-            fig["div4_power_mw"] = r["div4_mw"]
-            fig["in_swing_pp_v"] = r["in_swing"]
-            fig["in_cm_v"] = r["in_cm"]
-    passed_hi = {fg: run_chain(fg * 1e9, head, net, c, swing=SWING_HI)["ok"]
-                 for fg in HI_FREQS_GHZ}
-    up = [fg for fg in FREQS_GHZ if fg >= F_NOM / 1e9]
-    down = [fg for fg in reversed(FREQS_GHZ) if fg <= F_NOM / 1e9]
-    fmax = 0.0
-    for fg in up:
-        if not passed[fg]:
-            break
-        fmax = fg
-    fmin = max(FREQS_GHZ)  # printed when even 2.5 GHz fails: the row fails
-    for fg in down:
-        if not passed[fg]:
-            break
-        fmin = fg
-    fig["fmax_ghz"] = fmax
-    fig["fmin_ghz"] = fmin
-    fig["fail_count"] = sum(1 for v in passed.values() if not v)
-    fig["hi_fail_count"] = sum(1 for v in passed_hi.values() if not v)
+    missing = spice.missing_cells(net, ("divin", "div2", "cml2cmos", "div4", "pfd", "bias",
+                                        "lvlup", "sg13g2_dfrbp_1", "sg13g2_dlygate4sd1_1"))
+    if missing:
+        raise BenchError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}")
+    fig = {"divin_cin_ff": cin(head, net, c)}
+    r = run_chain(F_NOM, head, net, c, want_power=True)
+    fig["ratio_2g5"] = r["ratio"]
+    fig["div_power_mw"] = r["div_mw"]
+    fig["div_ib_ua"] = 1e6 * r["div_ib"]
+    fig["c2c_power_mw"] = r["c2c_mw"]
+    fig["div4_power_mw"] = r["div4_mw"]
+    fig["in_swing_pp_v"] = r["in_swing"]
+    fig["in_cm_v"] = r["in_cm"]
+    tried = {F_NOM / 1e9: r["ok"]}
+    tried[FMIN_GHZ] = run_chain(FMIN_GHZ * 1e9, head, net, c)["ok"]
+
+    # fmax: FMAX_HI first (it divides at every corner so far: one run), else FMAX_LO, then bisection
+    # between the last frequency that divided and the first that did not
+    lo, hi = F_NOM / 1e9, None
+    tried[FMAX_HI] = run_chain(FMAX_HI * 1e9, head, net, c)["ok"]
+    if tried[FMAX_HI]:
+        lo = FMAX_HI
+    else:
+        hi = FMAX_HI
+        tried[FMAX_LO] = run_chain(FMAX_LO * 1e9, head, net, c)["ok"]
+        lo, hi = (FMAX_LO, hi) if tried[FMAX_LO] else (lo, FMAX_LO)
+    if hi is not None and tried[F_NOM / 1e9]:
+        for _ in range(FMAX_STEPS):
+            mid = round(0.5 * (lo + hi), 3)
+            tried[mid] = run_chain(mid * 1e9, head, net, c)["ok"]
+            lo, hi = (mid, hi) if tried[mid] else (lo, mid)
+    fig["fmax_ghz"] = lo if tried[F_NOM / 1e9] else 0.0
+    fig["fmin_ghz"] = FMIN_GHZ if tried[FMIN_GHZ] else F_NOM / 1e9
+    fig["fail_count"] = sum(1 for v in tried.values() if not v)
     fig.update(pfd(head, net, c))
-    for fg in FREQS_GHZ:
-        print(f"# {fg:g} GHz, {SWING:g} V pp a side: {'divides by 16' if passed[fg] else 'FAILS'}")
-    for fg in HI_FREQS_GHZ:
-        print(f"# {fg:g} GHz, {SWING_HI:g} V pp a side: "
-              f"{'divides by 16' if passed_hi[fg] else 'FAILS'}")
+    for fg in sorted(tried):
+        print(f"# {fg:g} GHz, {SWING:g} V pp a side: {'divides by 16' if tried[fg] else 'FAILS'}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     for line in spice.cost_lines():

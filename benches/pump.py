@@ -1,30 +1,36 @@
-"""Bench `pump`: bias, charge pump, loop filter, V_CTRL hold, window comparators, level shifters.
+"""Benches `pump`, `pump_pulse` (--pulse) and `pump_offset` (--offset): bias, charge pump, loop
+filter, V_CTRL hold, window comparators, level shifters; the PFD and pump together.
 
-Run through signoff (make bench BLOCK=pump CORNER=tt); reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, works in $SIGNOFF_DIR, prints 'name = number' lines at the run's corner and
-temperature, and exits non-zero when any simulation or measurement fails: no figure is printed
-from a failed run, and an unmet figure is still printed.
+Run through signoff (make bench BLOCK=pump CORNER=tt); prints 'name = number' lines at the run's
+corner and temperature, and exits non-zero when a simulation or a measurement fails.
 
-Decks (every block fed from {vdd} and {vdd_logic}, each block's supply through its own source):
-  window      benches/window.py: V_LO, V_HI (the comparators' flips in a slow DC sweep of
-              V_CTRL), V_MID their middle, V_A and V_B as vhold holds them.
-  bias_op     bias alone, every 20 uA output into a consumer-like NMOS diode: vref, ib, power.
+Decks of `pump` (every block fed from {vdd} and {vdd_logic}):
+  window      benches/window.py: V_LO, V_HI, V_MID, V_A and V_B as the comparators and vhold
+              give them.
+  bias_op     bias alone, every output into a consumer-like NMOS diode: vref, ib, power.
   lpf_ac      the filter's R, C1, C2 from two AC points at 1 MHz.
-  cp_codes0/1 a pump with up held on and one with dn held on, output at V_MID, the code swept
-              in DC (icp2 = 0, then 1): icp_ua_c0..c7 (mean of up and dn), trim ratio and
-              steps, one pump's power at the mid code.
-  cp_sweep    codes 0, 4, 7, up on and dn on, output ramped slowly (10 us): up/dn mismatch over
-              [V_LO, V_HI], and the compliance (where either current leaves 1 % of its value at
-              V_MID, at code 7, the largest current).
-  cp_pulse    two pumps behind their lvlup pairs into two filters, 390 ps up and dn pulses at
-              156.25 MHz, aligned (A) and up 100 ps early (B): static offset and gain.
-  cp_off      cp_en low with up and dn held on: the output's leakage at V_LO and V_HI.
-  wincmp_op   the comparators' supply power with V_CTRL at V_MID.
-  shifters    lvlup into a pump's input load: delays of a 1 ns pulse, the output width of a
-              150 ps pulse; lvldn delays.
-  hold        bias, vhold, filter and pump (cp_en low): V_CTRL held from 0 V at V_MID, then V_A,
-              then V_B, then released: each step's settling time to 2 mV, and the drift of the
-              released V_CTRL over 1 us with the pump off.
+  cp_codes0/1 one pump with up held high and one with dn held high, output at V_MID, the code
+              swept in DC: icp_ua_c0..c7, trim ratio and steps, pump_mw (one side out, the
+              other into the dump, which the dump buffer feeds or drains with a whole Icp).
+  cp_idle     one pump at the mid code, cp_en high, up and dn low (lock's state between
+              pulses), output at V_MID: pump_idle_mw.
+  cp_sweep    codes 0, 4, 7, output ramped slowly (dn to V_HI + 0.25 V): up/dn mismatch over
+              [V_LO, V_HI] and the compliance at code 7.
+  cp_off      cp_en low with up and dn held high: the output's leakage at V_LO and V_HI.
+  wincmp_op   the comparators' power at V_MID.
+  shifters    lvlup (control bits) and lvldn delays, and lvlup's output for a 150 ps pulse.
+  hold        V_CTRL held from 0 V at V_MID, then V_A, V_B, then released with the pump off.
+Decks of `pump_pulse` and `pump_offset` (--offset) (after the window, and cp_mid: Icp at the
+mid code, V_MID):
+  cp_gain     pump_pulse: the pfd (ref and fb through kit buffers at 156.25 MHz), the pump at the mid code
+              and the filter at V_MID, the phase error changing from cycle to cycle (GAIN_RUN):
+              the charge of each cycle from the pump's current into the filter. Static offset
+              cp_offset_vmid_ps = Q(0) / Icp; gain cp_gain_*_pct = (Q(e) - Q(0)) / (Icp e);
+              cp_overlap_ns, the time both out switches are driven on in an aligned cycle.
+  cp_offset   pump_offset: the same at V_LO and V_HI with aligned edges (two cycles after
+              WARM): cp_offset_vlo_ps, cp_offset_vhi_ps.
+  cp_enable   pump_pulse: cp_en steps high with up held high in one pump and dn in another, outputs at
+              V_MID: cp_en_settle_ns, until both currents stay within 2 % of their final values.
 icp_r_v is Icp at code 4 (the mid code) times the filter's R from lpf_ac (design review R3).
 """
 
@@ -64,6 +70,40 @@ def bias_block(tag, used):
             lines.append(f"xd_{n} {n} {n} 0 0 sg13_hv_nmos w=16u l=2u")
     lines.insert(0, f"xb_{tag} vddd {' '.join(pins)} {tag}_vref vdda vddd 0 bias")
     return "\n".join(lines) + "\n"
+
+
+def bias_nodeset(head, net):
+    """.nodeset lines for every node of a bias instance 'xb_ba' from an operating point of the
+    bias cell alone, every output into a consumer-like NMOS diode: the large decks' operating
+    points otherwise fail in the bias cell's start-up copy (xqs) at some corners."""
+    body = bias_block("ba", ())
+    p = spice.run(deck("bias cell alone, for .nodeset", head, net, body + ".op\n"),
+                  "bias_nodeset")[0][0]
+    # the cell's own nodes only: not those inside its devices and shifter (thermal nodes, ...)
+    pairs = [f"{k}={float(np.real(p[k][0])):.6g}" for k in p.data
+             if (k.startswith("v(xb_ba.") and k.count(".") == 1) or k == "v(ba_vref)"]
+    if len(pairs) < 10:
+        raise BenchError("the bias cell's operating point gave too few nodes")
+    return "".join(f".nodeset {' '.join(pairs[i:i + 8])}\n" for i in range(0, len(pairs), 8))
+
+
+def pfd_nodesets(head, net, tags):
+    """{tag: .nodeset lines} for the pfd instances xp<tag> of the pulse decks and their clock
+    buffers, from one operating point of those alone with their clocks low: with the pfd's
+    latches in the deck the operating point otherwise fails at ff -40 C."""
+    # rshunt: the kit buffers' operating point fails at ss -40 C without it (as in bench fbpath)
+    body = "".join(clock_lines(tag, (0,), 1e-9) for tag in tags) + ".options rshunt=1e12\n.op\n"
+    p = spice.run(deck("pfds alone, for .nodeset", head, net, body), "pfd_nodeset")[0][0]
+    out = {}
+    for tag in tags:
+        keep = tuple(f"v({x}{tag}." for x in ("xp", "xbr", "xbf"))
+        tops = {f"v({n}{tag})" for n in ("u", "d", "e", "r", "f", "rs", "fs")}
+        pairs = [f"{k}={float(np.real(p[k][0])):.6g}" for k in p.data
+                 if (k.startswith(keep) and k.count(".") == 1) or k in tops]
+        if len(pairs) < 10:
+            raise BenchError(f"the operating point gave too few nodes of pfd {tag}")
+        out[tag] = "".join(f".nodeset {' '.join(pairs[i:i + 8])}\n" for i in range(0, len(pairs), 8))
+    return out
 
 
 def deck(title, head, net, body):
@@ -131,10 +171,11 @@ def figures_cp_codes(head, net, c, w, out):
     for b2 in (0, 1):
         body = bias_block("ba", ("ib_cp", "ib_div0")) + "vcp vdda_cp 0 {vdd}\n"
         body += f"vb0 b0 0 0\nvb1 b1 0 0\nvb2 b2 0 {b2 * vl:.4f}\n"
-        body += ("xu vdda 0 b0 b1 b2 vddd ba_vref ba_ib_cp ou vdda_cp vddd 0 cp\n"
-                 "xd 0 vdda b0 b1 b2 vddd ba_vref ba_ib_div0 od vdda_cp vddd 0 cp\n"
+        body += ("xu vddd 0 b0 b1 b2 vddd ba_vref ba_ib_cp ou vdda_cp vddd 0 cp\n"
+                 "xd 0 vddd b0 b1 b2 vddd ba_vref ba_ib_div0 od vdda_cp vddd 0 cp\n"
                  f"vou ou 0 {w['v_mid']:.4f}\nvod od 0 {w['v_mid']:.4f}\n"
-                 f".options itl2=300\n.dc vb0 0 {vl:.4f} {vl:.4f} vb1 0 {vl:.4f} {vl:.4f}\n")
+                 # KLU: 40 % less time than the default solver (tt -40 C)
+                 f".options itl2=300 klu\n.dc vb0 0 {vl:.4f} {vl:.4f} vb1 0 {vl:.4f} {vl:.4f}\n")
         p = spice.run(deck(f"pump current at codes {4 * b2}..{4 * b2 + 3}, V_MID", head, net, body),
                       f"cp_codes{b2}")[0][0]
         s0 = np.real(p["v(b0)"])
@@ -149,7 +190,8 @@ def figures_cp_codes(head, net, c, w, out):
                 raise BenchError(f"code {k}: up {iu:.2f} uA, dn {idn:.2f} uA: the pump is not running")
             icp[k] = 0.5 * (iu + idn)
             if k == MID_CODE:
-                # two pumps, each with one side steered to the output and one to its dump
+                # two pumps, each with one side steered to the output and the other to its
+                # dump, which the dump buffer then feeds or drains with a whole Icp
                 pwr = -val(p, "i(vcp)", j) * c["vdd"] * 1e3 / 2
     if np.any(icp == 0) or pwr is None:
         raise BenchError("a code is missing from the code sweeps")
@@ -163,18 +205,89 @@ def figures_cp_codes(head, net, c, w, out):
     return icp
 
 
+def figures_cp_idle(head, net, c, w, out):
+    """One pump at the mid code in lock's state between pulses (cp_en high, up and dn low: both
+    sources steered to the dump, whose buffer idles), output at V_MID: pump_idle_mw (no row)."""
+    body = bias_block("ba", ("ib_cp",)) + "vcp vdda_cp 0 {vdd}\n"
+    body += cp_line("xi", "0", "0", MID_CODE, "ba_ib_cp", "oi")
+    body += f"voi oi 0 {w['v_mid']:.4f}\n.op\n"
+    p = spice.run(deck("pump power, mid code, both sources to the dump", head, net, body),
+                  "cp_idle")[0][0]
+    out["pump_idle_mw"] = -val(p, "i(vcp)") * c["vdd"] * 1e3
+
+
+def icp_mid(head, net, c, w, nodeset=""):
+    """Icp at the mid code with the output at V_MID (mean of up and dn), one operating point."""
+    body = bias_block("ba", ("ib_cp", "ib_div0")) + nodeset + "vcp vdda_cp 0 {vdd}\n"
+    body += cp_line("xu", "vddd", "0", MID_CODE, "ba_ib_cp", "ou")
+    body += cp_line("xd", "0", "vddd", MID_CODE, "ba_ib_div0", "od")
+    body += f"vou ou 0 {w['v_mid']:.4f}\nvod od 0 {w['v_mid']:.4f}\n.op\n"
+    p = spice.run(deck("pump current at the mid code, V_MID", head, net, body), "cp_mid")[0][0]
+    iu, idn = val(p, "i(vou)") * 1e6, -val(p, "i(vod)") * 1e6
+    if iu <= 0 or idn <= 0:
+        raise BenchError(f"mid code: up {iu:.2f} uA, dn {idn:.2f} uA: the pump is not running")
+    return 0.5 * (iu + idn)
+
+
+def mismatch_pct(iu, idn, inside):
+    """Largest |up - dn| over their mean, in %, at the points where inside is true."""
+    iu, idn = np.asarray(iu, dtype=float), np.asarray(idn, dtype=float)
+    if iu.shape != idn.shape or not np.any(inside):
+        raise BenchError("mismatch: no points, or up and dn of unequal length")
+    if not (np.all(np.isfinite(iu[inside])) and np.all(np.isfinite(idn[inside]))):
+        raise BenchError("mismatch: a current is not a number")
+    if np.any(iu[inside] <= 0) or np.any(idn[inside] <= 0):
+        raise BenchError("mismatch: a current is not flowing (or has the wrong sign)")
+    mm = 100 * (iu - idn) / (0.5 * (iu + idn))
+    return float(np.abs(mm[inside]).max())
+
+
+def compliance(v, iu, idn, v_mid):
+    """The contiguous range of output voltage v around v_mid where both currents hold within 1 %
+    of their values at v_mid: (lowest, highest). Raises BenchError when it reaches the sweep's
+    end, or the sweep does not contain v_mid. (In the bench, idn above V_HI + DN_ABOVE is its
+    value there: the high end is the up source's.)"""
+    v, iu, idn = (np.asarray(x, dtype=float) for x in (v, iu, idn))
+    if v.size < 3 or iu.shape != v.shape or idn.shape != v.shape:
+        raise BenchError("compliance: too few points, or arrays of unequal length")
+    if np.any(np.diff(v) <= 0) or not v[0] < v_mid < v[-1]:
+        raise BenchError("compliance: the sweep is not rising through V_MID")
+    im = int(np.argmin(np.abs(v - v_mid)))
+    ok = (np.abs(iu / iu[im] - 1) < 0.01) & (np.abs(idn / idn[im] - 1) < 0.01)
+    a = b = im
+    while a > 0 and ok[a - 1]:
+        a -= 1
+    while b < v.size - 1 and ok[b + 1]:
+        b += 1
+    if a == 0 or b == v.size - 1:
+        raise BenchError("the compliance reaches the sweep's end: widen the sweep")
+    return float(v[a]), float(v[b])
+
+
+DN_ABOVE = 0.25      # V: how far above V_HI the down current is swept
+
+
 def figures_cp_sweep(head, net, c, w, out):
     body = bias_block("ba", IB_PINS[:6]) + "vcp vdda_cp 0 {vdd}\n"
     codes = (0, MID_CODE, 7)
     for j, k in enumerate(codes):
-        body += cp_line(f"xu{k}", "vdda", "0", k, f"ba_{IB_PINS[2 * j]}", f"ou{k}")
-        body += cp_line(f"xd{k}", "0", "vdda", k, f"ba_{IB_PINS[2 * j + 1]}", f"od{k}")
-        body += f"eu{k} ou{k} 0 vs 0 1\ned{k} od{k} 0 vs 0 1\n"
+        body += cp_line(f"xu{k}", "vddd", "0", k, f"ba_{IB_PINS[2 * j]}", f"ou{k}")
+        body += cp_line(f"xd{k}", "0", "vddd", k, f"ba_{IB_PINS[2 * j + 1]}", f"od{k}")
+        body += f"eu{k} ou{k} 0 vs 0 1\ned{k} od{k} 0 vsd 0 1\n"
     # a slow transient ramp, not .dc: the bias block's npn13G2 makes ngspice fall back to gmin
-    # stepping at every DC point at 125 C. 0.18 V/us into ~50 fF moves ~10 nA: negligible.
-    lo, hi, tr = 0.4, c["vdd"] - 0.3, 10e-6
+    # stepping at every DC point at 125 C. 0.36 V/us into ~50 fF moves ~20 nA: negligible.
+    lo, hi, tr = 0.4, c["vdd"] - 0.3, 5e-6
+    # The pumps with dn steered out stop 0.25 V above V_HI: above ~1.95 V their dump buffer,
+    # which then sinks the whole up current, leaves its input range and the run stopped at
+    # tt -40 C. The high compliance is the up source's (every run so far).
+    top = min(hi, w["v_hi"] + DN_ABOVE)
+    t_top = 0.5e-6 + tr * (top - lo) / (hi - lo)
+    # KLU, gear, rshunt: without the 1 pA/V shunts the run stopped near 2.1 V at ff -40 C
+    # ('timestep too small' on a static node of the bias cell) and took over 6 minutes at
+    # tt 125 C; with them 20 s, the same figures (1 pA against 60 uA)
     body += (f"vsw vs 0 pwl(0 {lo:.3f} 0.5u {lo:.3f} {0.5e-6 + tr:.9g} {hi:.3f})\n"
-             f".tran 20n {0.5e-6 + tr:.9g}\n")
+             f"vswd vsd 0 pwl(0 {lo:.3f} 0.5u {lo:.3f} {t_top:.9g} {top:.4f})\n"
+             f".options klu method=gear rshunt=1e12\n.tran 20n {0.5e-6 + tr:.9g}\n")
     p = spice.run(deck("pump currents over V_CTRL", head, net, body), "cp_sweep")[0][0]
     keep = p.scale >= 0.5e-6
     v = np.real(p["v(vs)"])[keep]
@@ -185,21 +298,9 @@ def figures_cp_sweep(head, net, c, w, out):
     for k in codes:
         iu = np.real(p[f"i(eu{k})"])[keep] * 1e6
         idn = -np.real(p[f"i(ed{k})"])[keep] * 1e6
-        mm = 100 * (iu - idn) / (0.5 * (iu + idn))
-        worst = max(worst, np.abs(mm[inside]).max())
+        worst = max(worst, mismatch_pct(iu, idn, inside))
         if k == 7:
-            im = np.argmin(np.abs(v - w["v_mid"]))
-            ok = (np.abs(iu / iu[im] - 1) < 0.01) & (np.abs(idn / idn[im] - 1) < 0.01)
-            # the compliance: the contiguous range around V_MID where both hold within 1 %
-            a = b = im
-            while a > 0 and ok[a - 1]:
-                a -= 1
-            while b < v.size - 1 and ok[b + 1]:
-                b += 1
-            if a == 0 or b == v.size - 1:
-                raise BenchError("the compliance reaches the sweep's end: widen the sweep")
-            out["cp_compl_lo_v"] = v[a]
-            out["cp_compl_hi_v"] = v[b]
+            out["cp_compl_lo_v"], out["cp_compl_hi_v"] = compliance(v, iu, idn, w["v_mid"])
     out["cp_mismatch_pct"] = worst
     out["cp_compl_margin_mv"] = 1e3 * min(w["v_lo"] - out["cp_compl_lo_v"],
                                           out["cp_compl_hi_v"] - w["v_hi"])
@@ -207,8 +308,8 @@ def figures_cp_sweep(head, net, c, w, out):
 
 def figures_cp_off(head, net, w, out):
     body = bias_block("ba", ("ib_rep", "ib_dac")) + "vcp vdda_cp 0 {vdd}\n"
-    body += cp_line("xo1", "vdda", "vdda", MID_CODE, "ba_ib_rep", "o1", en="0")
-    body += cp_line("xo2", "vdda", "vdda", MID_CODE, "ba_ib_dac", "o2", en="0")
+    body += cp_line("xo1", "vddd", "vddd", MID_CODE, "ba_ib_rep", "o1", en="0")
+    body += cp_line("xo2", "vddd", "vddd", MID_CODE, "ba_ib_dac", "o2", en="0")
     body += f"vo1 o1 0 {w['v_lo']:.4f}\nvo2 o2 0 {w['v_hi']:.4f}\n.op\n"
     p = spice.run(deck("pump off: output leakage", head, net, body), "cp_off")[0][0]
     out["cp_off_leak_na"] = 1e9 * max(abs(val(p, "i(vo1)")), abs(val(p, "i(vo2)")))
@@ -252,42 +353,191 @@ def figures_shifters(head, net, c, out):
     out["lvldn_delay_ps"] = max(out["lvldn_rise_ps"], out["lvldn_fall_ps"])
 
 
-def figures_pulse(head, net, c, w, caps, icp_mid, out):
-    """Two pumps into two filters, each behind its pair of lvlup shifters, at the mid code:
-    pump A gets aligned up and dn pulses of 390 ps (the PFD's reset width at tt), pump B the same
-    with up 100 ps early, at 156.25 MHz. The filter charge C1*v(vc1) + C2*v(vctrl), taken just
-    before each pulse, gives the net charge a cycle: A's over Icp is the pump's static offset,
-    (B - A) over Icp*100 ps its gain against the ideal.
+T_REF = 6.4e-9
+# Phase errors of the gain run, ps (ref ahead of fb is positive): small ones first, after clean
+# cycles, since the dump node carries a large error's disturbance into the next few cycles.
+GAIN_RUN = (0, 0, 0, 10, -10, 0, 100, -100, 0, 300, -300)
+WARM = 2             # cycles not judged while the PFD and the dump settle from the operating point
+
+
+def clock_lines(tag, errors, t0):
+    """ref and fb for one PFD: 156.25 MHz, 40 ps edges, each through a kit buffer (the source
+    impedance of a real driver); fb's rising edge in cycle k lags ref's by errors[k] ps."""
+    edge = 40e-12
+    half = T_REF / 2
+    ref = f"pulse(0 {{vdd_logic}} {t0 - edge / 2:.6g} {edge} {edge} {half - edge:.6g} {T_REF:.6g})"
+    pts = ["0 0"]
+    for k, e in enumerate(errors + (0,)):
+        tr = t0 + k * T_REF + e * 1e-12 - edge / 2
+        pts += [f"{tr:.6g} 0", f"{tr + edge:.6g} {{vdd_logic}}",
+                f"{tr + half - edge:.6g} {{vdd_logic}}", f"{tr + half:.6g} 0"]
+    return (f"vr{tag} r{tag}s 0 {ref}\nvf{tag} f{tag}s 0 pwl({' '.join(pts)})\n"
+            f"xbr{tag} r{tag} r{tag}s vddd 0 sg13g2_buf_2\nxbf{tag} f{tag} f{tag}s vddd 0 sg13g2_buf_2\n"
+            f"xp{tag} r{tag} f{tag} u{tag} d{tag} e{tag} vddd 0 pfd\n")
+
+
+def pulse_channel(tag, errors, t0, level, ib):
+    """One PFD, pump (mid code) and filter, V_CTRL started at level; i(vm_TAG) is the pump's
+    current into the filter."""
+    return (clock_lines(tag, errors, t0) +
+            cp_line(f"xc{tag}", f"u{tag}", f"d{tag}", MID_CODE, ib, f"o{tag}") +
+            f"vm{tag} o{tag} vc{tag} 0\nxf{tag} vc{tag} v1{tag} 0 lpf\n" + preset(f"vc{tag}", level)
+            + preset(f"v1{tag}", level))
+
+
+def preset(node, level):
+    """A 0.1 Ohm bench source that holds node at level for the operating point and lets go after
+    20 ps (an .ic there fails in the bias cell's start-up at 125 C)."""
+    return f"binit_{node} {node} 0 i='(time < 20e-12 ? 1 : 0) * (v({node}) - {level:.6f}) * 10'\n"
+
+
+def cycle_charges(p, tag, n, t0):
+    """The pump's charge into the filter in each of n reference cycles, C: cycle k's window runs
+    from 2 ns before its reference edge to 4.4 ns after (every pulse and its tail inside)."""
+    t = np.asarray(p.scale, dtype=float)
+    i = np.real(p[f"i(vm{tag})"])
+    if i.shape != t.shape or not (np.all(np.isfinite(i)) and np.all(np.isfinite(t))):
+        raise BenchError(f"channel {tag}: the current is garbled (NaN or a wrong length)")
+    if np.any(np.diff(t) < 0):
+        raise BenchError(f"channel {tag}: time runs backwards")
+    if t[0] > t0 - 2e-9 or t[-1] < t0 + (n - 1) * T_REF + 4.4e-9:
+        raise BenchError(f"channel {tag}: the run does not cover {n} cycles")
+    q = []
+    for k in range(n):
+        a, b = t0 + k * T_REF - 2e-9, t0 + k * T_REF + 4.4e-9
+        m = (t >= a) & (t <= b)
+        if m.sum() < 20:
+            raise BenchError(f"cycle {k} of channel {tag} has {m.sum()} time points")
+        tt = np.concatenate(([a], t[m], [b]))
+        ii = np.concatenate(([np.interp(a, t, i)], i[m], [np.interp(b, t, i)]))
+        q.append(np.trapezoid(ii, tt))      # i(vm): from o through the source into the filter
+    return np.array(q)
+
+
+def gain_figures(q, errors, icp, warm=WARM):
+    """Offset and gains from the charge of each cycle (q, C) with fb lagging ref by errors[k] ps,
+    the first warm cycles not judged: cp_offset_vmid_ps = Q(0) / Icp, its spread, and
+    cp_gain_{m,p}E_pct = (Q(e) - Q(0)) / (Icp e) with their least and largest."""
+    q = np.asarray(q, dtype=float)
+    err = np.asarray(errors, dtype=float)
+    if q.shape != err.shape or not np.all(np.isfinite(q)) or not icp > 0:
+        raise BenchError("gain: charges and errors differ in length, or are not numbers")
+    judged = np.arange(q.size) >= warm
+    zero = judged & (err == 0)
+    steps = sorted(set(err[judged]) - {0})
+    if not zero.any() or not steps:
+        raise BenchError("gain: the run needs judged aligned cycles and judged errors")
+    q0 = q[zero].mean()
+    out = {"cp_offset_vmid_ps": 1e12 * q0 / icp,
+           "cp_offset_spread_ps": 1e12 * (q[zero].max() - q[zero].min()) / icp}
+    gains = []
+    for e in steps:
+        g = (q[judged & (err == e)].mean() - q0) / (icp * e * 1e-12)
+        out[f"cp_gain_{'m' if e < 0 else 'p'}{abs(int(e))}_pct"] = 100 * g
+        gains.append(100 * g)
+    out["cp_gain_min_pct"] = min(gains)
+    out["cp_gain_max_pct"] = max(gains)
+    return out
+
+
+def overlap(t, ugo, dgo, level, a, b, step=1e-12):
+    """Time in [a, b] during which both out switches are driven on: the up switch's gate ugo
+    below level and the down switch's gate dgo above it. Raises BenchError unless each is
+    driven on, and off again, inside the window (a cycle with both pulses)."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 3 or np.any(np.diff(t) < 0) or not (t[0] <= a < b <= t[-1]):
+        raise BenchError(f"overlap: the waveform does not cover {a:.4g} to {b:.4g} s")
+    grid = np.arange(a, b, step)
+    on_u = np.interp(grid, t, np.asarray(ugo, dtype=float)) < level
+    on_d = np.interp(grid, t, np.asarray(dgo, dtype=float)) > level
+    for name, on in (("up", on_u), ("dn", on_d)):
+        if not on.any():
+            raise BenchError(f"overlap: the {name} switch is never on in the cycle")
+        if on[0] or on[-1]:
+            raise BenchError(f"overlap: the {name} switch is on at the cycle's window edge")
+    return float(np.count_nonzero(on_u & on_d)) * step
+
+
+def figures_pulse(head, net, c, w, icp_mid, out, nodeset="", edges=True):
+    """The real pfd, pump and filter at the mid code, driven at 156.25 MHz through kit buffers.
+
+    Static offset: the charge a cycle with ref and fb aligned, over Icp, at V_MID, and with edges
+    at V_LO and V_HI too (figures_offsets; net up charge positive). Gain: (Q(e) - Q(0)) / (Icp e) at the errors of GAIN_RUN, at V_MID,
+    in one run whose error changes from cycle to cycle (a tri-state PFD keeps no state between
+    cycles). Icp is the mid code's mean of up and dn at V_MID (the code sweep). Overlap
+    (cp_overlap_ns, design review R13): in the aligned cycles at V_MID, the time both out
+    switches' gates are past mid-supply, the up switch's low and the down switch's high.
     """
-    tref, pw, lead, ncyc = 6.4e-9, 390e-12, 100e-12, 8
-    t0 = 2e-9
-    body = bias_block("ba", ("ib_cp", "ib_div0")) + "vcp vdda_cp 0 {vdd}\n"
-    pulse = "pulse(0 {vdd_logic} %.6g 20p 20p %.6g %.6g)"
-    body += "vua ua 0 " + pulse % (t0, pw, tref) + "\n"
-    body += "vda da 0 " + pulse % (t0, pw, tref) + "\n"
-    body += "vub ub 0 " + pulse % (t0 - lead, pw + lead, tref) + "\n"
-    body += "vdb db 0 " + pulse % (t0, pw, tref) + "\n"
-    for x, ib in (("a", "ba_ib_cp"), ("b", "ba_ib_div0")):
-        body += (f"xlu{x} u{x} u{x}h vdda vddd 0 lvlup\nxld{x} d{x} d{x}h vdda vddd 0 lvlup\n")
-        body += cp_line(f"xc{x}", f"u{x}h", f"d{x}h", MID_CODE, ib, f"vc{x}")
-        body += f"xf{x} vc{x} v1{x} 0 lpf\n"
-    vm = w["v_mid"]
-    body += (f".ic v(vca)={vm:.4f} v(v1a)={vm:.4f} v(vcb)={vm:.4f} v(v1b)={vm:.4f}\n"
-             f".tran 10p {t0 + ncyc * tref:.6g}\n")
-    p = spice.run(deck("pump pulses: offset and gain", head, net, body), "cp_pulse")[0][0]
-    t = p.scale
-    c1, c2 = caps[0] * 1e-12, caps[1] * 1e-12
-    ts = t0 - 0.6e-9 + tref * np.arange(2, ncyc)
-
-    def per_cycle(x):
-        q = c1 * np.interp(ts, t, np.real(p[f"v(v1{x})"])) + \
-            c2 * np.interp(ts, t, np.real(p[f"v(vc{x})"]))
-        return np.polyfit(np.arange(q.size), q, 1)[0]
-
-    qa, qb = per_cycle("a"), per_cycle("b")
     i = icp_mid * 1e-6
-    out["cp_offset_ps"] = 1e12 * qa / i
-    out["cp_gain_pct"] = 100 * (qb - qa) / (i * lead)
+    t0 = 3e-9
+    vm = w["v_mid"]
+    body = (bias_block("ba", ("ib_cp",)) + nodeset + pfd_nodesets(head, net, ("m",))["m"] +
+            "vcp vdda_cp 0 {vdd}\n")
+    n = len(GAIN_RUN)
+    body += pulse_channel("m", GAIN_RUN, t0, vm, "ba_ib_cp")
+    # reltol 1e-4: a +-10 ps cycle moves ~1 fC of ~50 fC pulses (checked against 20 ps steps);
+    # KLU and rshunt as in the offset deck
+    body += (".options method=gear reltol=1e-4 klu rshunt=1e12\n"
+             f".tran 50p {t0 + n * T_REF - 1.5e-9:.6g}\n")
+    p = spice.run(deck("pfd and pump: gain at V_MID", head, net, body), "cp_gain")[0][0]
+    q = cycle_charges(p, "m", n, t0)
+    out.update(gain_figures(q, GAIN_RUN, i))
+    zero = (np.arange(n) >= WARM) & (np.array(GAIN_RUN) == 0)
+    ov = [overlap(p.scale, np.real(p["v(xcm.ugo)"]), np.real(p["v(xcm.dgo)"]), c["vdd"] / 2,
+                  t0 + k * T_REF - 2e-9, t0 + k * T_REF + 4.4e-9)
+          for k in np.nonzero(zero)[0]]
+    out["cp_overlap_ns"] = 1e9 * float(np.mean(ov))
+    if edges:
+        figures_offsets(head, net, w, icp_mid, out, nodeset)
+
+
+def figures_offsets(head, net, w, icp_mid, out, nodeset=""):
+    """The static offset at V_LO and V_HI: as figures_pulse's, two channels with aligned edges
+    for WARM + 2 cycles (cp_offset_vlo_ps, cp_offset_vhi_ps)."""
+    i = icp_mid * 1e-6
+    t0 = 3e-9
+    pfd_ns = pfd_nodesets(head, net, ("l", "h"))
+    body = (bias_block("ba", ("ib_cp", "ib_div0")) + nodeset + pfd_ns["l"] + pfd_ns["h"] +
+            "vcp vdda_cp 0 {vdd}\n")
+    zeros = (0,) * (WARM + 2)
+    for tag, level, ib in (("l", w["v_lo"], "ba_ib_cp"), ("h", w["v_hi"], "ba_ib_div0")):
+        body += pulse_channel(tag, zeros, t0, level, ib)
+    # KLU and 1 pA/V shunts: 88 s against 142 s, offsets within 0.12 ps (tt -40 C)
+    body += (".options method=gear reltol=1e-4 klu rshunt=1e12\n"
+             f".tran 50p {t0 + len(zeros) * T_REF - 1.5e-9:.6g}\n")
+    p = spice.run(deck("pfd and pump: offset at the window's edges", head, net, body),
+                  "cp_offset")[0][0]
+    for tag, name in (("l", "cp_offset_vlo_ps"), ("h", "cp_offset_vhi_ps")):
+        q = cycle_charges(p, tag, len(zeros), t0)[WARM:]
+        out[name] = 1e12 * q.mean() / i
+
+
+def figures_enable(head, net, c, w, out, nodeset=""):
+    """R12: cp_en steps high with up held on in one pump and dn in another, outputs at V_MID: the
+    time until both currents stay within 2 % of their final values."""
+    t_en, t_end = 20e-9, 90e-9
+    body = bias_block("ba", ("ib_cp", "ib_div0")) + nodeset + "vcp vdda_cp 0 {vdd}\n"
+    body += f"ven en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {{vdd_logic}})\n"
+    body += cp_line("xu", "vddd", "0", MID_CODE, "ba_ib_cp", "ou", en="en")
+    body += cp_line("xd", "0", "vddd", MID_CODE, "ba_ib_div0", "od", en="en")
+    body += (f"vou ou 0 {w['v_mid']:.4f}\nvod od 0 {w['v_mid']:.4f}\n"
+             # gear: trap rings point to point on a source's current into a capacitive node
+             f".options method=gear\n.tran 0.1n {t_end:.6g}\n")
+    p = spice.run(deck("pump start after cp_en", head, net, body), "cp_enable")[0][0]
+    t = p.scale
+    worst = 0.0
+    for name, sign in (("i(vou)", 1), ("i(vod)", -1)):
+        i = sign * np.real(p[name])
+        final = waves.mean_over(t, i, t_end - 10e-9, t_end)
+        if final < 10e-6:
+            raise BenchError(f"{name}: {final * 1e6:.2f} uA after cp_en: the pump did not start")
+        bad = np.nonzero((t > t_en) & (np.abs(i / final - 1) > 0.02))[0]
+        if bad.size == 0:
+            raise BenchError(f"{name}: no change at cp_en")
+        if t[bad[-1]] > t_end - 15e-9:
+            raise BenchError(f"{name}: not within 2 % by the run's end")
+        worst = max(worst, t[bad[-1]] - t_en)
+    out["cp_en_settle_ns"] = worst * 1e9
 
 
 def figures_hold(head, net, c, w, out):
@@ -310,7 +560,9 @@ def figures_hold(head, net, c, w, out):
     body += ("xh hh s0 s1 ba_ib_hold vctrl vc1 v_lo v_hi vdda vddd 0 vhold\n"
              "xf vctrl vc1 0 lpf\nvcp vdda_cp 0 {vdd}\n")
     body += cp_line("xc", "0", "0", MID_CODE, "ba_ib_cp", "vctrl", en="0")
-    body += (f".ic v(vctrl)=0 v(vc1)=0\n.tran 1n {t4:.9g} uic\n")
+    # gear: with trap the bias cell's start-up copy (xqs) stopped the run at tt -40 C
+    # 4 ns steps: the held levels match 1 ns steps within 10 uV (tt -40 C), in 40 % of the time
+    body += (f".ic v(vctrl)=0 v(vc1)=0\n.options method=gear\n.tran 4n {t4:.9g} uic\n")
     p = spice.run(deck("V_CTRL hold and release", head, net, body), "hold")[0][0]
     t = p.scale
     v = np.real(p["v(vctrl)"])
@@ -343,31 +595,79 @@ def figures_hold(head, net, c, w, out):
         raise BenchError(f"held V_A {v_a:.4f} / V_B {v_b:.4f} differ from the DC values")
 
 
-def main():
+def main(bench):
     head = spice.header()
     net = spice.netlist()
     c = spice.corner()
     out = {}
     w = figures_window(head, net, out)
-    figures_bias(head, net, c, out)
-    r = figures_lpf(head, net, out)
-    icp = figures_cp_codes(head, net, c, w, out)
-    out["icp_r_v"] = icp[MID_CODE] * 1e-6 * r
-    figures_cp_sweep(head, net, c, w, out)
-    figures_pulse(head, net, c, w, (out["lpf_c1_pf"], out["lpf_c2_pf"]), icp[MID_CODE], out)
-    figures_cp_off(head, net, w, out)
-    figures_wincmp(head, net, c, w, out)
-    figures_shifters(head, net, c, out)
-    figures_hold(head, net, c, w, out)
+    if bench in ("pulse", "offset"):
+        # benches pump_pulse (gain and offset at V_MID, overlap, start after cp_en) and
+        # pump_offset (offset at the window's edges), apart from the rest so that a fault in the
+        # pump reruns only the short one
+        ns = bias_nodeset(head, net)
+        icp = icp_mid(head, net, c, w, ns)
+        out["icp_ua_c4"] = icp
+        if bench == "pulse":
+            figures_pulse(head, net, c, w, icp, out, ns, edges=False)
+            figures_enable(head, net, c, w, out, ns)
+        else:
+            figures_offsets(head, net, w, icp, out, ns)
+    else:
+        figures_bias(head, net, c, out)
+        r = figures_lpf(head, net, out)
+        icp = figures_cp_codes(head, net, c, w, out)
+        out["icp_r_v"] = icp[MID_CODE] * 1e-6 * r
+        figures_cp_idle(head, net, c, w, out)
+        figures_cp_sweep(head, net, c, w, out)
+        figures_cp_off(head, net, w, out)
+        figures_wincmp(head, net, c, w, out)
+        figures_shifters(head, net, c, out)
+        figures_hold(head, net, c, w, out)
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     for line in spice.cost_lines():
         print(line)
 
 
+def plot(out, run_dir):
+    """doc/plots/pump_currents.png from a pump run's folder (its cp_sweep.raw and printed window):
+    python benches/pump.py --plot OUT RUN_DIR"""
+    import re
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    run = Path(run_dir)
+    vals = dict(re.findall(r"^(\w+) = ([-0-9.eE+]+)$", (run / "command.log").read_text(), re.M))
+    if "v_lo_v" not in vals:
+        raise BenchError(f"{run}: no figures (a failed run?)")
+    p = spice.read_raw(run / "cp_sweep.raw")[0]
+    keep = p.scale >= 0.5e-6
+    v = np.real(p["v(vs)"])[keep]
+    vd = np.real(p["v(vsd)"])[keep]
+    rising = np.concatenate(([True], np.diff(vd) > 0))     # dn stops at V_HI + DN_ABOVE
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    for j, k in enumerate((0, MID_CODE, 7)):
+        ax.plot(v, np.real(p[f"i(eu{k})"])[keep] * 1e6, color=f"C{j}", lw=1, label=f"up, code {k}")
+        ax.plot(vd[rising], -np.real(p[f"i(ed{k})"])[keep][rising] * 1e6, color=f"C{j}", lw=1,
+                ls="--", label=f"dn, code {k}")
+    for x in ("v_lo_v", "v_hi_v"):
+        ax.axvline(float(vals[x]), color="0.6", lw=0.8)
+    ax.set_xlabel("V_CTRL (V)")
+    ax.set_ylabel("current (uA)")
+    ax.set_title(f"Pump currents over V_CTRL (bench pump, {run.name})")
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--plot":
+        plot(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     try:
-        main()
+        main("pulse" if "--pulse" in sys.argv[1:] else "offset" if "--offset" in sys.argv[1:]
+             else "pump")
     except (spice.SpiceError, waves.WaveError, BenchError, OSError, KeyError) as err:
         print(f"pump bench failed: {err}", file=sys.stderr)
         sys.exit(1)

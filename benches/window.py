@@ -80,6 +80,10 @@ def _bias_lines(second=False):
 
 
 SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_logic}\n"
+T_STEP = 10e-9        # largest time step of the ramps: 0.2 mV of V_CTRL on the fine ones
+COARSE_S = 2e-6       # the whole-range ramp's length
+FINE_V = 0.03         # the fine triangles' half span around each tap, V
+FINE_RATE = 20e3      # and their rate, V/s
 
 
 def _crossing(x, y, level, rising):
@@ -113,12 +117,37 @@ def measure(folder=None, header=None, netlist=None):
     vdd = _param(header, "vdd")
     vl = _param(header, "vdd_logic")
 
+    # held levels, and the string's v_lo and v_hi taps that centre the triangles below
+    held = (f"* held V_CTRL for hold_sel 00 01 10 11\n{header}\n{cells}\n"
+            f"{SUPPLIES}{_bias_lines()}"
+            "vhl hl 0 {vdd_logic}\nvs0 s0 0 0\nvs1 s1 0 0\n"
+            "xhold hl s0 s1 ib_hold vctrl vc1 v_lo v_hi vdda vddd 0 vhold\n"
+            "xwin vctrl v_lo v_hi ib_win_c vc_lo vc_hi vdda vddd 0 wincmp\n"
+            "cvc1 vc1 0 1p\ncvctrl vctrl 0 1p\n"
+            f".dc vs0 0 {vl:.4f} {vl:.4f} vs1 0 {vl:.4f} {vl:.4f}\n"
+            ".save v(vctrl) v(s0) v(s1) v(v_lo) v(v_hi)\n.end\n")
+    plots, _ = spice.run(held, "window_held", folder=folder)
+    q = plots[0]
+    v = np.real(q["v(vctrl)"])
+    s0 = np.real(q["v(s0)"])
+    s1 = np.real(q["v(s1)"])
+    if v.size != 4:
+        raise WindowError(f"the hold sweep gave {v.size} points, not 4")
+    tap_lo = float(np.median(np.real(q["v(v_lo)"])))
+    tap_hi = float(np.median(np.real(q["v(v_hi)"])))
+
+    def at(b0, b1):
+        k = np.nonzero((np.abs(s0 - b0 * vl) < 1e-3) & (np.abs(s1 - b1 * vl) < 1e-3))[0]
+        if k.size != 1:
+            raise WindowError(f"hold_sel {b1}{b0} is not in the hold sweep")
+        return float(v[k[0]])
+
     def ramp(name, pwl, tstop):
         """A transient with V_CTRL (vctl) on the given PWL points; two comparator copies, the
         second on node vctrl2 (its own vhold string, from two more of the bias's outputs)."""
         pw = " ".join(f"{t:.9g} {v:.5f}" for t, v in pwl[0])
         pw2 = " ".join(f"{t:.9g} {v:.5f}" for t, v in pwl[1])
-        deck = (f"* window comparator thresholds: slow ramps of V_CTRL\n{header}\n{cells}\n"
+        deck = (f"* window comparator thresholds: ramps of V_CTRL\n{header}\n{cells}\n"
                 f"{SUPPLIES}{_bias_lines(second=True)}"
                 "vhl hl 0 0\nvs0 s0 0 0\nvs1 s1 0 0\n"
                 "xhold hl s0 s1 ib_hold vctrl vc1 v_lo v_hi vdda vddd 0 vhold\n"
@@ -127,14 +156,14 @@ def measure(folder=None, header=None, netlist=None):
                 "xwin2 vctrl2 v_lo2 v_hi2 ib_dac vc_lo2 vc_hi2 vdda vddd 0 wincmp\n"
                 "cvc1 vc1 0 1p\ncvc12 vc12 0 1p\n"
                 f"vctl vctrl 0 pwl({pw})\nvctl2 vctrl2 0 pwl({pw2})\n"
-                f".tran 2n {tstop:.9g}\n"
+                f".tran {T_STEP:.3g} {tstop:.9g}\n"
                 ".save v(vctrl) v(vc_lo) v(vc_hi) v(vctrl2) v(vc_lo2) v(vc_hi2) v(vref) "
                 "i(vmwin)\n.end\n")
         plots, _ = spice.run(deck, name, folder=folder)
         return plots[0]
 
-    # a coarse ramp over the whole range (0.34 V/us), copy 2 ramping down
-    lo, hi, tr = 0.4, vdd - 0.4, 5e-6
+    # the whole range at ~1 V/us, copy 2 ramping down: each flag flips once, between the rails
+    lo, hi, tr = 0.4, vdd - 0.4, COARSE_S
     p = ramp("window_coarse", ([(0, lo), (0.3e-6, lo), (0.3e-6 + tr, hi)],
                                [(0, hi), (0.3e-6, hi), (0.3e-6 + tr, lo)]), 0.3e-6 + tr)
     t = p.scale
@@ -151,18 +180,20 @@ def measure(folder=None, header=None, netlist=None):
     if not (lo_f[keep][0] > 0.9 * vl and lo_f[-1] < 0.1 * vl and hi_f[keep][0] < 0.1 * vl
             and hi_f[-1] > 0.9 * vl):
         raise WindowError("the flags do not reach both logic levels over the ramp")
-    c_lo = _crossing(x[keep], lo_f[keep], vl / 2, rising=False)
-    c_hi = _crossing(x[keep], hi_f[keep], vl / 2, rising=True)
+    _crossing(x[keep], lo_f[keep], vl / 2, rising=False)
+    _crossing(x[keep], hi_f[keep], vl / 2, rising=True)
 
-    # fine triangles, 40 mV either side of each flip at 20 mV/us, copy 1 at V_LO and copy 2 at
+    # fine triangles, FINE_V either side of each tap at 20 mV/us, copy 1 at V_LO and copy 2 at
     # V_HI: the flip going up and coming down, averaged, cancels the comparator's delay
-    d, tf, th = 0.04, 4e-6, 0.3e-6
+    # (~0.2 us, ~3.5 mV at this rate); a flip outside the span raises
+    d, th = FINE_V, 0.3e-6
+    tf = 2 * d / FINE_RATE
 
     def tri(c):
         return [(0, c - d), (th, c - d), (th + tf, c + d), (2 * th + tf, c + d),
                 (2 * th + 2 * tf, c - d)]
 
-    p = ramp("window_fine", (tri(c_lo), tri(c_hi)), 2 * th + 2 * tf)
+    p = ramp("window_fine", (tri(tap_lo), tri(tap_hi)), 2 * th + 2 * tf)
     t = p.scale
     up = (t >= th) & (t <= th + tf)
     dn = (t >= 2 * th + tf)
@@ -181,28 +212,6 @@ def measure(folder=None, header=None, netlist=None):
     if max(s_lo, s_hi) > 0.02:
         raise WindowError(f"up and down flips differ by {1e3 * max(s_lo, s_hi):.1f} mV: the "
                           "comparators are too slow for the ramp, or have hysteresis")
-
-    held = (f"* held V_CTRL for hold_sel 00 01 10 11\n{header}\n{cells}\n"
-            f"{SUPPLIES}{_bias_lines()}"
-            "vhl hl 0 {vdd_logic}\nvs0 s0 0 0\nvs1 s1 0 0\n"
-            "xhold hl s0 s1 ib_hold vctrl vc1 v_lo v_hi vdda vddd 0 vhold\n"
-            "xwin vctrl v_lo v_hi ib_win_c vc_lo vc_hi vdda vddd 0 wincmp\n"
-            "cvc1 vc1 0 1p\ncvctrl vctrl 0 1p\n"
-            f".dc vs0 0 {vl:.4f} {vl:.4f} vs1 0 {vl:.4f} {vl:.4f}\n"
-            ".save v(vctrl) v(s0) v(s1)\n.end\n")
-    plots, _ = spice.run(held, "window_held", folder=folder)
-    q = plots[0]
-    v = np.real(q["v(vctrl)"])
-    s0 = np.real(q["v(s0)"])
-    s1 = np.real(q["v(s1)"])
-    if v.size != 4:
-        raise WindowError(f"the hold sweep gave {v.size} points, not 4")
-
-    def at(b0, b1):
-        k = np.nonzero((np.abs(s0 - b0 * vl) < 1e-3) & (np.abs(s1 - b1 * vl) < 1e-3))[0]
-        if k.size != 1:
-            raise WindowError(f"hold_sel {b1}{b0} is not in the hold sweep")
-        return float(v[k[0]])
 
     res = {"v_lo": v_lo, "v_hi": v_hi, "v_mid": 0.5 * (v_lo + v_hi),
            "v_mid_held": at(0, 0), "v_a": at(1, 0), "v_b": at(0, 1),

@@ -1,17 +1,4 @@
-* bias: the blocks' bias currents and the pump's reference voltage.
-*
-* A beta-multiplier (MN1, MN2 of 4x, RS) with a start-up sets vbp; eight PMOS mirror outputs
-* source 20 uA each out of the pins ib_rep .. ib_div2 into the consumers' NMOS diodes
-* (Tamsel block interfaces, Bias): ib_div0 feeds the divider's input stage, ib_div1 and ib_div2
-* the two /2 stages. The phase buffers, the CML-to-CMOS stage and the mode sampler need no bias.
-* vref is a current-mode (Banba) bandgap: I = VBE/RB + VT*ln(8)/RA in each branch, mirrored
-* into R3, so vref = (R3/RB)*VBE + (R3/RA)*VT*ln(8): every resistor is rppd, so vref holds no
-* sheet resistance, and the pump's Icp = vref/R_rppd times the filter's rppd R is a ratio of
-* rppd (design review R3). vref ~0.40 V, so that the pump's trim string stays below 1 V.
-* The HBTs run with the kit's self-heating off (selft=0): at 3 to 9 uA it is far below 1 mK,
-* and its thermal node makes every DC point of a sweep fall back to gmin stepping at -40 C.
-* bias_en (1.2 V level): low holds every gate line off; high releases the loops and the
-* start-up kicks the beta-multiplier.  All sizes from build/tables (gm/ID sweeps, tt 27 C).
+* bias: bias currents and bandgap reference
 .subckt bias bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div0 ib_div1 ib_div2 vref
 + vdda vddd vss
 
@@ -57,9 +44,9 @@ xo2 ib_dac vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
 xo3 ib_cp vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
 xo4 ib_win vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
 xo5 ib_hold vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
-xo6 ib_div0 vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
-xo7 ib_div1 vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
-xo8 ib_div2 vbp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA, copy of xmp2
+xo6 ib_div0 vbg vdda vdda sg13_hv_pmos w=3.55u l=2u ; 20 uA, copy of the bandgap core (xg1, vref/R3): the dividers' current and swing hold over temperature
+xo7 ib_div1 vbg vdda vdda sg13_hv_pmos w=3.55u l=2u ; 20 uA, equal to xo6
+xo8 ib_div2 vbg vdda vdda sg13_hv_pmos w=3.55u l=2u ; 20 uA, equal to xo6
 
 * --- bandgap amplifier: PMOS pair (inputs ~0.55 to 0.8 V), NMOS mirror load, 10 uA tail
 xat tail vbp vdda vdda sg13_hv_pmos w=14u l=2u ; 10 uA, half of xmp2

@@ -1,20 +1,4 @@
-* cml2cmos: the second div2's CML output (625 MHz, 0.3 V a side at vdda - V_BE - 0.15 V) to
-* 1.2 V CMOS for div4 (Tamsel architecture, Blocks and ports), <= 0.5 mW.
-*
-* AC-coupled, self-biased inverters. The CML common mode moves from ~1.3 V (ss, -40 degC) to
-* ~1.8 V (ff, 125 degC) with two V_BE and the supply, above the 1.2 V domain; MIM caps drop it,
-* and each first inverter is held at its own switching point by a feedback resistor, so it sees
-* only the swing. Both sides are converted alike (the second div2 sees equal loads); the two
-* second-stage outputs are tied by a weak cross-coupled pair, so the output switches at the
-* differential crossing and a common-mode step on both inputs moves neither.
-* Large-signal droop: while an inverter's output sits at a rail, its feedback resistor pulls the
-* input toward the trip point at ~0.6 V / (Rf Cc) = 0.6 V / 20 ns; the 0.15 V a side input is
-* lost only after ~5 ns, nearly four half periods at the lowest chain input (1.5 GHz -> 375 MHz
-* here). Limit: at ss -40 degC and 1.5 GHz here (6 GHz into the chain) it gives extra edges.
-*
-* It needs no bias current, so it takes no reference from the bias block.
-*
-* Ports: inp inn (CML in), out (1.2 V CMOS, in phase with inp), vdda vddd vss.
+* cml2cmos: CML to 1.2 V CMOS, AC-coupled self-biased inverters
 .subckt cml2cmos inp inn out vdda vddd vss
 * --- coupling and self-biased first inverters
 xcp inp gp cap_cmim w=11.5u l=11.5u ; 200 fF: the inverter's ~10 fF (gate + Miller) keeps 95 % of the swing

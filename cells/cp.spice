@@ -1,23 +1,7 @@
-* cp: cascoded charge pump with 3-bit geometric trim and enable.
-*
-* Reference: Icp = 4 * vref / R_k. An OTA holds the selected tap of the string RT0..RT7 at vref;
-* the NMOS follower MNR carries I_r = vref / R_k (R_k: tap k to vss) into that tap through a
-* force tree, sensed by a separate tree (Kelvin), so that Icp times the
-* filter's rppd R is vref times a ratio of rppd (design review R3). The taps are spaced so that
-* R_k = R_4 * 1.1425^(4 - k): Icp(k) = 100 uA * 1.1425^(k - 4) at tt, 59 to 149 uA, 2.54:1
-* (steps of 14.25 %: the range >= 2.5:1 with the step ~14 %).
-* I_r is mirrored 1:4 (cascoded) into the up source and, through a second copy and an NMOS
-* diode, into the down sink. Each is steered by a switch pair between out and a dump node held
-* near mid-rail (the two dump currents cancel there; ~25 kOhm divider and 2 pF), so the sources
-* never turn off and the pulses' edges are the switches' alone.
-* up and dn are 2.5 V levels: the top netlist shifts the PFD's outputs through two matched
-* lvlup instances; icp2:0 and cp_en are 1.2 V levels, shifted here (Tamsel block interfaces).
-* cp_en low: both switch pairs to the dump, the reference, mirrors and OTA off: out is
-* tri-stated (junction leakage only).
-* ib: 20 uA in (for the OTA and the cascode bias lines).
+* cp: cascoded charge pump with 3-bit geometric trim, enable and a dump node driven from V_CTRL
 .subckt cp up dn icp0 icp1 icp2 cp_en vref ib out vdda vddd vss
 
-* --- 1.2 V controls to 2.5 V
+* --- controls to 2.5 V
 xlb0 icp0 b0 vdda vddd vss lvlup
 xlb1 icp1 b1 vdda vddd vss lvlup
 xlb2 icp2 b2 vdda vddd vss lvlup
@@ -28,16 +12,34 @@ xb1n b1b b1 vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter
 xb1p b1b b1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
 xb2n b2b b2 vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter
 xb2p b2b b2 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
-xenn enb en vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter
-xenp enb en vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
 
-* --- switch drive: NAND(pulse, en), then an inverter and a matched transmission gate give two
-* phases at equal delay, and a last inverter each drives one switch of the pair. The last
-* inverters turn their switch on fast and off slowly, so each pair makes before it breaks and
-* the sources always have a path. up and dn paths have equal depth.
-xua1 nu up vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(up, en): parallel PMOS
+* --- up and dn to 2.5 V
+xi1u ub up vss vss sg13_lv_nmos w=2u l=0.13u ; lv inverter
+xi2u ub up vddd vddd sg13_lv_pmos w=4u l=0.13u ; 2x the NMOS
+xi3u ubb ub vss vss sg13_lv_nmos w=3u l=0.13u ; second lv inverter
+xi4u ubb ub vddd vddd sg13_lv_pmos w=6u l=0.13u ; 2x the NMOS
+xn1u uo1 ubb vss vss sg13_hv_nmos w=10u l=0.45u ; up high: uo1 down, ~35 A/m at Vgs 1.2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xn2u uo2 ub vss vss sg13_hv_nmos w=12u l=0.45u ; up low: uo2 down, against the stronger xp2u
+xp1u uo1 uo2 vdda vdda sg13_hv_pmos w=1.5u l=0.4u ; cross-coupled, ~1/3 of xn1u (75 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv)
+xp2u uo2 uo1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; stronger: uo2 is up before the pulse ends, so the next edge starts from the rail
+xo1u ul uo1 vss vss sg13_hv_nmos w=1u l=0.45u ; ul = up at 2.5 V, to the switch drive
+xo2u ul uo1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
+
+xi1d db dn vss vss sg13_lv_nmos w=2u l=0.13u ; lv inverter
+xi2d db dn vddd vddd sg13_lv_pmos w=4u l=0.13u ; 2x the NMOS
+xi3d dbb db vss vss sg13_lv_nmos w=3u l=0.13u ; second lv inverter
+xi4d dbb db vddd vddd sg13_lv_pmos w=6u l=0.13u ; 2x the NMOS
+xn1d do1 dbb vss vss sg13_hv_nmos w=10u l=0.45u ; dn high: do1 down, ~35 A/m at Vgs 1.2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xn2d do2 db vss vss sg13_hv_nmos w=12u l=0.45u ; dn low: do2 down, against the stronger xp2d
+xp1d do1 do2 vdda vdda sg13_hv_pmos w=1.5u l=0.4u ; cross-coupled, ~1/3 of xn1d (75 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv)
+xp2d do2 do1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; stronger: do2 is up before the pulse ends, so the next edge starts from the rail
+xo1d dl do1 vss vss sg13_hv_nmos w=1u l=0.45u ; dl = dn at 2.5 V, to the switch drive
+xo2d dl do1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
+
+* --- switch drive: make before break
+xua1 nu ul vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(up, en): parallel PMOS
 xua2 nu en vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND, second PMOS
-xua3 nu up ua vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS 2x for the stack
+xua3 nu ul ua vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS 2x for the stack
 xua4 ua en vss vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
 xui1 u1 nu vss vss sg13_hv_nmos w=1u l=0.45u ; inverter: u1 = up and en
 xui2 u1 nu vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
@@ -47,9 +49,9 @@ xui3 ugo u1 vss vss sg13_hv_nmos w=2u l=0.45u ; ugo = not(up and en), the out sw
 xui4 ugo u1 vdda vdda sg13_hv_pmos w=1u l=0.4u ; weak: slow rise, so the switch pair makes before it breaks
 xui5 ugd nu2 vss vss sg13_hv_nmos w=2u l=0.45u ; ugd = up and en, the dump switch's gate: fast fall (turn-on)
 xui6 ugd nu2 vdda vdda sg13_hv_pmos w=1u l=0.4u ; weak: slow rise
-xda1 nd dn vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(dn, en), as for up
+xda1 nd dl vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(dn, en), as for up
 xda2 nd en vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND, second PMOS
-xda3 nd dn da vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
+xda3 nd dl da vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
 xda4 da en vss vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
 xdi1 d1 nd vss vss sg13_hv_nmos w=1u l=0.45u ; inverter: d1 = dn and en
 xdi2 d1 nd vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
@@ -60,16 +62,16 @@ xdi4 dgd d1 vdda vdda sg13_hv_pmos w=4u l=0.4u ; fast rise (turn-on): the pair m
 xdi5 dgo nd2 vss vss sg13_hv_nmos w=0.5u l=0.45u ; dgo = dn and en, the out switch's gate: slow fall
 xdi6 dgo nd2 vdda vdda sg13_hv_pmos w=4u l=0.4u ; fast rise (turn-on)
 
-* --- bias lines from ib (20 uA)
+* --- bias lines from ib
 xbd ib ib vss vss sg13_hv_nmos w=16u l=2u ; diode, 20 uA at gm/ID 8, Vgs 0.82 V (mos_sg13_hv_nmos_L2_tt_27.csv)
-xbn1 bp ib vss vss sg13_hv_nmos w=16u l=2u ; 20 uA into the PMOS diode
-xbp bp bp vdda vdda sg13_hv_pmos w=28u l=2u ; PMOS diode, 20 uA at gm/ID 6, Vsg 0.96 V (mos_sg13_hv_pmos_L2_tt_27.csv)
-xbn2 vpc ib vss vss sg13_hv_nmos w=16u l=2u ; 20 uA into the PMOS cascode-bias diode
-xbpc vpc vpc vdda vdda sg13_hv_pmos w=9u l=2u ; Vsg ~1.2 V at 20 uA (2.2 A/m, mos_sg13_hv_pmos_L2_tt_27.csv; 1.27 V at ss): the up source keeps ~0.4 V
-xbp2 vnc bp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA into the NMOS cascode-bias diode
-xbnc vnc vnc vss vss sg13_hv_nmos w=3u l=2u ; Vgs ~1.12 V at 20 uA (6.6 A/m, mos_sg13_hv_nmos_L2_tt_27.csv): vnc = Vgs(MNC) + ~0.3 V
+xbn1 bp ib vss vss sg13_hv_nmos w=4u l=2u ; 5 uA into the PMOS diode
+xbp bp bp vdda vdda sg13_hv_pmos w=7u l=2u ; PMOS diode, 5 uA at gm/ID 6, Vsg 0.96 V (mos_sg13_hv_pmos_L2_tt_27.csv)
+xbn2 vpc ib vss vss sg13_hv_nmos w=4u l=2u ; 5 uA into the PMOS cascode-bias diode
+xbpc vpc vpc vdda vdda sg13_hv_pmos w=9u l=8u ; Vsg ~1.2 V at 5 uA, as 9u/2u at 20 uA (mos_sg13_hv_pmos_L2_tt_27.csv; 1.27 V at ss): the up source keeps ~0.4 V; long, not narrow
+xbp2 vnc bp vdda vdda sg13_hv_pmos w=7u l=2u ; 5 uA into the NMOS cascode-bias diode
+xbnc vnc vnc vss vss sg13_hv_nmos w=3u l=8u ; Vgs ~1.12 V at 5 uA, as 3u/2u at 20 uA (mos_sg13_hv_nmos_L2_tt_27.csv): vnc = Vgs(MNC) + ~0.3 V; a 0.75u/2u read 50 mV low
 
-* --- reference: OTA (PMOS pair at vref ~0.4 V, symmetrical, one high-impedance node g)
+* --- reference OTA
 xot ot bp vdda vdda sg13_hv_pmos w=28u l=2u ; 20 uA tail
 xoa na fb ot vdda sg13_hv_pmos w=30u l=0.8u ; 10 uA at gm/ID 12, Vsg 0.74 V (mos_sg13_hv_pmos_L0.8_tt_27.csv); fb up: less pull-up on g
 xob nb vref ot vdda sg13_hv_pmos w=30u l=0.8u ; equal to xoa; vref up: less pull-down on g
@@ -80,14 +82,8 @@ xopa pa pa vdda vdda sg13_hv_pmos w=14u l=2u ; 10 uA at gm/ID 6 (mos_sg13_hv_pmo
 xopo g pa vdda vdda sg13_hv_pmos w=14u l=2u ; pull-up of g: copy of na's current
 xono g nb vss vss sg13_hv_nmos w=8u l=2u ; pull-down of g: copy of nb's current
 xcg g vss cap_cmim w=26u l=26u ; ~1 pF: dominant pole of the reference loop
-xgoff g enb vss vss sg13_hv_nmos w=1u l=0.45u ; cp_en low: follower off
 
-* --- V-to-I follower and the tap string (rppd, w=1u at ~260 Ohm/sq; R_k = 15.9 kOhm * 1.1425^(4-k)).
-* Kelvin taps: the follower's current goes into tap k through a force tree of pass gates, and
-* the OTA senses tap k through a second tree that carries no current, so the force tree's
-* resistance sits inside the loop and drops nothing that matters. The segments above tap k
-* carry no current. MNR's source then sits near vref + ~0.1 V at every code, which keeps its
-* gate (with the hv NMOS body effect) well below the OTA's ceiling.
+* --- follower and tap string
 xmnr vpd g s vss sg13_hv_nmos w=40u l=0.9u ; follower, 15 to 37 uA at gm/ID ~13, Vgs ~0.72 V (mos_sg13_hv_nmos_L0.9_tt_27.csv)
 xrt0 t0 t1 vss rppd w=1u l=13.0u ; 3.38 kOhm: R_0 - R_1
 xrt1 t1 t2 vss rppd w=1u l=11.38u ; 2.96 kOhm
@@ -98,7 +94,7 @@ xrt5 t5 t6 vss rppd w=1u l=6.68u ; 1.74 kOhm
 xrt6 t6 t7 vss rppd w=1u l=5.84u ; 1.52 kOhm
 xrt7 t7 vss vss rppd w=1u l=41.0u ; R_7 = 10.66 kOhm
 
-* --- sense tree: 8 to 1 of NMOS pass gates into the OTA's gate (no DC current)
+* --- sense tree (Kelvin)
 xs00 p01 b0b t0 vss sg13_hv_nmos w=1u l=0.45u ; tap 0
 xs01 p01 b0 t1 vss sg13_hv_nmos w=1u l=0.45u ; tap 1
 xs02 p23 b0b t2 vss sg13_hv_nmos w=1u l=0.45u ; tap 2
@@ -114,7 +110,7 @@ xs13 q1 b1 p67 vss sg13_hv_nmos w=1u l=0.45u ; codes 6,7
 xs20 fb b2b q0 vss sg13_hv_nmos w=1u l=0.45u ; codes 0..3
 xs21 fb b2 q1 vss sg13_hv_nmos w=1u l=0.45u ; codes 4..7
 
-* --- force tree: the same tree from MNR's source, carrying I_r (~0.1 V over three gates)
+* --- force tree
 xf00 t0 b0b f01 vss sg13_hv_nmos w=4u l=0.45u ; tap 0; ~1 kOhm at Vgs ~2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
 xf01 t1 b0 f01 vss sg13_hv_nmos w=4u l=0.45u ; tap 1
 xf02 t2 b0b f23 vss sg13_hv_nmos w=4u l=0.45u ; tap 2
@@ -130,7 +126,7 @@ xf13 f67 b1 g1 vss sg13_hv_nmos w=4u l=0.45u ; codes 6,7
 xf20 g0 b2b s vss sg13_hv_nmos w=4u l=0.45u ; codes 0..3
 xf21 g1 b2 s vss sg13_hv_nmos w=4u l=0.45u ; codes 4..7
 
-* --- mirrors: wide-swing cascoded (each bottom gate from its cascode's drain), 1:4
+* --- wide-swing cascoded mirrors, 1:4
 xmpd pd1 vpd vdda vdda sg13_hv_pmos w=28u l=0.8u ; unit, 25 uA at gm/ID 8, Vsg 0.85 V, Vdsat ~0.2 V (mos_sg13_hv_pmos_L0.8_tt_27.csv)
 xmpdc vpd vpc pd1 vdda sg13_hv_pmos w=28u l=0.4u ; its cascode: MPD's Vsd matches the up source's
 xmpe pe1 vpd vdda vdda sg13_hv_pmos w=28u l=0.8u ; copy of the unit for the down side
@@ -141,15 +137,40 @@ xmpu pu1 vpd vdda vdda sg13_hv_pmos w=28u l=0.8u m=4 ; up source: 4 units, 100 u
 xmpuc u vpc pu1 vdda sg13_hv_pmos w=28u l=0.4u m=4 ; its cascode
 xmnd nd1 vnd vss vss sg13_hv_nmos w=8u l=0.9u m=4 ; down sink: 4 units
 xmndc d vnc nd1 vss sg13_hv_nmos w=8u l=0.45u m=4 ; its cascode
-xoffp vpd en vdda vdda sg13_hv_pmos w=2u l=0.4u ; cp_en low: PMOS mirrors off
-xoffn vnd enb vss vss sg13_hv_nmos w=2u l=0.45u ; cp_en low: NMOS mirrors off
 
-* --- steering switches and the dump node
+* --- steering switches, dump node
 xswuo out ugo u vdda sg13_hv_pmos w=12u l=0.4u ; up to out (gate low): ~0.1 V drop at 150 uA with out at V_HI (Vsg ~1.7 V, mos_sg13_hv_pmos_L0.4_tt_27.csv)
 xswud dump ugd u vdda sg13_hv_pmos w=12u l=0.4u ; up to the dump otherwise
 xswdo out dgo d vss sg13_hv_nmos w=6u l=0.45u ; down from out (gate high): ~0.1 V drop at 150 uA with out at V_LO (mos_sg13_hv_nmos_L0.45_tt_27.csv)
 xswdd dump dgd d vss sg13_hv_nmos w=6u l=0.45u ; down from the dump otherwise
-xrd1 vdda dump vss rppd w=1u l=192u ; ~50 kOhm: dump held near vdda/2 through ~25 kOhm
-xrd2 dump vss vss rppd w=1u l=192u ; ~50 kOhm
-xcd dump vss cap_cmim w=36.5u l=36.5u ; ~2 pF: a pulse's Icp moves the dump by ~15 mV
+xcd dump vss cap_cmim w=36.5u l=36.5u ; ~2 pF: holds the dump through a switch edge
+
+* --- dump buffer, class AB
+xqtn qtn ib vss vss sg13_hv_nmos w=8u l=2u ; NMOS pair tail, 10 uA (half of xbd)
+xqn1 qa1 dump qtn vss sg13_hv_nmos w=10u l=1u ; 5 uA, gm/ID ~20 (mos_sg13_hv_nmos_L0.9_tt_27.csv)
+xqn2 qa2 out qtn vss sg13_hv_nmos w=10u l=1u ; equal to xqn1
+xqtp qtp bp vdda vdda sg13_hv_pmos w=14u l=2u ; PMOS pair tail, 10 uA (2 x xbp)
+xqp1 qc1 dump qtp vdda sg13_hv_pmos w=20u l=1u ; 5 uA, gm/ID ~18 (mos_sg13_hv_pmos_L0.8_tt_27.csv)
+xqp2 qc2 out qtp vdda sg13_hv_pmos w=20u l=1u ; equal to xqp1
+xqs1 qa1 bp vdda vdda sg13_hv_pmos w=28u l=2u ; folding source, 20 uA, 4 x xbp
+xqs2 qa2 bp vdda vdda sg13_hv_pmos w=28u l=2u ; equal to xqs1
+xqc1 qb1 vpc qa1 vdda sg13_hv_pmos w=14u l=0.8u ; PMOS cascode, gate at vpc as the up source's
+xqc2 xp vpc qa2 vdda sg13_hv_pmos w=14u l=0.8u ; output side, into the floating pair
+xqk1 qb1 vnc qc1 vss sg13_hv_nmos w=6u l=0.9u ; NMOS cascode, gate at vnc as the down sink's
+xqk2 xn vnc qc2 vss sg13_hv_nmos w=6u l=0.9u ; output side
+xqm1 qc1 qb1 vss vss sg13_hv_nmos w=8u l=2u ; mirror, 15 to 25 uA as the pairs share (mos_sg13_hv_nmos_L2_tt_27.csv)
+xqm2 qc2 qb1 vss vss sg13_hv_nmos w=8u l=2u ; equal to xqm1
+xqfp xn vfp xp vdda sg13_hv_pmos w=4u l=0.8u ; floating pair: sets xp - xn, so the output devices idle at ~20 uA
+xqfn xp vfn xn vss sg13_hv_nmos w=2u l=0.9u ; its NMOS half
+xqop dump xp vdda vdda sg13_hv_pmos w=12u l=0.4u ; output pull-up, ~200 uA at Vsg 1.3 V (mos_sg13_hv_pmos_L0.4_tt_27.csv)
+xqon dump xn vss vss sg13_hv_nmos w=6u l=0.45u ; output pull-down, ~200 uA at Vgs 1.2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xqcp dump xp cap_cmim w=26u l=26u ; ~1 pF Miller, pull-up side: loop unity gain ~10 MHz
+xqcn dump xn cap_cmim w=26u l=26u ; ~1 pF Miller, pull-down side
+* floating-pair gate lines
+xqrp1 vfp1 vfp1 vdda vdda sg13_hv_pmos w=1.2u l=0.4u ; xqop / 10 at 2 uA: vfp = vdda - Vsg(xqop) - Vsg(xqfp), translinear
+xqrp2 vfp vfp vfp1 vdda sg13_hv_pmos w=4u l=0.8u ; replica of xqfp
+xqri1 vfp ib vss vss sg13_hv_nmos w=1.6u l=2u ; 2 uA, 1/10 of xbd
+xqrn1 vfn1 vfn1 vss vss sg13_hv_nmos w=0.6u l=0.45u ; xqon / 10
+xqrn2 vfn vfn vfn1 vss sg13_hv_nmos w=2u l=0.9u ; replica of xqfn
+xqri2 vfn bp vdda vdda sg13_hv_pmos w=2.8u l=2u ; 2 uA, 0.4 x xbp
 .ends cp

@@ -1,20 +1,4 @@
-* div2: HBT CML master-slave divide-by-two (Tamsel architecture, Blocks and ports), used twice:
-* 2.5 GHz -> 1.25 GHz -> 625 MHz.
-*
-* Two npn13G2 latches, each a clock pair under a track pair and a cross-coupled hold pair, with
-* rppd loads. The slave's outputs feed the master's track pair crossed, which makes the divide.
-* Levels (the chain's CML level, the same at the input and the output):
-*   collectors  vdda .. vdda - 0.3 V (latch swing 0.3 V a side)
-*   latch emitters  vdda - V_BE(0.24 mA) = 1.68 V at tt
-*   ckp ckn, qp qn  emitter-follower outputs, vdda - V_BE(80 uA) - 0 .. 0.3 V = 1.42 .. 1.72 V at tt
-*   clock pair's V_BC <= +0.04 V at tt, and its tail ~0.88 V (0.55 V at ss -40 degC, 2.375 V).
-* Bias: the 20 uA reference sinks through xm0; the unit device sg13_hv_nmos W=4u L=0.45u runs at
-* 5 A/m: gm/ID 9.6, Vov 0.18 V (mos_sg13_hv_nmos_L0.45_tt_27.csv), 0.18 V at ss -40 degC.
-* Currents at tt: latches 2 x 0.24 mA, followers 2 x 80 uA, reference 20 uA: 0.66 mA, 1.65 mW.
-* (A first cut at 0.3 mA latches and 0.1 mA followers put divin and both div2 at 5.63 mW of
-* the 6 mW budget; the 0.24 mA latch still divides far above the search's 3.75 GHz.)
-*
-* Ports: ckp ckn (clock in), qp qn (half-rate out), ib (20 uA in), vdda vss.
+* div2: HBT CML master-slave divide-by-two
 .subckt div2 ckp ckn qp qn ib vdda vss
 * --- master latch: tracks while ckp is high
 xqmc1 mt ckp em vss npn13G2 Nx=1 ; clock pair: 0.24 mA, fT ~190 GHz (npn_tt_27.csv, 164 GHz at 0.2 mA, 223 GHz at 0.3 mA)

@@ -1,32 +1,4 @@
-* divin: the feedback path's input stage (Tamsel architecture, Blocks and ports; design review R5).
-* Takes one array output pair (CML from the array's emitter followers: common mode
-* ~vdda - 0.2 V - V_BE, 1.3 to 1.7 V, and 0.14 to 0.36 V peak to peak a side, nearly a sine;
-* doc/design/vco.md, For the other groups) and drives the first div2's clock inputs at
-* the chain's CML level (emitter-follower outputs, 0.3 V swing a side, common mode
-* vdda - V_BE - 0.15 V).
-*
-* Input: AC coupling into emitter followers. The input stage was first sized for the plan's
-* array (0.9 to 1.1 V a side, common mode down to ~0.83 V at ss, -40 degC), where a DC-coupled
-* npn13G2 pair had no tail headroom; the array as built sits higher and swings less, and the
-* same stage divides by 16 from 1.5 to 5 or 6 GHz on its smallest swing, 0.14 V (fbpath bench,
-* 2026-12-20). Small MIM caps carry the signal onto follower bases held at
-* vbb = vdda - 0.25 V, so that the pair's tail sits two V_BE lower, >= 0.4 V above vss at every
-* corner, and no base rises above its collector by more than the pair's own swing allows.
-* The followers keep the array's load small: a first cut with the pair's bases on 150 fF caps
-* loaded each array node with 13.3 fF (Miller on the pair's C_BC; doc/failures.md, fbpath).
-* Input load: 2.3 to 2.9 fF a side (fbpath bench, divin_cin_ff, 2026-12-20), about one phase
-* buffer's (1.9 to 2.4 fF, outputs bench). phbuf makes 1.2 V CMOS; divin must drive HBT CML at
-* vdda levels, so it keeps its own input devices. It loads ph0 and ph15 beyond the other
-* outputs; dummies that copy its input on the other 28 outputs are not built yet (Tamsel
-* architecture, The array: Symmetry; signoff/pending, phase-load-symmetry).
-*
-* Bias: the 20 uA reference from the bias block sinks through xm0; every current is a multiple
-* of it (unit device sg13_hv_nmos W=4u L=0.45u at 5 A/m: gm/ID 9.6, Vov 0.18 V
-* (mos_sg13_hv_nmos_L0.45_tt_27.csv); Vov 0.18 V at ss -40 degC (mos_sg13_hv_nmos_L0.45_ss_-40.csv)).
-* Currents at tt: input followers 2 x 40 uA, pair 0.2 mA, output followers 2 x 0.1 mA, vbb 20 uA,
-* reference 20 uA: 0.52 mA, 1.3 mW of the 6 mW that divin and both div2 share.
-*
-* Ports: inp inn (array output pair), outp outn (to div2 ckp ckn), ib (20 uA in), vdda vss.
+* divin: feedback-path input stage, AC-coupled HBT followers and pair
 .subckt divin inp inn outp outn ib vdda vss
 * --- AC coupling, input bias and input followers
 xcc1 inp bp cap_cmim w=4.5u l=4.5u ; 30 fF at 1.5 fF/um2: against the follower's ~3 fF keeps ~90 % of the swing, and in series with it presents ~3 fF to the array

@@ -1,8 +1,4 @@
-* lpf: second-order loop filter (Tamsel architecture, Loop and noise budget; design review R2):
-* R ~6 kOhm in series with C1 ~48 pF from vctrl to vss, C2 ~1.6 pF from vctrl to vss.
-* vc1 is C1's top plate, brought out so that vhold can hold it with V_CTRL.
-* R is rppd, like the pump's reference resistor, so that Icp*R is a ratio of rppd (R3).
-* C1 is four equal cap_cmim plates (MIM at ~1.5 fF/um^2, the kit's process specification).
+* lpf: second-order loop filter
 .subckt lpf vctrl vc1 vss
 xr vctrl vc1 vss rppd w=2u l=46u ; 23 squares at ~260 Ohm/sq: ~6.0 kOhm
 xc1a vc1 vss cap_cmim w=89.5u l=89.5u ; ~12 pF, a quarter of C1

@@ -1,9 +1,4 @@
-* lvlup: 1.2 V to 2.5 V level shifter, for the pump's up and dn (two matched instances in the
-* top netlist) and for the 2.5 V blocks' control bits. lv inverters make the input's two
-* phases; two hv NMOS at Vgs 1.2 V pull one side of a cross-coupled hv PMOS pair down; three hv
-* inverters buffer ob. A rising input pulls ob down at once (fast edge); a falling input pulls o
-* down, and ob rises only through the weak cross-coupled PMOS (slow edge), so a pulse comes out
-* stretched, never swallowed: the pump's up and dn are stretched alike. No static current.
+* lvlup: 1.2 V to 2.5 V level shifter for control bits
 .subckt lvlup in out vdda vddd vss
 xi1 inb in vss vss sg13_lv_nmos w=2u l=0.13u ; lv inverter, drives xn2 and xi3
 xi2 inb in vddd vddd sg13_lv_pmos w=4u l=0.13u ; 2x the NMOS for a mid-rail threshold

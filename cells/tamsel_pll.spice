@@ -10,13 +10,14 @@
 + clk15 clk16 clk17 clk18 clk19 clk20 clk21 clk22 clk23 clk24 clk25 clk26 clk27 clk28 clk29
 + bias_en ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 band0 band1 band2 band3
 + icp0 icp1 icp2 cp_en hold hold_sel0 hold_sel1 div_rst
-+ mode0 mode1 vc_lo vc_hi vctrl vdda vddd vss
++ mode0 mode1 vc_lo vc_hi perr vctrl vdda vddd vss
 
 * Bias: beta-multiplier, one 20 uA reference to each consumer that needs one, bandgap pump reference.
 xbias bias_en ib_rep ib_dac ib_cp ib_win ib_hold ib_div0 ib_div1 ib_div2 vref vdda vddd vss bias
 
-* Oscillator: band current, replica bias (V_CTRL V-to-I, master load, tail amplifier, ring
-* switches) and the 5 x 3 array. ph0 .. ph29 are in mode -2's phase order.
+* Oscillator: band current (sourced into the replica's tail diode on iband), replica bias
+* (V_CTRL V-to-I, tail line, swing amplifier, ring switches) and the 5 x 3 array. ph0 .. ph29
+* are in mode -2's phase order.
 xdac band0 band1 band2 band3 ib_dac ivc iband vdda vddd vss banddac
 xrep vctrl iband ivc ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ib_rep vbp
 + vbn0 vbn1 vbn2 vbn3 vbn4 vdda vddd vss replica
@@ -65,11 +66,9 @@ xd2 d1p d1n d2p d2n ib_div2 vdda vss div2
 xc2c d2p d2n f625 vdda vddd vss cml2cmos
 xd4 f625 fbclk div_rst vddd vss div4
 
-* Phase-frequency detector, level shifters, charge pump, filter.
-xpfd ref fbclk up dn vddd vss pfd
-xlsu up up25 vdda vddd vss lvlup
-xlsd dn dn25 vdda vddd vss lvlup
-xcp up25 dn25 icp0 icp1 icp2 cp_en vref ib_cp vctrl vdda vddd vss cp
+* Phase-frequency detector with its phase-error flag, charge pump (up and dn shifted inside), filter.
+xpfd ref fbclk up dn perr vddd vss pfd
+xcp up dn icp0 icp1 icp2 cp_en vref ib_cp vctrl vdda vddd vss cp
 xlpf vctrl vc1 vss lpf
 
 * V_CTRL hold for search and trim, window thresholds, window comparator.

@@ -1,18 +1,4 @@
-* vhold: V_CTRL hold for the band search and gain trim, and the window thresholds.
-*
-* The thresholds are ratios of the analog supply, from one rppd string (vdda to vss):
-*   v_lo = 0.34 vdda, V_A = 0.42 vdda, V_MID = 0.50 vdda, V_B = 0.58 vdda, v_hi = 0.66 vdda
-* (0.85, 1.05, 1.25, 1.45, 1.65 V at 2.5 V). Why the supply and not vref: the window guards the
-* pump's compliance, whose upper edge (the up source's two PMOS below vdda) moves with vdda, and
-* V_MID is the specification's mid-rail; a ratio of one string holds the five levels in order
-* at every corner with no reference error, and is there as soon as vdda is.
-* hold (1.2 V level) high: the buffer wakes and drives vctrl through a transmission gate to the
-* level that hold_sel picks, sensing vctrl itself (the gate is inside the loop), and drives vc1
-* (C1's plate) through a second gate and RH (~6 kOhm, so
-* that C1 settles in ~150 ns with the filter's own R beside it while the buffer's current stays
-* below ~140 uA). hold low: both gates open (only junction leakage reaches the loop), the
-* buffer's bias is off and its output is pulled to vss.
-* hold_sel1:0: 00 V_MID, 01 V_A, 10 V_B, 11 V_MID.
+* vhold: V_CTRL hold and window thresholds
 .subckt vhold hold hold_sel0 hold_sel1 ib vctrl vc1 v_lo v_hi vdda vddd vss
 
 * --- 1.2 V controls to 2.5 V, and their complements

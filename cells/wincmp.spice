@@ -1,8 +1,4 @@
-* wincmp: V_CTRL window comparators. vc_lo is high while vctrl < v_lo, vc_hi while
-* vctrl > v_hi (1.2 V levels, through lvldn). Two continuous-time two-stage comparators with no
-* hysteresis (the flags set status only): a PMOS pair for v_lo (~0.85 V, below an NMOS pair's
-* input range) and an NMOS pair for v_hi (~1.65 V, above a PMOS pair's range at 2.375 V).
-* ib: 20 uA in. Supply current ~70 uA (<= 0.5 mW, Tamsel architecture, Blocks and ports).
+* wincmp: V_CTRL window comparators
 .subckt wincmp vctrl v_lo v_hi ib vc_lo vc_hi vdda vddd vss
 
 * --- bias lines

@@ -1,0 +1,209 @@
+"""Unit tests of the pump group's readings (benches/pump.py, benches/window.py)."""
+
+import unittest
+
+import numpy as np
+
+from tests import _path  # noqa: F401
+import pump
+import spice
+import window
+
+T_REF = pump.T_REF
+T0 = 3e-9
+
+
+class FakePlot:
+    """The part of a spice.Plot that the readings use: a scale and vectors by name."""
+
+    def __init__(self, t, vectors):
+        self.scale = np.asarray(t, dtype=float)
+        self.data = {k.lower(): np.asarray(v) for k, v in vectors.items()}
+
+    def __getitem__(self, key):
+        if key.lower() not in self.data:
+            raise spice.SpiceError(f"vector {key} is not in the plot")
+        return self.data[key.lower()]
+
+
+def pulse_train(n, pulses, step=1e-12):
+    """Time and current of n reference cycles: in cycle k, pulses[k] is a list of
+    (start after the reference edge, width, amperes)."""
+    t = np.arange(0.0, T0 + n * T_REF, step)
+    i = np.zeros_like(t)
+    for k in range(n):
+        for start, width, amp in pulses[k]:
+            a = T0 + k * T_REF + start
+            i[(t >= a) & (t < a + width)] += amp
+    return t, i
+
+
+class CycleCharges(unittest.TestCase):
+    def test_known_charges(self):
+        # cycle 0: 100 uA for 1 ns into the filter (+100 fC); cycle 1: 50 uA out for 0.4 ns
+        # (-20 fC); cycle 2: both for 0.5 ns, up starting 0.2 ns before dn (net +20 fC)
+        pulses = [[(0.0, 1e-9, 100e-6)], [(0.3e-9, 0.4e-9, -50e-6)],
+                  [(-0.2e-9, 0.7e-9, 100e-6), (0.0, 0.5e-9, -100e-6)]]
+        t, i = pulse_train(3, pulses)
+        q = pump.cycle_charges(FakePlot(t, {"i(vmx)": i}), "x", 3, T0)
+        np.testing.assert_allclose(q, [100e-15, -20e-15, 20e-15], atol=0.3e-15)
+
+    def test_charge_stays_in_its_cycle(self):
+        # a pulse starting 1.9 ns before edge 1 belongs to cycle 1, not cycle 0
+        t, i = pulse_train(2, [[], [(-1.9e-9, 0.5e-9, 80e-6)]])
+        q = pump.cycle_charges(FakePlot(t, {"i(vmx)": i}), "x", 2, T0)
+        self.assertAlmostEqual(q[0] * 1e15, 0.0, places=3)
+        self.assertAlmostEqual(q[1] * 1e15, 40.0, delta=0.2)
+
+    def test_missing_vector(self):
+        t, i = pulse_train(2, [[], []])
+        with self.assertRaises(spice.SpiceError):
+            pump.cycle_charges(FakePlot(t, {"i(vmother)": i}), "x", 2, T0)
+
+    def test_garbled_current(self):
+        t, i = pulse_train(2, [[], []])
+        i[100] = np.nan
+        with self.assertRaises(pump.BenchError):
+            pump.cycle_charges(FakePlot(t, {"i(vmx)": i}), "x", 2, T0)
+
+    def test_truncated_run(self):
+        t, i = pulse_train(3, [[], [], []])
+        keep = t < T0 + 2 * T_REF + 1e-9
+        with self.assertRaises(pump.BenchError):
+            pump.cycle_charges(FakePlot(t[keep], {"i(vmx)": i[keep]}), "x", 3, T0)
+
+
+class GainFigures(unittest.TestCase):
+    ICP = 100e-6
+
+    def charges(self, offset_s, gain, errors):
+        return np.array([self.ICP * (offset_s + gain * e * 1e-12) for e in errors])
+
+    def test_known_offset_and_gain(self):
+        errors = pump.GAIN_RUN
+        out = pump.gain_figures(self.charges(-12e-12, 0.95, errors), errors, self.ICP)
+        self.assertAlmostEqual(out["cp_offset_vmid_ps"], -12.0, places=6)
+        for name in ("cp_gain_p10_pct", "cp_gain_m10_pct", "cp_gain_p300_pct", "cp_gain_m300_pct"):
+            self.assertAlmostEqual(out[name], 95.0, places=6)
+        self.assertAlmostEqual(out["cp_offset_spread_ps"], 0.0, places=9)
+
+    def test_sign_of_a_reversed_pump(self):
+        errors = pump.GAIN_RUN
+        out = pump.gain_figures(self.charges(0.0, -1.0, errors), errors, self.ICP)
+        self.assertAlmostEqual(out["cp_gain_p100_pct"], -100.0, places=6)
+        self.assertLess(out["cp_gain_min_pct"], 0)
+
+    def test_worst_in_both_orders(self):
+        # gain 1.1 for the lead errors and 0.8 for the lag ones, then the other way round
+        errors = (0, 0, 0, 10, -10, 0, 100, -100)
+        for lead, lag in ((1.1, 0.8), (0.8, 1.1)):
+            q = np.array([self.ICP * (lead if e > 0 else lag) * e * 1e-12 for e in errors])
+            out = pump.gain_figures(q, errors, self.ICP)
+            self.assertAlmostEqual(out["cp_gain_min_pct"], 80.0, places=6)
+            self.assertAlmostEqual(out["cp_gain_max_pct"], 110.0, places=6)
+
+    def test_warm_cycles_are_not_judged(self):
+        errors = (0, 0, 0, 100)
+        q = self.charges(0.0, 1.0, errors)
+        q[0] = 1e-12                         # the first cycle off the operating point
+        out = pump.gain_figures(q, errors, self.ICP)
+        self.assertAlmostEqual(out["cp_offset_vmid_ps"], 0.0, places=6)
+
+    def test_garbled_input(self):
+        with self.assertRaises(pump.BenchError):
+            pump.gain_figures([1e-15, 2e-15], (0, 0, 100), self.ICP)
+        with self.assertRaises(pump.BenchError):
+            pump.gain_figures([0, 0, np.nan, 1e-15], (0, 0, 0, 100), self.ICP)
+        with self.assertRaises(pump.BenchError):
+            pump.gain_figures([0, 0, 0, 0], (0, 0, 0, 0), self.ICP)     # no error step
+
+
+class Overlap(unittest.TestCase):
+    VDD = 2.5
+
+    def gates(self, up_on, up_off, dn_on, dn_off):
+        t = np.linspace(0.0, 6.4e-9, 6401)
+        ugo = np.where((t >= up_on) & (t < up_off), 0.0, self.VDD)     # low: up switch on
+        dgo = np.where((t >= dn_on) & (t < dn_off), self.VDD, 0.0)     # high: dn switch on
+        return t, ugo, dgo
+
+    def test_known_overlap(self):
+        t, ugo, dgo = self.gates(1.0e-9, 1.9e-9, 1.2e-9, 2.0e-9)
+        ov = pump.overlap(t, ugo, dgo, self.VDD / 2, 0.5e-9, 5e-9)
+        self.assertAlmostEqual(ov * 1e9, 0.7, delta=0.003)
+
+    def test_swapped_polarity_fails(self):
+        # the up gate read with the down switch's polarity: on at the window's edges
+        t, ugo, dgo = self.gates(1.0e-9, 1.9e-9, 1.2e-9, 2.0e-9)
+        with self.assertRaises(pump.BenchError):
+            pump.overlap(t, dgo, ugo, self.VDD / 2, 0.5e-9, 5e-9)
+
+    def test_missing_pulse(self):
+        t, ugo, dgo = self.gates(1.0e-9, 1.9e-9, 1.2e-9, 2.0e-9)
+        with self.assertRaises(pump.BenchError):
+            pump.overlap(t, np.full_like(t, self.VDD), dgo, self.VDD / 2, 0.5e-9, 5e-9)
+
+    def test_window_outside_the_run(self):
+        t, ugo, dgo = self.gates(1.0e-9, 1.9e-9, 1.2e-9, 2.0e-9)
+        with self.assertRaises(pump.BenchError):
+            pump.overlap(t[:3000], ugo[:3000], dgo[:3000], self.VDD / 2, 0.5e-9, 5e-9)
+
+
+class Compliance(unittest.TestCase):
+    def sweep(self):
+        v = np.linspace(0.4, 2.2, 181)
+        # up falls off above 2.0 V, dn below 0.6 V: 2 % per 10 mV beyond
+        iu = 100.0 * (1 - np.clip(v - 2.0, 0, None) * 2.0)
+        idn = 100.0 * (1 - np.clip(0.6 - v, 0, None) * 2.0)
+        return v, iu, idn
+
+    def test_known_range(self):
+        v, iu, idn = self.sweep()
+        lo, hi = pump.compliance(v, iu, idn, 1.25)
+        self.assertAlmostEqual(lo, 0.60, places=6)
+        self.assertAlmostEqual(hi, 2.00, places=6)
+
+    def test_range_reaching_the_end_fails(self):
+        v, iu, idn = self.sweep()
+        with self.assertRaises(pump.BenchError):
+            pump.compliance(v, np.full_like(v, 100.0), np.full_like(v, 100.0), 1.25)
+
+    def test_garbled_sweep(self):
+        v, iu, idn = self.sweep()
+        with self.assertRaises(pump.BenchError):
+            pump.compliance(v[::-1], iu, idn, 1.25)
+        with self.assertRaises(pump.BenchError):
+            pump.compliance(v, iu[:-1], idn, 1.25)
+
+    def test_mismatch_worst_either_way(self):
+        inside = np.array([True, True, True, False])
+        for iu, idn in (([100, 102, 100, 150], [100, 100, 100, 100]),
+                        ([100, 100, 100, 100], [100, 102, 100, 150])):
+            self.assertAlmostEqual(pump.mismatch_pct(iu, idn, inside), 200 / 101, places=6)
+
+    def test_mismatch_of_a_dead_side(self):
+        with self.assertRaises(pump.BenchError):
+            pump.mismatch_pct([100, 100], [0, 0], np.array([True, True]))
+
+
+class WindowCrossing(unittest.TestCase):
+    def test_known_flip(self):
+        x = np.linspace(0.8, 0.9, 101)
+        flag = np.where(x < 0.8473, 1.2, 0.0)
+        self.assertAlmostEqual(window._crossing(x, flag, 0.6, rising=False), 0.8473, delta=1e-3)
+
+    def test_wrong_direction_fails(self):
+        x = np.linspace(0.8, 0.9, 101)
+        flag = np.where(x < 0.8473, 1.2, 0.0)
+        with self.assertRaises(window.WindowError):
+            window._crossing(x, flag, 0.6, rising=True)
+
+    def test_two_flips_fail(self):
+        x = np.linspace(0.8, 0.9, 101)
+        flag = np.where((x < 0.83) | ((x > 0.85) & (x < 0.87)), 1.2, 0.0)     # falls twice
+        with self.assertRaises(window.WindowError):
+            window._crossing(x, flag, 0.6, rising=False)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -10,7 +10,7 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
   deck), vddd the 1.2 V logic supply ({vdd_logic}), vss ground and substrate.
 - Control bits from the logic (band, icp, cp_en, ring_en, hold, hold_sel, bias_en) are 1.2 V CMOS
   levels. A 2.5 V block that needs them at 2.5 V shifts them itself (with the lvlup cell).
-- Status bits to the logic (mode, vc_hi, vc_lo) are 1.2 V CMOS levels.
+- Status bits to the logic (mode, vc_hi, vc_lo, perr) are 1.2 V CMOS levels.
 - Phases: the array's outputs are differential CML nets. Port phK and ph(K+15) are the two sides
   of one buffer's output, so phK's rising differential crossing is v(phK) - v(ph(K+15)) going
   up through zero. The ports are listed in mode -2's phase order: phK+1 rises T/30 after phK.
@@ -20,6 +20,10 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
   of the bias pin into the consumer's `ib` port, which sinks it to vss through an NMOS diode. A
   consumer scales it with its own mirrors. The phase buffers, the CML-to-CMOS stage and the mode
   sampler need none (capacitively coupled, self-biased inverters and clocked latches).
+- ib_div0, ib_div1 and ib_div2 (divin and the two div2) are copies of the bandgap core's
+  current (vref / R3), not of the beta-multiplier: ~20 µA that holds over temperature, so the
+  dividers' power and swing hold too (design review R15). The other outputs follow the
+  beta-multiplier (15 to 28 µA over the corners and ends).
 - vref is the bandgap reference for the pump (Icp = 4 V_ref / R_rppd, a ratio of rppd with the
   filter's R: design review R3).
 
@@ -35,10 +39,10 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
 | div2 | ckp ckn qp qn ib |
 | cml2cmos | inp inn out |
 | div4 | in out rst |
-| pfd | ref fb up dn |
-| lvlup | in out (1.2 V to 2.5 V; up and dn use matched instances) |
+| pfd | ref fb up dn perr (perr: 1.2 V, registered on each rising edge of ref, high for the following reference period when up xor dn stayed high for more than ~0.85 ns in the cycle just ended) |
+| lvlup | in out (1.2 V to 2.5 V, for control bits; up and dn are shifted inside cp) |
 | lvldn | in out (2.5 V to 1.2 V; supplies vddd vss only) |
-| cp | up dn icp0 icp1 icp2 cp_en vref ib out (up, dn at 2.5 V) |
+| cp | up dn icp0 icp1 icp2 cp_en vref ib out (up, dn at 1.2 V, straight from the pfd) |
 | lpf | vctrl vc1 (vc1 is C1's top plate, which vhold holds with V_CTRL) |
 | vhold | hold hold_sel0 hold_sel1 ib vctrl vc1 v_lo v_hi (hold_sel 00 V_MID, 01 V_A, 10 V_B, 11 V_MID) |
 | wincmp | vctrl v_lo v_hi ib vc_lo vc_hi (vc_lo high while V_CTRL < V_LO, vc_hi high while V_CTRL > V_HI) |
@@ -46,3 +50,17 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
 | phbuf | inp inn out (takes its input from inp alone; inn and vdda are not connected inside) |
 
 Where a cell needs a port that this table lacks, its owner adds it here and in the top netlist.
+
+## Logic
+tamsel_ctrl (rtl/tamsel_ctrl.sv) is the one RTL module; its registers are in its design note.
+
+| port | direction | what |
+|---|---|---|
+| clk, rst_n | in | 78.125 MHz (ref/2), asynchronous active-low reset |
+| refclk | in | the 156.25 MHz reference that feeds the PFD |
+| psel penable pwrite paddr[4:0] pwdata[31:0] | in | APB3 on clk |
+| prdata[31:0] pready pslverr | out | APB3 |
+| fbclk | in | the divided feedback (div4's out) |
+| perr | in | the PFD's phase-error flag, registered on ref |
+| mode[1:0] vc_hi vc_lo | in | sampler and window comparator (mode -2 reads mode0 = 1, mode1 = 0) |
+| bias_en ring_en[4:0] band[3:0] icp[2:0] cp_en hold hold_sel[1:0] | out | to bias, replica, banddac, cp and vhold, bit 0 to the cell's port 0 |

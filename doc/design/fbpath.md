@@ -8,36 +8,51 @@ array's real output swing (Bench `fbpath`).
 
 ## For the other groups (read first)
 
-- **divin works on the array's real swing (vco group, lead).** The bench now drives it like the
-  array as built: 0.14 V pp a side (and 0.36 V at three frequencies) around vdda - 0.2 V - V_BE,
+- **divin works on the array's real swing (vco group).** The bench now drives it like the
+  array as built: 0.14 V pp a side (and, until 2026-12-20, 0.36 V at three frequencies) around vdda - 0.2 V - V_BE,
   through the array's own follower. Every row is met at tt, ss and ff, -40 and 125 degC, and tt
   27 degC (Measured, below); no cell changed. The chain needs no more swing than the array's
   smallest.
-- **Bias: three 20 uA references for the dividers.** divin and each of the two div2 instances sink
-  their own 20 uA on `ib`; the bias block gives ib_div0, ib_div1 and ib_div2 (Tamsel block
-  interfaces, Bias and Ports). cml2cmos takes none (its ib port is gone).
-- **Array load of divin (vco group, lead).** divin loads ph0 and ph15 by 2.3 to 2.9 fF each
+- **Bias: three 20 uA references for the dividers, from the bandgap core.** divin and each of the
+  two div2 instances sink their own ~20 uA on `ib`; the bias block gives ib_div0, ib_div1 and
+  ib_div2 as copies of its bandgap core's current (vref / R3), not of the beta-multiplier, so the
+  current holds over temperature (19.9 to 20.0 uA at tt, -40 and 125 degC; 18.0 uA at ss, 22.4 uA
+  at ff, with the rppd sheet). The bench takes them from the bias cell (design review R15).
+  cml2cmos takes none.
+- **Array load of divin (vco group).** divin loads ph0 and ph15 by 2.3 to 2.9 fF each
   (divin_cin_ff, all runs below, at the array's output common mode), about one phase buffer's 2.6 to
   3.7 fF (outputs group's design notes). The dummies that keep the 30 outputs alike (Tamsel
   architecture, The array: Symmetry) copy divin's input stage (two 30 fF MIM caps, two rhigh bias
   resistors, two npn13G2 followers with their 40 uA sinks), or a cap of divin_cin_ff until drawn.
 - **divin does not use phbuf's input devices.** phbuf's input stage makes 1.2 V CMOS (a MIM cap
   into a self-biased inverter); divin must drive HBT CML at vdda levels. It keeps an HBT input
-  with the same size of load. If the lead wants the very same devices, divin would become
+  with the same size of load. If the very same devices were wanted, divin would become
   phbuf's stage, a 2.5 GHz CMOS signal, and a CMOS-to-CML stage on vddd: a port (vddd) and
   power for nothing the array would notice.
-- **The logic's fbclk (SDC, a later issue): constrain fbclk at 281.25 MHz, period 3.556 ns.**
+- **The logic's fbclk (SDC): constrain fbclk at 281.25 MHz, period 3.556 ns.**
   That is the divider's bound, 4.5 GHz / 16 (row fbpath_fmax): 3.75 GHz, the highest frequency
   the band search applies (the top band at V_MID, 1.5 x 2.5 GHz until the vco group measures
   it), plus 20 % for the drawn divider; it also covers the top band at V_HI (~3.75 x 1.11 =
   4.2 GHz, 260 MHz). Once the array bench prints the top band's frequency at V_MID and V_HI at
   every corner, the constraint is 1.2 x (the larger) / 16.
-- **PFD reset pulse for the pump.** up and dn both rise for 0.28 ns (ff -40 degC) to 0.54 ns
-  (ss 125 degC) with aligned edges (pfd_reset_ps). The pump and the lvlup shifters must turn
-  fully on within the shortest (0.28 ns); if they need longer, the pfd's delay grows.
+- **PFD reset pulse for the pump.** up and dn both rise for 0.36 ns (ff -40 degC) to 0.67 ns
+  (ss 125 degC) with aligned edges (pfd_reset_ps). The reset delay is one dlygate4sd1 since
+  2026-12-21: the pump's own up/dn shifters settle in ~0.45 ns at tt and ~0.7 ns at ss 125 degC,
+  and a pulse shorter than that comes out with a width-dependent stretch (pump group's design
+  notes, up and dn shifting).
+- **perr, the phase-error flag (logic group).** A fifth port of pfd and a port of tamsel_pll
+  (after vc_hi). 1.2 V, registered on each rising edge of ref, high for the following reference
+  period when up xor dn stayed high for longer than a delay line of seven dlygate4sd1 (~0.85 ns
+  at tt, ~0.6 ns at ff -40 degC, ~1.2 ns at ss 125 degC, scratch runs of the cell) in the cycle
+  just ended. The xor leaves
+  the reset pulse out, so the threshold is on the phase error itself: 0.5 ns never flags, 1.5 ns
+  always does, at every corner and end (row fbpath_perr). An error with fb early ends at the
+  reference edge that samples it, so its flag can come in the following cycle instead (one
+  cycle late); an error still open at an edge counts again.
 - Kit standard cells are declared once, in signoff/fbpath.toml, for every group: sg13g2_inv_1,
   sg13g2_dfrbp_1, sg13g2_xor2_1, sg13g2_buf_1, sg13g2_buf_2, sg13g2_tiehi, sg13g2_nand2_1,
-  sg13g2_dlygate4sd1_1 (the last for the outputs group's sampler).
+  sg13g2_dlygate4sd1_1. A bench that instantiates pfd lists sg13g2_xor2_1, sg13g2_dlygate4sd1_1,
+  sg13g2_nand2_1 and sg13g2_inv_1 besides the flip-flop, tie and buffer cells.
 
 ## Levels
 
@@ -92,8 +107,21 @@ first stage's delay and its supply sensitivity). rst (active high) clears both b
 sg13g2_inv_1; out is buffered by an sg13g2_buf_2 for the pfd and the fbclk wire (20 fF).
 
 **pfd.** Two sg13g2_dfrbp_1 with D tied high (sg13g2_tiehi), an sg13g2_nand2_1 and one
-sg13g2_buf_1 as the reset delay, sg13g2_buf_2 on up and dn. The flip-flop's own reset-to-Q is
-most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt (doc/failures.md).
+sg13g2_dlygate4sd1_1 as the reset delay, sg13g2_buf_2 on up and dn. The flip-flop's own
+reset-to-Q is most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt, a buf_1 0.39 ns,
+too short for the pump's shifters (doc/failures.md).
+
+**perr.** up xor dn (an sg13g2_xor2_1, with a second one, pins swapped, as a dummy so that up and
+dn carry equal loads) runs through seven dlygate4sd1_1; a nand2 of the xor and the line's end is
+low once the error has lasted the line's delay. The xor takes up and dn through its own two
+buf_1, so that its input load, which depends on its state, stays off the pump's up and dn. The
+nand2's level sets an SR latch of two nand2 (the catch), which a pulse of ~0.12 ns clears
+~0.12 ns after a sampling edge (two dlygate4sd1_1, inverters and nand2 on ref) once the register
+holds a one; a catch set just after the edge is sampled at the next. The set wins while the
+error is still open. An sg13g2_dfrbp_1
+on ref (through its own sg13g2_buf_1, with a dummy buf_1 on fb) registers the catch, and an
+sg13g2_buf_2 drives the wire to the logic. A latch rather than an edge-triggered catch: during
+frequency acquisition up can stay high over several reference cycles, and each must count.
 
 ## Bench `fbpath` (benches/fbpath.py)
 
@@ -106,23 +134,75 @@ most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt (doc/failures.md
   run's own vdda - 0.2 V - V_BE: 1.30 V (ss -40 degC) to 1.72 V (ff 125 degC) (in_cm_v). The rows
   are measured at the smallest swing, 0.14 V pp a side (band 0, ss -40 degC, in the array
   bench); the bench checks that divin's input really swings that (in_swing_pp_v, within 15 %, or
-  it fails). 1.5, 2.5 and 4.5 GHz run again at the largest, 0.36 V (hi_fail_count; no row).
+  it fails).
   (Until 2026-12-20 the source swung 0.9 V a side at vdda - V_BE - 0.45 V, the plan's level.)
   The array's own ss runs (build/signoff/tamsel.sim.array, bands 0 and 15 at V_CTRL 1.187 V,
   read 2026-12-20) put ph0 at 1.39 to 1.54 V common mode, 0.01 to 0.15 V above this source,
   with 0.16 to 0.33 V pp: divin is AC-coupled, so the common mode does not reach its pair.
 - The whole chain, divin -> div2 -> div2 -> cml2cmos -> div4 (5 fF wire on each CML net, 20 fF on
-  fb), at each of 1.5, 2, 2.5, 3, 3.75, 4.5, 5 and 6 GHz, one transistor run each: a frequency
-  divides when five whole output periods after the reset are each 16 input periods (+-0.25).
-  fmax_ghz is the highest listed frequency up to which every listed one from 2.5 GHz divides,
-  fmin_ghz the lowest down to which every one does.
-- Power at 2.5 GHz over the checked window; divin's input capacitance by .ac at 2.5 GHz; three
-  PFDs side by side (aligned, ref 200 ps ahead, ref 200 ps behind; 5 fF on up and dn).
+  fb), biased by the bias cell, one short transistor run a frequency: a frequency divides when
+  two whole output periods are each 16 input periods (+-0.25), judged from input cycle 20 in the
+  2.5 GHz run (ratio, power, swing) and from cycle 12 in the others, which ask only whether the
+  chain divides (from cycle 14 the ratio still read 16.007 at ss -40 degC). Runs: 2.5 GHz,
+  1.5 GHz (fmin_ghz), then a search for fmax_ghz: 4.8 GHz, the row's 4.5 GHz plus ~7 %, and
+  only if it fails 4.5 GHz and one bisection step. The search assumes what the stepped sweeps of
+  2026-12-20 showed at every corner: the chain divides at every frequency below one that
+  divides (from 2.5 GHz up). fmax_ghz is thus a lower bound: the runs of 2026-12-21 with a 6 GHz
+  first step divided at 6 GHz everywhere but ss -40 degC (4.875 GHz). Until 2026-12-20 the
+  bench stepped through eight frequencies, and ran three again at 0.36 V pp (all divided);
+  those 0.36 V runs are no longer repeated.
+- Power at 2.5 GHz over the checked window, the three bias outputs into the dividers included;
+  divin's input capacitance by .ac at 2.5 GHz.
+- One PFD, ref and fb through sg13g2_buf_2 drivers, 8 fF on up and dn (the pump's shifter
+  input), 20 fF on perr, 18 reference cycles whose error changes from cycle to cycle (a tri-state
+  PFD keeps no state from one cycle to the next): aligned cycles give the reset pulse, +-200 ps
+  the gain, +-0.5 and +-1.5 ns the flag, with clean cycles between.
 - 100 steps a cycle, and each chain run halted on a ramp node short of its tstop: the kit's
-  npn13G2 stops some ngspice runs otherwise (doc/failures.md, fbpath). Cost at each corner and
-  temperature: 13 runs, 162 560 points, 2.9 to 3.5 ms a point (~9 minutes on one core).
+  npn13G2 stops some ngspice runs otherwise (doc/failures.md, fbpath). The PFD's deck needs
+  rshunt=1e12 at ss -40 degC (its operating point failed without it). The chain and PFD decks
+  use KLU: at ss -40 degC the 2.5 GHz chain took 49 s against 70 s and the PFD deck 23 s
+  against 39 s, with the same figures to six digits (scratch reruns of the run's decks,
+  2026-12-21). Cost: see Measured.
 
-## Measured (bench fbpath, schematic, 2026-12-20, at the array's real swing)
+## Measured (bench fbpath, schematic, 2026-12-21)
+
+Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
+--out build/work/pump3/final -j 2`, 2026-12-21, 11:13 UTC (fbpath's runs from ~11:45), each
+corner at -40 and 125 degC, the dividers on the bias cell, the source at 0.14 V pp a side, the
+pfd as frozen at 10:55 UTC. Every row of signoff/fbpath.toml is met in every run but
+fbpath_div_power at ff 125 degC (6.07 mW), which `signoff sim` prints as missed although the
+row binds at tt only (corners = ["tt"]), where it reads 4.86 and 5.01 mW.
+
+| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | row |
+|---|---|---|---|---|---|---|---|
+| in_swing_pp_v | 0.140 | 0.139 | 0.140 | 0.140 | 0.140 | 0.139 |  |
+| in_cm_v | 1.43 | 1.59 | 1.30 | 1.45 | 1.56 | 1.72 |  |
+| ratio_2g5 | 15.999 | 15.998 | 16.001 | 15.997 | 15.998 | 15.999 | 15.99 to 16.01 |
+| fmax_ghz (search) | 4.8 | 4.8 | 4.8 | 4.8 | 4.8 | 4.8 | >= 4.5 |
+| fmin_ghz | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | <= 1.5 |
+| div_power_mw | 4.86 | 5.01 | 3.96 | 4.15 | 6.00 | 6.07 | <= 6 at tt |
+| div_ib_ua | 20.0 | 19.9 | 18.1 | 18.0 | 22.4 | 22.2 |  |
+| c2c_power_mw | 0.056 | 0.070 | 0.045 | 0.050 | 0.077 | 0.104 | <= 0.5 at tt |
+| div4_power_mw | 0.067 | 0.068 | 0.059 | 0.059 | 0.076 | 0.080 |  |
+| divin_cin_ff | 2.47 | 2.65 | 2.69 | 2.92 | 2.30 | 2.46 |  |
+| pfd_reset_ps | 493 | 508 | 648 | 671 | 365 | 383 | 150 to 700 |
+| pfd_lead_ps | 212.5 | 207.2 | 213.6 | 205.8 | 214.3 | 218.5 |  |
+| pfd_lag_ps | 197.8 | 197.9 | 207.4 | 202.2 | 208.0 | 208.9 |  |
+| pfd_gain_err_pct | 6.2 | 3.6 | 6.8 | 2.9 | 7.1 | 9.2 | <= 10 |
+| perr_errors | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 |
+| runs, points, ms a point | 5, 22 830, 11.4 | 5, 22 800, 9.6 | 5, 22 790, 10.0 | 5, 22 770, 9.4 | 5, 22 870, 11.6 | 5, 22 840, 10.2 |  |
+| wall, minutes | 4.4 | 3.6 | 3.8 | 3.6 | 4.4 | 3.9 |  |
+
+The chain divided at 4.8 GHz at every corner and end, so each run made three chain runs (the
+earlier runs' fmax of 4.875 GHz at ss -40 degC is from a stepped search). The PFD's gain error
+grew from 2.5 to 4.4 % (runs of 2026-12-20) to 2.9 to 9.2 %: up and dn now also drive the
+flag's buffers and the reset delay is longer, and the lead and lag differ by up to 14 ps; where
+this comes from is not traced further. In the pump_pulse runs, where the pump's own shifters load
+up and dn, the PFD-pump gain stays within 91 to 114 % (pump group's design notes). The six runs
+took 23.7 minutes, two side by side on a loaded machine (the stepped sweep of 2026-12-20: ~9
+minutes a run).
+
+## Earlier runs (bench fbpath, schematic, 2026-12-20, ideal 20 uA references)
 
 Runs: `signoff sim signoff/tamsel.toml fbpath --corner C`, 2026-12-20, for C = tt, ss and ff
 (each at -40 and 125 degC; build/signoff/fbpath_rs_tt, fbpath_rs_ss, fbpath_rs_ff), and

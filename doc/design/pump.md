@@ -1,10 +1,11 @@
 # Pump group: bias, cp, lpf, vhold, wincmp, lvlup, lvldn
 
-First cuts for issue 2 (Tamsel architecture, Blocks and ports; Loop and noise budget; design
-review R2, R3). Every size cites a line of the gm/ID tables under build/tables/ beside the device;
+The pump group's blocks (Tamsel architecture, Blocks and ports; Loop and noise budget; design
+review R2, R3, R12, R13). Every size cites a line of the gm/ID tables under build/tables/ beside the device;
 this page gives the reasoning that ties them together, the measured figures with the runs that
-made them, and what is still open. The bench is `pump` (benches/pump.py, rows in
-signoff/pump.toml); benches/window.py measures the V_CTRL window for the other groups' benches.
+made them, and what is still open. The benches are `pump`, `pump_pulse` and `pump_offset`
+(benches/pump.py, rows in signoff/pump.toml); benches/window.py measures the V_CTRL window for the other groups'
+benches.
 
 ## bias
 
@@ -18,6 +19,11 @@ signoff/pump.toml); benches/window.py measures the V_CTRL window for the other g
   MNK until a copy of MN1 pulls x low. Each ib output sources 20 uA at tt 27 C (19.6 uA, scratch
   run); the range over the runs is in the table (ib_ua_min). bias_en (1.2 V) is shifted by an lvlup; low holds every
   gate line off.
+- **Divider references**: ib_div0..2 are copies of the bandgap core's branch current (gate on
+  vbg, 3.55u/2u against the core's 1.3u/2u), vref / R3 ~ 7.5 uA scaled to ~20 uA: it holds over
+  temperature (19.9 to 20.0 uA at tt from -40 to 125 C; 18.0 at ss, 22.2 to 22.4 uA at ff, with
+  the rppd sheet), so the dividers' power and swing hold too (design review R15; fbpath bench,
+  div_ib_ua). The other outputs copy the beta-multiplier.
 - **vref**: a current-mode (Banba) bandgap. Each branch carries VBE/RB + VT ln 8 / RA; a third
   copy into R3 gives vref = (R3/RB) VBE + (R3/RA) VT ln 8. All three resistors are rppd, so the
   pump's Icp = 4 vref / R_k times the filter's R is vref times a ratio of rppd (R3). The npn13G2
@@ -53,16 +59,43 @@ signoff/pump.toml); benches/window.py measures the V_CTRL window for the other g
   ceiling.) R_k = 15.9 kOhm x 1.1425^(4-k): Icp = 4 I_r = 100 uA x 1.1425^(k-4).
 - **Mirrors**: wide-swing cascodes (each bottom device's gate on its cascode's drain) with units
   of 28u/0.8u PMOS (gm/ID 8 at 25 uA) and 8u/0.9u NMOS; 1:4 into the up source and down sink.
-  Cascode gates from ib through a 9u/2u PMOS diode (vpc) and a 3u/2u NMOS diode (vnc).
-- **Switches**: current steering (12u PMOS pair, 6u NMOS pair) between out and a dump node held
-  near mid-rail by a 2 x 50 kOhm divider and 2 pF: the two dump currents cancel there, so only the
-  mismatch loads the divider. The drive is NAND(pulse, en), then an inverter and an always-on
-  transmission gate (equal delays) and a last inverter each, skewed to turn its switch on fast
-  and off slowly, so each pair makes before it breaks (break-before-make on the down side gave
-  -109 ps of static offset at tt).
-- up and dn arrive at 2.5 V from the top netlist's two lvlup instances; icp2:0 and cp_en are
-  shifted inside. cp_en low steers both pairs to the dump and turns the OTA, follower and mirrors
-  off (tri-state: at most 0.06 nA, ff 125 C).
+  Cascode gates from ib through a 9u/8u PMOS diode (vpc) and a 3u/8u NMOS diode (vnc).
+  These two lines and the PMOS diode bp (7u/2u: the OTA's tail, the dump buffer's folding
+  sources and tail) carry 5 uA each, a quarter of ib, at the density of the 20 uA diodes they
+  replaced (9u/2u, 3u/2u, 28u/2u), so each gate voltage stays within ~20 mV of its old
+  level. vpc and vnc are long rather than narrow: a 0.75u/2u vnc diode read 50 mV
+  low at tt -40 C (a narrow-width effect) and took 180 mV of the down sink's compliance. The
+  lines only set gate voltages, and at 20 uA they took 60 uA of the pump's ~220 uA of overhead
+  (pump_power; attempt 2, doc/failures.md).
+- **Switches**: current steering (12u PMOS pair, 6u NMOS pair) between out and a dump node. The
+  drive is NAND(pulse, en), then an inverter and an always-on transmission gate (equal delays)
+  and a last inverter each, skewed to turn its switch on fast and off slowly, so each pair makes
+  before it breaks (break-before-make on the down side gave -109 ps of static offset at tt).
+- **Dump buffer** (design review R13): the dump follows out (V_CTRL) through a unity-gain
+  buffer, so that a switch pair splits its current the same way at every V_CTRL and the charge
+  a cycle does not move across the window. The first cut held the dump near vdda/2 with two
+  50 kOhm and 2 pF, and the static offset swung from +0.22 ns at V_LO to -0.26 ns at V_HI. The
+  buffer has NMOS and PMOS input pairs side by side (5 uA a side: an NMOS pair alone stops near
+  1 V, a PMOS pair alone near vdda - 1.2 V at ss -40 C, and the window is 0.81 to 1.73 V over
+  the corners), a folded cascode on the pump's own vpc and vnc lines, and a class-AB output: a
+  floating pair between the output devices' gates sets ~20 uA idle through replica stacks, and
+  either device gives ~200 uA, so that the dump holds with a whole Icp steered into or out of
+  it (one input held high; a class-A buffer let the dump run into the rail there). 1 pF Miller
+  caps on each output gate and the 2 pF dump cap; the buffer settles a static Icp step in
+  ~30 ns (scratch run, tt).
+- **up and dn shifting** (design review R13): up and dn come straight from the pfd at 1.2 V and
+  are shifted inside cp by a cross-coupled pair each: 10u hv NMOS at Vgs 1.2 V against a
+  1.5u/0.4u PMOS on the output node (a third of the NMOS's current; 3u no longer flips at tt),
+  and 12u against 2u on the other node, which must be up before the next edge. It settles in
+  ~0.45 ns at tt and ~0.7 ns at ss 125 C; a shorter pulse comes out stretched by a
+  width-dependent amount (dW_out/dW_in 1.4 at 0.3 ns, 1.0 from 0.4 ns at tt 125 C; 3.1 and 1.09
+  at ss 125 C, scratch sweeps of the pair alone). So the PFD's reset grew by one delay gate (0.36 to 0.67 ns, bench fbpath),
+  and both pulses in lock sit above that knee. lvlup keeps the slow control bits, for which its
+  150 ps row stands; it no longer carries timing.
+- **Enable** (design review R12): the reference, OTA, mirrors and dump buffer stay biased while
+  cp_en is low; cp_en only steers both pairs to the dump (tri-state) and resets nothing, so the
+  currents are within 2 % of their final values ~1 to 2 ns after cp_en (cp_en_settle_ns). icp2:0
+  and cp_en are shifted inside by lvlup.
 
 ## lpf
 
@@ -79,9 +112,13 @@ corners move them by -10 % (ff, bcs) to +10 % (ss, wcs).
   reference error and is valid as soon as vdda is. At ss (2.375 V) the window is 0.806 to
   1.569 V; the pump's compliance holds it with 126 mV to spare at ss -40 C, the tightest of the
   six runs below.
-- **benches/window.py** measures the window with slow transient ramps of V_CTRL (a coarse one,
-  then triangles at 20 mV/us around each flip, the up and down flips averaged) and V_A, V_B as
-  vhold holds them (DC, hold high). The array and loop benches import it (`window.measure()`).
+- **benches/window.py** first takes V_A, V_B and the string's v_lo and v_hi taps as vhold holds
+  them (DC, hold high). A fast ramp of V_CTRL over the whole range (2 us) then checks that each
+  flag flips once, and triangles of +-30 mV at 20 mV/us around each tap give V_LO and V_HI, the
+  up and down flips averaged (the comparators lag ~0.2 us, ~3.5 mV at that rate). Steps of up
+  to 10 ns give the same window as the first version's 2 ns steps within 0.1 mV (tt -40 C and
+  ss 125 C) in ~18 s against ~70 s. The array, loop, model and preset benches import it
+  (`window.measure()`).
 - **hold_sel**: 00 V_MID, 01 V_A, 10 V_B, 11 V_MID. A two-level transmission-gate mux picks the
   level into a two-stage buffer (hv NMOS pair, PMOS mirror, 160 uA PMOS common-source output,
   Miller 1 pF + 2 kOhm), which drives vctrl through a transmission gate and senses vctrl past it
@@ -100,85 +137,171 @@ V_CTRL > V_HI. 0.09 to 0.19 mW over the runs.
 
 ## lvlup
 
-Cross-coupled hv shifter: lv inverters drive two 10u hv NMOS at Vgs 1.2 V against 0.8u/0.5u
-cross-coupled PMOS; the output follows ob, the node the NMOS pulls down when the input rises,
-through three inverters. The NMOS-driven edge is the faster (270 to 560 ps over the runs) and
-the PMOS-driven one the slower (540 to 1160 ps), so a pulse comes out stretched, never
-shortened: a 150 ps pulse passes at every corner and end (382 to 542 ps out). up and dn use
-matched instances, so both are stretched alike.
+Cross-coupled hv shifter for the control bits (icp, cp_en, bias_en, hold): lv inverters drive
+two 10u hv NMOS at Vgs 1.2 V against 0.8u/0.5u cross-coupled PMOS; the output follows ob, the
+node the NMOS pulls down when the input rises, through three inverters. The NMOS-driven edge is
+the faster (270 to 560 ps over the runs) and the PMOS-driven one the slower (540 to 1160 ps), so
+a pulse comes out stretched, never shortened: a 150 ps pulse passes at every corner and end.
+It no longer carries up and dn: its slow edge started from a level that depended on the pulse's
+width, so the PFD-pump gain moved 82 to 132 % of Icp (runs of 2026-12-20). up and dn are now
+shifted inside cp (cp, above), and lvlup's speed binds nothing that needs timing.
 
-## Measured (bench pump)
+## Measured (benches pump_pulse and pump_offset)
 
-Run: `signoff sim signoff/tamsel.toml pump --corner tt,ss,ff -j 2`, schematic, 2026-12-20
-(each corner at both temperature ends, as the rows' `at` asks). All 23 rows of
-signoff/pump.toml were met in all six runs. Plot: doc/plots/pump_currents.png (up and dn
-currents over V_CTRL, codes 0, 4 and 7, the window's edges as grey lines; tt, -40 C, same run).
-icp_r_v spreads 0.5926 to 0.6028 V, -0.9 % to +0.8 % of its 0.5979 V at tt 27 C (a scratch run
-of the same bench outside signoff, 2026-12-20), against R3's +-5 %.
+Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
+--out build/work/pump3/final -j 2`, schematic, 2026-12-21, 11:13 UTC (each corner at both
+temperature ends), cells as frozen at 10:55 UTC. All six rows of the PFD and pump (offsets at
+V_LO, V_MID and V_HI, gain, start after cp_en) are met in all six runs. Through the real pfd
+(clocks from kit buffers at 156.25 MHz), the pump's own up/dn shifters, the mid code and the
+filter. Offsets are the charge a cycle with aligned edges over Icp (net up positive); the gain
+is (Q(e) - Q(0)) over Icp e. Wall times are of two runs side by side on a loaded machine.
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| v_lo_v | 0.8483 | 0.8486 | 0.806 | 0.8062 | 0.8907 | 0.891 |
+| icp_ua_c4 | 100.8 | 97.97 | 90.95 | 88.48 | 112.9 | 109.8 |
+| cp_offset_vmid_ps | -13.01 | -13.63 | -0.09163 | -0.1269 | -24.28 | -24.67 |
+| cp_offset_spread_ps | 0.874 | 0.4853 | 0.4814 | 0.4327 | 2.536 | 2.624 |
+| cp_gain_m300_pct | 96.58 | 97.05 | 98.04 | 97.97 | 95.93 | 96.88 |
+| cp_gain_m100_pct | 98.42 | 99.16 | 99.13 | 97.91 | 99.91 | 101.8 |
+| cp_gain_m10_pct | 103.6 | 100.3 | 106 | 100.5 | 100.4 | 98.53 |
+| cp_gain_p10_pct | 102.2 | 101.5 | 106.5 | 102.4 | 114 | 111.5 |
+| cp_gain_p100_pct | 94.36 | 96.04 | 97.13 | 96.81 | 91.71 | 95.21 |
+| cp_gain_p300_pct | 93.29 | 94.28 | 96.77 | 96.73 | 90.82 | 92.24 |
+| cp_overlap_ns | 0.7533 | 0.8777 | 1.018 | 1.147 | 0.5757 | 0.689 |
+| cp_en_settle_ns | 0.9812 | 1.352 | 1.218 | 1.67 | 0.8165 | 1.123 |
+| cp_offset_vlo_ps (pump_offset) | -14.5 | -14.36 | -10.83 | -9.988 | -16.86 | -17.41 |
+| cp_offset_vhi_ps (pump_offset) | -0.01101 | -4.513 | 10.46 | 4.442 | -9.878 | -12 |
+| pump_pulse: points, ms a point, wall min | 5783, 56, 5.5 | 5400, 50, 4.5 | 5611, 48, 4.5 | 5247, 43, 3.8 | 5948, 38, 3.8 | 5525, 36, 3.4 |
+| pump_offset: points, ms a point, wall min | 2306, 60, 2.3 | 2183, 64, 2.3 | 2238, 76, 2.8 | 2117, 80, 2.8 | 2344, 90, 3.5 | 2212, 81, 3.0 |
+
+Against the runs of 2026-12-20 (passive dump, lvlup on up and dn): the static offset was -3 to
+-26 ps at V_MID and is now -25 to 0 ps; across the window it reached +-0.25 ns (design review
+R13) and is now -17 to +10 ps; the gain for a 100 ps lead was 82 to 132 % and is now 92 to
+97 %, and 91 to 114 % over +-10 to +-300 ps. The pump starts within 0.8 to 1.7 ns of cp_en
+(design review R12: ~70 ns before). The offset at V_MID is closest to its row at ff (-24.7 ps
+against -30 ps).
+
+Fault cp_dump_from_fb (tests/faults/cp_dump_from_fb.patch: the dump buffer follows fb, ~0.4 V,
+not V_CTRL), applied to a copy of this tree: `signoff sim signoff/tamsel.toml pump_offset
+--corner tt --at temp=-40`, 2026-12-21, 11:58 UTC: cp_offset_vlo_ps -716.5 and
+cp_offset_vhi_ps -1133.8, both rows missed (2.7 minutes).
+
+## Overlap of the two currents (design review R13)
+
+cp_overlap_ns is the time in an aligned cycle at V_MID during which both out switches are
+driven on (up's gate below vdda/2, dn's above): 0.58 ns (ff -40 C) to 1.15 ns (ss 125 C), 0.75
+to 0.88 ns at tt (table above). R13 read ~0.94 ns at tt (0.39 ns reset, ~0.38 ns of lvlup's
+stretch, ~0.18 ns of switch drive). Where it comes from now, in aligned cycle 2 of the
+pump_pulse deck at tt -40 C (scratch reading of that run's waveforms, 2026-12-21, 10:47 UTC):
+
+| stage | on (ps after ref) | off | width |
+|---|---|---|---|
+| pfd up, dn (1.2 V, at vdd_logic / 2) | 352 | 802 | 450 ps: the reset |
+| cp's shifters ul, dl (at vdda / 2) | 614 | 1207 | 593 ps: +143 ps of stretch |
+| out switch gates ugo, dgo | 794 to 809 | 1552 to 1572 | 750 to 763 ps |
+| dump switches off (ugd, dgd) | 910 | 1432 to 1469 | the whole current in out |
+
+So 0.52 to 0.56 ns is the reset as the shifters pass it, and ~0.1 ns at each end is the
+make-before-break of each switch pair. What the switches need: the reset must keep the in-lock
+pulses above the shifters' knee (~0.45 ns at tt, ~0.7 ns at ss 125 C, where a shorter pulse
+comes out stretched by a width-dependent amount and the gain near zero error moves), and each
+pair must make before it breaks (break-before-make on the down side gave -109 ps of offset).
+Two cuts were weighed before the cells were frozen and not made: the reset back to one
+sg13g2_buf_1 (~0.1 ns less, but the in-lock pulses at ss would sit at ~0.5 ns, below that
+knee), and narrower make-before-break margins (~0.05 ns at each end, with the offset at V_MID
+already -24.7 ps at ff against +-30 ps). The overlap stays as measured: a shifter without the
+width-dependent stretch (both edges NMOS-driven) would let the reset shrink toward what the
+switches alone need; not built or simulated.
+
+## Measured (bench pump)
+
+Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
+--out build/work/pump3/final -j 2`, schematic, 2026-12-21, 11:13 UTC (each corner at both
+temperature ends; two runs at a time on a loaded machine). Every row of the bench is met in all
+six runs, pump_power too since attempt 2 (the gate lines at 5 uA; doc/failures.md, pump):
+0.65 to 0.94 mW against 1 mW (attempt 1: 0.74 to 1.10 mW). pump_mw is the deck with one side
+steered out and the other into the dump, which the dump buffer feeds or drains with a whole
+Icp; pump_idle_mw (lock's state between pulses, no row) reads 0.53 to 0.86 mW. Plot:
+doc/plots/pump_currents.png (up and dn currents over V_CTRL, dn to V_HI + 0.25 V, codes 0, 4
+and 7, the window's edges as grey lines; tt -40 C of this run, `python benches/pump.py --plot
+doc/plots/pump_currents.png RUN_DIR`). icp_r_v spreads 0.5924 to 0.6027 V, -0.9 % to +0.8 % of
+0.5979 V at tt 27 C, against R3's +-5 %. cp_off_leak_na is femtoamps when cold (5.5e-7 nA);
+the bench's as_printed lets signoff judge it as printed.
+
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| v_lo_v | 0.8484 | 0.8486 | 0.8059 | 0.8062 | 0.8907 | 0.891 |
 | v_hi_v | 1.651 | 1.651 | 1.569 | 1.568 | 1.734 | 1.734 |
 | v_mid_v | 1.25 | 1.25 | 1.187 | 1.187 | 1.312 | 1.312 |
 | v_a_v | 1.05 | 1.05 | 0.9971 | 0.9972 | 1.102 | 1.102 |
 | v_b_v | 1.451 | 1.451 | 1.378 | 1.378 | 1.523 | 1.523 |
 | v_mid_held_v | 1.25 | 1.25 | 1.188 | 1.188 | 1.313 | 1.313 |
-| window_v | 0.8031 | 0.8025 | 0.7628 | 0.7622 | 0.8433 | 0.8428 |
+| window_v | 0.803 | 0.8025 | 0.7628 | 0.7622 | 0.8433 | 0.8427 |
 | vref_v | 0.3984 | 0.3971 | 0.3956 | 0.3947 | 0.4018 | 0.4002 |
-| ib_ua_min | 17.16 | 24.52 | 14.98 | 21.45 | 19.91 | 28.41 |
-| bias_mw | 0.5197 | 0.7127 | 0.4324 | 0.5938 | 0.6308 | 0.865 |
+| ib_ua_min | 17.16 | 19.86 | 14.98 | 17.97 | 19.91 | 22.22 |
+| ib_ua_max | 20.02 | 24.52 | 18.1 | 21.45 | 22.4 | 28.41 |
+| bias_mw | 0.5411 | 0.6778 | 0.4546 | 0.5691 | 0.6504 | 0.8163 |
 | lpf_r_kohm | 5.925 | 6.098 | 6.513 | 6.705 | 5.336 | 5.491 |
 | lpf_c2_pf | 1.604 | 1.605 | 1.764 | 1.765 | 1.445 | 1.446 |
 | lpf_c1_pf | 48.11 | 48.14 | 52.92 | 52.95 | 43.31 | 43.33 |
-| icp_ua_c0 | 59 | 57.35 | 53.25 | 51.81 | 66.06 | 64.23 |
-| icp_ua_c1 | 67.4 | 65.51 | 60.84 | 59.18 | 75.47 | 73.37 |
-| icp_ua_c2 | 77.04 | 74.86 | 69.53 | 67.63 | 86.27 | 83.84 |
-| icp_ua_c3 | 88.11 | 85.59 | 79.51 | 77.32 | 98.68 | 95.86 |
-| icp_ua_c4 | 100.9 | 97.92 | 90.99 | 88.44 | 113 | 109.7 |
-| icp_ua_c5 | 115.5 | 112.1 | 104.2 | 101.2 | 129.5 | 125.6 |
-| icp_ua_c6 | 132.5 | 128.5 | 119.4 | 116 | 148.6 | 144 |
-| icp_ua_c7 | 152.2 | 147.4 | 137.1 | 133 | 170.7 | 165.3 |
-| trim_ratio | 2.58 | 2.57 | 2.574 | 2.566 | 2.585 | 2.574 |
-| trim_step_max_pct | 14.85 | 14.72 | 14.75 | 14.65 | 14.93 | 14.78 |
-| trim_step_min_pct | 14.25 | 14.23 | 14.24 | 14.23 | 14.25 | 14.23 |
-| pump_mw | 0.5982 | 0.6785 | 0.5003 | 0.5677 | 0.7211 | 0.8185 |
-| icp_r_v | 0.5975 | 0.5971 | 0.5926 | 0.593 | 0.6028 | 0.6024 |
-| cp_compl_lo_v | 0.6142 | 0.6034 | 0.6797 | 0.5926 | 0.5444 | 0.6175 |
-| cp_compl_hi_v | 2.112 | 1.979 | 1.986 | 1.856 | 2.235 | 2.096 |
-| cp_mismatch_pct | 0.5886 | 0.3511 | 0.4879 | 0.2604 | 0.6668 | 0.4156 |
-| cp_compl_margin_mv | 234.1 | 245.2 | 126.2 | 213.6 | 346.3 | 273.5 |
-| cp_offset_ps | -17.05 | -14.57 | -4.624 | -3.309 | -25.72 | -23.48 |
-| cp_gain_pct | 91.34 | 102.6 | 120.9 | 132.2 | 82.02 | 86.35 |
-| cp_off_leak_na | 1.1e-06 | 0.04822 | 1.0e-06 | 0.04314 | 3.8e-05 | 0.0587 |
+| icp_ua_c0 | 58.98 | 57.36 | 53.24 | 51.83 | 66.05 | 64.25 |
+| icp_ua_c1 | 67.38 | 65.53 | 60.82 | 59.2 | 75.46 | 73.39 |
+| icp_ua_c2 | 77.02 | 74.89 | 69.51 | 67.66 | 86.25 | 83.87 |
+| icp_ua_c3 | 88.08 | 85.63 | 79.48 | 77.35 | 98.65 | 95.91 |
+| icp_ua_c4 | 100.8 | 97.97 | 90.95 | 88.48 | 112.9 | 109.8 |
+| icp_ua_c5 | 115.5 | 112.2 | 104.2 | 101.3 | 129.4 | 125.7 |
+| icp_ua_c6 | 132.4 | 128.6 | 119.4 | 116 | 148.5 | 144.1 |
+| icp_ua_c7 | 152.1 | 147.5 | 137 | 133 | 170.6 | 165.4 |
+| trim_ratio | 2.579 | 2.571 | 2.574 | 2.566 | 2.583 | 2.575 |
+| trim_step_max_pct | 14.84 | 14.72 | 14.76 | 14.64 | 14.92 | 14.79 |
+| trim_step_min_pct | 14.24 | 14.24 | 14.24 | 14.24 | 14.24 | 14.23 |
+| pump_mw | 0.7642 | 0.7942 | 0.6498 | 0.6757 | 0.9062 | 0.9421 |
+| icp_r_v | 0.5972 | 0.5974 | 0.5924 | 0.5932 | 0.6026 | 0.6027 |
+| pump_idle_mw | 0.627 | 0.7146 | 0.5285 | 0.6022 | 0.7502 | 0.8562 |
+| cp_compl_lo_v | 0.49 | 0.6412 | 0.5039 | 0.6379 | 0.4808 | 0.6425 |
+| cp_compl_hi_v | 2.106 | 1.97 | 1.983 | 1.849 | 2.227 | 2.088 |
+| cp_mismatch_pct | 0.4637 | 0.5758 | 0.3856 | 0.3797 | 0.5284 | 0.6945 |
+| cp_compl_margin_mv | 358.4 | 207.4 | 302.1 | 168.4 | 409.9 | 248.4 |
+| cp_off_leak_na | 5.482e-07 | 0.04822 | 5.966e-07 | 0.04314 | 3.789e-05 | 0.0587 |
 | wincmp_mw | 0.1099 | 0.1549 | 0.09032 | 0.1279 | 0.1349 | 0.1896 |
 | lvlup_rise_ps | 339.7 | 431.4 | 461.4 | 557 | 267.3 | 348.9 |
 | lvlup_fall_ps | 675.9 | 918.2 | 885.7 | 1159 | 535.8 | 745.8 |
 | lvlup_pulse150_out_ps | 427.2 | 541.9 | 382.3 | 427.7 | 411 | 513.5 |
 | lvldn_rise_ps | 57.83 | 75.78 | 71.45 | 93.34 | 47.88 | 62.95 |
 | lvldn_fall_ps | 238.6 | 226.3 | 387.1 | 319.3 | 162.3 | 170 |
-| hold_start_us | 0.3697 | 0.445 | 0.4892 | 0.5523 | 0.2927 | 0.3641 |
-| hold_settle_a_ns | 90.41 | 118 | 111.5 | 152.3 | 75 | 94.1 |
-| hold_settle_b_ns | 183.2 | 209.8 | 273.1 | 279.6 | 130.5 | 160.6 |
-| hold_count_err_mv | 0.3087 | 0.3712 | 0.5465 | 0.584 | 0.1851 | 0.2394 |
-| release_drift_mv_per_us | 0.08296 | 0.1488 | 0.1238 | 0.233 | 0.04717 | 0.09635 |
-| release_step_mv | 0.3122 | 0.472 | 0.2907 | 0.4842 | 0.3359 | 0.4881 |
-| sim_points, ms_per_point | 22126, 7.9 | 22126, 5.5 | 22127, 8.6 | 22123, 5.2 | 22121, 5.6 | 22127, 4.9 |
+| lvlup_delay_ps | 675.9 | 918.2 | 885.7 | 1159 | 535.8 | 745.8 |
+| lvldn_delay_ps | 238.6 | 226.3 | 387.1 | 319.3 | 162.3 | 170 |
+| hold_start_us | 0.3725 | 0.4414 | 0.4908 | 0.55 | 0.2928 | 0.3625 |
+| hold_settle_a_ns | 91.59 | 115.5 | 113.8 | 156.3 | 77 | 92.6 |
+| hold_settle_b_ns | 181.7 | 203.4 | 268.4 | 274.6 | 132.4 | 157.1 |
+| hold_count_err_mv | 0.3078 | 0.3699 | 0.5499 | 0.5868 | 0.1863 | 0.2403 |
+| release_drift_mv_per_us | 0.08128 | 0.1377 | 0.1206 | 0.2339 | 0.03437 | 0.07681 |
+| release_step_mv | 0.3064 | 0.4591 | 0.286 | 0.4788 | 0.3224 | 0.4681 |
+| sim_points | 5639 | 5608 | 5630 | 5605 | 5638 | 5609 |
+| ms_per_point | 31.5 | 36.79 | 27.55 | 34.9 | 37.09 | 31.3 |
+| sim_runs | 13 | 13 | 13 | 13 | 13 | 13 |
+| wall, minutes | 3.0 | 3.5 | 2.6 | 3.3 | 3.5 | 2.9 |
 
 ## Open problems
 
-- The PFD-pump gain for a 100 ps lead (cp_gain_pct) is 82 % (ff -40 C) to 132 % (ss 125 C) of
-  Icp. Cause: lvlup's slow edge starts from a level that depends on the pulse width (its
-  cross-coupled PMOS is still fighting when the pulse ends), so dW_out/dW_in is 1.0 to 1.6 near
-  the PFD's 0.3 to 0.4 ns pulses (scratch sweeps of lvlup alone). A stronger PMOS (1.2u/0.4u)
-  makes it ~1.0 at tt and ff, but then a 150 ps pulse no longer passes at ss. This is the
-  group's main open problem: the gain trim measures Kvco only, so the bandwidth row (model) will
-  see this spread unless the model takes the measured gain, or a better shifter removes it.
-- lvlup is slow: 270 to 560 ps on its fast edge and 540 to 1160 ps on its slow one
-  (lvlup_rise_ps, lvlup_fall_ps). A shifter with both edges NMOS-driven, or a biased
-  differential stage, would fix this and the gain above.
-- The pump's static offset (cp_offset_ps) is -3 to -26 ps over the runs: the up and dn switch
-  drivers still differ. No row binds it.
+- The up/dn shifters inside cp still stretch a pulse shorter than ~0.5 ns (tt) or ~0.7 ns
+  (ss 125 C) by a width-dependent amount; the PFD's reset pulse (0.37 to 0.67 ns) keeps the
+  in-lock pulses near that knee, not past it at ss. Both currents flow 0.58 to 1.15 ns a cycle
+  in lock (cp_overlap_ns; Overlap, above): R13's overlap is not cut below what this shifter
+  needs. A shifter with no cross-coupled contention (pulse-set latch) was sketched and dropped:
+  it has no defined state at DC, which the static code sweep and the control bits need.
+- CI time (final runs of 2026-12-21, two runs side by side on a loaded machine): bench pump
+  2.6 to 3.5 minutes a run (18.8 for six; ~5 600 points; before the cp_sweep's shunts 4.1 to
+  8.3 and one run stopped), pump_pulse 3.4 to 5.5 (25.5 for six; the gain deck is ~2 minutes
+  of it, 11 cycles of the pfd, pump and filter at 36 to 56 ms a point), pump_offset 2.3 to 3.5
+  (16.7 for six), and the fault cp_dump_from_fb reruns pump_offset. Against the pump2 brief's
+  share (~70 core-minutes for pump, pump_pulse, fbpath and the fault, under CI's load) this
+  is over: see the fbpath group's notes for its part.
+- The gain at +-10 ps rests on ~1 fC a cycle out of ~50 fC pulses: the pulse decks run gear at
+  reltol 1e-4, and the same deck at 20 ps steps moved it by ~3 % (scratch run, tt 125 C).
+- The pump_pulse decks need .nodeset lines from operating points of the bias cell and the pfds
+  alone: without them the operating point fails in the bias cell's start-up copy (xqs) at
+  ss 125 C and ff -40 C once a pfd is in the deck.
 - The held V_CTRL settles to 2 mV in 75 to 152 ns after V_MID -> V_A and 130 to 280 ns after
   V_A -> V_B (0.4 V), longer than the 16 settle cycles (102 ns); the mean error over the
   256-cycle count is 0.19 to 0.58 mV (hold_count_err_mv, row <= 2 mV), well under a count
@@ -188,5 +311,6 @@ of the same bench outside signoff, 2026-12-20), against R3's +-5 %.
   still >= 2.5:1.
 - No mismatch (Monte Carlo) run yet: the bandgap's amplifier offset and the up/dn mirrors'
   mismatch are not in these figures.
-- The bias currents are PTAT-like (15 to 28 uA over corners and temperature); the consumers'
-  designers should check their blocks at those ends.
+- The bias currents are PTAT-like (15 to 28 uA over corners and temperature), except ib_div0..2,
+  which copy the bandgap core's current (~20 uA over temperature, for the dividers' power and
+  swing, design review R15); the consumers' designers should check their blocks at those ends.
