@@ -1,0 +1,163 @@
+"""Write tb/analog_params.svh, the logic bench's analog figures, from model/params.py.
+
+    python tb/gen_analog.py [OUT]
+
+One parameter set a corner and temperature end of model/params.py (CORNERS). A figure that
+params.py leaves None (not measured yet) takes the plan's value (Tamsel architecture, The array
+and Loop and noise budget), and the set names every figure it took from the plan, so that the
+bench's output says which lock cases ran on measured figures. Band frequencies that params.py
+gives for some codes only are extended to the others in the measured mean step.
+"""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params.py"
+OUT = ROOT / "tb" / "analog_params.svh"
+
+# Plan values, used only where params.py has no figure
+PLAN_F_LOCK = 2.5e9
+PLAN_BAND_STEP = 1.045          # band centres 4 to 5 % apart
+PLAN_BAND_AT_LOCK = 7.5         # 2.5 GHz between bands 7 and 8 at V_MID
+PLAN_KVCO = 0.7e9               # Hz/V
+PLAN_BAND_SETTLE = 10e-9        # s, settled within the 16-cycle settle (design review R16)
+PLAN_PUMP_STEP = 1.14           # the pump trim's geometric step
+
+
+class GenError(RuntimeError):
+    pass
+
+
+def load_corners(path=PARAMS):
+    if not path.is_file():
+        raise GenError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location("tamsel_params", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    if not isinstance(getattr(mod, "CORNERS", None), dict) or not mod.CORNERS:
+        raise GenError(f"{path} has no CORNERS")
+    return mod.CORNERS
+
+
+def extended(given, size, step, what, planned):
+    """A table of size codes from the measured {code: value}, the others in geometric steps."""
+    if isinstance(given, (list, tuple)):
+        given = dict(enumerate(given))
+    given = {int(c): float(x) for c, x in given.items()}
+    if not given or any(not 0 <= c < size or x <= 0 for c, x in given.items()):
+        raise GenError(f"{what} out of range: {given}")
+    if len(given) < size:
+        planned.append(f"{what} of codes {sorted(set(range(size)) - set(given))} "
+                       f"(extended from {len(given)} measured)")
+    table = []
+    for c in range(size):
+        near = min(sorted(given), key=lambda k: abs(k - c))
+        table.append(given[c] if c in given else given[near] * step ** (c - near))
+    return table
+
+
+def band_table(entry, planned):
+    """Sixteen band frequencies at V_MID, extended in the measured mean step."""
+    given = entry.get("band_f_mid_hz")
+    if not given:
+        planned.append("band frequencies")
+        return [PLAN_F_LOCK * PLAN_BAND_STEP ** (b - PLAN_BAND_AT_LOCK) for b in range(16)]
+    given = {int(c): float(f) for c, f in given.items()}
+    codes = sorted(given)
+    step = PLAN_BAND_STEP
+    if len(codes) >= 2 and given[codes[-1]] > 0 and given[codes[0]] > 0:
+        step = (given[codes[-1]] / given[codes[0]]) ** (1.0 / (codes[-1] - codes[0]))
+    return extended(given, 16, step, "band frequencies", planned)
+
+
+def one_set(corner, temp, e):
+    planned = []
+
+    def need(key):
+        v = e.get(key)
+        if v is None:
+            raise GenError(f"{corner} {temp} C: {key} is None, and the plan has no value for it")
+        return v
+
+    fs = {k: float(need(k)) for k in ("v_lo", "v_mid", "v_hi", "v_a", "v_b", "r_ohm", "c1_f",
+                                       "c2_f", "pfd_gain")}
+    icp = extended(need("icp_a"), 8, PLAN_PUMP_STEP, "pump current", planned)
+    bands = band_table(e, planned)
+    kvco = e.get("kvco_hz_per_v")
+    if kvco is None:
+        planned.append("Kvco")
+        kvco = PLAN_KVCO
+    settle = e.get("band_settle_s")
+    if settle is None:
+        planned.append("band settling")
+        settle = PLAN_BAND_SETTLE
+    lock_band = e.get("lock_band")
+    if lock_band is None:
+        lock_band = min(range(16), key=lambda b: abs(bands[b] - PLAN_F_LOCK))
+    if not fs["v_lo"] < fs["v_a"] < fs["v_mid"] < fs["v_b"] < fs["v_hi"]:
+        raise GenError(f"{corner} {temp} C: window out of order: {fs}")
+    return {"name": f"{corner} {temp} C", "run": str(e.get("run", "")), "planned": planned,
+            "bands": bands, "kvco": float(kvco), "lock_band": int(lock_band),
+            "settle": float(settle), "icp": icp, **fs}
+
+
+def sets(corners):
+    out = []
+    for corner in ("tt", "ss", "ff"):
+        if corner not in corners:
+            raise GenError(f"model/params.py has no corner {corner}")
+        for temp in sorted(corners[corner]):
+            out.append(one_set(corner, temp, corners[corner][temp]))
+    return out
+
+
+def sv_real(x):
+    return f"{x:.9g}" if "e" in f"{x:.9g}" or "." in f"{x:.9g}" else f"{x:.9g}.0"
+
+
+def sv_string(s):
+    return '"' + s.replace("\\", "\\\\").replace('"', "'") + '"'
+
+
+def render(all_sets):
+    lines = ["// Generated by tb/gen_analog.py from model/params.py; do not edit.",
+             f"localparam int N_SETS = {len(all_sets)};",
+             "",
+             "task automatic load_set(input int s);",
+             "  case (s)"]
+    for i, s in enumerate(all_sets):
+        lines.append(f"    {i}: begin")
+        lines.append(f"      set_name = {sv_string(s['name'])};")
+        lines.append(f"      set_run = {sv_string(s['run'])};")
+        lines.append(f"      set_planned = {sv_string(', '.join(s['planned']))};")
+        for key in ("v_lo", "v_mid", "v_hi", "v_a", "v_b", "r_ohm", "c1_f", "c2_f",
+                    "pfd_gain", "kvco"):
+            lines.append(f"      {key} = {sv_real(s[key])};")
+        lines.append(f"      band_tau = {sv_real(s['settle'] / math.log(2500.0))};")
+        lines.append(f"      lock_band = {s['lock_band']};")
+        for b, f in enumerate(s["bands"]):
+            lines.append(f"      band_f[{b}] = {sv_real(f)};")
+        for c, a in enumerate(s["icp"]):
+            lines.append(f"      icp_a[{c}] = {sv_real(a)};")
+        lines.append("    end")
+    lines += ["    default: $fatal(1, \"no parameter set %0d\", s);",
+              "  endcase",
+              "endtask"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    out = Path(argv[0]) if argv else OUT
+    text = render(sets(load_corners()))
+    out.write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (GenError, OSError, TypeError, ValueError, KeyError) as err:
+        print(f"gen_analog failed: {err}", file=sys.stderr)
+        sys.exit(1)
