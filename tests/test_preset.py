@@ -1,0 +1,187 @@
+"""Unit tests of the preset bench's readings (benches/preset.py)."""
+
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from tests import _path  # noqa: F401
+import preset
+
+F = 2.5e9
+RINGS = {i: (f"ph{2 * i}", f"ph{2 * i + 15}") for i in range(5)}
+
+
+def array_plot(phi, t_end=4e-9, amp=0.15):
+    """The 30 outputs of an array in the mode with adjacent rings phi degrees apart: buffer
+    (i, j) drives ph(2i + 5j) and ph(2i + 5j + 15), lagging by phi i + 60 j."""
+    t = np.arange(0.0, t_end, 1.0 / (F * 200))
+    pl = {"time": t}
+    for i in range(5):
+        for j in range(3):
+            k = (2 * i + 5 * j) % 30
+            lag = math.radians(phi * i + 60 * j)
+            v = amp * np.sin(2 * math.pi * F * t - lag)
+            pl[f"v(ph{k})"] = 1.5 + v
+            pl[f"v(ph{(k + 15) % 30})"] = 1.5 - v
+    return pl
+
+
+HARNESS_OUT = """clk 8800
+ring_en 840800 00001
+ring_en 853600 00011
+ring_en 866400 00111
+ring_en 879200 01111
+ring_en 892000 11111
+ring_en 968800 00000
+ring_en 1020000 00001
+end 2980000
+"""
+
+
+class PhaseMode(unittest.TestCase):
+    def test_mode_minus_two(self):
+        is_m2, words = preset.phase_mode(array_plot(24), 3.9e-9, RINGS)
+        self.assertTrue(is_m2, words)
+
+    def test_each_other_mode_is_not_minus_two(self):
+        for phi in (96, 168, -120, -48):
+            is_m2, words = preset.phase_mode(array_plot(phi), 3.9e-9, RINGS)
+            self.assertFalse(is_m2, phi)
+            got = float(words.split("adjacent rings at ")[1].split()[0])
+            self.assertAlmostEqual((got - phi + 180) % 360 - 180, 0.0, delta=1.0)
+
+    def test_one_ring_swapped_is_not_minus_two(self):
+        pl = array_plot(24)
+        pl["v(ph2)"], pl["v(ph17)"] = pl["v(ph17)"], pl["v(ph2)"]
+        self.assertFalse(preset.phase_mode(pl, 3.9e-9, RINGS)[0])
+
+    def test_stopped_array(self):
+        is_m2, words = preset.phase_mode(array_plot(24, amp=0.0), 3.9e-9, RINGS)
+        self.assertFalse(is_m2)
+        self.assertIn("fewer than two rising edges", words)
+
+
+class Harness(unittest.TestCase):
+    def test_tries(self):
+        tries = preset.tries_of(preset.parse_harness(HARNESS_OUT + "ring_en 1032800 00011\n"
+                                                     "ring_en 1045600 00111\n"
+                                                     "ring_en 1058400 01111\n"
+                                                     "ring_en 1071200 11111\n"))
+        self.assertEqual(len(tries), 2)
+        self.assertEqual(tries[0]["release"], [840800, 853600, 866400, 879200, 892000])
+        self.assertEqual(tries[0]["off"], 968800)
+        self.assertIsNone(tries[1]["off"])
+
+    def test_a_preset_cut_short_fails(self):
+        with self.assertRaises(preset.BenchError):
+            preset.tries_of(preset.parse_harness(HARNESS_OUT))
+
+    def test_release_out_of_order_fails(self):
+        text = HARNESS_OUT.replace("00011", "00101")
+        with self.assertRaises(preset.BenchError):
+            preset.tries_of(preset.parse_harness(text))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(preset.BenchError):
+            preset.parse_harness(HARNESS_OUT + "ring_en 99 1x111\n")
+        with self.assertRaises(preset.BenchError):
+            preset.parse_harness(HARNESS_OUT.replace("end 2980000\n", ""))
+
+
+class SamplerReads(unittest.TestCase):
+    def plot(self, q0, q1):
+        t = np.linspace(0.0, 2e-9, 201)
+        return {"time": t, "v(q0)": np.full_like(t, q0), "v(q1)": np.full_like(t, q1),
+                "v(mode0)": np.full_like(t, q0), "v(mode1)": np.full_like(t, q1)}
+
+    def test_levels(self):
+        self.assertEqual(preset.sampler_reads(self.plot(1.2, 0.0), 1e-9, 1.2)[0], [1, 0])
+        self.assertEqual(preset.sampler_reads(self.plot(0.0, 1.2), 1e-9, 1.2)[0], [0, 1])
+
+    def test_a_level_between_fails(self):
+        with self.assertRaises(preset.BenchError):
+            preset.sampler_reads(self.plot(0.6, 0.0), 1e-9, 1.2)
+
+
+class Timings(unittest.TestCase):
+    SEQ = {"tries": [{"release": [0, 12800, 25600, 38400, 51200], "off": 102400,
+                      "sample": 76800},
+                     {"release": [153600, 166400, 179200, 192000, 204800], "off": None,
+                      "sample": 230400}],
+           "clk0": 0, "clk_period": 12800}
+
+    def test_only_ring_four_moves(self):
+        base, _ = preset.release_edges(self.SEQ, 1, 0.0)
+        moved, kicks = preset.release_edges(self.SEQ, 1, 1e-10)
+        self.assertEqual(base[:4], moved[:4])
+        rises = [t for t, v in moved[4] if v]
+        self.assertAlmostEqual(rises[0] - [t for t, v in base[4] if v][0], 1e-10)
+        self.assertEqual(len(rises), 2)
+        self.assertEqual(len(kicks), 10)
+        self.assertIn((4, rises[1]), kicks)
+
+    def test_first_release_at_an_expression(self):
+        line = preset.logic_source("b", "n", [(1e-9, 1), (2e-9, 0), (3e-9, 1)], "v(tr4)")
+        self.assertEqual(line.count("v(tr4)"), 1)
+        self.assertLess(line.index("v(tr4)"), line.index("2.000000e-09"))
+        self.assertIn("3.000000e-09", line)
+
+    def test_driven_nodes(self):
+        deck = ("* t\nvdda vdda 0 2.5\n.subckt c a b\nv1 a b 0\n.ends c\n"
+                "btr tramp 0 v=time * 1e9\nbk x 0 i=1e-3\n.control\nv2 q 0 1\n.endc\n")
+        self.assertEqual(preset.driven_nodes(deck), {"vdda", "tramp"})
+
+
+class NodeVoltages(unittest.TestCase):
+    HEAD = ("* Intermediate Transient Solution\n* Circuit: * preset try 1\n"
+            "* Recorded at simulation time: 5.13056e-08\n")
+    BODY = "".join(f".ic v(x{k}.n) = {k * 1e-3:g}\n" for k in range(600)) + ".ic v(VDDA) = 2.5\n"
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.ic"
+            path.write_text(text)
+            return preset.read_state(path)
+
+    def test_known_answer(self):
+        state, when = self.read(self.HEAD + self.BODY)
+        self.assertEqual(len(state), 601)
+        self.assertAlmostEqual(state["x250.n"], 0.25)
+        self.assertEqual(state["vdda"], 2.5)
+        self.assertAlmostEqual(when, 5.13056e-08)
+
+    def test_time_after_the_voltages(self):
+        first = self.read(self.HEAD + self.BODY)
+        last = self.read(self.BODY + self.HEAD)
+        self.assertEqual(first, last)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(preset.BenchError):
+            self.read(self.HEAD + self.BODY.replace(".ic v(x7.n) = 0.007", ".ic v(x7.n 0.007"))
+        with self.assertRaises(preset.BenchError):
+            self.read(self.BODY)
+        with self.assertRaises(preset.BenchError):
+            self.read(self.HEAD + ".ic v(a) = 1\n")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(preset.BenchError):
+            preset.read_state(Path(tempfile.gettempdir()) / "no_such_state.ic")
+
+
+class LogicSource(unittest.TestCase):
+    def test_edge_before_the_start_sets_the_level(self):
+        line = preset.logic_source("b", "n", [(-2e-9, 1), (1e-9, 0)])
+        self.assertIn("* (1 -min(max((time - 1.000000e-09)", line)
+        self.assertNotIn("-2.0", line)
+
+    def test_edges_in_either_order(self):
+        edges = [(1e-9, 1), (2e-9, 0), (3e-9, 1)]
+        self.assertEqual(preset.logic_source("b", "n", edges),
+                         preset.logic_source("b", "n", edges[::-1]))
+
+
+if __name__ == "__main__":
+    unittest.main()
