@@ -85,6 +85,29 @@ b28 ph28 vss v='v(vdda) - vcm_off + amp * tanh(g * (v(x) * cos(28 * 0.20943951) 
 b29 ph29 vss v='v(vdda) - vcm_off + amp * tanh(g * (v(x) * cos(29 * 0.20943951) + v(y) * sin(29 * 0.20943951)))'
 .ends array
 
+* ---- oscillator group and feedback path as one (the loop bench's settling run) ----------
+* vco_fb: the divided clock at f(V_CTRL) / 16 = vf_a0 + vf_a1 v + vf_a2 v^2 (parameters the bench
+* fits at its corner), with the feedback path's delay vf_delay. Node ph carries the phase in cycles
+* of the divided clock (1 V a cycle); the clock rises where ph less the delay's share of a cycle
+* passes n + 0.5 and falls at n + 1, through the kit buffer that div4 drives its output with.
+* While rst is high, ph is held 0.05 of a cycle past a fall. The wave into the buffer takes ~0.5 ns
+* an edge, so the settling run's long steps never pass over one. Plain B-sources: XSPICE devices
+* would cut trtol to 1, and the steps with it. The replica's V-to-I input and the consumers' NMOS
+* diodes on the bias lines stand as their loads.
+.subckt vco_fb vctrl fbclk rst ib_rep ib_dac ib_div0 ib_div1 ib_div2 vddd vss
+cvc vctrl vss 50f
+rb0 ib_rep vss 40k
+rb1 ib_dac vss 40k
+rb2 ib_div0 vss 40k
+rb3 ib_div1 vss 40k
+rb4 ib_div2 vss 40k
+bf f vss v='max(vf_a0 + vf_a1 * v(vctrl) + vf_a2 * v(vctrl) * v(vctrl), 1e6) * 1e-9'
+cph ph vss 1n
+bph vss ph i='v(rst) < 0.6 ? v(f) : (vf_delay * v(f) * 1e9 + 0.05 - v(ph))'
+bd d vss v='v(vddd) * (0.5 - 0.5 * tanh(4 * sin(6.283185307 * (v(ph) - vf_delay * v(f) * 1e9))))'
+xb fbclk d vddd vss sg13g2_buf_2
+.ends vco_fb
+
 * ---- feedback path ------------------------------------------------------------------------
 * divin: a CML copy of its input, 10 ps later.
 .subckt divin inp inn outp outn ib vdda vss
@@ -132,17 +155,32 @@ ao [q2] [out] tam_dac12
 
 * ---- phase detector and pump -------------------------------------------------------------
 * pfd: two flip-flops set by ref and fb, reset together through an AND gate whose 150 ps delay
-* is the reset delay.
-.subckt pfd ref fb up dn vddd vss
+* is the reset delay. perr: up xor dn lasting past a 0.85 ns transport delay sets a catch flip-flop,
+* which ref's rising edge samples (with a long error still open) and then clears.
+.subckt pfd ref fb up dn perr vddd vss
 ai [ref fb] [r f] tam_adc
 au one r zero rst u nu tam_dff
 ad one f zero rst d nd tam_dff
 ag [u d] rst tam_and
 ap one tam_onep
 az zero tam_zerop
+ax [u d] e tam_xor
+ae e el tam_line
+al [e el] long tam_and0
+ac one long zero clr seen nseen tam_dff
+ao [seen long] pd tam_or
+apq pd r zero zero pq npq tam_dff
+ab r rd tam_clr
+an rd nrd tam_inv
+ak [r nrd] clr tam_and0
+ao2 [u d pq] [up dn perr] tam_dac12
 .model tam_onep d_pullup(load=1e-15)
 .model tam_zerop d_pulldown(load=1e-15)
-ao [u d] [up dn] tam_dac12
+.model tam_xor d_xor(rise_delay=10e-12 fall_delay=10e-12)
+.model tam_or d_or(rise_delay=10e-12 fall_delay=10e-12)
+.model tam_and0 d_and(rise_delay=10e-12 fall_delay=10e-12)
+.model tam_line d_buffer(rise_delay=0.85e-9 fall_delay=0.85e-9)
+.model tam_clr d_buffer(rise_delay=0.25e-9 fall_delay=0.25e-9)
 .ends pfd
 
 * lvlup: the input's level at 2.5 V, 30 ps later (a B-source follows its input at once; the
@@ -166,7 +204,7 @@ co out vss 0.3p
 rib ib vss 10k
 bi vss out i='(v(cp_en) > 0.6 ? 1 : 0) * 100u * pow(1.14, (v(icp0) > 0.6 ? 1 : 0)
 + + 2 * (v(icp1) > 0.6 ? 1 : 0) + 4 * (v(icp2) > 0.6 ? 1 : 0) - 4)
-+ * ((0.5 + 0.5 * tanh(40 * (v(up) - 0.5 * v(vdda)))) - (0.5 + 0.5 * tanh(40 * (v(dn) - 0.5 * v(vdda)))))'
++ * ((0.5 + 0.5 * tanh(40 * (v(up) - 0.5 * v(vddd)))) - (0.5 + 0.5 * tanh(40 * (v(dn) - 0.5 * v(vddd)))))'
 .ends cp
 
 * ---- bias, hold, window, outputs ----------------------------------------------------------

@@ -1,0 +1,301 @@
+# Closed loop: design notes (bench loop)
+
+The loop bench (benches/loop.py, rows in signoff/loop.toml and the locked limits) judges lock in
+the specification's two runs a corner (Tamsel specification, Definitions: Lock, Spur, Model
+match; Tamsel architecture, Benches, model and sign-off). The whole transistor loop from
+displaced codes is `make loop` (bench loop_long), and the behavioural loop is bench loop_ideal.
+
+## The runs of bench loop
+
+Every run takes the corner's header and cells from signoff, and each group of printed figures
+is preceded by a comment line that names the run it comes from.
+
+1. **Window.** benches/window.py measures V_LO, V_HI and the held V_MID, V_A and V_B on the bias,
+   vhold and wincmp cells.
+2. **Search and trim** on the oscillator deck (benches/osc.py: bias cell, banddac, replica,
+   array, 30 phase buffers into 30 fF), with V_CTRL from a bench source at the held levels. The
+   logic's rules and constants are read from rtl/tamsel_ctrl.sv (COUNT_REF, SEARCH_TARGET,
+   NO_BAND_MARGIN, the TRIM_D table): binary search from band 8 over fbclk/2 counts, the
+   closest-band check, no_band, then the count difference between V_B and V_A and the pump code
+   from the RTL's thresholds. The search runs the oscillator deck only where the logic's
+   answer needs a count: band 8 (its first trial), then the pair of bands that a step of 3.8 %
+   a code puts around the target; a trial that a measured band already decides (counts rise
+   with the code) takes that decision without a run, and the band and its closest-band
+   neighbour are always measured. Three runs in place of four in the runs of 2026-12-21 (the
+   unit tests check the answer against the plain search on 400 count tables). Figures:
+   search_runs, band_code, search_count, pump_code, trim_count_diff.
+3. **Fit runs.** The parabola through the band's three points gives a first lock point. Two
+   runs of the oscillator deck with the whole top's feedback path (divin, two div2, cml2cmos,
+   div4, biased from the bias cell's own lines) and the sampler on the array, 15 mV either side
+   of it, 12.5 ns each with the divider's reset released at 2 ns, give the frequency read from
+   5 ns on (the array is within 0.05 % by then), the first feedback edge, the path's delay
+   (each stage's output edge from the last crossing of its input before it) and the oscillator
+   cycles in every feedback cycle. A count other than 16 stops the bench here. Figures:
+   kvco_ghz_per_v (between the two runs), v_lock_v (interpolated), fb_delay_ps.
+4. **Settling run** (the lock figure). The oscillator group and the feedback path are one
+   behavioural block (benches/ideal.spice, vco_fb): the parabola of step 3, moved and tilted
+   through the two fit runs' frequencies, integrated into a phase node, with the path's delay;
+   it gives the divided clock directly, through the kit buffer that div4 drives its output with.
+   Every other block of the top netlist is on transistors: bias, pfd (with perr), the pump
+   (with its shifters), lpf, vhold, wincmp. The phase buffers and the sampler are left out;
+   they hang on the behavioural array. The sequence follows the logic: the pump is enabled at
+   2 ns, and the divided clock and the reference start CP_LEAD_CLK (16 clk, 204.8 ns) later,
+   with V_CTRL and C1's plate 27 mV above the lock point and the reference 1.2 ns after the
+   first feedback edge (design review R14). The run lasts 1.5 us from the first edges, at
+   steps of at most 100 ps and trtol=1 (Tamsel design failures, loop; 1.3 us moved the drift
+   and the error). A slip probe (a bench source that loads nothing: vco_fb's phase node
+   against the reference's phase, in reference cycles) halts the run when the phase error
+   passes half a reference cycle (the start's 1.2 ns is 0.19): the loop has not locked, the
+   bench prints settle_slip_cycles, phase_drift_ps_per_cycle and freq_err_ppm over the cycles
+   run (which fail their rows) and leaves the transistor run out. Figures
+   over its last 64 reference cycles: settle_start_dv_mv and settle_start_dphase_ns (the start
+   against the settled values), settle_cp_lead_step_mv (V_CTRL's largest move while the pump
+   is enabled and idle), settle_vctrl_v, settle_static_error_ps, settle_perr_flags (cycles that
+   the pfd's flag marks), phase_drift_ps_per_cycle, and freq_err_ppm, which is printed last and
+   only when the transistor run passes (design review R17). A settling run that does not lock,
+   or that did not start displaced, skips the transistor run and prints its freq_err_ppm,
+   which then fails the row.
+5. **Transistor run.** The whole top (cells/tamsel_pll.spice) on transistors, started in lock:
+   V_CTRL and C1's plate at the settling run's settled values, and the reference's buffered
+   edge at the first feedback edge less the settled static error. That first edge comes from a
+   probe, the same deck with the reference held low, halted by 'stop when' once fbclk has
+   risen after the reset (~4.4 ns; 584 points against 1 481 to 11.6 ns): the two div2
+   have no reset, and the state they start in can differ between decks (at ff the fit runs'
+   first edges lay 864 ps apart for 30 mV). The reference's buffer delay is the settling run's
+   (settle_ref_buffer_ps). cp_en rises at 0.5 ns (with it high, the operating point fails). One reference cycle, then 8 held cycles, then every reference edge 100 ps later,
+   followed for 40 cycles: 49 cycles, 319 ns at 8 ps steps. Figures: count_min and count_max
+   (oscillator cycles in every feedback cycle), start_error_ps (the first edge against the
+   settled error), held_error_ps and its spread, power_mw (both
+   supplies over the 8 held cycles; the reference's buffer has its own supply),
+   vctrl_ripple_mv, spur_schematic_dbc (the schematic array: spur_dbc waits for the extracted
+   one, design review R9), perr_flags_held, step_correction_sign, step_peak_ps, and
+   step_err_pct. For the last, D(k) is each feedback edge's displacement from where the
+   settled loop would put it; it starts at the start's own error D(0), and the model's is
+   D(0) (1 - h(k)) + 100 ps h(k - 9), h being model.loop.Loop's edge response to a unit
+   reference step with this run's parameters (Icp at the chosen code with the pump's output at
+   the lock point, the PFD-pump gain as the mean of +100 and -100 ps from the pump bench's
+   pulse deck (the real pfd, pump and filter at the mid code), R, C1 and C2 from the pump
+   bench's AC deck, Kvco from the fit runs, and the delay from V_CTRL to the oscillator's
+   frequency: osc.ctrl_noise's .ac of the oscillator group at the band and lock point, its lag
+   at 6 MHz over 360 x 6 MHz (model.loop.delay_from_lag, which fails when the gain there looks
+   like a pole's rather than a delay's); printed as model_*). step_err_pct is the largest
+   difference over the 40 cycles from the step, as a share of 100 ps. A count other than 16 or
+   a correction of the wrong sign fails the bench, and freq_err_ppm is not printed.
+
+The reference reaches the pfd through a kit buffer on its own supply, from a smooth wave (tanh
+of a sine, ~0.5 ns edges): a PWL or pulse source sets breakpoints at each corner, and every
+breakpoint restarts the step size from the smallest (87 points a cycle in the settling run
+against ~60 without them). The settling run's steps are at most 100 ps: at 150 and 250 ps it
+stopped ('timestep too small') at an internal node of the kit's tie cell in the pfd, which only
+leakage defines; it is made again at 50 ps if that happens. The whole top keeps its 8 ps steps
+(Tamsel design failures, loop); at 16 ps it stopped in the bias cell's start-up HBT within 1 ns.
+
+## Time
+
+CI runs this bench at tt, ss and ff, each within 40 minutes under its load of eight runs side
+by side (~50 ms a point on the whole top there, ~38 ms alone: Tamsel tool notes). Every part
+of a run, in points (the cost that does not move with the machine's load) and in minutes of
+the final tt run (started 2026-12-21 11:03 UTC, build/work/loop2/final, beside the day's other
+runs at a load of ~10 on 8 cores, with `nice -n 5`: about twice CI's time a point):
+
+| part | decks | points | final tt run |
+|---|---|---|---|
+| window | 3 | 930 | 0.2 min |
+| search and trim (oscillator deck) | 3 + 2 | 3 590 | 5.3 min |
+| fit runs (oscillator deck with the feedback path) | 2 | 3 176 | 5.2 min |
+| settling run (1.5 us, trtol=1) | 1 | 39 457 | 45.1 min |
+| first-edge probe (whole top) | 1 | 584 (tt, scratch) | 1.4 min |
+| transistor run (whole top, 8 ps) | 1 | ~39 900 | ~70 min (206 of 319 ns in 45 min) |
+| model decks (pump bench's decks, oscillator .ac) | 9 | small | ~8.5 min (scratch, same decks) |
+
+What was looked for, each measured on tt (Tamsel design failures, loop):
+- **The whole top's step.** With every source of the deck made breakpoint-free and the run
+  halted by 'stop when', 16 ps still stopped in the first 1.5 ns (three tries, scratch runs
+  of 2026-12-21). The transistor run stays at 8 ps: its 49 reference cycles (1 start, the
+  specification's 8 held and 40 followed) are ~39 900 points, ~33 minutes at CI's ~50 ms.
+- **The settling run's length.** Read short from the 1.5 us runs, 1.3 us moved the drift from
+  0.028 to 0.049 ps a cycle and the error by 1.5 ps at tt; the loop's error still creeps
+  10 to 17.5 ps between 1.0 and 1.7 us. Kept: 1.5 us. At ss the final run's error was still
+  moving at its end (drift 0.111, Results), so a shorter run is out there too.
+- **Its tolerances.** trtol=1 stays: at 7 the settled error wandered by +-5 ps over tens of
+  cycles (the earlier note), as much as the drift row allows over 64 cycles.
+- **The search's count.** Three oscillator-deck runs in place of four at tt, ss and ff
+  (search_runs, Results), with the logic's own answer (unit tests): ~1 minute less in CI.
+- **Repeats.** The probe halts on the first feedback edge: 584 points in place of 1 481
+  (~0.7 minute less in CI).
+- **Added:** the model's delay (three short oscillator transients and one .ac/.noise,
+  ~2 minutes alone, model4's measurement).
+
+In CI that makes ~34 minutes for the whole top (transistor run and probe), ~20 for the
+settling run (39 500 points at its deck's ~29 ms a point, measured beside other runs on
+2026-12-21, scaled), ~8 for the oscillator-deck runs and ~5 for the model's decks: **~65
+minutes a corner, ~25 over the 40 allowed**; the transistor run alone nearly fills the 36
+that leave CI its margin. signoff/loop.toml keeps minutes = 40 (CI's limit) and the overrun
+is listed (loop-ci-time). What would bring it in is the lead's to decide: a limit of ~70
+minutes for this bench, or the specification's runs split between two benches (which would
+have to share the settling run's result).
+
+## make loop (bench loop_long)
+
+`make loop CORNER=C` runs bench loop_long: steps 1 to 3, then the whole top on transistors from
+the chosen codes with V_CTRL and C1's plate 27 mV above the fitted lock point and the reference
+1.2 ns after the probe's first feedback edge, for 1.1 us, with the same figures over its last 64
+reference cycles (freq_err_ppm, phase_drift_ps_per_cycle, power_mw, spur_schematic_dbc and the
+start offsets). It prints its progress (simulated time against the total) about every minute
+on stderr, from the raw file that ngspice writes as it goes. No row reads it, so the sign-off
+does not run it.
+
+It was started at tt on 2026-12-21 06:26 UTC (`signoff sim signoff/tamsel.toml loop_long
+--corner tt`, cells as in the working tree then) and showed its progress (9.3 of 1100 ns after
+2 minutes); it was stopped after 2 minutes to give its core to the corner runs below, since at
+this machine's speed that day (~5.5 ns of the whole top a minute) the run needs ~3.3 hours.
+It has not been run to its end; no result of it is recorded.
+
+The lead started it again at tt on 2026-12-21 10:37 UTC (`make loop` equivalent, bench
+loop_long, in a snapshot of the tree then, build/work/lead/long_tt). After 120 minutes it
+showed 569 of 1100 ns (~4.7 ns a minute beside the day's other runs), so it needs ~4 hours and
+was still running when these notes were last brought up to date (12:47 UTC); its result is not
+recorded here.
+
+## The behavioural loop (bench loop_ideal)
+
+The settling run of step 4 with every block but the filter behavioural (benches/ideal.spice,
+the pfd's model with the perr port), the plan's band centres and Kvco, and the behavioural
+vhold's levels for the window. It checks the loop's plan and the bench's own sequence in
+about half a minute; we keep it. Final run: `signoff sim build/work/loop2/final.toml loop_ideal
+--corner tt --out build/work/loop2/final_ideal -j 1`, 2026-12-21 12:18 UTC, 16 s: band 8, pump
+code 3, freq_err_ppm 6.472 (loop_ideal_lock met), drift 0.0448 ps a cycle, static error
+-27.79 ps, 20 984 points. The settling run's .control form with the slip probe (10:53 UTC)
+gave the same figures and points as its .tran form (09:54 UTC) on the cells of then: 6.859 ppm,
+20 990 points.
+
+## Faults (recorded runs)
+
+`make loop-fault FAULT=NAME` copies the tree to build/fault/NAME, applies tests/faults/NAME.patch
+and runs bench loop at tt. They are not [[fault]] entries: each reruns the loop bench.
+
+| patch | slip | expected | recorded run |
+|---|---|---|---|
+| loop_pump_off | the pump's cp_en wired to vss in the top netlist (design review R14) | the settling run does not lock; the transistor run is left out; freq_err_ppm is the settling run's and fails the lock row | 2026-12-21 10:54 UTC (tree copy of then): the settling run halted on its slip probe after 38 reference cycles (V_CTRL still at its start, 1.3156 V), freq_err_ppm 8343.8 (lock missed), phase_drift_ps_per_cycle 53.4 (missed), no transistor run, no spur, power or model figure; 19 minutes (17 987 points, 58 ms a point beside the day's other runs). The first try, 2026-12-21 09:55 UTC, before the probe, ran out of the bench's 40 minutes in the settling run |
+| loop_div_miscount | div4's output taken from its first bit: the path divides by 8 (design review R17) | the fit runs count 8 oscillator cycles a feedback cycle and the bench fails, with no lock figure | 2026-12-21 09:46 UTC: the fit run counted 8 oscillator cycles a feedback cycle, the bench failed ('the feedback path divides by [8, 8], not 16'), no freq_err_ppm; 8.5 minutes |
+
+## Results
+
+The final runs, 2026-12-21, on the schematic (no layout extracted), the pump cells frozen at
+10:55 UTC and the oscillator group's at 10:12 UTC: `signoff sim build/work/loop2/final.toml
+loop --corner tt,ss --out build/work/loop2/final -j 2` (started 11:03 UTC) and the same with
+`--corner ff --out build/work/loop2/final_ff -j 1` (11:15 UTC). build/work/loop2/final.toml is
+signoff/tamsel.toml with patience = 4: at the day's load the bench needs more than CI's 40
+minutes (Time). freq_err_ppm, which the bench prints only after its transistor run, is here
+read from each settling run's raw file with the bench's own lock_figures where the bench had
+not printed it (marked *).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| search_runs | 3 | 3 | 3 |
+| band_code, search_count | 6, 126 | 10, 125 | 2, 129 |
+| pump_code, trim_count_diff | 3, 32 | 4, 30 | 2, 38 |
+| kvco_ghz_per_v, v_lock_v | 0.7734, 1.2886 | 0.7539, 1.2422 | 0.8858, 1.2728 |
+| fb_delay_ps | 608.6 | 858.9 | 427.8 |
+| settle_start_dv_mv, settle_start_dphase_ns | 27.03, -1.204 | 27.06, -1.182 | 27.02, -1.224 |
+| settle_cp_lead_step_mv | 0.003 | 0.002 | 0.003 |
+| settle_vctrl_v | 1.28855 | 1.24209 | 1.27280 |
+| settle_static_error_ps | 14.12 | -8.31 | 33.63 |
+| settle_ref_buffer_ps | 148.6 | 186.6 | 117.9 |
+| settle_perr_flags | 0 | 0 | 0 |
+| phase_drift_ps_per_cycle | 0.0183 | 0.1114 | 0.0014 |
+| freq_err_ppm | 5.654* | 13.688* | 0.097* |
+| count_min, count_max | 16#, 16# | -, - | 16#, 16# |
+| start_error_ps | -2.95# | - | -3.49# |
+| held_error_ps, held_error_spread_ps | 5.69#, 4.26# | -, - | 29.84#, 6.87# |
+| power_mw, power_vdda_mw, power_vddd_mw | 38.424#, 27.770#, 10.654# | -, -, - | 38.041#, 24.553#, 13.488# |
+| vctrl_ripple_mv | 3.679# | - | 2.510# |
+| spur_schematic_dbc | -63.00# | - | -62.55# |
+| perr_flags_held | 0# | - | 0# |
+| step_correction_sign | 1# | - | 1# |
+| step_peak_ps, model_step_peak_ps | 121.70#, 116.24# | -, - | 49.93#, 59.83# |
+| step_err_pct | 8.52# | - | 9.90# |
+| model_icp_ua, model_pfd_gain | 87.385+, 0.9675+ | -, - | 86.244+, 0.9616+ |
+| model_lpf_r_kohm, model_lpf_c1_pf, model_lpf_c2_pf | 5.9793+, 48.124+, 1.6048+ | -, -, - | 5.3358+, 43.308+, 1.4450+ |
+| model_ctrl_lag_deg, model_ctrl_delay_ns, model_bw_mhz | 15.183+, 7.029+, 6.648+ | -, -, - | 10.942+, 5.066+, 6.204+ |
+
+Marks: * read from the settling run's raw file with the bench's lock_figures (the bench prints
+freq_err_ppm only after its transistor run); + the bench's model decks (model_response) run by
+a scratch script on the run's own cells and lock point while its transistor run went on
+(build/work/loop2/model_final_tt, _ff); # read from the transistor run's raw file while ngspice
+was still writing it, at 12:46 UTC: the held cycles whole, 22 (tt) and 7 (ff) of the 40
+followed cycles, so step_err_pct is over those cycles only. At 12:46 UTC the tt transistor
+run was at 206 of 319 ns and the ff one at 109 ns (~4.5 ns a minute); their own figures land
+in build/work/loop2/final/spec/loop/tt/command.log and build/work/loop2/final_ff/spec/loop/ff/
+command.log when they end (~13:15 and ~13:45 UTC), and were not read for these notes.
+Wall times: window to fit runs 10.7 (tt), 11.7 (ss) and ~12 (ff) minutes, settling runs 45.1
+(tt), 42.3 (ss) and ~46 (ff) minutes, the probe ~1.4 minutes, the model's decks ~8.5 minutes
+beside the day's load.
+
+ss: the settling run ended with its phase error still moving (a step of ~8 ps near 1.45 us, and
+-20 to -8 ps over its last 0.3 us), so phase_drift_ps_per_cycle reads 0.111 against the 0.1
+allowed. Then the first-edge probe, the whole top at ss (125 C), stopped at its operating point
+('timestep too small', initial time point, the bias cell's start-up HBT xqs), and the bench
+failed there: no transistor figure at ss. The same deck as a plain .tran, and without KLU, stops
+the same way (scratch runs, build/work/loop2/ssop); the run of 06:49 UTC on earlier cells had
+found that operating point. With bias_en low at the operating point and rising at 10 ps (as
+the logic's reset releases into the bias start-up), the same deck solved it and ran 3 ns with
+the array swinging 0.55 V (scratch run biasramp, 12:14 UTC); the bench was not changed to that
+start, since no whole run of it was made. Open (below).
+
+The lock transient (doc/plots/lock_transient.png) is the final tt settling run. The step
+response (doc/plots/step_response.png) is the final tt transistor run's first 22 followed
+cycles (the # reading above) against the model with this run's parameters and its 7.03 ns delay.
+
+### The model with its delay, on the earlier tt run
+
+The tt transistor run of 08:00 UTC (build/work/loop/dev_tt, cells of then: band 7, pump code 3)
+read again with the model carrying the V_CTRL-to-frequency delay measured at its own lock point
+on its own cells (osc.ctrl_noise: 14.66 degrees at 6 MHz, 6.79 ns; scratch run
+build/work/loop2/model_tt, 2026-12-21 10:55 UTC): step_err_pct 11.74 % (20.91 % without the
+delay), the model's peak 116.0 ps against the transistor loop's 117.3 ps, model bandwidth 6.59
+MHz. Without the delay the model answered 2 to 3 cycles early; the delay is what it lacked.
+
+### The whole top's held error against the settling run's
+
+In the transistor runs of 08:00 (tt) and 08:21 (ff) the error over the held cycles went 6.0,
+3.6, 1.7, 1.0, 0.9 ... 3.4 ps at tt (the settling run's 17.5 ps) and 31.2, 25.4, 22.7 ... 25.3 ps
+at ff (34.6), and after the step it came to rest near 21 to 25 ps (tt) and 44 to 47 ps (ff).
+D(0), the start's own error against the settled one, is what the run starts from; what the
+comparison leaves out is a frequency offset: the whole top does not lock at exactly the
+settling run's V_CTRL. Fitting the model's free response (a static offset s and an offset
+of the oscillator's frequency, with the delay of 8 ns) over each whole run gives s = 0.9 ps and
+1.5 ps a cycle at tt (~240 ppm, ~0.8 mV of V_CTRL at 0.77 GHz/V) and s = 3.8 ps and 1.5 ps a
+cycle at ff: within what the fit runs can read (the array is within 0.05 % by 5 ns, ~1.6 mV).
+Fitted on the 9 held cycles alone the two terms are not separable (ff: s = 21 ps, 4.4 ps a
+cycle), so the bench keeps its comparison: D(0) decaying as the model's 1 - h(k), the step
+as 100 ps h(k - 9); with delays of 5 to 10 ns it reads 11.7 to 12.0 % at tt and 8.3 to 8.9 %
+at ff on those runs (scratch analysis, build/work/loop2/cmp.py). A longer fit run (25 ns, read from 12 ns) would narrow
+the offset at ~3 minutes a corner more; not done.
+
+### loop-start-step (design review R12)
+
+With the pump enabled 204.8 ns before the first edges, as the logic does, V_CTRL moved by 3 uV
+(tt), 2 uV (ss) and 3 uV (ff) in that time in the final settling runs (settle_cp_lead_step_mv).
+In the final tt transistor run (cp_en 4 ns before the first edge) the error went 11.2, 8.9,
+6.9, 5.8, 5.1, 4.7, 4.6, 4.7, 4.9 ps over the 9 cycles before the step, V_CTRL stayed within
+its 3.8 mV of pump ripple and C1's plate within 0.2 mV (read from its raw file at 12:26 UTC,
+build/work/loop2/start_check.py): the item's symptom (the error growing to +70 ps over ~65
+ns, then a ~35 mV step) does not appear. The settling runs start 1.2 ns off on purpose, so
+they cannot show it.
+
+## Open
+
+- model_match with the delay: 8.52 % at tt over the first 22 followed cycles and 9.90 % at ff
+  over the first 7 (final runs read at 12:46 UTC), 11.74 % on the whole 40 cycles of the tt run
+  of 08:00 UTC; the bench's own figures over all 40 cycles were not in when these notes were
+  written.
+- ss: the whole top's operating point fails at ss (125 C) on the final cells (bias cell's start-up
+  HBT), so the transistor run, and with it count, sign, power, spur and model_match at ss, has no
+  figure; and the settling run's drift at ss, 0.111 ps a cycle, misses the 0.1 allowed, its
+  error still moving at the end of 1.5 us. Both need a rerun once understood; neither was
+  tried further (no time left in the session).
+- CI's time: ~65 minutes a corner against the 40 allowed (Time).
+- The fit runs read the array's frequency within ~0.05 %, which starts the whole top ~1 mV off
+  its own lock point (Results, the held error).
+- `make loop` (bench loop_long): the lead's run of 10:37 UTC was still running.
