@@ -1,6 +1,4 @@
-# Tamsel: 2.5 GHz, 30-phase receive clock PLL on IHP SG13G2.
-# `make loop` runs the closed loop on transistors at the typical corner; `make test` runs the
-# unit tests, then the whole sign-off, then prints what is still open.
+# Tamsel: 2.5 GHz, 30-phase PLL on IHP SG13G2.
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -12,13 +10,12 @@ BLOCK ?= array
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tables bench loop test unit signoff pending model bringup array-gds \
-        tempsweep datasheet clean
+.PHONY: all venv tables bench loop loop-fault test unit signoff pending model bringup array-gds \
+        tempsweep datasheet clean logic logic-params
 
 all: loop
 
-# The project's Python: numpy, scipy, matplotlib and gdstk, nothing else from a registry.
-# tools/apt-deps first installs the Debian packages it needs where they are missing (as root).
+# Debian packages, then the venv
 $(VENV)/ok: requirements.txt
 	bash tools/apt-deps
 	$(PYTHON) -m venv $(VENV)
@@ -27,17 +24,33 @@ $(VENV)/ok: requirements.txt
 
 venv: $(VENV)/ok
 
-# Sizing tables: gm/ID, npn13G2 speed, CML and inverter delays, every corner and temperature end.
+# Sizing tables, every corner
 tables: $(VENV)/ok
 	$(PY) benches/tables.py
 
-# One block bench at one corner, e.g. make bench BLOCK=array CORNER=ss.
+# One bench, one corner
 bench: $(VENV)/ok
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
-# The closed loop on transistors at one corner (the main job: the typical corner).
+# Whole-transistor loop (hours)
 loop: $(VENV)/ok
-	signoff sim $(CONFIG) loop --corner $(CORNER) -D closed_loop=$(CORNER)
+	signoff sim $(CONFIG) loop_long --corner $(CORNER)
+
+# Recorded loop fault, tree copy
+loop-fault: $(VENV)/ok
+	test -f tests/faults/$(FAULT).patch
+	rm -rf build/fault/$(FAULT) && mkdir -p build/fault/$(FAULT)
+	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C build/fault/$(FAULT)
+	ln -s $(abspath $(VENV)) build/fault/$(FAULT)/$(VENV)
+	cd build/fault/$(FAULT) && patch -p1 < tests/faults/$(FAULT).patch && \
+	  signoff sim $(CONFIG) loop --corner tt --out run -j 1
+
+# Logic bench; analog's parameters
+logic: $(VENV)/ok
+	$(PY) tb/bench.py --out build/logic
+
+logic-params: $(VENV)/ok
+	$(PY) tb/gen_analog.py
 
 unit: $(VENV)/ok
 	$(PY) -m unittest discover -s tests -t . -v
@@ -49,16 +62,28 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# Unit tests, then the whole sign-off, then each bench run's wall time (design review R10), then
-# the open items. The sign-off's verdict is its last line; only SIGNOFF PASS is signed off.
+# Each locked configuration
+CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
+
+# Units, sign-offs, bench times, pending
 test: $(VENV)/ok
 	$(MAKE) unit
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	$(PY) benches/bench_times.py build/signoff/tamsel/spec || status=1; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PY) benches/bench_times.py $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) \
+	  || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# Parts of the specification that later issues build; each says so and fails.
-model bringup array-gds tempsweep datasheet:
+# Model and loop, one corner
+model: $(VENV)/ok
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) -j 2
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model/$(CORNER)/loop -j 1
+	$(PY) model/plot.py doc/plots/phase_noise_estimate_$(CORNER).png \
+	  build/model/$(CORNER)/spec/model/*/phase_noise.json
+	$(PY) benches/loop.py --plot-step doc/plots/step_response_$(CORNER).png \
+	  $$(ls -d build/model/$(CORNER)/loop/spec/loop/*/ | head -1)
+
+# Not built yet: fail
+bringup array-gds tempsweep datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

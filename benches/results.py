@@ -25,7 +25,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
-FILES = ("tamsel.limits.toml", "vco.toml", "pump.toml", "fbpath.toml", "outputs.toml", "loop.toml")
+FILES = ("tamsel.limits.toml", "vco.toml", "pump.toml", "fbpath.toml", "outputs.toml", "loop.toml",
+         "model.toml")
 
 
 class ResultsError(RuntimeError):

@@ -41,6 +41,29 @@ within each block's section.
   source copies the array's output stage (0.19 mA follower, 10 fF) at 0.14 V pp, with 0.36 V at
   three frequencies, and the bench fails unless divin's input swings that. No cell failed on it:
   every row is met at every corner and both temperature ends (fbpath group design notes, Measured).
+- pfd, perr flag, first cut (found on reading it, not in a run): a catch flip-flop clocked by
+  the rising edge of the long-error detector (up xor dn through ~0.85 ns of delay gates) sees
+  one edge only when up stays high over several reference cycles (frequency acquisition), so
+  perr would drop after one cycle. Fix: an SR catch latch set by the detector's level, cleared
+  ~0.12 ns after each sample, with the set winning while the error is still open.
+- fbpath bench, perr read: at tt 125 degC the flag of an error with fb 1.5 ns early came one
+  reference cycle late (bench run of 2026-12-21): the delay line's end falls near the reference
+  edge that closes such an error. Not a fault of the flag (the logic counts cycles); the bench
+  reads both bits for an early fb.
+- fbpath bench, R15: with the dividers on the beta-multiplier's outputs (15 to 28 uA over the
+  corners and ends) their power would reach ~6.2 mW at tt 125 degC against the 6 mW row (design
+  review R15). Fix: ib_div0..2 copy the bandgap core's current (vref / R3), 19.9 to 20.0 uA at
+  tt from -40 to 125 degC (bench fbpath, div_ib_ua).
+- pfd, perr catch: with the xor fed from its own buffers (so that its state-dependent load stays
+  off up and dn) an error with fb 1.5 ns early was lost at ss -40 and 125 degC (bench fbpath,
+  2026-12-21): its catch was set just after the sampling edge and cleared by the same edge's
+  clear pulse. Fix: the clear is gated by the register, so a catch set after the edge waits for
+  the next one (perr_errors 0 at ss, both ends).
+- fbpath bench, time (CI budget): the chain runs were cut to start judging at input cycle 14
+  instead of 20; the 2.5 GHz ratio read 16.007 at ss -40 degC (row 15.99 to 16.01) against
+  16.001 from cycle 20, since the chain's first output periods still settle. Fix: the ratio run
+  keeps 20 cycles; only the fmin and fmax runs, which ask only whether the chain divides, start
+  at 12.
 
 ## pump
 - bias, first cut: the Banba bandgap's amplifier (one stage, PMOS pair, NMOS mirror) left
@@ -66,6 +89,56 @@ within each block's section.
 - vhold, first cut: the held V_CTRL lagged the buffer by up to 70 mV while C1 charged through
   the filter's R, and took 400 to 510 ns to settle to 2 mV. Cause: the hold switch's ~1.5 kOhm
   sat outside the buffer's loop. Fix: the buffer senses vctrl past the switch.
+- cp, R12: the pump started ~70 ns after cp_en (design review R12). Cause: cp_en low held the
+  OTA's output node at vss and the mirrors off. Fix: the reference, OTA, mirrors and dump buffer
+  stay biased; cp_en only steers the switches (both to the dump when low).
+- cp, R13, dump buffer, first cut (class A folded cascode, 20 uA): with one pump input held
+  high the dump lost a whole Icp and ran into the rail within ~50 ns, and the other current
+  moved 1.4 % as it went (scratch run, tt). Fix: a class-AB output (floating pair, ~20 uA idle,
+  ~200 uA either way). Adding the common-source output first made the loop positive (the
+  output stage inverts): the input pairs were swapped.
+- up/dn shifting, R13 (lvlup-speed, pump-gain-spread): three tries on lvlup itself, scratch runs
+  of pulses of 0.15 to 1 ns at tt, ss and ff: one-shot boosts of the cross-coupled nodes (the
+  rising delay grew to 457 ps and the width dependence stayed), capacitive kicks from the input
+  phases (the MIM's own capacitance slowed both edges, delays up to 1.17 ns), a current-limiting
+  PMOS in each branch (slopes dW_out/dW_in still 1.5 to 1.9 at ss). Cause: the hv NMOS at a
+  1.2 V gate is ~10 times weaker than an hv PMOS at 2.5 V, so the cross-coupled node that must
+  rise settles in 0.5 to 0.7 ns at ss, and a narrower pulse leaves it lower. Fix: up and dn are
+  shifted inside cp by their own cross-coupled pair with the PMOS at about a third of the NMOS
+  (1.5u against 10u: a 3u PMOS does not flip at tt), and the PFD's reset grows by one delay gate
+  (0.36 to 0.67 ns), so the pulses stay near or above the shifter's knee; lvlup keeps the
+  control bits. Then the shifter's second PMOS went to 2u (the node that must rise before the
+  next edge) with a 12u NMOS against it, and the xor of the flag got its own buffers: gain 91 to
+  113 % of Icp over +-10 to +-300 ps at every corner and end (bench pump_pulse).
+- pump bench, cp_en run: the source's current read 109 and 91 uA on alternate time points.
+  Cause: trap integration ringing on a voltage source's current into a capacitive node. Fix:
+  gear in that deck and in the pulse decks.
+- cp with the dump buffer (attempt 1 at pump_power): the pump's power at the mid code rose from
+  0.60 to 0.82 mW to 0.74 to 1.10 mW (bench pump, 2026-12-21), over the 1 mW row at ff -40 C
+  (1.04) and ff 125 C (1.10). Cause: the buffer's ~90 uA (two 20 uA folding sources, two 10 uA
+  tails, ~20 uA idle in the output, replicas), and in the row's deck the buffer feeds the dump a
+  whole Icp. Not fixed yet: halving the folding and tail currents would save ~0.1 mW and halve
+  the buffer's bandwidth; listed in signoff/pending.
+
+- cp, attempt 2 at pump_power: the three gate lines (bp, vpc, vnc) ran at 20 uA each, 60 uA of
+  the pump's ~220 uA of overhead besides Icp, only to set gate voltages. Fix: 5 uA each, every
+  diode at the same W/L density, so the copies keep their currents. First cut: the vnc diode as
+  0.75u/2u read 50 mV low at tt -40 C (a narrow-width effect), the down sink's bottom device
+  lost Vds and the compliance margin fell from 337 to 157 mV; the vpc and vnc diodes are now
+  long instead of narrow (9u/8u, 3u/8u), within 20 mV of the old levels.
+- pump bench, cp_sweep with KLU: with trap the run stopped at tt -40 C ('timestep too small' in
+  the bias cell's start-up HBT xqs), as the hold deck had. Fix: gear there too.
+- pump bench, cp_sweep with the 5 uA gate lines: gear did not hold. The run stopped near 2.1 V
+  of the ramp at ff -40 C ('timestep too small' on xb_ba.xls.oy, a static node of the bias
+  cell's enable shifter, while every pump current sat flat), and at tt 125 C it had run over
+  6 minutes when stopped (bench pump, 2026-12-21, 10:40 UTC). Cause: not found; the circuit
+  itself was settled. Fix: .options rshunt=1e12 in that deck (1 pA/V on each node against
+  60 to 170 uA): 16 to 20 s, mismatch and compliance within 0.1 % and 8 mV (one ramp step) of
+  the runs without it.
+- cp, attempt 2 at pump_power, figure: 0.65 to 0.94 mW (ss -40 C 0.650, tt -40 C 0.764,
+  ff -40 C 0.906, ff 125 C 0.942; bench pump, 2026-12-21, 10:47 to 10:54 UTC), the row met at
+  every end run; the offsets and gain stayed inside their rows (bench pump_pulse at tt -40 C:
+  -13.0 ps, 93 to 104 %). No third attempt.
 
 ## outputs
 - phbuf, first cut: an lv NMOS pair with a vbn tail, PMOS diode loads and mirrors into a push-pull
@@ -198,6 +271,108 @@ within each block's section.
   f(I) bends most, and the V-to-I's +-24 % share of current spans the bend. Not fixed yet: a
   smaller share (rdeg up) costs tuning range at ss, 125 C (20.4 % against the row's 18 %); listed
   in signoff/pending.
+- replica and banddac, control-path noise (design review R11, R19), first cut: 457 nV/rtHz at
+  3 MHz and 366 at 30 MHz referred to V_CTRL (osc.ctrl_noise, tt 27 C, band 8, V_MID, scratch
+  run of 2026-12-21), against the line's 23. Cause: ten devices of 20 to 75 uA each (V-to-I
+  tails and mirror, PTAT copy, the DAC's summing diode and units at 0.8 A/m in weak inversion,
+  master load and its copy, the tail diode), and above all the quarter-size replica half
+  buffer (its tail and load: 60 % of the noise power at 3 MHz), whose own current noise is a
+  swing error that amplifier A passes to every load through vbp; the frequency follows vbp as
+  much as the tail lines (df/dvbn and df/dvbp both ~-5 GHz/V). Attempt 1: V-to-I at 2.5 times
+  the current, rdeg a quarter; PTAT copy x4 through a degenerated mirror; DAC units at 3 A/m
+  and x4 current; master and copy moved into banddac and degenerated, sourcing four and a half
+  tails' current into a diode four tails wide; the replica half buffer three quarters of a
+  buffer; 8 pF on vref: 228 nV/rtHz at 3 MHz (same scratch run), and in the array bench of
+  2026-12-21 (07:30, all six runs) 210 to 252 at 3 MHz, 165 to 205 at 30 MHz, Kvco times the
+  largest 225 to 272 Hz/rtHz against 22 (the first cut's cells: 456 at tt 125 C). Still
+  ~10 times over: any device carrying one buffer's current adds a few 1e-8/rtHz of relative
+  noise, ~50 to 100 nV/rtHz at V_CTRL, and more current buys only its square root; the line
+  needs another control scheme (doc/design/vco.md, Control-path noise). Listed in
+  signoff/pending.
+- banddac, band current settling: after a band step iband kept moving 0.1 to 0.2 % for ~50 ns
+  (osc.control_points, tt 125 C, first-cut cells). Cause: the cascode gate vcd (125 kOhm x
+  0.6 pF, 75 ns), kicked through the output cascode at each step. Fix: vcd from 36 and 64 kOhm
+  (14 ns).
+- replica, full-size half buffer: the frequency settled 153 ns after a band step (band_settle_ns,
+  array bench, tt 125 C), against the search's 102 ns. Cause: the replica npn's base current,
+  four times the quarter replica's, came from vref (27 kOhm x 8 pF, 0.2 us), so V_sw moved with
+  the band and settled with vref. Fix: the npn's base on its collector (V_BC = 0 as before),
+  vref unloaded: 12 to 25 ns (array bench, all six runs).
+- replica, full-size half buffer with the buffer's own finger widths (tail 16u in two 8 um
+  fingers, load 12u in one): band 7 at V_MID ran 1.91 GHz at tt -40 C against 2.49 GHz in the
+  first cut (osc.measure, scratch runs of 2026-12-21), the same at 125 C. Cause: the first
+  cut's quarter replica had a 4 um tail and a 3 um load, narrower fingers that carry relatively
+  more current when cold; the band plan and the PTAT term were fitted with them. Kept: the
+  first cut's finger widths in the larger replica (4 um tail and 3 um load fingers): 2.40 GHz.
+  A replica matched to the buffer needs the temperature term refitted (open).
+- replica, tail diode in one 64 um finger: the tails ran 43 % above their diode's current (tt
+  -40 C, band 8, V_MID, scratch .op) where two-finger tails against one-finger diodes should
+  differ by ~10 %. Cause: the kit's MOS model depends on finger width. Fix: the diode in 8 um
+  fingers like the tails (ng=8): 13 %.
+- replica, V-to-I at 2.5 times the current: kvco_ratio read 1.46 at ss -40 C and 1.38 at ss
+  125 C (array bench, run of 2026-12-21 06:41 on the redesign), the V_CTRL current 20 % larger
+  at V_HI than at V_LO. Cause: the lv pair in one 80 um finger needed ~0.2 V more Vsg than the
+  first cut's 20 um device (the kit's MOS model depends on finger width), so the vctrl side's
+  tail had 75 mV left at V_HI, ss -40 C, and starved. Fix: the pair in four 20 um fingers and
+  every mirror in its diode's finger width: +-18 uA either side at ss -40 C, kvco_ratio 1.095
+  to 1.234 over the six runs (array bench, 07:30). The first cut's miss at ff -40 C (1.268) is
+  met there too, thinly (1.234).
+- banddac, temperature term after the redesign (design review R4): the lock bands drifted +5.2
+  to +6.4 % at ss and +2.7 to +3.3 % at tt from -40 to 125 C (array bench, 06:41 run), ~2.5
+  points above the first cut everywhere. Attempt: r2's rhigh share from a sixth to a twentieth
+  (unit current x1.70 in place of x1.79 over the range): tt +0.06 %, ss +3.0 to +3.6 %, ff -3.1
+  to -3.8 % (array bench, 07:30). The spread between ss and ff, ~7 %, is more than one PTAT term
+  can serve; R4's 3 % is still missed at ss and ff (on signoff/pending).
+- abuf, replica and banddac, control-path noise (design review R11, R19), attempt 2: every
+  device on the tail line degenerated with rppd in one ratio (1 kOhm under each buffer's tail,
+  1.6 kOhm under each follower sink, 250 Ohm under the tail diode, the replica's tail alike), so
+  that the replica tail's flicker, the largest single part (227 nV/rtHz at V_CTRL at 1 MHz, tt
+  27 C, scratch .noise), reaches the swing ~2.4 times weaker; the PTAT cell at twice the
+  current; 16 pF on vref; the master copy x5 to keep the band plan's currents. Kvco times the
+  largest density fell to 180 Hz/rtHz at tt -40 C and 186 at tt 125 C (scratch array bench runs,
+  2026-12-21), but the lock band moved from 8 to 4 between the ends (band 6 at V_MID: 2.362 to
+  2.678 GHz, +13.4 %), kvco_ratio read 1.287 at tt 125 C (band 15) and lv_vmax 1.76 V (the ring
+  switches' lv pass gates, the degenerated line at ~1.75 V). Cause: the drift had been held by
+  the replica tail's narrow fingers, which carry relatively more current when cold; degenerated,
+  the fingers no longer matter and the frequency rises ~13 % end to end at a fixed code. The
+  bend at band 15 came from the master copy, whose Vds the raised tail line took. Not kept;
+  attempt 3 below.
+- abuf, replica and banddac, control-path noise, attempt 3 (attempt 2 repaired, and more): r2
+  of the PTAT cell a series rppd and rsil (+3100 ppm/K, 37 % of r2 at 27 C), so the unit
+  current rises x1.42 from -40 to 125 C in place of x1.72 (tt band 6 at V_MID: 2.477, 2.480,
+  2.468 GHz at -40, 27, 125 C, scratch); ring switches hv (a 20 um PMOS pass gate, its well at
+  iband, and an hv pull-down); the replica's half buffer one buffer's size (from three
+  quarters); the V-to-I's NMOS mirror lv with 5 kOhm of rppd under it (room that the hv mirror
+  lacked); the PTAT filter two poles near 0.5 MHz (35 kOhm, 8 pF each; settles as fast as the
+  first cut's one pole at 0.4 MHz); vref's divider at half the resistance with 32 pF; the
+  master and its copy 1.5 times wider (below). Kvco times the largest density: 148 to 179
+  Hz/rtHz over the six runs (array bench, `signoff sim ... --out build/work/vco2/final2`,
+  2026-12-21 10:12), from 225 to 272, with every other row of signoff/vco.toml and the locked
+  range rows met there, and the lock bands' drift within 3 % at every corner. Still about
+  seven times the line: what is left is spread over the replica's half buffer, amplifier A,
+  the DAC, the V-to-I and the master (oscillator array design notes, Control-path noise), each
+  near the floor that its current and headroom allow. Listed in signoff/pending with the best
+  figure.
+- replica, amplifier A's input pair three times wider (gm/ID ~12, 0.73 mS) with 1.8 pF on
+  vbp, to cut the mirrors' noise referred to its input 1.5 times: after a band step of four
+  codes the frequency settled in 133 ns at ff -40 C (band 6 to 2; scratch array bench on
+  that attempt's cells), against 102; with a pair twice as wide and 1.5 pF, 65 ns (scratch
+  band_settle).
+  Cause: not found in the time; the swing loop rings slowly (vbp +8.8 mV at 20 ns, -1.0 mV at
+  100 ns after the step) once its input pair is wide, with the loop's unity gain kept. Kept:
+  the first cut's pair and 1.2 pF (19.9 ns there); amplifier A is now as large a part of the
+  noise as the replica's half buffer.
+- banddac, master copy after the tail line was degenerated: kvco_ratio 1.259 at ss 125 C
+  (band 15; scratch array bench on the attempt's cells), bound 1.25. Cause: the degenerated
+  tail diode sits ~0.4 V higher at the top band, leaving the x5 copy 0.36 V against its
+  0.34 V vdsat at V_HI, so iband bent by 5 % across the window. Fix: master and copy 1.5 times
+  wider (vdsat ~0.29 V):
+  1.233 there (array bench, 10:12).
+- array bench, headroom figures after the tail line was degenerated: tail_vds_margin_v and
+  sink_vds_margin_v took each tail's and sink's Vds as its drain's voltage, the source at vss,
+  so the runs of 09:33 read them 0.2 to 0.5 V high (tail, tt 27 C, band 6: Vds 1.42 V against
+  1.62 V at its drain; scratch). Fix: the bench saves each device's own Vds (its [vds]) and
+  takes the least of those; all six rerun at 10:12 (oscillator array design notes, Runs).
 
 ## loop
 - Whole-top transients with a maximum step above 8 ps (10, 12, 16, 20, 30, 50 ps tried, trap and
@@ -215,3 +390,182 @@ within each block's section.
   band 8, V_MID: 2.4983 GHz at 8 to 16 ns, 2.4818 GHz from 30 ns on). Fix: every run starts the
   array from its operating point with the rings enabled and a kick, as the array bench does
   (0.2 % by 2 ns, 2.4813 GHz from 6 ns on); held runs are 10 ns long and read from 5 ns.
+- Settling run, first cut: the behavioural divided clock came from XSPICE's d_osc, and the run
+  took ~45 ms a point at ~46 ps a step (tt, scratch, 2026-12-21). Cause: with any XSPICE
+  device in the deck ngspice cuts trtol to 1 for the whole circuit ('Reducing trtol to 1 for
+  xspice A devices'). Fix: a phase node integrated by a B-source (benches/ideal.spice, vco_fb).
+- Settling run with a PWL or pulse reference: 87 points a reference cycle, most of them just
+  after the source's four corners. Cause: each corner is a breakpoint, after which ngspice
+  restarts from its smallest step. Fix: the reference is a smooth wave (tanh of a sine) squared
+  by a kit buffer.
+- Settling run with steps of up to 150, 250 and 400 ps: 'timestep too small' at an internal node
+  of the kit's tie cell (sg13g2_tiehi) in the pfd, 15 to 440 ns in (trap and gear). Cause: the
+  cell's diode-connected input device leaves a node that only leakage defines. Fix: 100 ps,
+  and the bench reruns at 50 ps if it happens.
+- Settling run read on the kit buffers' outputs (reference and feedback): reference periods off
+  by up to 120 ps (~60 ps edges into the buffer) and 60 ps (~0.5 ns edges), so the phase
+  drift over 64 cycles read 0.12 ps a cycle at ss from sampling alone (dev run, 2026-12-21).
+  Cause: a 100 to 150 ps step can pass over a buffer's ~40 ps edge, and a crossing read between
+  two such points is off by up to half a step. Fix: edges are read on the smooth waves ahead
+  of the two equal buffers, and the settling run takes trtol=1 so that the pfd's flip-flops
+  behind the buffers are resolved too (with trtol 7 the settled error still wandered by
+  +-5 ps, tt).
+- Transistor run, first cut at ss: the reference met the first feedback edge 200 ps late and
+  the 8 held cycles spread over 167 ps (V_CTRL ripple 21 mV). Cause: the reference's kit buffer
+  (~190 ps at ss with a 0.5 ns input edge) was not counted when the wave was placed. Fix: the
+  settling run measures that delay (settle_ref_buffer_ps) and the transistor run places the
+  wave by it; the start's remaining error goes into the model's comparison (design notes).
+- Transistor run: the whole top's operating point failed ('timestep too small', initial time
+  point, the bias cell's start-up HBT) with cp_en high; with cp_en low it solves. Fix: cp_en
+  rises at 0.5 ns.
+- Whole top at a 16 ps largest step with no source breakpoint (cp_en, the divider's reset and
+  the kick as behavioural ramps, halted by 'stop when' on a ramp node; tt, scratch runs of
+  2026-12-21): 'timestep too small' at 0.61 ns (the bias cell's QS, after cp_en's 20 ps edge),
+  with a 0.5 ns cp_en edge at 1.41 ns (divin's input HBT), and with a stiff dummy node that
+  held the steps small for the first 6 ns at 1.47 ns (an array HBT). Cause: not breakpoints;
+  the kit's VBIC model at steps above 8 ps, as before. Kept: 8 ps.
+- Settling run cut to 1.3 and 1.2 us (the tt and ff runs' raw files read short): at tt the
+  drift read 0.049 and 0.093 ps a cycle against 0.028, the static error 16.0 and 15.0 ps
+  against 17.5, freq_err_ppm 4.6 and 9.0 against 0.2. Cause: the error still creeps from 10
+  to 17.5 ps between 1.0 and 1.7 us. Kept: 1.5 us.
+- Fault loop_pump_off, first recorded run: the bench ran out of its 40 minutes in the
+  settling run, with no figure. Cause: the bench saw the missing lock only at the end of the
+  1.5 us run, which ran slower with the pump off. Fix: a slip probe halts the settling run
+  once the phase error passes half a reference cycle; the transistor run is then left out.
+- model_match at tt read 20.91 % (limit 20 %; ff 14.06 %). Cause: the model had no delay
+  from V_CTRL to the oscillator's frequency, which the oscillator group's .ac puts at ~7 ns
+  at the lock point; the transistor loop answered 2 to 3 cycles later than the model. Fix:
+  Loop takes that delay, measured in each run at its own lock point (osc.ctrl_noise's lag).
+
+## logic
+- Logic bench, first run: the behavioural loop never settled at three of the six parameter
+  sets. V_CTRL sat still with the oscillator 280 ppm slow, and every few microseconds the phase
+  error passed 1 ns and a single large correction followed. Cause: inside a function's return
+  expression Verilator 5.046 gave $realtime rounded to whole nanoseconds, so the analog's clock
+  (now_s) put every reference edge on a whole nanosecond and the pump pulses lost their charge.
+  Fix: the function copies $realtime into a real variable first (a comment in the analog says
+  why); all 29 cases then passed.
+
+## preset
+- Preset bench, first deck (the oscillator group, 30 phase buffers and the sampler, 8 ps steps,
+  default solver): one release trial of 110 ns took 13 minutes alone (13,794 points at 56 ms,
+  tt 27 C, the team's other benches beside it), against the bench's share of ~5 minutes for at
+  least nine trials. Cause: every step of the deck is bound by the largest step, and half of
+  each point's cost is the phase buffers. Fix, in part: KLU (half the time a step) and a 20 ps
+  largest step (half the points), checked on the same trial (same verdict, ring offsets within
+  0.3 degrees, frequency 1.1 % low). Still ~8 minutes a release trial; open (design notes,
+  preset: Cost).
+- Preset bench, the 20 ps KLU run of that trial stopped with 'timestep too small' on its last
+  step (time = tstop, at a tail-line source), and in the first signoff run at tt -40 C release
+  v1 stopped so at 96.3 ns, 0.2 ns before a falling clk edge of the bench's PULSE source. Cause:
+  the kit's npn13G2 on a step that lands on a breakpoint, as in the feedback path's runs
+  (fbpath, above). Fix: each run is halted by 'stop when' on a ramp node just past its last
+  reading; ring_en, clk and the kicks are behavioural sources with straight edges, which set
+  no breakpoint; a run that still stops so is run again at 8 ps (none did in the runs of
+  2026-12-21).
+- Preset bench, mode change after lock: the array running in mode -2 with its load nodes held
+  in the -48 degree pattern (50 mV for 0.3, 1 and 2 ns; 0.3 V for 1 ns) was back in mode -2
+  within 1 ns of the release every time (tt 27 C, scratch runs), so the second check could not
+  be shown reading a wrong mode. Cause, as far as these runs show: mode -2 needs the least
+  gain of the five modes, and a static pattern leaves the array near its balanced point, from
+  which mode -2 grows fastest. Fix: the load nodes are driven in the 96 degree mode at 2.5 GHz
+  through the second check (the array held in a wrong mode), and the bench fails if the phases
+  still show mode -2.
+- Preset bench, the four release timings of the first cut (releases 1 to 4 moved together by
+  quarters of the array's period) were one trial moved in time: ph0's edges in v1 to v3, less
+  the move, fell within 1 to 7 ps of v0's at 20, 45, 60 and 98 ns (tt -40 C, the first cut's
+  run of 06:48). Cause: each ring starts from its own kick at its release and ring 0's kick dies
+  within 4 ns, so every release still came the same time after the one before. Fix: ring 4, the
+  release that closes the array and forms the mode, is moved alone, by quarters of the running
+  rings' mean period, against the same running rings (preset design notes, Why these timings).
+- Preset bench, the shared run up to ring 4's release through ngspice's snsave and snload:
+  ngspice-45 crashed (segmentation fault) in snload on every deck that loads the kit's compiled
+  device models (OSDI), with or without a MOSFET in it; an RC deck and an HBT-only deck without
+  them reloaded and ran on (scratch runs, 2026-12-21). Fix: the shared run writes every node's
+  voltage at its end (wrnodev) and each timing holds them through its operating point (.ic),
+  let go at its start: against a straight run of v0, ring offsets within 0.2 degrees, the
+  period within 0.06 ps and the same verdicts, the whole array 7 ps later (tt -40 C).
+- Preset bench, first shared run: it stopped because ring 3's period before ring 4's release
+  spread 87 ps (273 to 360 ps, tt -40 C) against a 5 % bound. Cause: rings 0 to 3 run with a
+  beat before the array is closed. Fix: the timings use the mean over the last 3 ns (316 ps).
+- Preset bench, a cheaper step for the checks alone: at 25 ps (or with gear) the -120 degree
+  start went into the slow wave instead of mode -2 (tt -40 C, 6 ns scratch runs), and reltol
+  2e-3 saved nothing (1,927 against 1,964 iterations for 308 points). Kept: 20 ps, trap.
+- Preset bench, time after the three-session cut (the shared run up to ring 4's release, the
+  four timings from its end state, the four checks alone): 17.3 minutes a run at tt -40 C with
+  every core busy (12,208 points at 83 ms) and 19.7 to 24.0 minutes in the six final runs with
+  the machine over-subscribed, against the bench's share of 12 minutes alone. Cause: every
+  point is at the 20 ps largest step, the trials need 225 ns of simulated time with none past a
+  trial's last reading, and each point takes ~6 Newton iterations whatever vntol, abstol or
+  bypass (118 points, 688 to 699 iterations, tt -40 C scratch runs), ~70 % of it in the phase
+  buffers and the sampler. Fix: none that keeps every trial. Open (preset design notes, Cost).
+
+## model
+- Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,
+  10 ps steps, tt -40 C): V_CTRL sat at 0.757 V from the first point, not at the lock point
+  that the .ic asked (1.265 V), so the gain was measured below the window. Cause: the operating
+  point needed gmin stepping, which lost the .ic. Fix, after two more failures (0.1 ohm sources
+  let go after 20 ps, and a 10 MOhm bench source, each stopped the operating point at the bias
+  cell's start-up HBT): one chain as the pump bench's own gain run (clock_lines), .ic on the
+  filter's two nodes only (with the pump's output node in it too the operating point failed),
+  gear. That held at tt -40 C, but at tt 125 C the .ic was lost again (V_CTRL at 0.51 V) and
+  at ss 125 C the operating point failed at the same HBT. Fix: no .ic; vhold holds V_CTRL and
+  C1 at V_MID through the operating point and lets go 1 ns before the first edge, as the logic
+  does before acquisition, and KLU, with which the operating point converges at ss 125 C (the
+  charges a cycle agree with the run without it to 0.01 fC at tt -40 and 125 C). The bench
+  checks V_CTRL against V_MID at the first edge.
+- Bench model, ISF run, first cut (24 kicks from 2 ns on): the fit's residual was 2 to 3.8 ps
+  and the ISF read at one phase changed threefold between early and late kicks (tt -40 C).
+  Cause: the array's frequency still settles for a few nanoseconds after its start, and that
+  drift leaked into the first kicks' steps. Fix: kicks from 5 ns on, crossings from two periods
+  before the first, and a cubic drift term in the fit: residual 0.4 to 0.6 ps.
+- Bench model, phase buffer noise, first cut: 76 ps of edge jitter from .noise of the output
+  integrated over 1 kHz to 100 GHz over the output's slew. Cause: at its operating point the
+  buffer is a linear amplifier of gain ~2000 at 100 MHz, and the whole band of its amplified
+  noise was counted. Fix: the input-referred density over the buffer's noise bandwidth, over
+  the input's slew (0.37 ps an edge at tt -40 C), and the in-band part referred through the
+  gain the signal sees.
+- Bench model, first whole run at tt -40 C: stopped by its 15-minute time-out while making the
+  ramp's runs, the last simulations (about 20 minutes in, the team's other benches beside it).
+  Cause: about a dozen transients of the oscillator group at ~45 s each and one of ~3
+  minutes (the ISF), two window measurements at ~70 s each, the pump's code sweeps (~110 s).
+  Fix, in part: KLU in the oscillator's transients (17 % a run), a 30-minute time-out; the
+  bench's share of CI (8 minutes a run) is not met (signoff/pending, model-time).
+- Bench model, CI time, second cut (12 to 19 minutes a run with the team's other benches
+  beside it, against a share of 8): about 100 s of each run went to Python between two
+  simulations, not to ngspice. Cause: the split of the control path's .noise by device
+  searched 16 362 vectors against each other (quadratic). Fix: one set of the names' prefixes
+  (0.06 s). The rest of the cut shares runs (design notes of the model, CI time).
+- Bench model, pump current at four codes in one operating point (eight pumps, each on its own
+  output of the bias cell): 205 s at ss -40 C, against 9 s for one code (two pumps); six pumps
+  with the bias cell's .nodeset took 160 s. Cause: the operating point fell back to gmin
+  stepping and converged slowly with the larger deck. Fix: one operating point a code.
+- Bench model, ISF kicks at 1.1 periods: each node's ten kicks fell at five phases of its cycle,
+  two at each (a node's kicks come 2.2 periods apart), so its ISF was sampled at five points.
+  Fix: 1.05 periods, ten phases a node.
+- Model, Kvco taken as flat: bandwidth 5.75 MHz, peaking 0.89 dB and 68.9 degrees of phase
+  margin at tt 125 C (the runs of 10:01 UTC, 2026-12-21). Cause: V_CTRL reaches the array's
+  frequency through the replica and band DAC, which lag it like a delay of 4 to 12 ns (the
+  array bench's ctrl_lag_6mhz_deg). Fix: the delay in the loop, measured by an .ac of the
+  control path's probe at each run's lock point: 9.85 ns, 7.89 MHz, 1.17 dB, 54.8 degrees
+  there (`signoff sim signoff/tamsel.toml model --corner tt --at temp=125 --out
+  build/work/model4/t1`, 2026-12-21). With it the loop misses bandwidth at tt -40 C (8.04 MHz)
+  and ss -40 C (8.33 MHz) and peaking at ss -40 C (1.87 dB) and ss 125 C (1.53 dB) in the final
+  runs (doc/design/model.md, Runs and figures); open: the loop's gain after the trim, or the
+  path's lag, is the fix, outside the model.
+- Bench model, the delay's first check (the gain at 6 MHz nearer 1 than cos(lag), else not a
+  delay): the final run at ff 125 C stopped at the ramp's other end, gain 0.9911 at 10.80
+  degrees, 0.0089 from 1 and 0.0088 from a pole's 0.9823 (`signoff sim signoff/tamsel.toml
+  model --corner tt,ss,ff --out build/work/model4/final -j 2`, 2026-12-21). Cause: at small lags
+  a pole and a delay give the same gain within 2 %, and the path's own 1 % roll-off decided it.
+  Fix: the gain within 5 % of its low-frequency value (Kvco flat), which a pole meets below 18
+  degrees only; ff 125 C run again.
+- Loop, bandwidth and peaking with the control path's delay, attempt 1: with the trim's target
+  at the plan's 29 counts the loop missed bandwidth at tt -40 C (8.04 MHz) and ss -40 C (8.33
+  MHz) and peaking at ss -40 C (1.87 dB) and ss 125 C (1.53 dB) (the runs above). Cause: the
+  5 to 13 ns delay takes 7 to 18 degrees of phase margin at the plan's crossover, and the
+  ramp's hot end raises Kvco at a fixed code. Fix: the logic's TRIM_NOMINAL 29 to 25 counts,
+  one pump code (14 %) less loop gain: bandwidth 4.38 to 7.27 MHz and peaking 1.22 to 1.47 dB
+  at all six (bench model, `signoff sim signoff/tamsel.toml model` at each corner and end in a
+  copy of the tree with that change, build/work/lead/trim25, 2026-12-21 11:50 to 12:40 UTC).
+  At ff 125 C the trim now picks code 0, the end of its range (peaking 1.47 dB there).
