@@ -436,6 +436,12 @@ within each block's section.
   from V_CTRL to the oscillator's frequency, which the oscillator group's .ac puts at ~7 ns
   at the lock point; the transistor loop answered 2 to 3 cycles later than the model. Fix:
   Loop takes that delay, measured in each run at its own lock point (osc.ctrl_noise's lag).
+- Bench loop in the CI run of 2026-12-21 (clean clone, started 12:53 UTC): at tt and ff the
+  whole top's transistor run passed the bench's 100-minute time-out, with no figure printed.
+  Cause: the whole top ran ~110 ms a point (~4.4 ns of its 319 ns a minute) on a machine
+  otherwise idle, over twice the ~50 ms of the CI run of 2026-12-20 on which the bench's time
+  was planned, after ~43 minutes of search, fits and settling run. Not fixed: the whole top
+  has to become several times cheaper (signoff/pending, ci-time).
 
 ## logic
 - Logic bench, first run: the behavioural loop never settled at three of the six parameter

@@ -1,77 +1,136 @@
 # Tamsel review table
 
-Each finding of the design review of the plan (Tamsel design review, R1 to R10) with the test or
-run that answers it and its result. "CI run" is `.ci/run` on a clean clone of this repository,
-started 2026-12-20 22:45 UTC (`make test`: unit tests, `signoff run signoff/tamsel.toml`); its
-three array runs at -40 C stopped at the bench's 30-minute limit (see Sign-off time), and their
-figures come from `signoff sim signoff/tamsel.toml array --corner C --at temp=-40` on the same
-clone, started 23:36 ("-40 C runs"). Figures are the worst over the corners and temperature
-ends each row names; doc/results.md lists every row.
+Each finding of the design reviews (Tamsel design review: the plan, R1 to R10; the first loop,
+R11 to R15; the amended plan, R16 to R19) with the test or run that answers it and its result.
+Figures are the worst over the corners and temperature ends each row names, and each names its
+run:
+
+- "CI run": `.ci/run` on a clean clone of this repository, 2026-12-21 (started 12:53 UTC):
+  `make test`, every configuration's `signoff run`; the README's table and doc/results.md come
+  from it (Sign-off time, below).
+- "array final runs": `signoff sim signoff/tamsel.toml array --corner tt,ss,ff -j 2`,
+  2026-12-21 10:12 UTC, on the oscillator cells as committed.
+- "pump final runs": `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath
+  --corner tt,ss,ff -j 2`, 2026-12-21 11:13 UTC, on the pump and divider cells as committed.
+- "model runs": bench model at all six corner-ends with TRIM_NOMINAL 25, 2026-12-21 11:50 to
+  12:40 UTC (doc/design/model.md, Trim target).
+- "preset final runs": `signoff sim signoff/tamsel.toml preset --corner tt,ss,ff -j 2`,
+  2026-12-21 11:12 UTC.
+- "loop final runs": bench loop at tt, ss and ff, 2026-12-21 11:03 and 11:15 UTC, with the
+  trim's earlier target (TRIM_NOMINAL 29), read before their end where marked
+  (doc/design/loop.md, Results).
 
 | finding | shows it | result |
 |---|---|---|
-| R1 oscillator gain of ~10 GHz/V | array bench: `kvco_ratio` (largest over smallest Kvco of a band across V_LO, V_MID, V_HI), row `vco_kvco_ratio` (<= 1.25), every corner at both temperature ends; the loop bench prints the trim's `kvco_ghz_per_v` | Kvco in the lock bands 0.68 to 0.96 GHz/V (array bench), 0.77 GHz/V from the trim at tt (CI run, loop). kvco_ratio 1.10 to 1.18 at tt and ss and at ff 125 C; 1.268 at ff -40 C (-40 C runs): open, on signoff/pending |
-| R2 loop filter sized for crossover | pump bench: `lpf_r_kohm`, `lpf_c1_pf`, `lpf_c2_pf`, rows lpf_r, lpf_c1, lpf_c2 (R ~6 kOhm, C1 ~48 pF, C2 ~1.6 pF from the architecture's loop budget) | met at every corner and end (CI run): R 5.34 to 6.70 kOhm, C1 43.3 to 53.0 pF, C2 1.45 to 1.76 pF. Bandwidth and peaking at the trim's code come with the model (pending: bandwidth, peaking) |
-| R3 pump current against the filter resistor | pump bench: `icp_r_v` (Icp at the mid code times the filter's R as simulated), row pump_icp_r (0.598 V +-5 %), every corner at both ends; the loop bench prints `icp_r_v` at its corner | met (CI run): 0.593 to 0.603 V; the loop bench at tt, ss, ff: 0.598, 0.593, 0.603 V |
-| R4 temperature ramp margin | array bench at both ends of each corner, drift by `python benches/array.py --drift`; no_band (more than 5 counts off) is in the loop bench's search; the ramp row and tempsweep come with the model and logic | open: drift in the lock bands 1.2 % (tt), 0.05 to 0.5 % (ss), 3.5 to 4.3 % (ff), worst 7.7 % at a band end (array runs of 2026-12-20, doc/design/vco.md); band tuning 20.4 % at ss 125 C against the review's 22 % aim (row 18 % met). Pending: ramp, tempsweep, array-drift |
-| R5 followers and power | array bench: `slew_margin` (row vco_slew_margin >= 1.5), `array_power_mw` (row vco_array_power <= 56 mW); loop bench: `power_mw` (row power <= 90 mW); outputs bench: `phbuf_power_mw` (row phbuf_power <= 0.4 mW); divin loads the array like a phase buffer (fbpath bench `divin_cin_ff`, outputs bench `phbuf_cin_ff`) | met (CI run): slew margin >= 2.25, array 20.7 to 22.7 mW at 125 C (12 to 14 mW at -40 C), whole PLL 35.6 mW at tt (24.9 vdda, 10.6 vddd), phase buffer 0.234 to 0.398 mW (thin at ff -40 C), divin 2.3 to 2.9 fF against the phase buffer's 1.9 to 2.4 fF |
-| R6 mode check blind to two modes | outputs bench: the sampler at each of the five modes' offsets, `sampler_errors` (row sampler_verdicts) and two decision tests 8 degrees either side (row sampler_margin), at the array's smallest swing, every corner at both ends; the row mode (the preset on transistors) comes with the logic | met (CI run): 0 wrong verdicts and 0 margin errors in all six runs. Pending: mode, preset-bench |
-| R7 window against the PMOS threshold; corners | array bench at both ends of every corner: `sink_vds_margin_v` (row vco_sink_vds_margin), `hbt_vbc_max_v` (row vco_hbt_vbc), `tail_vds_margin_v` (row vco_tail_headroom); the window is the comparators' own (benches/window.py, `window_source = 1`) | met (CI run and -40 C runs): sink margin >= 0.88 V, V_BC <= 0.421 V, tail margin >= 1.12 V; window V_LO 0.806 to 0.891 V, V_HI 1.568 to 1.734 V |
-| R8 gain trim against the slope at lock | loop bench: the trim counts the undivided feedback clock at V_A and V_B (`trim_count_diff`, `pump_code`); array bench `kvco_ratio`; bandwidth and peaking at the worst lock point come with the model | trim at tt: 31 counts (nominal 28.7), pump code 3; at ss: 26 counts, code 5; at ff: 41 counts, code 1 (CI run). Pending: bandwidth, peaking, pump-gain-spread (the PFD-pump gain moves 82 to 132 % of Icp, which the trim does not see) |
-| R9 DNL and spur on the schematic array | the loop bench prints `spur_schematic_dbc`, never `spur_dbc`, while the array is not extracted; the rows dnl and spur stay pending until the array is drawn | spur_schematic_dbc -71.9 dBc at tt (CI run); spur and dnl pending (array-layout, phases-bench) |
-| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`; `make test` prints each run's wall time (benches/bench_times.py); the loop is 0.8 us of loop run plus ~0.09 us of search, trim and first-edge runs | see below |
+| R1 oscillator gain of ~10 GHz/V | array bench `kvco_ratio`, row vco_kvco_ratio (<= 1.25), every corner at both ends; loop and model benches print the trim's `kvco_ghz_per_v` | met: 1.086 to 1.233 (thin at ss 125 C, band 15) in the array final runs; Kvco of the lock band 0.71 to 0.97 GHz/V (model runs). Listed thin: vco-kvco-ratio-thin |
+| R2 loop filter sized for crossover | pump bench `lpf_r_kohm`, `lpf_c1_pf`, `lpf_c2_pf` (rows lpf_r, lpf_c1, lpf_c2); bench model's bandwidth and peaking at the trim's code, one code either side and along the ramp, with the control path's delay | met: R 5.34 to 6.70 kOhm, C1 43.3 to 53.0 pF, C2 1.45 to 1.76 pF (pump final runs); bandwidth 4.38 to 7.27 MHz, peaking 1.22 to 1.47 dB (model runs), after the trim's target moved from 29 to 25 counts (Tamsel design failures, model) |
+| R3 pump current against the filter resistor | pump bench `icp_r_v`, row pump_icp_r (0.598 V +-5 %), every corner at both ends | met: 0.592 to 0.603 V (pump final runs) |
+| R4 temperature ramp margin | array bench drift at both ends; bench model's ramp (ss and ff, 165 C each way from the band chosen at that end); no_band in the logic (make logic, the best band 6 counts off) | ramp met: 273 to 385 mV (model runs). Drift within 3 % in the lock bands at V_MID (tt -0.16 %, ss +1.36 to +1.82 %, ff -2.11 %), -5.5 % in band 0 at V_LO (array final runs). no_band case met in make logic. Pending: array-drift, tempsweep |
+| R5 followers and power | array bench `slew_margin`, `array_power_mw`; loop bench `power_mw` (row power <= 90 mW); outputs bench `phbuf_power_mw` | met; whole PLL 38.4 mW at tt (loop final run, read before its end); phase buffer 0.234 to 0.398 mW (thin at ff -40 C, phbuf-margins) |
+| R6 mode check blind to two modes | outputs bench: the sampler at the five modes (rows sampler_verdicts, sampler_margin); bench preset: the logic's own sequence on the transistor oscillator group and sampler, four release timings, the check alone in each other mode, the mode change after lock (row mode) | met: 0 wrong verdicts in the outputs bench; preset errors 0 at all six corner-ends (preset final runs). Pending: ci-time (the preset bench's 17 to 24 minutes) |
+| R7 window against the PMOS threshold; corners | array bench `sink_vds_margin_v`, `hbt_vbc_max_v`, `tail_vds_margin_v` at both ends of every corner | met: tail margin >= 0.65 V, sink >= 0.43 V, V_BC <= 0.423 V (array final runs) |
+| R8 gain trim against the slope at lock | bench model: the trim's count difference and code, bandwidth and peaking at the trim point, one code either side, and the ramp's worst point; PFD-pump gain (pump_pulse `cp_gain_min_pct`, `cp_gain_max_pct`) | met: see R2; PFD-pump gain 90.8 to 114 % of Icp (pump final runs). Listed thin: pump-trim-range (code 0 at ff 125 C) |
+| R9 DNL and spur on the schematic array | the loop bench prints `spur_schematic_dbc`, never `spur_dbc`; the rows dnl and spur stay pending until the array is drawn | spur_schematic_dbc -63.0 dBc at tt (loop final run, read before its end); pending: tamsel:spec:spur, tamsel:spec:dnl, array-layout, phases-bench |
+| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`; make test prints each run's wall time and the total against CI's budget (benches/bench_times.py) | not held: see Sign-off time; pending ci-time |
+| R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 148 to 179 Hz/rtHz (456, then 225 to 272, 180 to 186; array final runs; Tamsel design failures, vco); the path gives 6.8 to 8.1 ps of the model's 7.3 to 8.7 ps (model runs). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
+| R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.82 to 1.67 ns (pump final runs); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |
+| R13 pump offset +-0.25 ns across the window | pump_offset and pump_pulse: static offset at V_LO, V_MID, V_HI (rows pump_offset_*, +-30 ps), PFD-pump gain at +-10 and +-100 ps (rows pump_gain_min, pump_gain_max); `cp_overlap_ns` printed; fault cp_dump_from_fb (the dump node driven from fb) | offsets met: -24.7 to +10.5 ps; gain 90.8 to 114 % (pump final runs); the fault reads -716.5 and -1133.8 ps at V_LO and V_HI and fails (tt -40 C, patched copy, 11:58 UTC). Overlap 0.58 to 1.15 ns, not cut: pending pump-overlap |
+| R14 lock row cannot tell lock from a loop that does nothing | the loop's settling run starts 27 mV and 1.2 ns off (`settle_start_dv_mv`, `settle_start_dphase_ns`) and prints `phase_drift_ps_per_cycle` (row phase_drift <= 0.1 ps) beside freq_err_ppm; recorded fault loop_pump_off (`make loop-fault`) | lock 5.65 ppm (tt), 0.097 (ff), 13.7 (ss) from the settling runs; drift 0.0183 (tt), 0.0014 (ff), 0.1114 (ss, missed) (loop final runs). loop_pump_off (2026-12-21): the settling run halted after 38 cycles, 8343.8 ppm and 53.4 ps a cycle, both rows fail. Pending: tamsel:spec:phase_drift, loop-ss-op |
+| R15 block benches biased from ideal sources | fbpath, array, pump, preset, model and loop benches take the bias cell | met: fbpath rows at every corner and end from the bias cell (pump final runs; div_power 6.07 mW at ff 125 C, where the row does not apply) |
+| R16 a slow band-current filter breaks the search | array bench steps the band by four and prints `band_settle_ns` (row vco_band_settle, within the 16 settle cycles) | met: 16 to 25 ns against 102 ns (array final runs); no fast mode is needed, so there is no band_fast pin |
+| R17 two-run lock passes a wrong count | the loop bench's transistor run gates the bench on 16 oscillator cycles in every reference cycle and the correction's sign, 8 held and 40 followed cycles; recorded fault loop_div_miscount | count 16/16 and sign +1 at tt and ff (loop final runs, read before their end); loop_div_miscount (2026-12-21 09:46 UTC): the fit runs count 8, the bench fails with no lock figure. At ss the whole top's operating point fails (loop-ss-op) |
+| R18 perr counted at half the reference rate | pfd registers perr on each reference edge; the logic counts it in the reference domain; make logic: loss with exactly 4 flags in 16, 3 in 16, 4 in 17, lock after 256 clean cycles; fault logic_loss_window; fbpath bench `perr_errors` | met: make logic failures 0, coverage 99.7 % (2026-12-21 12:45 UTC); perr_errors 0 at every corner and end (pump final runs); the fault fails the loss case |
+| R19 the control-path budget as spot densities | the row vco_ctrl_fnoise as frequency noise from 1 to 40 MHz; the model's control-path line (row model_jitter_control <= 1 ps) | not met: see R11 |
 
 ## Sign-off time (R10)
 
-The CI run (`.ci/run` on a clean clone, 2026-12-20): started 22:45:03 UTC, ended 00:19:46 UTC,
-94.7 minutes in all (pip installs and unit tests under a minute); signoff's spec check took
-5664 s. signoff runs the benches side by side, one core each, eight at once on this machine's
-8 cores, and under that load the whole top netlist ran at ~50 ms a point against ~38 ms alone.
-The loop at tt is the long pole: 94.4 minutes (search, trim and first-edge runs ~15 minutes,
-then the 0.8 us loop run, 112,404 points at 50.4 ms). The three array runs at -40 C were
-stopped at the bench's 30-minute limit: a run of 49 array transients took 27 to 29 minutes at 125 C and more than 30 at -40 C
-under that load. The array's limit is now 75 minutes and the loop's 115; with the array runs at
--40 C run out, the whole is expected near 97 minutes of CI's 120. A second `.ci/run` on a clean
-clone of the final commit, started 2026-12-21 00:36 and stopped by hand at 00:57 (the session's
-time), had all six array runs finished within ~19 minutes, with figures (vco_kvco_ratio 1.268
-at ff -40 C again); its loop was not waited for. `make test` now prints this
-table after the sign-off (benches/bench_times.py); the run above printed it by the same script
-afterwards, from its run folders.
+The CI run (`.ci/run` on a clean clone of commit 38a8a2d, 2026-12-21, started 12:53:48 UTC,
+ended 15:11:48 UTC, 138 minutes; `make test` exited 2, SIGNOFF FAIL): unit tests (165, OK),
+signoff/array.toml (SIGNOFF OPEN: array_order, pending), then signoff/tamsel.toml. Its spec
+check took 7651 s; every bench but loop had ended within ~57 minutes, then the three loop runs
+ran alone (beside the niced long run of `make loop`): at ss the whole top's operating point
+failed, at tt and ff the whole top ran ~110 ms a point and passed the bench's 100-minute
+time-out, so lock and power (tt) gave no value and were not on that commit's pending list. The
+three faults were caught (logic_loss_window by logic, cp_dump_from_fb by pump_offset_vhi at all
+six, lpf_half_r by model_peaking_tt_hot). The budget is not held (signoff/pending, ci-time).
+make test's table of that run:
 
 ```
-== bench times (wall, from the run folders under /tmp/ciroot/main/build/signoff/tamsel/spec)
-array        ff_temp_-40          0.0 min  no cost lines: failed or stopped; the time is to its last output
-array        ff_temp_125         29.4 min  sim_points 35520  ms_per_point 49.493
-array        ss_temp_-40          0.0 min  no cost lines: failed or stopped; the time is to its last output
-array        ss_temp_125         26.8 min  sim_points 33239  ms_per_point 48.265
-array        tt_temp_-40          0.0 min  no cost lines: failed or stopped; the time is to its last output
-array        tt_temp_125         28.4 min  sim_points 34257  ms_per_point 49.630
-fbpath       ff_temp_-40          8.6 min  sim_points 162563  ms_per_point 3.176
-fbpath       ff_temp_125          8.0 min  sim_points 162563  ms_per_point 2.966
-fbpath       ss_temp_-40          8.9 min  sim_points 162563  ms_per_point 3.270
-fbpath       ss_temp_125          7.8 min  sim_points 162563  ms_per_point 2.890
-fbpath       tt_temp_-40          8.8 min  sim_points 162563  ms_per_point 3.256
-fbpath       tt_temp_125          7.9 min  sim_points 162563  ms_per_point 2.918
-loop         ff                  16.3 min  sim_points 7629  ms_per_point 127.789
-loop         ss                   9.8 min  sim_points 7629  ms_per_point 77.040
-loop         tt                  94.4 min  sim_points 112404  ms_per_point 50.383
-loop_ideal   tt                   7.6 min  sim_points 1285969  ms_per_point 0.354
-outputs      ff_temp_-40          1.2 min  sim_points 13872  ms_per_point 5.016
-outputs      ff_temp_125          1.2 min  sim_points 13872  ms_per_point 5.382
-outputs      ss_temp_-40          0.9 min  sim_points 13872  ms_per_point 4.007
-outputs      ss_temp_125          1.1 min  sim_points 13872  ms_per_point 4.865
-outputs      tt_temp_-40          1.0 min  sim_points 13872  ms_per_point 4.176
-outputs      tt_temp_125          1.1 min  sim_points 13872  ms_per_point 4.625
-pump         ff_temp_-40          2.6 min  sim_points 22121  ms_per_point 7.113
-pump         ff_temp_125          2.2 min  sim_points 22129  ms_per_point 5.821
-pump         ss_temp_-40          4.1 min  sim_points 22127  ms_per_point 11.046
-pump         ss_temp_125          2.6 min  sim_points 22123  ms_per_point 6.973
-pump         tt_temp_-40          4.2 min  sim_points 22126  ms_per_point 11.370
-pump         tt_temp_125          2.5 min  sim_points 22126  ms_per_point 6.670
-array        6 runs,    84.6 min in all, longest   29.4 min
-fbpath       6 runs,    50.1 min in all, longest    8.9 min
-loop         3 runs,   120.5 min in all, longest   94.4 min
-loop_ideal   1 runs,     7.6 min in all, longest    7.6 min
-outputs      6 runs,     6.5 min in all, longest    1.2 min
-pump         6 runs,    18.2 min in all, longest    4.2 min
+== bench times (wall, from the run folders under build/signoff/array, build/signoff/tamsel)
+tamsel/faults  pump_offset  ff_temp_-40          2.2 min  sim_points 2368  ms_per_point 55.096
+tamsel/faults  pump_offset  ff_temp_125          2.4 min  sim_points 2235  ms_per_point 62.605
+tamsel/faults  pump_offset  ss_temp_-40          2.2 min  sim_points 2276  ms_per_point 58.790
+tamsel/faults  pump_offset  ss_temp_125          1.8 min  sim_points 2136  ms_per_point 51.163
+tamsel/faults  pump_offset  tt_temp_-40          2.4 min  sim_points 2334  ms_per_point 59.887
+tamsel/faults  pump_offset  tt_temp_125          2.4 min  sim_points 2194  ms_per_point 63.923
+tamsel/faults  logic        tt                   1.2 min  sim_points 114513  ms_per_point 0.642
+tamsel/faults  model        tt_temp_125          9.3 min  sim_points 12214  ms_per_point 45.244
+tamsel         array        ff_temp_-40          7.4 min  sim_points 10243  ms_per_point 42.980
+tamsel         array        ff_temp_125          6.5 min  sim_points 10212  ms_per_point 37.817
+tamsel         array        ss_temp_-40          7.9 min  sim_points 10131  ms_per_point 46.318
+tamsel         array        ss_temp_125          6.4 min  sim_points 10112  ms_per_point 37.514
+tamsel         array        tt_temp_-40          7.3 min  sim_points 10150  ms_per_point 42.958
+tamsel         array        tt_temp_125          6.6 min  sim_points 10142  ms_per_point 38.563
+tamsel         fbpath       ff_temp_-40          4.6 min  sim_points 22868  ms_per_point 12.010
+tamsel         fbpath       ff_temp_125          3.9 min  sim_points 22835  ms_per_point 10.138
+tamsel         fbpath       ss_temp_-40          4.5 min  sim_points 22790  ms_per_point 11.825
+tamsel         fbpath       ss_temp_125          4.1 min  sim_points 22774  ms_per_point 10.749
+tamsel         fbpath       tt_temp_-40          4.6 min  sim_points 22826  ms_per_point 12.157
+tamsel         fbpath       tt_temp_125          4.1 min  sim_points 22801  ms_per_point 10.655
+tamsel         logic        tt                   1.4 min  sim_points 114687  ms_per_point 0.699
+tamsel         loop         ff                  99.6 min  no cost lines: failed or stopped; the time is to its last output
+tamsel         loop         ss                  41.1 min  no cost lines: failed or stopped; the time is to its last output
+tamsel         loop         tt                  99.3 min  no cost lines: failed or stopped; the time is to its last output
+tamsel         loop_ideal   tt                   0.3 min  sim_points 20984  ms_per_point 0.730
+tamsel         model        ff_temp_-40         10.5 min  sim_points 12524  ms_per_point 49.351
+tamsel         model        ff_temp_125          9.4 min  sim_points 12359  ms_per_point 45.296
+tamsel         model        ss_temp_-40         10.5 min  sim_points 12106  ms_per_point 51.177
+tamsel         model        ss_temp_125          9.1 min  sim_points 12023  ms_per_point 45.144
+tamsel         model        tt_temp_-40         11.0 min  sim_points 12329  ms_per_point 52.990
+tamsel         model        tt_temp_125          9.6 min  sim_points 12206  ms_per_point 46.731
+tamsel         outputs      ff_temp_-40          2.4 min  sim_points 13872  ms_per_point 10.383
+tamsel         outputs      ff_temp_125          2.2 min  sim_points 13872  ms_per_point 9.406
+tamsel         outputs      ss_temp_-40          2.3 min  sim_points 13872  ms_per_point 9.884
+tamsel         outputs      ss_temp_125          2.4 min  sim_points 13872  ms_per_point 10.221
+tamsel         outputs      tt_temp_-40          2.3 min  sim_points 13872  ms_per_point 9.895
+tamsel         outputs      tt_temp_125          2.2 min  sim_points 13872  ms_per_point 9.508
+tamsel         preset       ff_temp_-40         21.4 min  sim_points 12320  ms_per_point 104.092
+tamsel         preset       ff_temp_125         22.1 min  sim_points 12207  ms_per_point 108.608
+tamsel         preset       ss_temp_-40         19.9 min  sim_points 12205  ms_per_point 97.780
+tamsel         preset       ss_temp_125         20.1 min  sim_points 12206  ms_per_point 98.700
+tamsel         preset       tt_temp_-40         21.1 min  sim_points 12208  ms_per_point 103.460
+tamsel         preset       tt_temp_125         21.0 min  sim_points 12206  ms_per_point 103.256
+tamsel         pump         ff_temp_-40          3.6 min  sim_points 5638  ms_per_point 37.973
+tamsel         pump         ff_temp_125          3.2 min  sim_points 5609  ms_per_point 33.793
+tamsel         pump         ss_temp_-40          3.1 min  sim_points 5630  ms_per_point 32.582
+tamsel         pump         ss_temp_125          3.4 min  sim_points 5605  ms_per_point 35.998
+tamsel         pump         tt_temp_-40          2.9 min  sim_points 5639  ms_per_point 31.163
+tamsel         pump         tt_temp_125          3.5 min  sim_points 5608  ms_per_point 37.483
+tamsel         pump_offset  ff_temp_-40          2.7 min  sim_points 2344  ms_per_point 69.719
+tamsel         pump_offset  ff_temp_125          2.2 min  sim_points 2212  ms_per_point 60.685
+tamsel         pump_offset  ss_temp_-40          2.6 min  sim_points 2238  ms_per_point 69.409
+tamsel         pump_offset  ss_temp_125          2.7 min  sim_points 2117  ms_per_point 75.916
+tamsel         pump_offset  tt_temp_-40          2.4 min  sim_points 2306  ms_per_point 63.026
+tamsel         pump_offset  tt_temp_125          2.6 min  sim_points 2183  ms_per_point 71.086
+tamsel         pump_pulse   ff_temp_-40          3.7 min  sim_points 5948  ms_per_point 36.769
+tamsel         pump_pulse   ff_temp_125          3.3 min  sim_points 5525  ms_per_point 35.299
+tamsel         pump_pulse   ss_temp_-40          3.8 min  sim_points 5611  ms_per_point 40.122
+tamsel         pump_pulse   ss_temp_125          3.4 min  sim_points 5247  ms_per_point 38.798
+tamsel         pump_pulse   tt_temp_-40          3.8 min  sim_points 5783  ms_per_point 39.315
+tamsel         pump_pulse   tt_temp_125          3.4 min  sim_points 5400  ms_per_point 37.512
+tamsel         array        6 runs,    42.0 min in all, longest    7.9 min
+tamsel         fbpath       6 runs,    25.7 min in all, longest    4.6 min
+tamsel         logic        1 runs,     1.4 min in all, longest    1.4 min
+tamsel         loop         3 runs,   240.0 min in all, longest   99.6 min
+tamsel         loop_ideal   1 runs,     0.3 min in all, longest    0.3 min
+tamsel         model        6 runs,    60.1 min in all, longest   11.0 min
+tamsel         outputs      6 runs,    13.8 min in all, longest    2.4 min
+tamsel         preset       6 runs,   125.6 min in all, longest   22.1 min
+tamsel         pump         6 runs,    19.7 min in all, longest    3.6 min
+tamsel         pump_offset  6 runs,    15.3 min in all, longest    2.7 min
+tamsel         pump_pulse   6 runs,    21.3 min in all, longest    3.8 min
+tamsel/faults  logic        1 runs,     1.2 min in all, longest    1.2 min
+tamsel/faults  model        1 runs,     9.3 min in all, longest    9.3 min
+tamsel/faults  pump_offset  6 runs,    13.3 min in all, longest    2.4 min
+all runs: 61, 589.1 core-minutes (budget 400); longest 99.6 min, loop ff (budget 40): BUDGET NOT HELD
 ```

@@ -199,7 +199,8 @@ change while locked. tb/reset_tb.sv runs in Icarus and counts every sample with 
 output from reset onwards. The fault tests/faults/logic_loss_window.patch (the loss window
 without the cycle just sampled) fails the case with 4 flags in 16.
 
-Run `make logic` on 2026-12-21: 29 cases, every check met (failures 0), reset test with no
+Run `make logic` on 2026-12-21 at 12:45 UTC (TRIM_NOMINAL 25, tb/analog_params.svh from the
+model's six runs with it): 29 cases, every check met (failures 0), reset test with no
 unknown output, line coverage 99.7 % of the RTL (the one line not run is the release-gap
 counter's wait, which RELEASE_GAP_CLK = 1 never uses), about 70 s on one core, most of it the
 Verilator build.
