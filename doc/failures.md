@@ -442,6 +442,11 @@ within each block's section.
   otherwise idle, over twice the ~50 ms of the CI run of 2026-12-20 on which the bench's time
   was planned, after ~43 minutes of search, fits and settling run. Not fixed: the whole top
   has to become several times cheaper (signoff/pending, ci-time).
+- Bench loop at ss, whole top started in lock: the operating point fails ('timestep too
+  small' at the bias cell's start-up HBT xqs) with and without KLU, in the loop final run and
+  the CI run of 2026-12-21. Cause: not found; the start-up loop has no settled state to solve
+  at ss 125 C with every block on. Fix tried in a scratch run only: bias_en held low through
+  the operating point and raised at 10 ps; not yet in the bench (signoff/pending, loop-ss-op).
 
 ## logic
 - Logic bench, first run: the behavioural loop never settled at three of the six parameter
