@@ -9,6 +9,7 @@ import re
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +49,9 @@ SETTLE_STEP = 100e-12    # s, the settling run's largest step (150 ps stopped in
 # +-5 ps over tens of cycles (tt), as much as the drift row allows over 64 cycles.
 T_CP_ON = 0.5e-9         # s, cp_en rises here in the whole top (its operating point fails
                          # with cp_en high)
-N_START = 1              # reference cycles of the transistor run before the held ones
+N_START = 1              # reference cycles of the held run before the held ones
 N_HELD = 8               # settled cycles held (power, spur, count): the specification's least
+N_START_STEP = 2         # reference cycles of the step run before the step
 N_FOLLOW = 40            # cycles followed after the phase step (model match): its least
 PHASE_STEP = 100e-12     # s, the reference phase step
 N_LAST = 64              # cycles of the lock figures (Definitions, Lock)
@@ -153,9 +155,11 @@ def inferred_search(measure, first=8, step=BAND_STEP):
 
     c0 = meas(first)
     guess = first + int(math.floor(math.log(target / c0) / math.log(step)))
-    for code in (guess, guess + 1):
-        if 0 <= code <= 15:
-            meas(code)
+    pair = [code for code in (guess, guess + 1) if 0 <= code <= 15 and code not in got]
+    # the guessed pair side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for code, n in zip(pair, pool.map(measure, pair)):
+            got[code] = n
     while True:
         def count(code):
             if code in got:
@@ -197,8 +201,10 @@ def search_and_trim(cells, win):
     if miss:
         raise LoopError(f"no band: the best band {band} counts {counts[band]}, more than "
                         f"{k['NO_BAND_MARGIN']} from {k['SEARCH_TARGET']}")
-    fa = osc.frequency(cells, band, win["v_a"], tag="trim_va")
-    fb = osc.frequency(cells, band, win["v_b"], tag="trim_vb")
+    # the trim's two runs side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fa, fb = pool.map(lambda v, tag: osc.frequency(cells, band, win[v], tag=tag),
+                          ("v_a", "v_b"), ("trim_va", "trim_vb"))
     diff = fb_edges(fb, k) - fb_edges(fa, k)
     code = pump_code(diff, k)
     log(f"trim: V_A {win['v_a']:.4f} V {fa / 1e9:.4f} GHz, V_B {win['v_b']:.4f} V "
@@ -501,9 +507,10 @@ def run_with_progress(deck, name, t_stop, every=60.0):
             now = raw_time(raw)
             mins = (time.monotonic() - t0) / 60
             if now is None:
-                print(f"# progress: operating point ({mins:.1f} min)", file=sys.stderr, flush=True)
+                print(f"# progress, {name}: operating point ({mins:.1f} min)", file=sys.stderr,
+                      flush=True)
             else:
-                print(f"# progress: {1e9 * now:.1f} of {1e9 * t_stop:.1f} ns simulated "
+                print(f"# progress, {name}: {1e9 * now:.1f} of {1e9 * t_stop:.1f} ns simulated "
                       f"({100 * now / t_stop:.0f} %), {mins:.1f} min", file=sys.stderr, flush=True)
 
     th = threading.Thread(target=watch, daemon=True)
@@ -637,11 +644,13 @@ def main():
         band, icp, coarse = search_and_trim(cells, win)
         v_est, coef = lock_estimate(coarse)
         log(f"lock point from the parabola of V_A, V_MID, V_B: {v_est:.4f} V")
-        fits = []
-        for sign in (-1, 1):
-            v = v_est + sign * DV_FIT
-            r = fit_run(cells, band, v, f"{'lo' if sign < 0 else 'hi'}")
-            fits.append((v, r))
+        # the two fit runs side by side
+        volts = [v_est - DV_FIT, v_est + DV_FIT]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = list(pool.map(lambda v, tag: fit_run(cells, band, v, tag), volts,
+                                  ("lo", "hi")))
+        fits = list(zip(volts, found))
+        for v, r in fits:
             log(f"fit run at {v:.4f} V: {r['f'] / 1e9:.6f} GHz, first feedback edge "
                 f"{1e9 * r['first']:.4f} ns, feedback path delay {1e12 * r['delay']:.1f} ps, "
                 f"oscillator cycles a feedback cycle {sorted(set(r['counts']))}")
@@ -660,8 +669,14 @@ def main():
     print(f"v_lock_v = {v_lock:.4f}")
     print(f"fb_delay_ps = {1e12 * delay:.1f}")
 
+    nodeset = "" if args.ideal else top_nodeset(cells)
     if args.long:
-        return long_run(cells, band, icp, v_lock, args.t_long)
+        return long_run(cells, band, icp, v_lock, args.t_long, nodeset)
+
+    # the step run (whole top, from the fit runs' lock point) beside the settling and held runs
+    stepper = None
+    if not args.ideal:
+        stepper = Background(lambda: step_run(cells, band, icp, v_lock, nodeset))
 
     # settling run
     v_start = v_lock + DV_START
@@ -671,6 +686,8 @@ def main():
     p, t_fb0, t_ref0, t_stop = settling_run(cells_run, band, icp, v_start, poly, delay,
                                             cp_lead, args.t_settle, "settle")
     if slipped(p, t_stop):
+        if stepper:
+            stepper.stop()
         n_ref, ppm = slip_figures(p)
         print(f"# settling run: halted after {n_ref} reference cycles, the phase error past "
               f"{SLIP_CYCLES} cycles: not locked; the transistor run is left out")
@@ -706,6 +723,8 @@ def main():
     locked = lf["ppm"] < SETTLE_LOCK_PPM and abs(v_start - v_set) >= 25e-3 and \
         abs(err[0] - lf["err"]) >= 1e-9
     if not locked or args.ideal:
+        if stepper:
+            stepper.stop()
         if not locked:
             print("loop bench: the settling run did not lock (or did not start displaced by "
                   "25 mV and 1 ns); the transistor run is left out and freq_err_ppm is the "
@@ -715,15 +734,47 @@ def main():
             print(line)
         return 0
 
-    # transistor run, started in lock
-    ok = transistor_run(cells, band, icp, v_set, vc1_set, lf["err"], d_refbuf, v_lock, kvco,
-                        win)
+    # held run, started in the settled state; the model's Loop; then the step run's figures
+    p_held = held_run(cells, band, icp, v_set, vc1_set, lf["err"], d_refbuf, nodeset)
+    loop_model = model_response(cells, band, icp, v_lock, kvco, win)
+    ok, err_held = held_figures(p_held, lf["err"])
+    p_step, step_at = stepper.result()
+    ok = step_figures(p_step, err_held, step_at, loop_model, lf["err"]) and ok
     if ok:
         print("# settling run: the lock figure")
         print(f"freq_err_ppm = {lf['ppm']:.3f}")
     for line in spice.cost_lines():
         print(line)
     return 0 if ok else 1
+
+
+class Background:
+    """A function run in a thread beside the bench's own runs; result() waits for it and
+    raises what it raised; stop() ends its simulations and waits for it."""
+
+    def __init__(self, fn):
+        self._out = {}
+        self._thread = threading.Thread(target=self._run, args=(fn,), daemon=True)
+        self._thread.start()
+
+    def _run(self, fn):
+        try:
+            self._out["value"] = fn()
+        except BaseException as err:  # handed to result()
+            self._out["error"] = err
+            # the bench cannot pass: its other simulations are stopped at once
+            print(f"loop bench: {type(err).__name__}: {err}", file=sys.stderr, flush=True)
+            spice.stop_all()
+
+    def result(self):
+        self._thread.join()
+        if "error" in self._out:
+            raise self._out["error"]
+        return self._out["value"]
+
+    def stop(self):
+        spice.stop_all()
+        self._thread.join()
 
 
 def ideal_f(band, v):
@@ -747,7 +798,15 @@ def ideal_plan(win):
     return band, icp, [], v_lock, kvco, 0.5e-9
 
 
-def first_edge(cells, band, icp, v, vc1):
+def top_nodeset(cells):
+    """.nodeset lines for the whole top's bias cell (xpll.xbias) from the bias cell alone (the
+    pump bench's deck): without them the whole top's operating point fails at ss 125 C in the
+    cell's start-up HBT (Tamsel design failures, loop)."""
+    lines = pump.bias_nodeset(spice.header(), cells)
+    return lines.replace("v(xb_ba.", "v(xpll.xbias.").replace("v(ba_vref)", "v(xpll.vref)")
+
+
+def first_edge(cells, band, icp, v, vc1, nodeset, name="probe"):
     """The whole top's first feedback edge with V_CTRL at v and C1's plate at vc1, from a probe:
     the deck of the run that follows, with the reference held low, up to that edge. The two div2
     have no reset, and the state they start in (from the operating point) can differ between
@@ -759,65 +818,107 @@ def first_edge(cells, band, icp, v, vc1):
             f"v(probe) > {0.9 * vl:.4f}")
     text = loop_deck(cells, top=f".include {TOP}\n", band=band, icp=icp, t_stop=t_stop,
                      ref_lines=ref_source(1.0, 1), v_start=v, vc1_start=vc1, step=STEP,
-                     title="first-edge probe", cp_on=T_CP_ON, stops=[halt], name="probe")
-    p = spice.run(text, "probe")[0][0]
+                     title="first-edge probe", cp_on=T_CP_ON, stops=[halt], name=name,
+                     model_lines=nodeset)
+    p = spice.run(text, name)[0][0]
     fb = waves.crossings(p["time"], p["v(fbclk)"], vl / 2, "rise", t_from=T_RST)
-    log(f"first-edge probe: the feedback's first edge at {1e9 * fb[0]:.4f} ns, halted at "
+    log(f"{name}: the feedback's first edge at {1e9 * fb[0]:.4f} ns, halted at "
         f"{1e9 * p['time'][-1]:.3f} ns")
     return fb[0]
 
 
-def transistor_run(cells, band, icp, v_set, vc1_set, err_set, d_refbuf, v_lock, kvco, win):
-    """The whole top started in lock: N_START + N_HELD cycles, then the reference phase step,
-    then N_FOLLOW cycles. The reference's wave is placed so that its buffered edge (d_refbuf
-    after the wave's, as the settling run measured) meets the first feedback edge with the
-    settled error err_set. Returns False when the count or the correction's sign is wrong."""
-    t_fb0 = first_edge(cells, band, icp, v_set, vc1_set)
+def whole_top_deck(cells, band, icp, v_set, vc1_set, t_ref0, n_edges, step_at, t_stop, title,
+                   nodeset):
+    """The whole top on transistors from V_CTRL v_set and C1's plate vc1_set, the reference's
+    wave with its first rising edge at t_ref0 and, from edge step_at on, PHASE_STEP later."""
+    return loop_deck(cells, top=f".include {TOP}\n", band=band, icp=icp, t_stop=t_stop,
+                     ref_lines=ref_source(t_ref0, n_edges, step_at,
+                                          PHASE_STEP if step_at is not None else 0.0),
+                     v_start=v_set, vc1_start=vc1_set, step=STEP, title=title,
+                     saves=["v(xpll.ph0)", "v(xpll.ph15)"], cp_on=T_CP_ON, model_lines=nodeset)
+
+
+def held_run(cells, band, icp, v_set, vc1_set, err_set, d_refbuf, nodeset):
+    """The whole top started in the settling run's settled state: N_START + N_HELD cycles. The
+    reference's wave is placed so that its buffered edge (d_refbuf after the wave's, as the
+    settling run measured) meets the first feedback edge with the settled error err_set."""
+    t_fb0 = first_edge(cells, band, icp, v_set, vc1_set, nodeset, "probe_held")
     t_ref0 = t_fb0 - err_set - d_refbuf
-    n_edges = N_START + N_HELD + N_FOLLOW + 1
-    step_at = N_START + N_HELD
+    n_edges = N_START + N_HELD + 1
+    t_stop = t_ref0 + (n_edges - 1) * T_REF + 1.0e-9
+    log(f"held run: V_CTRL {v_set:.5f} V, C1 {vc1_set:.5f} V, first feedback edge expected at "
+        f"{1e9 * t_fb0:.4f} ns, reference {1e12 * -err_set:+.1f} ps from it; {N_START} + "
+        f"{N_HELD} cycles, {t_stop * 1e9:.1f} ns in all")
+    text = whole_top_deck(cells, band, icp, v_set, vc1_set, t_ref0, n_edges, None, t_stop,
+                          "held run", nodeset)
+    return run_with_progress(text, "held", t_stop)[0][0]
+
+
+def step_run(cells, band, icp, v_lock, nodeset):
+    """The whole top started at the fit runs' lock point (V_CTRL and C1's plate at v_lock, the
+    buffered reference edge on the first feedback edge): N_START_STEP cycles, then the
+    reference PHASE_STEP later for N_FOLLOW cycles. Runs beside the settling run, so it cannot
+    take that run's settled error: its start error is the figures' D(0), which the model
+    carries. Returns (plot, the step's edge)."""
+    d_refbuf = refbuf_delay(cells)
+    t_fb0 = first_edge(cells, band, icp, v_lock, v_lock, nodeset, "probe_step")
+    t_ref0 = t_fb0 - d_refbuf
+    n_edges = N_START_STEP + N_FOLLOW + 1
     t_stop = t_ref0 + (n_edges - 1) * T_REF + PHASE_STEP + 1.0e-9
-    log(f"transistor run: V_CTRL {v_set:.5f} V, C1 {vc1_set:.5f} V, first feedback edge "
-        f"expected at {1e9 * t_fb0:.4f} ns, reference {1e12 * -err_set:+.1f} ps from it; "
-        f"{N_START} + {N_HELD} cycles held, the reference {1e12 * PHASE_STEP:.0f} ps later from "
-        f"edge {step_at}, {t_stop * 1e9:.1f} ns in all")
-    text = loop_deck(cells, top=f".include {TOP}\n", band=band, icp=icp, t_stop=t_stop,
-                     ref_lines=ref_source(t_ref0, n_edges, step_at, PHASE_STEP),
-                     v_start=v_set, vc1_start=vc1_set, step=STEP, title="transistor run",
-                     saves=["v(xpll.ph0)", "v(xpll.ph15)"], cp_on=T_CP_ON)
-    p = run_with_progress(text, "transistor", t_stop)[0][0]
-    return transistor_figures(p, err_set, step_at, n_edges,
-                              lambda: model_response(cells, band, icp, v_lock, kvco, win))
+    log(f"step run: V_CTRL and C1 {v_lock:.5f} V, first feedback edge expected at "
+        f"{1e9 * t_fb0:.4f} ns, the reference buffer's delay {1e12 * d_refbuf:.1f} ps; "
+        f"{N_START_STEP} cycles, then the reference {1e12 * PHASE_STEP:.0f} ps later for "
+        f"{N_FOLLOW}, {t_stop * 1e9:.1f} ns in all")
+    text = whole_top_deck(cells, band, icp, v_lock, v_lock, t_ref0, n_edges, N_START_STEP,
+                          t_stop, "step run", nodeset)
+    return run_with_progress(text, "step", t_stop)[0][0], N_START_STEP
 
 
-def transistor_figures(p, err_set, step_at, n_edges, model_fn):
-    """The transistor run's figures; model_fn gives the model's Loop. Returns False when the
-    count or the correction's sign is wrong.
+def refbuf_delay(cells):
+    """The reference buffer's delay from its wave's crossing to its output's, loaded by the
+    pfd's reference input as in the top."""
+    vl = spice.corner()["vdd_logic"]
+    t_first = 1.0e-9
+    text = "\n".join([
+        "* Tamsel reference buffer delay", spice.header(), cells,
+        f"vddd vddd 0 {{vdd_logic}}", "vfb fbq 0 0",
+        "xpfd ref fbq up dn perr vddd 0 pfd", *ref_source(t_first, 1),
+        f".tran 1e-12 {t_first + 0.5e-9:.4e}", ".save v(ref) v(refsrc)", ".end"]) + "\n"
+    p = spice.run(text, "refbuf")[0][0]
+    src = waves.crossings(p["time"], p["v(refsrc)"], vl / 2, "rise")
+    out = waves.crossings(p["time"], p["v(ref)"], vl / 2, "rise")
+    if src.size < 1 or out.size < 1:
+        raise LoopError("reference buffer: no rising edge")
+    return float(out[0] - src[0])
 
-    D(k), each feedback edge's displacement from where the settled loop would put it (the
-    reference edge without the step, plus the settling run's settled error err_set), starts at
-    D(0), the start's own error. The loop being linear there, the model's D is
-    D(0) (1 - h(k)) + 100 ps h(k - step_at), h being Loop's edge response to a unit step;
-    step_err_pct is the largest difference over the N_FOLLOW cycles from the step, as a share
-    of 100 ps, and the step's own part, D(k) - D(0) (1 - h(k)), goes with the model's into
-    step_response.csv. (The held cycles' mean is no baseline: at tt, started 11.5 ps early,
-    they held at 2.0 ps while the loop went on towards the settled 17.5 ps.)"""
+
+def count_check(p, fb, tag):
+    """Oscillator cycles in every feedback cycle of a whole-top run, printed."""
+    ph = waves.crossings(p["time"], p["v(xpll.ph0)"] - p["v(xpll.ph15)"], 0.0, "rise")
+    counts = cycle_counts(ph, fb)
+    print(f"{tag}count_min = {min(counts)}")
+    print(f"{tag}count_max = {max(counts)}")
+    if min(counts) != N_DIV or max(counts) != N_DIV:
+        return [f"oscillator cycles a feedback cycle {min(counts)} to {max(counts)}, not {N_DIV}"]
+    return []
+
+
+def held_figures(p, err_set):
+    """The held run's figures: count, power, ripple, spur, perr. Returns (False when the count
+    is wrong, the mean error over the held cycles)."""
     t = p["time"]
     ref, fb, near = edge_pairs(p)
+    n_edges = N_START + N_HELD + 1
     if ref.size < n_edges:
-        raise LoopError(f"transistor run: {ref.size} reference edges, {n_edges} expected")
-    ph = waves.crossings(t, p["v(xpll.ph0)"] - p["v(xpll.ph15)"], 0.0, "rise")
-    counts = cycle_counts(ph, fb)
+        raise LoopError(f"held run: {ref.size} reference edges, {n_edges} expected")
     err = near - ref
-    d = err - err_set + PHASE_STEP * (np.arange(ref.size) >= step_at)
-    held = (ref[N_START], ref[step_at])
-    print("# transistor run (the whole top on transistors, started in lock): held cycles, "
-          f"reference edges {N_START} to {step_at}")
-    print(f"count_min = {min(counts)}")
-    print(f"count_max = {max(counts)}")
-    print(f"start_error_ps = {1e12 * d[0]:.2f}")
-    print(f"held_error_ps = {1e12 * err[N_START:step_at].mean():.2f}")
-    print(f"held_error_spread_ps = {1e12 * np.ptp(err[N_START:step_at]):.2f}")
+    held = (ref[N_START], ref[N_START + N_HELD])
+    print("# held run (the whole top on transistors, started in the settled state): reference "
+          f"edges {N_START} to {N_START + N_HELD}")
+    bad = count_check(p, fb, "")
+    print(f"start_error_ps = {1e12 * (err[0] - err_set):.2f}")
+    print(f"held_error_ps = {1e12 * err[N_START:N_START + N_HELD].mean():.2f}")
+    print(f"held_error_spread_ps = {1e12 * np.ptp(err[N_START:N_START + N_HELD]):.2f}")
     p_a = waves.supply_power(t, p["v(vdda)"], p["i(vdda)"], *held)
     p_d = waves.supply_power(t, p["v(vddd)"], p["i(vddd)"], *held)
     print(f"power_mw = {(p_a + p_d) * 1e3:.3f}")
@@ -828,37 +929,61 @@ def transistor_figures(p, err_set, step_at, n_edges, model_fn):
     print(f"vctrl_ripple_mv = {1e3 * np.ptp(vc[w]):.3f}")
     spur = spur_dbc(t, p["v(xpll.ph0)"] - p["v(xpll.ph15)"], *held)
     print(f"spur_schematic_dbc = {spur:.2f}")
-    print(f"perr_flags_held = {perr_flags(p, ref[N_START:step_at + 1], held[0])}")
+    print(f"perr_flags_held = {perr_flags(p, ref[N_START:N_START + N_HELD + 1], held[0])}")
+    if bad:
+        print("loop bench: held run: " + "; ".join(bad) + ": no lock figure is printed",
+              file=sys.stderr)
+    return not bad, float(err[N_START:N_START + N_HELD].mean())
 
-    # the step: sign, and the model's edge response with this run's parameters
-    print(f"# transistor run: the {1e12 * PHASE_STEP:.0f} ps reference step, {N_FOLLOW} cycles")
+
+def step_figures(p, err_set, step_at, loop_model, err_settle):
+    """The step run's figures. Returns False when the count or the correction's sign is wrong.
+
+    D(k), each feedback edge's displacement from where the settled whole top would put it (the
+    reference edge without the step, plus err_set, the held run's mean error), starts at D(0),
+    the start's own error. The loop being linear there, the model's D is
+    D(0) (1 - h(k)) + 100 ps h(k - step_at), h being Loop's edge response to a unit step;
+    step_err_pct is the largest difference over the N_FOLLOW cycles from the step, as a share of
+    100 ps, and the step's own part, D(k) - D(0) (1 - h(k)), goes with the model's into
+    step_response.csv. step_err_settle_base_pct is the same with the settling run's static
+    error err_settle in place of err_set (a behavioural divider there)."""
+    ref, fb, near = edge_pairs(p)
     n = step_at + N_FOLLOW
-    if d.size < n:
-        raise LoopError(f"transistor run: {d.size} paired edges, {n} needed")
-    h = model_fn().edge_response(1e-12, n) / 1e-12
-    start = d[0] * (1 - h)
-    model = start[step_at:n] + PHASE_STEP * h[:N_FOLLOW]
-    disp = d[step_at:n] - start[step_at:n]
+    if ref.size < n + 1:
+        raise LoopError(f"step run: {ref.size} reference edges, {n + 1} expected")
+    err = near - ref
+    stepped = PHASE_STEP * (np.arange(ref.size) >= step_at)
+    h = loop_model.edge_response(1e-12, n) / 1e-12
+
+    def against_model(base):
+        d = err - base + stepped
+        start = d[0] * (1 - h)
+        model = start[step_at:n] + PHASE_STEP * h[:N_FOLLOW]
+        return d, d[step_at:n] - start[step_at:n], np.abs(d[step_at:n] - model).max()
+
+    d, disp, worst = against_model(err_set)
+    print(f"# step run (the whole top on transistors, from the fit runs' lock point): the "
+          f"{1e12 * PHASE_STEP:.0f} ps reference step at edge {step_at}, {N_FOLLOW} cycles; D "
+          f"from the held run's mean error, {1e12 * err_set:.2f} ps")
+    bad = count_check(p, fb, "step_")
+    print(f"step_start_error_ps = {1e12 * d[0]:.2f}")
+    print(f"step_perr_flags = {perr_flags(p, ref, ref[0])}")
     sign = np.sign(disp[5:].mean())
     print(f"step_correction_sign = {int(sign)}")
     print(f"step_peak_ps = {1e12 * disp.max():.2f}")
     print(f"model_step_peak_ps = {1e12 * PHASE_STEP * h[:N_FOLLOW].max():.2f}")
-    print(f"step_err_pct = {100 * np.abs(d[step_at:n] - model).max() / PHASE_STEP:.2f}")
+    print(f"step_err_settle_base_pct = {100 * against_model(err_settle)[2] / PHASE_STEP:.2f}")
+    print(f"step_err_pct = {100 * worst / PHASE_STEP:.2f}")
     np.savetxt(spice.workdir() / "step_response.csv",
                np.column_stack((np.arange(N_FOLLOW), 1e12 * disp,
                                 1e12 * PHASE_STEP * h[:N_FOLLOW])),
                delimiter=",", header="cycle,transistor_ps,model_ps", comments="")
-    bad = []
-    if min(counts) != N_DIV or max(counts) != N_DIV:
-        bad.append(f"oscillator cycles a feedback cycle {min(counts)} to {max(counts)}, not "
-                   f"{N_DIV}")
     if sign <= 0:
         bad.append("the feedback did not follow the reference's step (wrong sign)")
     if bad:
-        print("loop bench: transistor run: " + "; ".join(bad) + ": no lock figure is printed",
+        print("loop bench: step run: " + "; ".join(bad) + ": no lock figure is printed",
               file=sys.stderr)
-        return False
-    return True
+    return not bad
 
 
 def model_loop_module():
@@ -912,11 +1037,11 @@ def model_response(cells, band, icp_code, v_lock, kvco, win):
     return loop
 
 
-def long_run(cells, band, icp, v_lock, t_long):
+def long_run(cells, band, icp, v_lock, t_long, nodeset):
     """`make loop`: the whole top from the preset codes, V_CTRL DV_START above the lock point
     and the reference DPH_START after the feedback's first edge, for t_long."""
     v_start = v_lock + DV_START
-    t_fb0 = first_edge(cells, band, icp, v_start, v_start)
+    t_fb0 = first_edge(cells, band, icp, v_start, v_start, nodeset)
     t_ref0 = t_fb0 + DPH_START
     n_edges = int((t_long - t_ref0) / T_REF) + 1
     t_stop = t_ref0 + (n_edges - 1) * T_REF + 0.5e-9
@@ -925,7 +1050,7 @@ def long_run(cells, band, icp, v_lock, t_long):
     text = loop_deck(cells, top=f".include {TOP}\n", band=band, icp=icp, t_stop=t_stop,
                      ref_lines=ref_source(t_ref0, n_edges), v_start=v_start, vc1_start=v_start,
                      step=STEP, title="long run", saves=["v(xpll.ph0)", "v(xpll.ph15)"],
-                     cp_on=T_CP_ON)
+                     cp_on=T_CP_ON, model_lines=nodeset)
     p = run_with_progress(text, "long", t_stop)[0][0]
     lf = lock_figures(p, "long run")
     t = p["time"]
@@ -1003,3 +1128,6 @@ if __name__ == "__main__":
     except (LoopError, spice.SpiceError, waves.WaveError, pump.BenchError, osc.OscError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # a step run still going when the bench ends on an error
+        spice.stop_all()

@@ -1,7 +1,8 @@
 """Bench `preset`: the logic's mode preset and check on the transistor oscillator group and
-sampler (row mode). The logic runs in Icarus and gives the ring_en and clk edges; three ngspice
-sessions run the shared preset up to ring 4's release, the four release timings from its end
-state, and the four checks alone. The preset design notes describe the trials and their figures.
+sampler (row mode). The logic runs in Icarus and gives the ring_en and clk edges; ngspice
+sessions run the shared preset up to ring 4's release, then from its end state the four
+release timings side by side, a session each, and beside them all the four checks alone. The
+preset design notes describe the trials and their figures.
 Prints each trial's verdict as a comment line and `errors`, and exits non-zero when a simulation
 or a measurement fails.
 """
@@ -10,6 +11,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -577,10 +579,14 @@ def release_trials(cells, vmid, seq, fork, rings_out, vdd_logic):
                      [f"alter vtr4 dc = {fork['t4'] + v * shift - fork['t_fork']:.6e}",
                       f"alter vfen dc = {1 if v == 0 else 0}"]))
         meta.append((t_check, t_second))
-    # one deck for the four runs: v0's sources (every timing differs only in vtr4 and fen)
+    # one deck for the four timings: v0's sources (every timing differs only in vtr4 and fen),
+    # a session each, side by side
     extra, _, _ = branch_lines(seq, 0, 0.0, fork, True)
-    plots = session(cells, vmid, extra, runs, "release", "preset from ring 4's release, "
-                    "timings v0 .. v3", ic=fork["state"])
+    with ThreadPoolExecutor(max_workers=N_TIMINGS) as pool:
+        plots = [pl for got in pool.map(
+            lambda v: session(cells, vmid, extra, runs[v:v + 1], f"release_v{v}",
+                              f"preset from ring 4's release, timing v{v}", ic=fork["state"]),
+            range(N_TIMINGS)) for pl in got]
     errors, out, period, second = 0, [], 0.0, None
     for v, pl in enumerate(plots):
         k, (t_check, t_second) = 0, meta[v]
@@ -652,6 +658,9 @@ def main():
         print(f"# logic, preset {k + 1}: releases at {rel} ns, mode sampled at "
               f"{(tr['sample'] - t0) / 1e3:.1f} ns, rings off at {off} ns (from ring 0's "
               "first release, a wrong mode read at every check)")
+    # the checks alone need no fork: their session runs beside the shared run and the timings
+    pool = ThreadPoolExecutor(max_workers=1)
+    checks = pool.submit(check_trials, cells, vmid, seq, rings_out, vdd_logic)
     fork = shared_run(cells, vmid, seq, rings_out)
     print(f"# shared run to {fork['t_fork'] * 1e9:.2f} ns ({len(fork['state'])} node voltages "
           f"kept), {T_FORK * 1e9:.1f} ns before ring 4's release at {fork['t4'] * 1e9:.2f} ns: "
@@ -671,7 +680,9 @@ def main():
         errors += 1
         print("# after lock: error (the second check read mode -2)")
     print(f"# array period at the check of v0: {period * 1e12:.1f} ps")
-    for phi, v in zip(CHECK_MODES, check_trials(cells, vmid, seq, rings_out, vdd_logic)):
+    verdicts = checks.result()
+    pool.shutdown()
+    for phi, v in zip(CHECK_MODES, verdicts):
         if not v["right"]:
             errors += 1
         print(f"# check alone, started in {phi:+d} deg, check at "
@@ -693,7 +704,7 @@ def plot(out, folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     shared = spice.read_raw(Path(folder) / "release_shared.raw")[0]
-    v0 = spice.read_raw(Path(folder) / "release.raw")[0]
+    v0 = spice.read_raw(Path(folder) / "release_v0.raw")[0]
     tf = float(shared["time"][-1])
     names = [f"v({p})" for p in osc.PH]
     t = np.concatenate((shared["time"][:-1], v0["time"] + tf))

@@ -12,7 +12,9 @@ both written by signoff for the run; header() and netlist() return their text.
 
 import os
 import re
+import resource
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -28,6 +30,12 @@ STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.
 # Simulated points and wall time of every run in this process, for the bench's cost line
 # (design review, finding R10).
 LEDGER = {"points": 0, "seconds": 0.0, "runs": 0}
+_LEDGER_LOCK = threading.Lock()
+
+# ngspice processes now running (a bench that runs two at once stops the other on a failure)
+RUNNING = set()
+_STOPPED = threading.Event()
+_RUN_LOCK = threading.Lock()
 
 
 class SpiceError(RuntimeError):
@@ -258,11 +266,18 @@ def run(deck, name, folder=None, expect_plots=1):
     args = ["ngspice", "-b", "-o", log.name, sp.name]
     if ".control" not in deck.lower():
         args[2:2] = ["-r", raw.name]
-    proc = subprocess.run(args,
-                          cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True)
+    with _RUN_LOCK:
+        if _STOPPED.is_set():
+            raise SpiceError(f"{sp}: not run, the bench has stopped its simulations")
+        proc = subprocess.Popen(args, cwd=folder, env=env, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        RUNNING.add(proc)
+    try:
+        out, _ = proc.communicate()
+    finally:
+        RUNNING.discard(proc)
     dt = time.monotonic() - t0
-    text = (log.read_text(errors="replace") if log.exists() else "") + proc.stdout
+    text = (log.read_text(errors="replace") if log.exists() else "") + out
     if proc.returncode != 0:
         said = "\n".join(fatal_lines(text)[:8]) or _tail(text)
         raise SpiceError(f"ngspice exited {proc.returncode} on {sp}:\n{said}")
@@ -274,10 +289,20 @@ def run(deck, name, folder=None, expect_plots=1):
     if len(plots) < expect_plots:
         raise SpiceError(f"{sp}: {len(plots)} plots written, {expect_plots} expected\n"
                          f"{_tail(text)}")
-    LEDGER["points"] += sum(len(p) for p in plots)
-    LEDGER["seconds"] += dt
-    LEDGER["runs"] += 1
+    with _LEDGER_LOCK:
+        LEDGER["points"] += sum(len(p) for p in plots)
+        LEDGER["seconds"] += dt
+        LEDGER["runs"] += 1
     return plots, text
+
+
+def stop_all():
+    """Stop every ngspice process that run() has started and not yet seen end, and start no
+    more."""
+    with _RUN_LOCK:
+        _STOPPED.set()
+        for proc in list(RUNNING):
+            proc.kill()
 
 
 _TRAN = re.compile(r"^\s*\.tran\s+(\S+)\s+(\S+)", re.I | re.M)
@@ -315,5 +340,9 @@ def cost_lines(prefix=""):
     """The bench's cost: simulated points and milliseconds a point (design review, R10)."""
     pts = LEDGER["points"]
     ms = 1000.0 * LEDGER["seconds"] / pts if pts else float("nan")
+    # processor time of this process and its ended children: a bench that runs two ngspice
+    # sessions at once takes more core time than wall time
+    cpu = sum(getattr(resource.getrusage(who), f) for who in
+              (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN) for f in ("ru_utime", "ru_stime"))
     return [f"{prefix}sim_points = {pts}", f"{prefix}ms_per_point = {ms:.3f}",
-            f"{prefix}sim_runs = {LEDGER['runs']}"]
+            f"{prefix}sim_runs = {LEDGER['runs']}", f"{prefix}core_minutes = {cpu / 60:.1f}"]

@@ -2,6 +2,8 @@
 
 import struct
 import tempfile
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -102,6 +104,35 @@ class Runner(unittest.TestCase):
             deck = "* bad\nx1 a 0 nosuchcell\nv1 a 0 1\n.op\n.end\n"
             with self.assertRaises(spice.SpiceError):
                 spice.run(deck, "bad", folder=d)
+
+    def test_stopped_run_raises(self):
+        # a long run in a thread, stopped: it raises, and no later run starts
+        deck = ("* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
+                ".tran 1p 100u 0 1p\n.end\n")
+        got = {}
+
+        def long_run(folder):
+            try:
+                spice.run(deck, "long", folder=folder)
+            except spice.SpiceError as err:
+                got["error"] = err
+
+        try:
+            with tempfile.TemporaryDirectory() as d:
+                th = threading.Thread(target=long_run, args=(d,))
+                th.start()
+                for _ in range(100):
+                    if spice.RUNNING:
+                        break
+                    time.sleep(0.05)
+                spice.stop_all()
+                th.join(30)
+                self.assertFalse(th.is_alive())
+                self.assertIn("error", got)
+                with self.assertRaises(spice.SpiceError):
+                    spice.run("* ok\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", "after", folder=d)
+        finally:
+            spice._STOPPED.clear()
 
 
 if __name__ == "__main__":

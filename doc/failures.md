@@ -438,15 +438,27 @@ within each block's section.
   Loop takes that delay, measured in each run at its own lock point (osc.ctrl_noise's lag).
 - Bench loop in the CI run of 2026-12-21 (clean clone, started 12:53 UTC): at tt and ff the
   whole top's transistor run passed the bench's 100-minute time-out, with no figure printed.
-  Cause: the whole top ran ~110 ms a point (~4.4 ns of its 319 ns a minute) on a machine
-  otherwise idle, over twice the ~50 ms of the CI run of 2026-12-20 on which the bench's time
-  was planned, after ~43 minutes of search, fits and settling run. Not fixed: the whole top
-  has to become several times cheaper (signoff/pending, ci-time).
+  Cause: the whole top ran ~110 ms a point (~4.4 ns of its 319 ns a minute, with the long tt
+  run of `make loop` beside it), over twice the ~50 ms of the CI run of 2026-12-20 on which
+  the bench's time was planned, after ~43 minutes of search, fits and settling run; 49 cycles
+  in one run after the settling run make one chain of ~115 minutes. Tried: a longer step on
+  the whole top (10, 12, 16, 20 and 24 ps with trap, 12 to 24 ps with gear, 12 and 16 ps with
+  trap and xmu 0.3; 12 ns from the CI run's deck, scratch runs of 2026-12-21 17:25 UTC): every
+  one stopped within 4 ns ('timestep too small' at a VBIC npn: bias start-up, divin, div2 or
+  an array follower); the whole top's time is in its device evaluations (load 87 % of a
+  point, ~4 Newton iterations a point, 9 791 equations). Fix: the 49 cycles split into a held
+  run (9 cycles after the settling run, from its settled state) and a step run (42 cycles
+  from the fit runs' lock point) that starts with the settling run, side by side, and the two
+  fit runs side by side; the bench's chain is the step run's (design notes, loop, Time).
 - Bench loop at ss, whole top started in lock: the operating point fails ('timestep too
   small' at the bias cell's start-up HBT xqs) with and without KLU, in the loop final run and
-  the CI run of 2026-12-21. Cause: not found; the start-up loop has no settled state to solve
-  at ss 125 C with every block on. Fix tried in a scratch run only: bias_en held low through
-  the operating point and raised at 10 ps; not yet in the bench (signoff/pending, loop-ss-op).
+  the CI run of 2026-12-21. Cause: the start-up loop has no settled state to solve at ss
+  125 C with every block on. First fix, bias_en held low through the operating point and
+  raised at 10 ps: the operating point solves at ss, but at tt the bias cell then never
+  starts (i(vdda) flat at 8.2 mA, no feedback edge in the probe; run of 2026-12-21 17:57
+  UTC). Fix: .nodeset values for the bias cell's nodes from an operating point of the cell
+  alone, as the pump bench does; the probe at ss 125 C then finds its first edge at 5.06 ns,
+  and at tt at 4.4006 ns, as without them (scratch runs of 2026-12-21 18:05 UTC).
 
 ## logic
 - Logic bench, first run: the behavioural loop never settled at three of the six parameter

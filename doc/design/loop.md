@@ -47,40 +47,54 @@ is preceded by a comment line that names the run it comes from.
    against the reference's phase, in reference cycles) halts the run when the phase error
    passes half a reference cycle (the start's 1.2 ns is 0.19): the loop has not locked, the
    bench prints settle_slip_cycles, phase_drift_ps_per_cycle and freq_err_ppm over the cycles
-   run (which fail their rows) and leaves the transistor run out. Figures
+   run (which fail their rows), stops the step run and leaves the held run out. Figures
    over its last 64 reference cycles: settle_start_dv_mv and settle_start_dphase_ns (the start
    against the settled values), settle_cp_lead_step_mv (V_CTRL's largest move while the pump
    is enabled and idle), settle_vctrl_v, settle_static_error_ps, settle_perr_flags (cycles that
    the pfd's flag marks), phase_drift_ps_per_cycle, and freq_err_ppm, which is printed last and
-   only when the transistor run passes (design review R17). A settling run that does not lock,
-   or that did not start displaced, skips the transistor run and prints its freq_err_ppm,
+   only when both whole-top runs pass (design review R17). A settling run that does not lock,
+   or that did not start displaced, stops the step run, skips the held run and prints its freq_err_ppm,
    which then fails the row.
-5. **Transistor run.** The whole top (cells/tamsel_pll.spice) on transistors, started in lock:
-   V_CTRL and C1's plate at the settling run's settled values, and the reference's buffered
-   edge at the first feedback edge less the settled static error. That first edge comes from a
-   probe, the same deck with the reference held low, halted by 'stop when' once fbclk has
-   risen after the reset (~4.4 ns; 584 points against 1 481 to 11.6 ns): the two div2
-   have no reset, and the state they start in can differ between decks (at ff the fit runs'
-   first edges lay 864 ps apart for 30 mV). The reference's buffer delay is the settling run's
-   (settle_ref_buffer_ps). cp_en rises at 0.5 ns (with it high, the operating point fails). One reference cycle, then 8 held cycles, then every reference edge 100 ps later,
-   followed for 40 cycles: 49 cycles, 319 ns at 8 ps steps. Figures: count_min and count_max
-   (oscillator cycles in every feedback cycle), start_error_ps (the first edge against the
-   settled error), held_error_ps and its spread, power_mw (both
-   supplies over the 8 held cycles; the reference's buffer has its own supply),
-   vctrl_ripple_mv, spur_schematic_dbc (the schematic array: spur_dbc waits for the extracted
-   one, design review R9), perr_flags_held, step_correction_sign, step_peak_ps, and
-   step_err_pct. For the last, D(k) is each feedback edge's displacement from where the
-   settled loop would put it; it starts at the start's own error D(0), and the model's is
-   D(0) (1 - h(k)) + 100 ps h(k - 9), h being model.loop.Loop's edge response to a unit
-   reference step with this run's parameters (Icp at the chosen code with the pump's output at
-   the lock point, the PFD-pump gain as the mean of +100 and -100 ps from the pump bench's
-   pulse deck (the real pfd, pump and filter at the mid code), R, C1 and C2 from the pump
-   bench's AC deck, Kvco from the fit runs, and the delay from V_CTRL to the oscillator's
-   frequency: osc.ctrl_noise's .ac of the oscillator group at the band and lock point, its lag
-   at 6 MHz over 360 x 6 MHz (model.loop.delay_from_lag, which fails when the gain there looks
-   like a pole's rather than a delay's); printed as model_*). step_err_pct is the largest
-   difference over the 40 cycles from the step, as a share of 100 ps. A count other than 16 or
-   a correction of the wrong sign fails the bench, and freq_err_ppm is not printed.
+5. **Whole-top runs.** The whole top (cells/tamsel_pll.spice) on transistors, in two runs
+   that share the bench's search, trim and fit runs: the step run starts right after the fit
+   runs, beside the settling run, and the held run follows the settling run (see Time: one run
+   of 49 cycles took ~72 minutes, and the followed cycles alone fill a bench run). In both,
+   the bias cell's nodes take .nodeset values from an operating point of the cell alone (the
+   pump bench's deck; without them the whole top's operating point fails at ss 125 C, Tamsel
+   design failures, loop), cp_en rises at 0.5 ns, and the first feedback edge comes from a
+   probe, the same deck with the
+   reference held low, halted by 'stop when' once fbclk has risen after the reset (~4.4 ns):
+   the two div2 have no reset, and the state they start in can differ between decks (at ff
+   the fit runs' first edges lay 864 ps apart for 30 mV). A count other than 16 in either run,
+   or a correction of the wrong sign, fails the bench, and freq_err_ppm is not printed.
+   - **Held run**, started in the settled state: V_CTRL and C1's plate at the settling run's
+     settled values, and the reference's buffered edge at the first feedback edge less the
+     settled static error (the buffer's delay is the settling run's, settle_ref_buffer_ps).
+     One reference cycle, then the specification's 8 held cycles: 9 cycles, ~63 ns at 8 ps
+     steps. Figures: count_min and count_max (oscillator cycles in every feedback cycle),
+     start_error_ps (the first edge against the settled error), held_error_ps and its spread,
+     power_mw (both supplies over the 8 held cycles; the reference's buffer has its own
+     supply), vctrl_ripple_mv, spur_schematic_dbc (the schematic array: spur_dbc waits for the
+     extracted one, design review R9), perr_flags_held.
+   - **Step run**, started at the fit runs' lock point: V_CTRL and C1's plate at v_lock_v (the
+     point where the settling run's oscillator, fitted to the same runs, settles too), and the
+     reference's buffered edge on the first feedback edge (the buffer's delay from a short
+     deck of the buffer loaded by the pfd). It cannot take the settling run's static error,
+     which runs beside it, so its first edge is off by that error (D(0) below). Two reference
+     cycles, then every reference edge 100 ps later, followed for the specification's 40
+     cycles: 42 cycles, ~274 ns at 8 ps. Figures: step_count_min and step_count_max,
+     step_start_error_ps, step_perr_flags, step_correction_sign, step_peak_ps, and
+     step_err_pct. For the last, D(k) is each feedback edge's displacement from where the loop
+     at its start would put it; it starts at the start's own error D(0), and the model's is
+     D(0) (1 - h(k)) + 100 ps h(k - 2), h being model.loop.Loop's edge response to a unit
+     reference step with this run's parameters (Icp at the chosen code with the pump's output
+     at the lock point, the PFD-pump gain as the mean of +100 and -100 ps from the pump
+     bench's pulse deck (the real pfd, pump and filter at the mid code), R, C1 and C2 from the
+     pump bench's AC deck, Kvco from the fit runs, and the delay from V_CTRL to the
+     oscillator's frequency: osc.ctrl_noise's .ac of the oscillator group at the band and lock
+     point, its lag at 6 MHz over 360 x 6 MHz (model.loop.delay_from_lag, which fails when the
+     gain there looks like a pole's rather than a delay's); printed as model_*). step_err_pct
+     is the largest difference over the 40 cycles from the step, as a share of 100 ps.
 
 The reference reaches the pfd through a kit buffer on its own supply, from a smooth wave (tanh
 of a sine, ~0.5 ns edges): a PWL or pulse source sets breakpoints at each corner, and every

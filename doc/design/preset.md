@@ -40,8 +40,11 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
   is halted by 'stop when' on a ramp node, and a session that still stops so is run again at
   8 ps, the step at which every whole-top run has finished. The bench prints a comment line for
   each such rerun.
-- **Sessions.** Three ngspice sessions a run: the shared run of the preset up to ring 4's
-  release, one session with the four timings from there, and one with the four checks alone.
+- **Sessions.** Six ngspice sessions a run: the shared run of the preset up to ring 4's
+  release, then from there the four timings, a session each, side by side, and the four checks
+  alone in a sixth, which needs no shared run and runs beside the others from the start. Each
+  session is one ngspice process of one thread, so a run's wall time is the shared run and its
+  longest timing (v0, on to the after-lock check), not their sum.
   Inside a session each trial is its own transient with its own operating point. The trials of
   a session differ only in bench sources that `alter` sets between them (ring 4's release time
   and the held mode's enable, or the started pattern's 15 targets).
