@@ -34,6 +34,9 @@ _LEDGER_LOCK = threading.Lock()
 
 # ngspice processes now running (a bench that runs two at once stops the other on a failure)
 RUNNING = set()
+# scheduling priority (nice) given to every ngspice process this bench starts, or None: the
+# loop bench's chain of runs is the longest of a sign-off, and other benches fill the cores
+NICE = None
 _STOPPED = threading.Event()
 _RUN_LOCK = threading.Lock()
 
@@ -272,6 +275,12 @@ def run(deck, name, folder=None, expect_plots=1):
         proc = subprocess.Popen(args, cwd=folder, env=env, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True)
         RUNNING.add(proc)
+    if NICE is not None:
+        try:
+            os.setpriority(os.PRIO_PROCESS, proc.pid, NICE)
+        except OSError as why:
+            print(f"# {sp.name}: priority {NICE} not given ({why}); the run goes on at the "
+                  "default", flush=True)
     try:
         out, _ = proc.communicate()
     finally:

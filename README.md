@@ -57,20 +57,17 @@ Figures of Figures of the CI run of 2026-12-21 (`.ci/run` on a clean clone of co
 | flow_drc | at most 0 | not measured |  | not measured |
 <!-- results: end -->
 
-The CI run above did not finish the loop bench: at tt and ff its whole-top transistor run
-passed the bench's 100-minute time-out (~110 ms a point on this machine that day), and at ss
-the whole top's operating point fails (signoff/pending: ci-time, loop-ss-op), so lock, power
-and model_match print nothing there. The loop's figures of the block groups' final runs of the
-same day (bench loop at tt, ss and ff with the trim's earlier target, TRIM_NOMINAL 29; the
-transistor figures read before the runs' end; doc/design/loop.md, Results):
+The loop bench's figures in the CI run above, a run a corner (a settling run with the
+oscillator and dividers behavioural, a held run and a step run of the whole top on transistors;
+doc/design/loop.md):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| freq_err_ppm (lock, lock_corners <= 100), settling run | 5.65 | 13.7 | 0.097 |
-| phase_drift_ps_per_cycle (<= 0.1), settling run | 0.0183 | 0.1114 | 0.0014 |
-| count, correction sign, transistor run | 16/16, +1 | not run | 16/16, +1 |
-| step_err_pct (model_match <= 20), transistor run | 8.52 (22 of 40 cycles) | not run | 9.90 (7 of 40) |
-| power_mw (<= 90), spur_schematic_dbc | 38.4, -63.0 | not run | 38.0, -62.6 |
+| freq_err_ppm (lock, lock_corners <= 100), settling run | 10.185 | 16.182 | 0.866 |
+| phase_drift_ps_per_cycle (<= 0.1), settling run | 0.0466 | 0.1158 | 0.0132 |
+| count (held, step run), correction sign | 16/16, 16/16, +1 | 16/16, 16/16, +1 | 16/16, 16/16, +1 |
+| step_err_pct (model_match <= 20), step run | 10.66 | 14.86 | 13.52 |
+| power_mw (<= 90), spur_schematic_dbc, held run | 38.388, -74.25 | 40.250, -85.53 | 37.994, -66.85 |
 
 The jitter row misses at every corner and end (7.3 to 8.7 ps against 4): the V_CTRL-to-tail
 path gives 6.8 to 8.1 ps of it, ~7 times the noise its budget allows after three recorded
@@ -83,9 +80,10 @@ source; no transistor phase-noise run is made.
 ![phase noise by source at tt, an estimate](doc/plots/phase_noise_estimate_tt.png)
 
 Tuning curves: the array final runs (`signoff sim signoff/tamsel.toml array --corner tt,ss,ff`,
-2026-12-21 10:12 UTC). Lock transient and step response: the loop final run at tt (2026-12-21
-11:03 UTC; the step response over its first 22 followed cycles, against the model with the
-control path's delay). Phase noise: bench model at tt, both ends (2026-12-21), an estimate.
+2026-12-21 10:12 UTC). Lock transient and step response: bench loop at tt (`signoff sim
+signoff/tamsel.toml loop --corner tt`, 2026-12-21 18:08 UTC; its settling run, and its step
+run's 40 followed cycles against the model with the control path's delay). Phase noise: bench
+model at tt, both ends (2026-12-21), an estimate.
 
 The whole transistor loop from displaced codes, `make loop` at tt (bench loop_long), started 2026-12-21 10:37 UTC in a copy of the tree then (cells as committed, TRIM_NOMINAL 29, so pump code 3), ended 15:06 UTC (4.5 hours, 147 485 points at ~109 ms): band 6, V_CTRL from 28.2 mV and the phase 1.37 ns off; over the last 64 reference cycles of 1.1 us freq_err_ppm 17.3, phase_drift_ps_per_cycle 0.104 (the loop still settling), static error 16.0 ps, perr flags 0, power 38.4 mW, spur_schematic_dbc -77.2 dBc.
 

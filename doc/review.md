@@ -35,10 +35,10 @@ run:
 | R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 148 to 179 Hz/rtHz (456, then 225 to 272, 180 to 186; array final runs; Tamsel design failures, vco); the path gives 6.8 to 8.1 ps of the model's 7.3 to 8.7 ps (model runs). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
 | R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.82 to 1.67 ns (pump final runs); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |
 | R13 pump offset +-0.25 ns across the window | pump_offset and pump_pulse: static offset at V_LO, V_MID, V_HI (rows pump_offset_*, +-30 ps), PFD-pump gain at +-10 and +-100 ps (rows pump_gain_min, pump_gain_max); `cp_overlap_ns` printed; fault cp_dump_from_fb (the dump node driven from fb) | offsets met: -24.7 to +10.5 ps; gain 90.8 to 114 % (pump final runs); the fault reads -716.5 and -1133.8 ps at V_LO and V_HI and fails (tt -40 C, patched copy, 11:58 UTC). Overlap 0.58 to 1.15 ns, not cut: pending pump-overlap |
-| R14 lock row cannot tell lock from a loop that does nothing | the loop's settling run starts 27 mV and 1.2 ns off (`settle_start_dv_mv`, `settle_start_dphase_ns`) and prints `phase_drift_ps_per_cycle` (row phase_drift <= 0.1 ps) beside freq_err_ppm; recorded fault loop_pump_off (`make loop-fault`) | lock 5.65 ppm (tt), 0.097 (ff), 13.7 (ss) from the settling runs; drift 0.0183 (tt), 0.0014 (ff), 0.1114 (ss, missed) (loop final runs). loop_pump_off (2026-12-21): the settling run halted after 38 cycles, 8343.8 ppm and 53.4 ps a cycle, both rows fail. Pending: tamsel:spec:phase_drift, loop-ss-op |
+| R14 lock row cannot tell lock from a loop that does nothing | the loop's settling run starts 27 mV and 1.2 ns off (`settle_start_dv_mv`, `settle_start_dphase_ns`) and prints `phase_drift_ps_per_cycle` (row phase_drift <= 0.1 ps) beside freq_err_ppm, which it prints only after both whole-top runs pass; recorded fault loop_pump_off (`make loop-fault`) | lock 10.185 ppm (tt), lock_corners 16.182 (ss) and 0.866 (ff); drift 0.0466 (tt), 0.1158 (ss, missed), 0.0132 (ff) (CI run). loop_pump_off (2026-12-21 10:54 UTC, the bench of then): the settling run halted after 38 cycles, 8343.8 ppm and 53.4 ps a cycle, both rows fail. Pending: tamsel:spec:phase_drift |
 | R15 block benches biased from ideal sources | fbpath, array, pump, preset, model and loop benches take the bias cell | met: fbpath rows at every corner and end from the bias cell (pump final runs; div_power 6.07 mW at ff 125 C, where the row does not apply) |
 | R16 a slow band-current filter breaks the search | array bench steps the band by four and prints `band_settle_ns` (row vco_band_settle, within the 16 settle cycles) | met: 16 to 25 ns against 102 ns (array final runs); no fast mode is needed, so there is no band_fast pin |
-| R17 two-run lock passes a wrong count | the loop bench's transistor run gates the bench on 16 oscillator cycles in every reference cycle and the correction's sign, 8 held and 40 followed cycles; recorded fault loop_div_miscount | count 16/16 and sign +1 at tt and ff (loop final runs, read before their end); loop_div_miscount (2026-12-21 09:46 UTC): the fit runs count 8, the bench fails with no lock figure. At ss the whole top's operating point fails (loop-ss-op) |
+| R17 two-run lock passes a wrong count | the loop bench's held run (the whole top, 8 held cycles from the settled state) and step run (the whole top, 40 cycles followed after the 100 ps step) gate the bench on 16 oscillator cycles in every reference cycle and the correction's sign; recorded fault loop_div_miscount | count 16/16 in both runs and sign +1 at tt, ss and ff (CI run); loop_div_miscount (2026-12-21 09:46 UTC): the fit runs count 8, the bench fails with no lock figure |
 | R18 perr counted at half the reference rate | pfd registers perr on each reference edge; the logic counts it in the reference domain; make logic: loss with exactly 4 flags in 16, 3 in 16, 4 in 17, lock after 256 clean cycles; fault logic_loss_window; fbpath bench `perr_errors` | met: make logic failures 0, coverage 99.7 % (2026-12-21 12:45 UTC); perr_errors 0 at every corner and end (pump final runs); the fault fails the loss case |
 | R19 the control-path budget as spot densities | the row vco_ctrl_fnoise as frequency noise from 1 to 40 MHz; the model's control-path line (row model_jitter_control <= 1 ps) | not met: see R11 |
 

@@ -164,6 +164,13 @@ the sampler about a fifth (the same scratch run without them: 3.9 and 5.7 s agai
 An iteration took 10 ms in those runs (load ~6) and 18 ms in an 8.2 ns run with every core
 busy, so a run's time depends on the machine's load as much as on the bench.
 
+With the four timings and the checks alone in sessions side by side (Sessions), the same
+points take 7.6 minutes of wall time at tt -40 C and 15.7 at tt 125 C, 17.8 and 20.0
+core-minutes (`signoff sim signoff/tamsel.toml preset --corner tt`, 2026-12-21 18:44 UTC, beside
+the loop bench's three runs: ~8 processes on 8 cores, then ~11 for the second); the verdicts,
+errors and period_ps equal those of the CI run of 2026-12-21 line for line. The core time is
+the same as before; only the wall time falls, where cores are free.
+
 This is over the bench's share of CI (12 minutes a run alone, ~15 under CI's load). What
 would cut it further changes a trial, and is not done:
 
