@@ -243,6 +243,19 @@ def fatal_lines(text):
     return [ln for ln in text.splitlines() if _FATAL.search(ln) and not _BENIGN.search(ln)]
 
 
+def write_spiceinit(folder):
+    """The start-up file in folder, whole at every moment: runs side by side in one folder read
+    it as they start, and one written in place can be read half written (a run then starts
+    without the kit's models)."""
+    init = Path(folder) / ".spiceinit"
+    text = spiceinit_text()
+    if init.is_file() and init.read_text() == text:
+        return
+    tmp = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, init)
+
+
 def run(deck, name, folder=None, expect_plots=1):
     """Run a deck in batch mode; return (plots, log text).
 
@@ -252,7 +265,7 @@ def run(deck, name, folder=None, expect_plots=1):
     """
     folder = Path(folder) if folder else workdir()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    write_spiceinit(folder)
     sp = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
     log = folder / f"{name}.log"

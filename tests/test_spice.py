@@ -105,6 +105,32 @@ class Runner(unittest.TestCase):
             with self.assertRaises(spice.SpiceError):
                 spice.run(deck, "bad", folder=d)
 
+    def test_spiceinit_whole_while_rewritten(self):
+        # one thread rewrites the start-up file while others read it: never a part of it
+        with tempfile.TemporaryDirectory() as d:
+            spice.write_spiceinit(d)
+            whole = (Path(d) / ".spiceinit").read_text()
+            stop = threading.Event()
+
+            def rewrite():
+                while not stop.is_set():
+                    (Path(d) / ".spiceinit").unlink()
+                    spice.write_spiceinit(d)
+
+            seen = set()
+            th = threading.Thread(target=rewrite)
+            th.start()
+            try:
+                for _ in range(2000):
+                    try:
+                        seen.add((Path(d) / ".spiceinit").read_text())
+                    except FileNotFoundError:
+                        pass
+            finally:
+                stop.set()
+                th.join()
+            self.assertEqual(seen - {whole}, set())
+
     def test_stopped_run_raises(self):
         # a long run in a thread, stopped: it raises, and no later run starts
         deck = ("* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"

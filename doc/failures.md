@@ -450,6 +450,13 @@ within each block's section.
   run (9 cycles after the settling run, from its settled state) and a step run (42 cycles
   from the fit runs' lock point) that starts with the settling run, side by side, and the two
   fit runs side by side; the bench's chain is the step run's (design notes, loop, Time).
+- CI run of 2026-12-21 19:32 UTC (clean clone of the split loop bench): 21 minutes in, bench
+  loop had not started and the load was 17.8 on 8 cores (the preset's side-by-side sessions,
+  the model's runs); a list-scheduling estimate with the runs' measured times put make test at
+  ~115 minutes and the faults after it at ~10 more, the loop's ff run ending last. Cause: the
+  step run (71 minutes at ff) starts ~20 minutes in, and shares its core once the machine is
+  over-subscribed. Fix: the loop bench's simulations at nice -5; the run was stopped and CI run
+  again.
 - Bench loop at ss, whole top started in lock: the operating point fails ('timestep too
   small' at the bias cell's start-up HBT xqs) with and without KLU, in the loop final run and
   the CI run of 2026-12-21. Cause: the start-up loop has no settled state to solve at ss
@@ -522,6 +529,15 @@ within each block's section.
   trial's last reading, and each point takes ~6 Newton iterations whatever vntol, abstol or
   bypass (118 points, 688 to 699 iterations, tt -40 C scratch runs), ~70 % of it in the phase
   buffers and the sampler. Fix: none that keeps every trial. Open (preset design notes, Cost).
+- Preset in the CI run of 2026-12-21 19:53 UTC (the timings as side-by-side sessions): at ff
+  -40 C timings v0 and v1 stopped at once ('Unknown model type psp103va', then an error in the
+  deck), and the bench exited 1: the mode row had no value there. Cause: every run writes the
+  folder's ngspice start-up file (.spiceinit, which loads the kit's compiled models) in place,
+  and four sessions started within a second: one read it while another had it half written.
+  The same race stood in the loop bench's side-by-side runs, which passed by chance. Fix: the
+  file is written only when it differs, to a temporary name and renamed into place
+  (spice.write_spiceinit; unit test with a rewriting thread); the preset at ff -40 C was run
+  again with it (2026-12-21 21:32 UTC).
 
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,

@@ -125,7 +125,11 @@ the settling run, whose settled state it starts from; the model's decks follow t
 The two fit runs, the trim's two runs and the search's guessed pair of bands also run side by
 side. A bench run's wall time is then the fit runs' and the step run's, not the sum of all, and
 it prints core_minutes (its processor time with its simulations'), which make test's table
-counts where it exceeds the wall time.
+counts where it exceeds the wall time. Its ngspice processes run at nice -5 (a line says so
+where the system refuses it): in a sign-off the other benches' runs, the preset's side-by-side
+sessions among them, put ~13 to 17 processes on the 8 cores (load 17.8 at 19:53 UTC in a CI run
+of 2026-12-21, stopped), and the loop's step run, the longest chain, would share a core with
+them.
 
 The runs of 2026-12-21 18:08 UTC (`signoff sim signoff/tamsel.toml loop --corner C --out
 build/work/lead/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
@@ -200,12 +204,12 @@ and runs bench loop at tt. They are not [[fault]] entries: each reruns the loop 
 ## Results
 
 The runs of 2026-12-21 18:08 UTC (Time), on the schematic (no layout extracted), the committed
-cells and logic (TRIM_NOMINAL 25), every figure printed by the bench. The step run's figures in
-the last rows are the bench's present ones: its run printed step_err_pct against D from a start
-error of zero (26.39, 19.34 and 43.97 %), which counts the whole top's drift to its own settled
-error as model mismatch; the present bench measures D from the held run's mean error, and the
-rows marked + were read from the same runs' raw files with its step_figures (scratch, 19:25
-UTC). step_err_settle_base_pct is the same comparison from the settling run's static error.
+cells and logic (TRIM_NOMINAL 25), every figure printed by the bench. The rows marked + are the
+CI run's (2026-12-21 19:53 UTC, commit 9221b72), whose bench measures D from the held run's mean
+error; the 18:08 runs printed step_err_pct against a start error of zero (26.39, 19.34 and
+43.97 %), which counts the whole top's drift to its own settled error as model mismatch. Every
+other figure of the CI run equals the 18:08 runs'. step_err_settle_base_pct is the same
+comparison from the settling run's static error.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -236,8 +240,8 @@ UTC). step_err_settle_base_pct is the same comparison from the settling run's st
 | step_perr_flags, step_correction_sign | 0, 1 | 0, 1 | 0, 1 |
 | step_start_error_ps + | -13.84 | -3.74 | -27.52 |
 | step_peak_ps, model_step_peak_ps + | 123.72, 115.47 | 140.10, 125.94 | 126.40, 116.08 |
-| step_err_settle_base_pct + | 13.11 | 23.93 | 13.29 |
-| step_err_pct (model_match <= 20) + | 10.66 | 14.86 | 13.52 |
+| step_err_settle_base_pct + | 13.12 | 23.93 | 13.29 |
+| step_err_pct (model_match <= 20) + | 10.65 | 14.86 | 13.52 |
 
 Every count is 16 and every sign +1, so the bench prints freq_err_ppm at every corner: lock and
 lock_corners are met (10.2, 16.2 and 0.87 ppm), power is 38.4 mW at tt, and model_match is met
@@ -252,7 +256,8 @@ error in its place ss reads 23.93 %, over the row (step_err_settle_base_pct, pri
 
 The lock transient (doc/plots/lock_transient.png) is the tt settling run of these runs; the step
 response (doc/plots/step_response.png) is the tt step run's 40 followed cycles against the model
-with that run's parameters and its 7.03 ns delay, D from the held run's mean error (+ above).
+with that run's parameters and its 7.03 ns delay, D from the held run's mean error (read from
+the 18:08 run's raw files with the present bench's step_figures).
 
 ### The final runs of 2026-12-21 11:03 UTC (earlier bench, TRIM_NOMINAL 29)
 The final runs, 2026-12-21, on the schematic (no layout extracted), the pump cells frozen at
