@@ -805,8 +805,7 @@ def top_nodeset(cells):
     """.nodeset lines for the whole top's bias cell (xpll.xbias) from the bias cell alone (the
     pump bench's deck): without them the whole top's operating point fails at ss 125 C in the
     cell's start-up HBT (Tamsel design failures, loop)."""
-    lines = pump.bias_nodeset(spice.header(), cells)
-    return lines.replace("v(xb_ba.", "v(xpll.xbias.").replace("v(ba_vref)", "v(xpll.vref)")
+    return pump.bias_nodeset(spice.header(), cells, inst="xpll.xbias", vref="xpll.vref")
 
 
 def first_edge(cells, band, icp, v, vc1, nodeset, name="probe"):

@@ -72,15 +72,17 @@ def bias_block(tag, used):
     return "\n".join(lines) + "\n"
 
 
-def bias_nodeset(head, net):
-    """.nodeset lines for every node of a bias instance 'xb_ba' from an operating point of the
-    bias cell alone, every output into a consumer-like NMOS diode: the large decks' operating
-    points otherwise fail in the bias cell's start-up copy (xqs) at some corners."""
+def bias_nodeset(head, net, inst="xb_ba", vref="ba_vref"):
+    """.nodeset lines for every node of a bias instance (inst, its vref pin on net vref; the
+    pump decks' 'xb_ba' by default) from an operating point of the bias cell alone, every
+    output into a consumer-like NMOS diode: the large decks' operating points otherwise fail in
+    the bias cell's start-up copy (xqs) at some corners."""
     body = bias_block("ba", ())
     p = spice.run(deck("bias cell alone, for .nodeset", head, net, body + ".op\n"),
                   "bias_nodeset")[0][0]
     # the cell's own nodes only: not those inside its devices and shifter (thermal nodes, ...)
-    pairs = [f"{k}={float(np.real(p[k][0])):.6g}" for k in p.data
+    pairs = [f"{k}={float(np.real(p[k][0])):.6g}".replace("v(xb_ba.", f"v({inst}.")
+             .replace("v(ba_vref)", f"v({vref})") for k in p.data
              if (k.startswith("v(xb_ba.") and k.count(".") == 1) or k == "v(ba_vref)"]
     if len(pairs) < 10:
         raise BenchError("the bias cell's operating point gave too few nodes")
