@@ -457,6 +457,13 @@ within each block's section.
   step run (71 minutes at ff) starts ~20 minutes in, and shares its core once the machine is
   over-subscribed. Fix: the loop bench's simulations at nice -5; the run was stopped and CI run
   again.
+- Step run, first cut (loop runs of 2026-12-21 18:08 UTC): step_err_pct read 26.39 (tt), 19.34
+  (ss) and 43.97 % (ff). Cause: the step run starts with no phase error and D was measured from
+  zero, so the whole top's drift to its own settled error (18 to 42 ps by the run's end) counted
+  as model mismatch. Fix: D from the held run's mean error, the whole top's own settled error:
+  10.65, 14.86 and 13.52 % in the CI run of 19:53 UTC; the settling run's error as the base is
+  printed beside it (23.93 % at ss). Open: the held runs still move over their 8 cycles
+  (doc/design/loop.md, Open).
 - Bench loop at ss, whole top started in lock: the operating point fails ('timestep too
   small' at the bias cell's start-up HBT xqs) with and without KLU, in the loop final run and
   the CI run of 2026-12-21. Cause: the start-up loop has no settled state to solve at ss
