@@ -65,9 +65,10 @@ pending:
 # Each locked configuration
 CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
 
-# Units, sign-offs, bench times, pending
+# Units, the drawn array, sign-offs, bench times, pending
 test: $(VENV)/ok
 	$(MAKE) unit
+	$(MAKE) array-gds
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PY) benches/bench_times.py $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) \
 	  || status=1; \
@@ -82,8 +83,12 @@ model: $(VENV)/ok
 	$(PY) benches/loop.py --plot-step doc/plots/step_response_$(CORNER).png \
 	  $$(ls -d build/model/$(CORNER)/loop/spec/loop/*/ | head -1)
 
+# The array drawn (build/array/array.gds)
+array-gds: $(VENV)/ok
+	$(PY) layout/array_gds.py build/array/array.gds
+
 # Not built yet: fail
-bringup array-gds tempsweep datasheet:
+bringup tempsweep datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

@@ -287,8 +287,8 @@ def main():
     cells = spice.netlist()
     corner = spice.corner()
     vdd = corner["vdd"]
-    missing = spice.missing_cells(cells, ("array", "abuf", "replica", "banddac", "phbuf",
-                                          "bias", "lvlup"))
+    missing = spice.missing_cells(cells, ("array", "replica", "banddac", "phbuf", "bias",
+                                          "lvlup"))
     if missing:
         raise BenchError(f"the netlist lacks cells {', '.join(missing)}")
     v_lo, v_hi, source = window_levels()

@@ -153,8 +153,8 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
         raise OscError(f"offsets on {sorted(offsets)}: only vbp and vbn can be offset")
     if rings not in ("on", "off"):
         raise OscError(f"rings must be 'on' or 'off', not {rings!r}")
-    missing = spice.missing_cells(cells, ("array", "abuf", "replica", "banddac", "phbuf",
-                                          "bias", "lvlup"))
+    missing = spice.missing_cells(cells, ("array", "replica", "banddac", "phbuf", "bias",
+                                          "lvlup"))
     if missing:
         raise OscError(f"the netlist lacks cells {', '.join(missing)}")
     if rings == "off":

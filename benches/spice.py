@@ -236,11 +236,14 @@ _FATAL = re.compile(r"error|timestep too small|singular matrix|could not find|un
                     r"unknown model|simulation\(s\) aborted|no such vector|failed", re.I)
 # Lines that match the above but report nothing wrong.
 _BENIGN = re.compile(r"no error|errors?\s*[:=]\s*0|reltol|^\s*warning", re.I)
+# Warnings that void a run all the same: a saved probe that names no device
+_ALWAYS = re.compile(r"unrecognized variable", re.I)
 
 
 def fatal_lines(text):
     """The lines of an ngspice log that say the run failed."""
-    return [ln for ln in text.splitlines() if _FATAL.search(ln) and not _BENIGN.search(ln)]
+    return [ln for ln in text.splitlines()
+            if _ALWAYS.search(ln) or (_FATAL.search(ln) and not _BENIGN.search(ln))]
 
 
 def write_spiceinit(folder):

@@ -110,19 +110,22 @@ def settled_window(t, n_periods, period):
 def circular_dnl(times, period):
     """DNL of phases around the circle, in LSB, from one crossing time of each phase.
 
-    times are the crossing times of the phases in their nominal order; each is reduced modulo
-    the period.  LSB = period / len(times).  DNL(k) = (t(k+1) - t(k)) / LSB - 1, with the last
-    interval closing the circle.  The sum of all steps must be one period: a phase order that
-    does not go once around the circle raises WaveError.
+    times are the crossing times of the phases in their nominal order.  LSB = period /
+    len(times).  DNL(k) = (t(k+1) - t(k)) / LSB - 1, with the last interval closing the circle;
+    each step is taken modulo the period into [-period/2, period/2), so two phases that meet or
+    pass each other give DNL -1 or below, not a step of a whole period.  The sum of all steps
+    must be one period: a phase order that does not go once around the circle raises WaveError.
     """
     t = np.asarray(times, dtype=float)
     n = t.size
     if n < 2:
         raise WaveError("at least two phases are needed for a DNL")
+    if not np.all(np.isfinite(t)):
+        raise WaveError("a crossing time is NaN or infinite")
     if not np.isfinite(period) or period <= 0:
         raise WaveError(f"period {period!r} is not a positive number")
     lsb = period / n
-    steps = np.mod(np.diff(np.concatenate((t, t[:1]))), period)
+    steps = np.mod(np.diff(np.concatenate((t, t[:1]))) + period / 2, period) - period / 2
     if abs(steps.sum() - period) > 0.5 * lsb:
         raise WaveError(f"the phases go {steps.sum() / period:.2f} times around the circle, "
                         "not once: the order is wrong")

@@ -84,6 +84,11 @@ class LogScan(unittest.TestCase):
         self.assertTrue(spice.fatal_lines(log))
         self.assertTrue(spice.fatal_lines("doAnalyses: TRAN:  Timestep too small; trouble"))
 
+    def test_probe_of_no_device_is_an_error(self):
+        log = ("Warning: singular matrix:  check node x.a\n"
+               "Warning: unrecognized variable - @n.xarr.xb00.xmf1.nsg13_hv_nmos[ids]\n")
+        self.assertEqual(len(spice.fatal_lines(log)), 1)
+
     def test_clean_log_passes(self):
         log = ("Note: Compatibility modes selected: hs a\nWarning: m=xx on .subckt line\n"
                "No. of Data Rows : 1001\n")

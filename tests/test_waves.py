@@ -112,6 +112,22 @@ class Dnl(unittest.TestCase):
         self.assertAlmostEqual(d[4], 0.1)
         self.assertAlmostEqual(d[5], -0.1)
 
+    def test_phases_that_meet_or_pass_give_a_figure(self):
+        # ph5 late by 1 LSB meets ph6 (a rounding may put it just after), late by 1.25 passes it
+        T = 400.3e-12
+        for late, nudge in ((1.0, 0.0), (1.0, 1e-21), (1.0, -1e-21), (1.25, 0.0)):
+            times = 5.1e-9 + np.arange(30) * T / 30
+            times[5] = times[6] + (late - 1.0) * T / 30 + nudge
+            d = waves.circular_dnl(times, T)
+            self.assertAlmostEqual(d[4], late, places=9)
+            self.assertAlmostEqual(d[5], -late, places=9)
+
+    def test_nan_time_is_an_error(self):
+        times = np.arange(30) * 400e-12 / 30
+        times[9] = np.nan
+        with self.assertRaises(waves.WaveError):
+            waves.circular_dnl(times, 400e-12)
+
     def test_wrong_order_is_an_error(self):
         T = 400e-12
         times = np.arange(30) * T / 30

@@ -1,0 +1,170 @@
+"""Unit tests of the phase-spacing code (benches/phases.py) on the edge files in tests/cases/."""
+
+import contextlib
+import importlib.util
+import io
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from tests import _path  # noqa: F401
+import phases
+
+CASES = Path(__file__).resolve().parent / "cases"
+_spec = importlib.util.spec_from_file_location("make_phases", CASES / "make_phases.py")
+make = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make)
+
+# file: what the error must name
+BROKEN = {
+    "phases_missing_edge.txt": ("line 17: ph12 has 20 edges, not 21",),
+    "phases_missing_phase.txt": ("no row for ph12",),
+    "phases_twice.txt": ("line 35: ph12 listed twice",),
+    "phases_garbled.txt": ("line 25: ph20: '7.86O", "' is not a number"),
+    "phases_nan.txt": ("line 25: ph20: 'nan' is not a number",),
+    "phases_truncated_mid_row.txt": ("no 'end' line last: the file is truncated",),
+    "phases_truncated_before_end.txt": ("no 'end' line last: the file is truncated",),
+    "phases_gap.txt": ("ph12: edges 9 and 10 are", "an edge is missing or extra"),
+    "phases_shifted.txt": ("do not start in the same cycle",),
+    "phases_short.txt": ("19 periods",),
+    "phases_reverse_rotation.txt": ("-1.00 times around the circle",),
+}
+
+
+def run_main(*argv):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        rc = phases.main(list(argv))
+    return rc, out.getvalue(), err.getvalue()
+
+
+class Cases(unittest.TestCase):
+    def test_files_are_the_generators(self):
+        for name, text in make.cases().items():
+            self.assertEqual((CASES / name).read_text(), text, f"{name}: rerun make_phases.py")
+        self.assertEqual(sorted(p.name for p in CASES.glob("phases_*.txt")),
+                         sorted(make.cases()))
+
+    def test_one_cycle_alone_would_read_wrong(self):
+        # the wobble makes averaging over the cycles matter
+        e = phases.read_edges(CASES / "phases_one_lsb.txt")
+        d1 = phases.waves.circular_dnl(e[:, 0], make.T)
+        self.assertGreater(np.abs(d1 - make.expected_dnl(make.ONE_LSB)).max(), 0.1)
+
+
+class KnownAnswers(unittest.TestCase):
+    def read(self, name):
+        return phases.dnl(phases.read_edges(CASES / name))
+
+    def test_one_phase_late_by_one_lsb(self):
+        d, T = self.read("phases_one_lsb.txt")
+        want = np.zeros(30)
+        want[6], want[7] = 1.0, -1.0             # ph6 to ph7 long, ph7 to ph8 none
+        np.testing.assert_allclose(d, want, atol=1e-6)
+        self.assertAlmostEqual(phases.rms(d), np.sqrt(2 / 30), places=6)
+        self.assertAlmostEqual(T / make.T, 1.0, places=5)
+
+    def test_both_orders_give_the_same_dnl(self):
+        for case in ("phases_one_lsb", "phases_unequal"):
+            d, _ = self.read(case + ".txt")
+            dr, _ = self.read(case + "_reversed.txt")
+            np.testing.assert_allclose(dr, d, atol=1e-9)
+            self.assertEqual(phases.worst(dr)[0], phases.worst(d)[0])
+
+    def test_unequal_shifts_and_the_wrap(self):
+        for name in ("phases_unequal.txt", "phases_unequal_reversed.txt"):
+            d, _ = self.read(name)
+            want = make.expected_dnl(make.UNEQUAL)
+            self.assertAlmostEqual(want[29], 0.35)   # ph29 to ph0 closes the circle
+            self.assertAlmostEqual(want[19], -0.3)
+            np.testing.assert_allclose(d, want, atol=1e-6)
+            self.assertAlmostEqual(phases.rms(d), np.sqrt(1.685 / 30), places=6)
+            k, w = phases.worst(d)                   # -0.9 beats +0.6 only by its size
+            self.assertEqual(k, 8)
+            self.assertAlmostEqual(w, -0.9, places=6)
+
+    def test_main_prints_the_figure_its_flag_names(self):
+        f = str(CASES / "phases_one_lsb.txt")
+        rc, out, _ = run_main("--extracted", f)
+        self.assertEqual(rc, 0)
+        self.assertIn(f"dnl_rms_lsb = {np.sqrt(2 / 30):.6g}\n", out)
+        rc, out, _ = run_main("--schematic", f)
+        self.assertEqual(rc, 0)
+        self.assertIn(f"dnl_schematic_lsb = {np.sqrt(2 / 30):.6g}\n", out)
+        self.assertNotIn("dnl_rms_lsb", out)
+
+    def test_main_needs_one_flag(self):
+        f = str(CASES / "phases_one_lsb.txt")
+        for argv in ((f,), ("--rms", f), ("--extracted", "--schematic", f)):
+            rc, out, _ = run_main(*argv)
+            self.assertEqual(rc, 2)
+            self.assertNotIn("=", out)
+
+    def test_as_a_command(self):
+        script = str(Path(phases.__file__))
+        good = subprocess.run([sys.executable, script, "--extracted",
+                               str(CASES / "phases_unequal_reversed.txt")],
+                              capture_output=True, text=True)
+        self.assertEqual(good.returncode, 0, good.stderr)
+        self.assertIn(f"dnl_rms_lsb = {np.sqrt(1.685 / 30):.6g}", good.stdout)
+        bad = subprocess.run([sys.executable, script, "--extracted",
+                              str(CASES / "phases_truncated_before_end.txt")],
+                             capture_output=True, text=True)
+        self.assertEqual(bad.returncode, 1)
+        self.assertNotIn("=", bad.stdout)
+
+
+class BrokenFiles(unittest.TestCase):
+    def test_each_fails_with_its_reason_and_no_figure(self):
+        for name, reason in BROKEN.items():
+            with self.subTest(name):
+                with self.assertRaises(phases.EdgeFileError) as ctx:
+                    phases.dnl(phases.read_edges(CASES / name))
+                rc, out, err = run_main("--extracted", str(CASES / name))
+                self.assertEqual(rc, 1)
+                self.assertNotIn("=", out)
+                for words in reason:
+                    self.assertIn(words, str(ctx.exception))
+                    self.assertIn(words, err)
+
+    def test_missing_and_empty_files(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            empty = Path(tmp) / "empty.txt"
+            empty.write_text("")
+            for f in (Path(tmp) / "none.txt", empty):
+                with self.assertRaises(phases.EdgeFileError):
+                    phases.read_edges(f)
+
+
+class FromWaveforms(unittest.TestCase):
+    """Sines as the bench's differential outputs, through rising_edges and the edge file."""
+
+    def waves(self, late, step):
+        T, lsb = make.T, make.T / 30
+        t = np.arange(0.0, 12e-9, step)
+        return t, [np.sin(2 * np.pi * (t - (k + late.get(k, 0.0)) * lsb) / T) for k in range(30)]
+
+    def test_edges_to_dnl(self):
+        t, diffs = self.waves(make.UNEQUAL, 1.7e-12)
+        e = phases.rising_edges(t, diffs, 2.05e-9, 21)
+        with tempfile.TemporaryDirectory() as tmp:
+            f = Path(tmp) / "edges.txt"
+            phases.write_edges(f, e, ["sines"])
+            d, T = phases.dnl(phases.read_edges(f))
+        np.testing.assert_allclose(d, make.expected_dnl(make.UNEQUAL), atol=2e-3)
+        self.assertAlmostEqual(T / make.T, 1.0, places=5)
+
+    def test_too_few_edges_is_an_error(self):
+        t, diffs = self.waves({}, 1.7e-12)
+        with self.assertRaises(phases.EdgeFileError):
+            phases.rising_edges(t, diffs, 5e-9, 21)
+        with self.assertRaises(phases.EdgeFileError):
+            phases.rising_edges(t, diffs[:29], 2e-9, 21)
+
+
+if __name__ == "__main__":
+    unittest.main()

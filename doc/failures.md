@@ -613,5 +613,69 @@ within each block's section.
   ramp's hot end raises Kvco at a fixed code. Fix: the logic's TRIM_NOMINAL 29 to 25 counts,
   one pump code (14 %) less loop gain: bandwidth 4.38 to 7.27 MHz and peaking 1.22 to 1.47 dB
   at all six (bench model, `signoff sim signoff/tamsel.toml model` at each corner and end in a
-  copy of the tree with that change, build/work/lead/trim25, 2026-12-21 11:50 to 12:40 UTC).
+  copy of the tree with that change, build/work/design/trim25, 2026-12-21 11:50 to 12:40 UTC).
   At ff 125 C the trim now picks code 0, the end of its range (peaking 1.47 dB there).
+
+## phases
+- Phase spacing, one phase late by 1 LSB read as a wrong order: waves.circular_dnl took each
+  step modulo the period into [0, T), so a phase that meets its neighbour, a step of 0 that
+  rounding can leave just below zero, became a step of a whole period, and the sum of two
+  periods raised "the order is wrong" (3 of 2000 start times and periods from 380 to 420 ps,
+  edges averaged over 21 cycles; scratch script, 2026-12-21). A NaN time gave NaN values and no
+  error. Cause: the modulo's range and no finite check. Fix: each step taken into [-T/2, T/2)
+  (meeting or passing phases give DNL -1 or below, a figure) and NaN times raise; tests in
+  tests/test_waves.py (Dnl) fail on the old code and pass on the new.
+
+## array layout
+- First drawing, DRC: 60 Metal1 notches of 0.05 um (M1.b) at the npn13G2 collectors. Cause: the
+  stubs from the lanes stopped at the base strip's end (0.975 um from the emitter's centre), 0.05
+  um short of the collector strip, which ends at 0.925: the four pair collectors of every cell
+  were open. Fix: each stub runs 0.125 um into its strip (`signoff run
+  build/work/layout/array_bare.toml --only drc`, 2026-12-21).
+- First drawing, DRC: NW.e1 and TGO.a at every ntap1 (0.24 um of NWell and thick oxide beyond a
+  tap inside the thick-oxide band, 0.62 and 0.27 needed), pSD.b between the two PMOS rows (0.16
+  um). Fix: NWell and thick oxide 0.62 um past the taps (row pitch 43.6 to 44.2 um), one pSD
+  over both rows (same run).
+- First drawing that passed DRC and LVS: 34.9 to 44.2 fF (mean 40.7) of wiring on each load node
+  against the schematic's 10 fF, 12.1 to 14.2 fF of it between the two sides of one buffer
+  (build/extracted/array.spice, 2026-12-21). Cause: the cp and cn coupling wires of each buffer
+  in neighbouring slots 0.5 um apart over ~100 um, and its lp and ln tracks side by side over
+  the row. Fix: p-side tracks below the landings and n-side above (0.7 to 0.8 fF left between
+  the sides), coupling slots 1.2 um apart in Metal5 and Metal4 in turn and ordered so that
+  neighbours overlap least, routing 0.2 um wide, landings in the middle of the channel (the
+  coupling wire now 97.1 um), lanes spread: 23.0 to 25.2 fF (mean 24.2). Tried and
+  dropped: a wider channel and slots spread to the cell's edges (the slots beside the Metal5
+  supply straps took up to 16.8 fF to the supplies; mean 25.0 fF); cp slots right of the cell's
+  centre and cn slots mirrored left (the two sides of a buffer then differ by at most 1.5 fF
+  against 2.1, but the middle pair carries one buffer's two sides, up to 2.6 fF between them,
+  and the nodes spread 22.4 to 26.2 fF).
+- Second pass, attempt A: 21.3 to 23.5 fF (mean 22.3) a load node against the schematic's 10
+  fF. Tried: load tracks moved to the bottom of the channel in phase order, the landings and
+  outputs above them, so the ring-input lanes shrank from 17.5 to 6.7 um (DRC and LVS pass,
+  `signoff run build/work/layout/try.toml --only drc,lvs,pex`, 2026-12-22 00:05 UTC). Wider
+  track pitch (1.5, 1.8 um: 22.5, 22.8), slots all on one metal (22.6, 23.7) or spread (22.3,
+  22.5) gave nothing: what spacing takes from the neighbours goes to the substrate and the
+  longer lanes. Cause of the rest: the wire's length, below.
+- Second pass, attempt B (kept): 20.4 to 22.9 fF (mean 21.5), outputs 9.9 to 11.2 fF. Tried:
+  A with six coupling slots a column instead of ten, two pairs of couplings end to end in one
+  slot (run of 2026-12-22 00:16 UTC); band 0 at V_LO 0.893 of the schematic at tt -40 C
+  (first pass 0.866). Cause of the miss: both cycles of the array are odd, so every node's
+  track spans two cell widths and its coupling wire two cell heights, 122 um, with ~44 um of
+  lanes; at the measured 0.085 to 0.12 fF/um about 20 fF is this cell's floor. Not
+  fixed here: the plan's 10 fF needs a smaller buffer cell (Oscillator array drawn, Floor of
+  this cell and fold).
+- Second pass, attempt C: 20.0 to 21.8 fF (mean 21.0), the lowest count, but band 0 at V_LO
+  1.5413 GHz at tt -40 C against B's 1.5474. Tried: B with all six slots on Metal5 and every
+  other load track on Metal4 (DRC and LVS pass, 2026-12-22 00:19 UTC). Cause: the Metal5
+  slots side by side put more of the load between nodes of opposite phase. Not kept.
+
+## benches
+- The array bench on the extracted array (scratch configuration with the drawn array, tt -40 C
+  and ss 125 C, 2026-12-22 00:00 UTC) saved its MOS probes by the schematic's device names,
+  which the extraction renumbers. ngspice logged "Warning: unrecognized variable" for each and
+  the run went on; the bench stopped only because the follower's current never fell below its
+  sink's, which read as zero. Cause: the log scan let every line that starts with "Warning"
+  pass. Fix: a probe that names no device voids the run (benches/spice.py, with a unit test).
+  The array bench still probes the buffers' MOS devices by name, and the model bench runs one
+  abuf alone, a cell that the flat extracted netlist does not hold, so both need changes before
+  they can run on the extracted array (signoff/pending, array-layout).

@@ -132,7 +132,7 @@ of 2026-12-21, stopped), and the loop's step run, the longest chain, would share
 them.
 
 The runs of 2026-12-21 18:08 UTC (`signoff sim signoff/tamsel.toml loop --corner C --out
-build/work/lead/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
+build/work/design/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
 them for part of the time; ~8 processes on 8 cores), before the search's and trim's pairs ran
 side by side:
 
@@ -170,7 +170,7 @@ this machine's speed that day (~5.5 ns of the whole top a minute) the run needs 
 It has not been run to its end; no result of it is recorded.
 
 The lead started it again at tt on 2026-12-21 10:37 UTC (`make loop` equivalent, bench
-loop_long, in a snapshot of the tree then, build/work/lead/long_tt). After 120 minutes it
+loop_long, in a snapshot of the tree then, build/work/design/long_tt). After 120 minutes it
 showed 569 of 1100 ns (~4.7 ns a minute beside the day's other runs), so it needs ~4 hours and
 ended at 15:06 UTC (4.5 hours, 147 485 points at ~109 ms a point; the copy's cells equal the
 committed ones, its logic had TRIM_NOMINAL 29, so pump code 3 where the committed logic picks 2).

@@ -356,7 +356,7 @@ The runs above, with the plan's TRIM_NOMINAL = 29, miss bandwidth at tt -40 C an
 peaking at ss -40 C and ss 125 C. The logic's target is now 25 counts: one pump code less at the
 same count difference, 14 % less loop gain (doc/design/logic.md, Gain trim; Tamsel design
 failures, model). Bench model at each corner and end in a copy of the tree with that change
-and the cells above (build/work/lead/trim25: `signoff sim signoff/tamsel.toml model --corner
+and the cells above (build/work/design/trim25: `signoff sim signoff/tamsel.toml model --corner
 ss,tt --at temp=-40 -j 2`, then `--corner ss --at temp=125`, `--corner tt,ff --at temp=125`,
 `--corner ff --at temp=-40`, 2026-12-21 11:50 to 12:40 UTC); model/params.py and
 tb/analog_params.svh come from these six runs, and `make logic` on them gave failures = 0:
@@ -372,7 +372,7 @@ tb/analog_params.svh come from these six runs, and `make logic` on them gave fai
 
 Bandwidth and peaking are met at all six; jitter rose by 0.4 to 1.0 ps (less loop gain lets
 more of the control path's noise through) and misses as before. The fault lpf_half_r in a
-patched copy of the same tree (build/work/lead/trim25_fault, `--corner tt --at temp=125`):
+patched copy of the same tree (build/work/design/trim25_fault, `--corner tt --at temp=125`):
 peaking 3.32 dB, bandwidth 2.55 MHz, so model_peaking_tt_hot fails there.
 
 ## Not done yet

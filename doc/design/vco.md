@@ -294,6 +294,104 @@ higher and every other figure the same.
 | transients | 5 | 5 | 5 | 5 | 5 | 5 |  |
 | ms_per_point | 37.2 | 32.1 | 40.7 | 35.3 | 35.5 | 30.2 |  |
 
+## Order bench
+
+The row array_order (the drawn array's own configuration, signoff/array.toml) counts the outputs
+whose rising edges are out of mode -2's order. Its bench, `ring` (benches/ring.py), runs the
+array alone in one transient, from the netlist that signoff hands over (the schematic until the
+array is drawn, then the extracted array):
+
+- **Loads** as the top netlist places them: each of the 30 outputs drives a phase buffer's
+  input (the 30 phase buffers, each into its 30 fF picker load), ph0 and ph15 the divider's input
+  stage (divin, its 20 uA reference from a bench source, its outputs into 10 fF each for the
+  first div2), and ph0, ph15, ph2, ph17, ph27 and ph12 the mode sampler (its gates the kit's
+  standard cells).
+- **Boundary bias** for band 8 (the search's start) at V_MID, the middle of the window
+  comparator's own window at the run's corner (benches/window.py): a 40 ns transient of the bias
+  cell, banddac and replica with the rings on gives vbp and the tail line, each settled within
+  1 mV over its last 8 ns. Sources of those values drive vbp and each ring's tail line through
+  1.5 kOhm of rppd (the replica's pass gate), vbp with the replica's 1.2 pF to vdda.
+- **Start** as the PLL's: the logic's own preset (rtl/tamsel_ctrl.sv in Icarus, mode -2 read
+  throughout) gives the releases, rings 0 to 4 in order, 12.8 ns apart. A released ring's tail
+  line rises from 0 V over 50 ps, and the preset bench's kick (0.1 mA for 40 ps into its
+  position-0 load node) starts the ring. Ring 0 is on from the operating point and its 12.8 ns
+  alone are not simulated: released and kicked alone, its output had died back from ~50 mV to
+  0.2 uV pp (tt 27 C), 0.3 uV (ff -40 C) and 1.4 uV (ss -40 C) over the nanosecond before ring
+  1's release (the bench with ring 0's release, scratch runs of 2026-12-21 23:33 to 23:41 UTC).
+  At tt 27 C the two forms read 2.6403 and 2.6401 GHz, both 0 errors.
+- **Reading.** Rising zero crossings of each pair phK - ph(K+15), from 6 ns after ring 4's
+  release (period within 1 %, Ring release above; adjacent rings within 0.3 degrees, Tamsel
+  preset design notes), over 8 whole cycles of ph0. Each edge's position, in periods from ph0's
+  edge, less K/30 and less one common offset (the circular mean over all edges read), is
+  rounded to its cycle; the remainder is its distance from its slot. An output is out of order
+  when in any of the 8 cycles it has not exactly one rising edge, or an edge lies more than half
+  an LSB (T/60) from its slot. Two outputs within half an LSB of their slots cannot rise out of
+  order, so 0 means ph0 to ph29 rise in order, T/30 apart within half an LSB. A reversed order
+  counts 28 to 30, the other four modes 30 each (tests/test_ring.py, on synthetic outputs). A
+  slow wave, or an array that does not run, leaves fewer than 11 edges on most outputs, and the
+  bench exits non-zero, as it does when a simulation fails.
+- **Steps**: KLU, trap, 20 ps, as the preset bench's runs (Tamsel preset design notes, Steps).
+  A run whose operating point fails is run again without KLU (KLU took 22 s for 12 ns of the
+  schematic's run at tt 125 C, the default solver 27 s; scratch, 2026-12-22 00:09 UTC), and one
+  that stops with 'timestep too small' again at 8 ps; each prints a comment line. No run of the
+  table below needed either.
+
+A scratch run at tt -40 C with the schematic's buffers (2, 0) and (3, 0) given each other's
+outputs (ph4/ph19 and ph6/ph21 swapped) read 4 errors, those four outputs (2026-12-21 23:48 UTC).
+
+Results, `signoff run signoff/array.toml --out build/work/ring/final2 -j 3 -v`, started
+2026-12-22 00:14 UTC, on the schematic array (no layout yet; the row's item
+array_order/schematic passed, the row itself stays open until the extracted array exists):
+
+| corner, temp | V_MID (V) | vbp (V) | tail line (V) | f (GHz) | period spread (%) | worst slot error (LSB) | errors | wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 1.2499 | 1.2134 | 1.1216 | 2.6236 | 0.015 | 0.156 | 0 | 160 |
+| tt 125 C | 1.2499 | 1.0214 | 1.2798 | 2.6446 | 0.061 | 0.110 | 0 | 156 |
+| ss -40 C | 1.1873 | 1.0385 | 1.1779 | 2.2310 | 0.344 | 0.115 | 0 | 170 |
+| ss 125 C | 1.1874 | 0.8565 | 1.3251 | 2.2382 | 0.267 | 0.114 | 0 | 136 |
+| ff -40 C | 1.3124 | 1.3846 | 1.0675 | 3.1092 | 0.718 | 0.145 | 0 | 159 |
+| ff 125 C | 1.3124 | 1.1789 | 1.2384 | 3.1549 | 0.278 | 0.140 | 0 | 130 |
+
+Period spread is ph0's longest less shortest period over the 8 cycles read, against the mean;
+at ff -40 C the period was still moving by 0.7 % there, while every edge sat within 0.15 LSB of
+its slot.
+
+The same command's run of 23:48 UTC (--out build/work/ring/final), on the bench before its last
+changes (loads' instance lines taken from the top netlist, the check that the array's netlist
+names the kicks' nodes, which a drawn array must label, and the run again without KLU), read the
+same figures line for line.
+
+The bench also ran, by hand with the tt 125 C header, on an extracted netlist of the array (flat,
+capacitance only; build/signoff/array_bare.extract.array/netlists/array.spice as it stood at
+2026-12-21 23:57 UTC, while the drawing was in progress): its operating point failed with KLU
+and passed without, and it read 0 errors at 2.3154 GHz, worst slot error 0.175 LSB, 172 s wall
+(2026-12-22 00:10 UTC). That is a scratch figure on an unfinished drawing, not the row's.
+
+Cost: each run is ~3,500 points, the window comparator's three decks and the bias run (~1,000)
+and the array's 50 ns at 20 ps (~2,500), whose transient takes 115 to 149 s of the run. The six
+runs of the table took 15.3 core-minutes, three at a time (load ~4 of 8; benches/bench_times.py
+on the run: longest 2.8 minutes). Alone on an idle
+machine the tt -40 C run, the slowest a point, took 156 s and 2.6 core-minutes (`signoff sim
+signoff/array.toml ring --corner tt --at temp=-40 --out build/work/ring/alone -j 1`,
+2026-12-21 23:56 UTC), over the ~2 minutes asked of the bench. Most of it is the 38.4 ns from
+ring 1's release to ring 4's; shorter gaps would start the array differently from the PLL, so
+the logic's are kept.
+
+## Phase spacing code
+
+The phases bench (not built yet) will read DNL with benches/phases.py. Each output's rising
+crossings of phK - ph(K+15) over at least 20 settled periods go into an edge file in the run's
+folder, and the figure is read back from that file alone. Each phase's edge time is averaged
+over the cycles, LSB is T/30 of the measured period, DNL(k) = (t(k+1) - t(k)) / LSB - 1 around the
+circle in mode -2's order, and the figure is the rms of the 30 values (dnl_rms_lsb with
+--extracted, dnl_schematic_lsb with --schematic, neither by default). A file fails with an error
+and no figure when a phase is missing or listed twice, a row has a wrong count of edges, a value
+is not a plain number, an interval lies over half an LSB from the period (a missing or extra
+edge), fewer than 20 periods are given, the rows do not start in one cycle, the phases do not go
+once around the circle, or the closing `end` line is missing (a truncated file). The tests in
+tests/test_phases.py run on edge files that tests/cases/make_phases.py writes: one phase late by
+1 LSB and an unequal case, each listed in phase order and reversed, and one file for each fault.
+
 ## Open
 
 - Control-path noise: 148 to 179 Hz/rtHz against the line's 22 (row vco_ctrl_fnoise, on
