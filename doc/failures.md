@@ -668,6 +668,32 @@ within each block's section.
   1.5413 GHz at tt -40 C against B's 1.5474. Tried: B with all six slots on Metal5 and every
   other load track on Metal4 (DRC and LVS pass, 2026-12-22 00:19 UTC). Cause: the Metal5
   slots side by side put more of the load between nodes of opposite phase. Not kept.
+- Extracted array in the array bench: the bench stopped at its first transient (its MOS probes
+  name the schematic's instances, which the flat extraction renumbers, with source and drain in
+  either order and a tail's fingers as two devices). Fix offered, not applied: probes found by
+  their nets, Vds from node voltages (scratch build/work/extract/array.py, its diff
+  build/work/extract/array_proposal.diff; on the schematic it reads CI's figures to the digit,
+  tt -40 C, 2026-12-22 02:33 UTC). On the extracted array every band row is met at all six
+  corners (Oscillator array drawn, Extracted array in the benches).
+- Rebalance of the bands for the extracted array, attempt 1: the banddac's master copy x6
+  instead of x5 (scratch banddac_x6.spice, 2026-12-22 02:27 UTC) put the lock back in the
+  schematic's bands at tt and ff -40 C, but at ss 125 C band_tuning fell to 16.9 % (>= 18) and
+  vco_kvco_ratio rose to 2.09 (<= 1.25) in the top bands. Cause: 20 % more current at band 15,
+  V_HI, ss 125 C (1.89 mA of iband) runs the master copy and the degenerated tail line out of
+  headroom; at x5 the extracted array already reads kvco_ratio 1.246 there. Not kept.
+- Rebalance, attempt 2: x5.67 (two codes, 2026-12-22 02:33 to 02:47 UTC): every band row met at
+  five corners, but at ss 125 C vco_kvco_ratio 1.76 and interp_err 0.57 % in band 15. Same
+  cause. Not kept: a shift must keep the top band's current at ss 125 C; the plan stands as run,
+  lock in bands 5 to 13 (Oscillator array drawn, Extracted array in the benches).
+- Ring bench, extracted array, tt 125 C: the operating point failed with KLU ("Dynamic gmin
+  stepping failed", then "Transient op failed, timestep too small"); the bench fell back to the
+  default solver (151 s against 111 s). Cause: every npn13G2 with self-heating starts the
+  operating point with a NaN step, and KLU's gmin stepping then fails on this matrix at this
+  corner only; not the 45 floating resistor-body nets (the deck passes with every capacitor
+  removed and them kept). Fix offered, not applied (benches/ring.py is the vco group's):
+  gmin=1e-11 with KLU, which passed the failing deck, its three failing variants and the ring
+  bench itself with KLU (same figures, 2026-12-22 02:27 UTC). The loop's and preset's KLU decks
+  on this extraction did not fail.
 
 ## benches
 - The array bench on the extracted array (scratch configuration with the drawn array, tt -40 C
