@@ -26,9 +26,7 @@ T_SETTLE = 6e-9             # s after ring 4's release: period within 1 % from 5
 T_PER_MAX = 0.5e-9          # s, above band 8's period at V_MID, every corner (ss: 448 ps)
 STEP = preset.STEP          # s, KLU, trap, behavioural sources (preset's; 8 ps on a stop)
 STEP_SAFE = preset.STEP_SAFE
-T_BIAS = 40e-9              # s, the boundary bias run
-T_AVG = 4e-9                # s, read over its end, and settled against the T_AVG before
-BIAS_SETTLED = 1e-3         # V, largest change of a line between those reads
+BIAS_SETTLED = 1e-3         # V, largest change of a bias line over the control run's last reads
 I_DIV = 20e-6               # A, divin's reference (the bias cell's ib_div0)
 C_DIV_OUT = "w=2.5u l=2.5u"  # 10 fF cap_cmim on each divin output: the first div2's input
 R_LINE = "w=1u l=5.5u"      # 1.5 kOhm rppd (divin's notes: 1.10 kOhm at w=1u l=4u measured)
@@ -141,33 +139,26 @@ def kick_nodes(cells):
 
 
 def boundary_bias(v_mid):
-    """vbp and the tail line for band BAND at v_mid: bias cell, banddac and replica, rings on."""
-    s = [f"* ring bench: boundary bias, band {BAND} at V_MID", spice.header(),
-         cell_text(BIAS_CELLS)]
-    s += osc.control_lines(BAND, v_mid)
-    s += [f"ven{i} en{i} 0 {{vdd_logic}}" for i in osc.RINGS]
-    s.append(".options method=trap rshunt=1e12")
-    s.append(f".tran 0.2n {T_BIAS:g} 0 1n")
-    s.append(".save v(vbp) " + " ".join(f"v(vbn{i})" for i in osc.RINGS)
-             + " i(vm_ibrep) i(vm_ibdac)")
-    s.append(".end")
-    plots, _ = spice.run("\n".join(s) + "\n", "ring_bias")
-    p = plots[0]
-    osc.check_bias(p, "boundary bias run")
-    t = p["time"]
+    """vbp and the tail line for band BAND at v_mid: the oscillator group's control-point run
+    (bias cell, banddac and replica, rings on), read over the end of its hold."""
+    lines = ["v(vbp)"] + [f"v(vbn{i})" for i in osc.RINGS]
+    plot = []
+    osc.control_points(cell_text(BIAS_CELLS), [BAND], [v_mid], folder=spice.workdir(),
+                       tag="ring_bias", saves=lines, plot=plot)
+    p, t1 = plot[0], osc.T_HOLD
     vals = {}
-    for n in ["vbp"] + [f"vbn{i}" for i in osc.RINGS]:
-        now = waves.mean_over(t, p[f"v({n})"], T_BIAS - T_AVG, T_BIAS)
-        before = waves.mean_over(t, p[f"v({n})"], T_BIAS - 2 * T_AVG, T_BIAS - T_AVG)
+    for n in lines:
+        now = waves.mean_over(p["time"], p[n], t1 - osc.T_AVG, t1)
+        before = waves.mean_over(p["time"], p[n], t1 - 2 * osc.T_AVG, t1 - osc.T_AVG)
         if abs(now - before) > BIAS_SETTLED:
-            raise BenchError(f"boundary bias: {n} {now:.4f} V, {before:.4f} V {T_AVG * 1e9:.0f} "
-                             "ns earlier: not settled")
+            raise BenchError(f"boundary bias: {n} {now:.4f} V, {before:.4f} V "
+                             f"{osc.T_AVG * 1e9:.0f} ns earlier: not settled")
         vals[n] = now
-    vbn = [vals[f"vbn{i}"] for i in osc.RINGS]
+    vbn = [vals[f"v(vbn{i})"] for i in osc.RINGS]
     if max(vbn) - min(vbn) > BIAS_SETTLED:
         raise BenchError(f"boundary bias: the tail lines differ ({min(vbn):.4f} to "
                          f"{max(vbn):.4f} V)")
-    return vals["vbp"], float(np.mean(vbn))
+    return vals["v(vbp)"], float(np.mean(vbn))
 
 
 def releases(folder):

@@ -307,9 +307,9 @@ array is drawn, then the extracted array):
   first div2), and ph0, ph15, ph2, ph17, ph27 and ph12 the mode sampler (its gates the kit's
   standard cells).
 - **Boundary bias** for band 8 (the search's start) at V_MID, the middle of the window
-  comparator's own window at the run's corner (benches/window.py): a 40 ns transient of the bias
-  cell, banddac and replica with the rings on gives vbp and the tail line, each settled within
-  1 mV over its last 8 ns. Sources of those values drive vbp and each ring's tail line through
+  comparator's own window at the run's corner (benches/window.py): the array bench's control-point
+  run (osc.control_points: bias cell, banddac and replica with the rings on, one 60 ns hold)
+  gives vbp and the tail line, each settled within 1 mV over its last 8 ns. Sources of those values drive vbp and each ring's tail line through
   1.5 kOhm of rppd (the replica's pass gate), vbp with the replica's 1.2 pF to vdda.
 - **Start** as the PLL's: the logic's own preset (rtl/tamsel_ctrl.sv in Icarus, mode -2 read
   throughout) gives the releases, rings 0 to 4 in order, 12.8 ns apart. A released ring's tail
