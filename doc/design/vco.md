@@ -356,6 +356,8 @@ Period spread is ph0's longest less shortest period over the 8 cycles read, agai
 at ff -40 C the period was still moving by 0.7 % there, while every edge sat within 0.15 LSB of
 its slot.
 
+With the boundary bias taken from osc.control_points (one 60 ns hold in place of the bench's own 40 ns run), `signoff run signoff/array.toml -v` on a clean clone (2026-12-22 02:51 UTC) read the same figures line for line.
+
 The same command's run of 23:48 UTC (--out build/work/ring/final), on the bench before its last
 changes (loads' instance lines taken from the top netlist, the check that the array's netlist
 names the kicks' nodes, which a drawn array must label, and the run again without KLU), read the
