@@ -7,6 +7,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/tamsel.toml
 CORNER ?= tt
 BLOCK ?= array
+ARRAY_GDS := build/array/array.gds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -29,11 +30,11 @@ tables: $(VENV)/ok
 	$(PY) benches/tables.py
 
 # One bench, one corner
-bench: $(VENV)/ok
+bench: $(VENV)/ok $(ARRAY_GDS)
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 # Whole-transistor loop (hours)
-loop: $(VENV)/ok
+loop: $(VENV)/ok $(ARRAY_GDS)
 	signoff sim $(CONFIG) loop_long --corner $(CORNER)
 
 # Recorded loop fault, tree copy
@@ -43,6 +44,7 @@ loop-fault: $(VENV)/ok
 	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C build/fault/$(FAULT)
 	ln -s $(abspath $(VENV)) build/fault/$(FAULT)/$(VENV)
 	cd build/fault/$(FAULT) && patch -p1 < tests/faults/$(FAULT).patch && \
+	  $(PY) layout/array_gds.py $(ARRAY_GDS) && \
 	  signoff sim $(CONFIG) loop --corner tt --out run -j 1
 
 # Logic bench; analog's parameters
@@ -55,7 +57,7 @@ logic-params: $(VENV)/ok
 unit: $(VENV)/ok
 	$(PY) -m unittest discover -s tests -t . -v
 
-signoff: $(VENV)/ok
+signoff: $(VENV)/ok $(ARRAY_GDS)
 	signoff run $(CONFIG)
 
 pending:
@@ -75,7 +77,7 @@ test: $(VENV)/ok
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Model and loop, one corner
-model: $(VENV)/ok
+model: $(VENV)/ok $(ARRAY_GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) -j 2
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model/$(CORNER)/loop -j 1
 	$(PY) model/plot.py doc/plots/phase_noise_estimate_$(CORNER).png \
@@ -83,9 +85,12 @@ model: $(VENV)/ok
 	$(PY) benches/loop.py --plot-step doc/plots/step_response_$(CORNER).png \
 	  $$(ls -d build/model/$(CORNER)/loop/spec/loop/*/ | head -1)
 
-# The array drawn (build/array/array.gds)
+# The array drawn, which every bench of the array simulates extracted
 array-gds: $(VENV)/ok
-	$(PY) layout/array_gds.py build/array/array.gds
+	$(PY) layout/array_gds.py $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/array_gds.py $(VENV)/ok
+	$(PY) layout/array_gds.py $@
 
 # Not built yet: fail
 bringup tempsweep datasheet:

@@ -112,29 +112,103 @@ def lv_devices(text, tops):
     return found
 
 
-# ----------------------------------------------------------------------------- runs
+# ----------------------------------------------------------------------------- array names
 PH = osc.PH
 RINGS = osc.RINGS
+HBTS = ("xq1", "xq2", "xq3", "xq4", "xqf1", "xqf2")
 
 
-def save_list(lv):
-    """Vectors each transient saves: phases, load and emitter nodes, followers, supplies,
-    and every net of an lv device."""
+class Names:
+    """What the probes name inside the array, schematic or extracted.
+
+    The schematic places fifteen abuf instances (xb00..xb42): inner nets and devices are
+    xarr.xb00.e, xarr.xb00.xmf1. The extracted array is flat: inner nets xb00_e, HBTs
+    Xb00_xq1, MOS renumbered X0.. with drain and source in either order. So the probes are node
+    voltages where they can be (Vds from its two nets, either order), the HBTs by name, and each
+    sink's and tail's MOS (its ids and vdsat, which PSP gives for the device as it conducts,
+    either order) found by its nets: gate on the ring's vbn line, channel between the two nets.
+    """
+
+    def __init__(self, cells):
+        body = spice.subckts(cells)["array"][1]
+        inst = [ln.split() for ln in body if ln[:1].lower() == "x"]
+        self.flat = spice.array_extracted(cells)
+        self.sep = "_" if self.flat else "."
+        if not self.flat:
+            return
+        self.hbt = {}                       # (ij, role) -> [c, b, e]
+        self.mos = {}                       # (gate, frozenset(channel nets)) -> instance
+        for f in inst:
+            f = [t.lower() for t in f if "=" not in t]
+            m = re.fullmatch(r"xb(\d\d)_(xq\w+)", f[0])
+            if m and f[-1] == "npn13g2":
+                self.hbt[(m.group(1), m.group(2))] = f[1:4]
+            elif f[-1] == "sg13_hv_nmos":
+                self.mos.setdefault((f[2], frozenset((f[1], f[3]))), []).append(f[0])
+        miss = [f"xb{i}{j}_{r}" for i in RINGS for j in range(3) for r in HBTS
+                if (f"{i}{j}", r) not in self.hbt]
+        if miss:
+            raise BenchError(f"extracted array: no HBT {', '.join(miss[:4])}")
+
+    def node(self, i, j, net):
+        """Inner net of buffer (i, j) as a vector name: e, et, f1, f2."""
+        return f"xarr.xb{i}{j}{self.sep}{net}"
+
+    def hbt_ic(self, i, j, role):
+        return f"@q.xarr.xb{i}{j}{self.sep}{role}.qnpn13g2[ic]"
+
+    def mos_devs(self, i, j, role):
+        """Device names of a sink (xmf1, xmf2) or tail (xmt) of buffer (i, j): the extraction
+        draws the tail's two fingers (ng=2) as two devices."""
+        if not self.flat:
+            return [f"xarr.xb{i}{j}.{role}"]
+        b = f"xb{i}{j}"
+        if role == "xmt":
+            ch = (f"{b}_e", f"{b}_et")
+        else:
+            side = role[-1]
+            ch = (self.hbt[(f"{i}{j}", f"xqf{side}")][2], f"{b}_f{side}")
+        found = self.mos.get((f"vbn{i}", frozenset(ch)), [])
+        if len(found) != (2 if role == "xmt" else 1):
+            raise BenchError(f"extracted array: {len(found)} MOS with gate vbn{i} between "
+                             f"{ch[0]} and {ch[1]} ({b}.{role})")
+        return [f"xarr.{d}" for d in found]
+
+    def ids(self, i, j, role):
+        """Vectors whose sum is the device's drain current."""
+        return [f"@n.{d}.nsg13_hv_nmos[ids]" for d in self.mos_devs(i, j, role)]
+
+    def vdss(self, i, j, role):
+        """Vectors whose largest is the device's vdsat."""
+        return [f"@n.{d}.nsg13_hv_nmos[vdss]" for d in self.mos_devs(i, j, role)]
+
+    def vds_nets(self, i, j, role, outs):
+        """(drain, source) vectors of a sink or tail as the circuit biases it."""
+        if role == "xmt":
+            return f"v({self.node(i, j, 'e')})", f"v({self.node(i, j, 'et')})"
+        side = int(role[-1])
+        return f"v({outs[side - 1]})", f"v({self.node(i, j, f'f{side}')})"
+
+
+# ----------------------------------------------------------------------------- runs
+
+
+def save_list(lv, nm, conn):
+    """Vectors each transient saves: phases, load and inner nodes of every buffer, followers,
+    sinks, supplies, and every net of an lv device."""
     v = [f"v({p})" for p in PH] + ["v(vbp)", "v(xrep.r)", "i(vdda)", "i(vdda_rep)",
                                     "i(vdda_dac)"]
-    for i in RINGS:
-        for j in range(3):
-            b = f"xarr.xb{i}{j}"
-            v += [f"v(xarr.l{i}{j}p)", f"v(xarr.l{i}{j}n)", f"v({b}.e)",
-                  f"@n.{b}.xmt.nsg13_hv_nmos[vds]"]
-            for f in ("xqf1", "xqf2"):
-                v.append(f"@q.{b}.{f}.qnpn13g2[ic]")
-            for f in ("xmf1", "xmf2"):
-                v += [f"@n.{b}.{f}.nsg13_hv_nmos[ids]", f"@n.{b}.{f}.nsg13_hv_nmos[vds]"]
+    for (i, j, *_ignored, outs) in conn:
+        v += [f"v(xarr.l{i}{j}p)", f"v(xarr.l{i}{j}n)"]
+        for role in ("xmt", "xmf1", "xmf2"):
+            v += list(nm.vds_nets(i, j, role, outs))
+        for f in ("xqf1", "xqf2"):
+            v.append(nm.hbt_ic(i, j, f))
+        for f in ("xmf1", "xmf2"):
+            v += nm.ids(i, j, f)
     for j in range(3):
-        b = f"xarr.xb0{j}"
-        v += [f"@n.{b}.xmt.nsg13_hv_nmos[vdss]", f"@n.{b}.xmf1.nsg13_hv_nmos[vdss]",
-              f"@n.{b}.xmf2.nsg13_hv_nmos[vdss]"]
+        for r in ("xmt", "xmf1", "xmf2"):
+            v += nm.vdss(0, j, r)
     v += [f"v({n})" for n in lv_nets(lv)]
     return sorted(set(v))
 
@@ -162,8 +236,9 @@ def lv_max(pl, lv, where, keep=None):
 def transient(cells, code, vctrl, f_guess, tag, lv, vdd):
     """One kick-started run of the whole group: its frequency and the bench's other measures."""
     where = f"band {code}, V_CTRL {vctrl:.3f} V"
+    nm, conn = Names(cells), connections(cells)
     f, (w0, w1), pl = osc.measure(cells, code, vctrl, tag=tag, f_guess=f_guess,
-                                  step=step_for(f_guess), saves=save_list(lv))
+                                  step=step_for(f_guess), saves=save_list(lv, nm, conn))
     tt = pl["time"]
     res = {"f": f, "f_guess": f_guess, "where": where}
     w = (tt >= w0) & (tt <= w1)
@@ -171,34 +246,35 @@ def transient(cells, code, vctrl, f_guess, tag, lv, vdd):
     slew = np.inf
     for i in RINGS:
         for j in range(3):
-            b = f"xarr.xb{i}{j}"
             for fq, fm in (("xqf1", "xmf1"), ("xqf2", "xmf2")):
-                isink = pl[f"@n.{b}.{fm}.nsg13_hv_nmos[ids]"][w]
-                ic = pl[f"@q.{b}.{fq}.qnpn13g2[ic]"][w]
+                isink = sum(pl[x] for x in nm.ids(i, j, fm))[w]
+                ic = pl[nm.hbt_ic(i, j, fq)][w]
                 need = np.max(isink - ic)
                 if need <= 0:
-                    raise BenchError(f"{where}: {b}.{fq}: follower current never below its "
-                                     "sink's")
+                    raise BenchError(f"{where}: xb{i}{j} {fq}: follower current never below "
+                                     "its sink's")
                 slew = min(slew, float(np.mean(isink) / need))
     res["slew"] = slew
     # sinks and tails: least Vds less vdsat (vdsat of ring 0's devices, all alike); Vds is the
     # device's own, its source above vss by its rppd's drop
-    vdss_sink = max(float(np.max(pl[f"@n.xarr.xb0{j}.{m}.nsg13_hv_nmos[vdss]"][w]))
-                    for j in range(3) for m in ("xmf1", "xmf2"))
-    vdss_tail = max(float(np.max(pl[f"@n.xarr.xb0{j}.xmt.nsg13_hv_nmos[vdss]"][w]))
-                    for j in range(3))
-    res["sink_margin"] = min(float(np.min(pl[f"@n.xarr.xb{i}{j}.{m}.nsg13_hv_nmos[vds]"][w]))
-                             for i in RINGS for j in range(3)
+    vdss_sink = max(float(np.max(pl[x][w]))
+                    for j in range(3) for m in ("xmf1", "xmf2") for x in nm.vdss(0, j, m))
+    vdss_tail = max(float(np.max(pl[x][w])) for j in range(3) for x in nm.vdss(0, j, "xmt"))
+
+    def vds(i, j, role, outs):
+        d, s = nm.vds_nets(i, j, role, outs)
+        return float(np.min(pl[d][w] - pl[s][w]))
+    res["sink_margin"] = min(vds(i, j, m, c[-1]) for c in conn for (i, j) in [c[:2]]
                              for m in ("xmf1", "xmf2")) - vdss_sink
-    res["tail_margin"] = min(float(np.min(pl[f"@n.xarr.xb{i}{j}.xmt.nsg13_hv_nmos[vds]"][w]))
-                             for i in RINGS for j in range(3)) - vdss_tail
+    res["tail_margin"] = min(vds(i, j, "xmt", c[-1]) for c in conn
+                             for (i, j) in [c[:2]]) - vdss_tail
     # HBT junctions: pairs' V_BC (base = the input load node, collector = own load node), the
     # replica's, and V_CE of pairs and followers
     vbc = float(np.max(vdd - pl["v(xrep.r)"][w]))
     vce = 0.0
-    for (i, j, inp, inn, cp, cn) in connections(cells):
+    for (i, j, inp, inn, cp, cn, _outs) in conn:
         lp, ln, e = (pl[f"v(xarr.l{i}{j}p)"][w], pl[f"v(xarr.l{i}{j}n)"][w],
-                     pl[f"v(xarr.xb{i}{j}.e)"][w])
+                     pl[f"v({nm.node(i, j, 'e')})"][w])
         for base, coll in ((inp, ln), (inn, lp), (cp, ln), (cn, lp)):
             vbc = max(vbc, float(np.max(pl[f"v(xarr.{base})"][w] - coll)))
         vce = max(vce, float(np.max(lp - e)), float(np.max(ln - e)))
@@ -237,15 +313,32 @@ def spline(points):
 
 
 def connections(cells):
-    """(ring, position, ring-in p/n, coupling-in p/n) load-node names, from the array cell."""
+    """(ring, position, ring-in p/n, coupling-in p/n, (outp, outn)) net names, from the array
+    cell: its abuf instances, or on the extracted array the bases of each buffer's HBTs (xq1:
+    inp, xq2: inn, xq3: cp, xq4: cn, collectors on the buffer's own load nodes) and the
+    followers' emitters."""
     rows = []
-    for line in spice.subckts(cells)["array"][1]:
-        m = re.match(r"xb(\d)(\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", line, re.I)
-        if m:
-            rows.append((int(m.group(1)), int(m.group(2)), m.group(3).lower(),
-                         m.group(4).lower(), m.group(5).lower(), m.group(6).lower()))
+    nm = Names(cells)
+    if nm.flat:
+        for i in RINGS:
+            for j in range(3):
+                q = {r: nm.hbt[(f"{i}{j}", r)] for r in HBTS}
+                lp, ln = f"l{i}{j}p", f"l{i}{j}n"
+                want = {"xq1": ln, "xq2": lp, "xq3": ln, "xq4": lp, "xqf1": "vdda",
+                        "xqf2": "vdda"}
+                bad = [r for r in HBTS if q[r][0] != want[r]]
+                if bad or q["xqf1"][1] != lp or q["xqf2"][1] != ln:
+                    raise BenchError(f"extracted array: xb{i}{j}'s HBTs {bad} not on its loads")
+                rows.append((i, j, q["xq1"][1], q["xq2"][1], q["xq3"][1], q["xq4"][1],
+                             (q["xqf1"][2], q["xqf2"][2])))
+    else:
+        for line in spice.subckts(cells)["array"][1]:
+            m = re.match(r"xb(\d)(\d)\s+" + r"(\S+)\s+" * 8, line, re.I)
+            if m:
+                g = [x.lower() for x in m.groups()]
+                rows.append((int(g[0]), int(g[1]), g[2], g[3], g[4], g[5], (g[8], g[9])))
     if len(rows) != 15:
-        raise BenchError(f"cells/array.spice: {len(rows)} buffers found, 15 expected")
+        raise BenchError(f"array cell: {len(rows)} buffers found, 15 expected")
     return rows
 
 
@@ -362,19 +455,6 @@ def main():
         run(lock, 1, f"lock_b{lock:02d}_m")
     at_lock = runs[(lock, 1)]
 
-    # control path at the lock point: noise (R11, R19) and band settling (R16)
-    detail = {}
-    dens = osc.ctrl_noise(cells, lock, v_mid, NOISE_FREQS, detail=detail,
-                          f_guess=at_lock["f_guess"], f_base=at_lock["f"],
-                          step=step_for(at_lock["f_guess"]))
-    fr, sweep = detail["sweep"]
-    inband = (fr >= FNOISE_BAND[0] * 0.9999) & (fr <= FNOISE_BAND[1] * 1.0001)
-    if inband.sum() < 10:
-        raise BenchError("the noise sweep holds too few points from 1 to 40 MHz")
-    fnoise = k_mid[lock] * float(sweep[inband].max())
-    b_from = lock - SETTLE_STEP if lock >= SETTLE_STEP else lock + SETTLE_STEP
-    t_up, t_down, _ = osc.band_settle(cells, b_from, lock, v_mid, detail)
-
     print("# ib of replica and banddac from the bias cell (design review R15); outputs into "
           "cells/phbuf.spice with 30 fF each")
     print(f"window_source = {source}")
@@ -418,7 +498,20 @@ def main():
     print(f"# worst lv device: {worst[1]}")
     print(f"lv_vmax_v = {worst[0]:.4f}")
     print(f"# worst lv device at a code change: {lv_switching[1]}")
-    print(f"lv_vmax_switching_v = {lv_switching[0]:.4f}")
+    print(f"lv_vmax_switching_v = {lv_switching[0]:.4f}", flush=True)
+    # control path at the lock point: noise (R11, R19) and band settling (R16)
+    detail = {}
+    dens = osc.ctrl_noise(cells, lock, v_mid, NOISE_FREQS, detail=detail,
+                          f_guess=at_lock["f_guess"], f_base=at_lock["f"],
+                          step=step_for(at_lock["f_guess"]))
+    fr, sweep = detail["sweep"]
+    inband = (fr >= FNOISE_BAND[0] * 0.9999) & (fr <= FNOISE_BAND[1] * 1.0001)
+    if inband.sum() < 10:
+        raise BenchError("the noise sweep holds too few points from 1 to 40 MHz")
+    fnoise = k_mid[lock] * float(sweep[inband].max())
+    b_from = lock - SETTLE_STEP if lock >= SETTLE_STEP else lock + SETTLE_STEP
+    t_up, t_down, _ = osc.band_settle(cells, b_from, lock, v_mid, detail)
+
     print(f"# control path at band {lock}, V_MID: df/dvbn {detail['df_dvbn'] / 1e9:.3f} GHz/V "
           f"(mean tail line), df/dvbp {detail['df_dvbp'] / 1e9:.3f} GHz/V")
     if "gain_hz_per_v" in detail:

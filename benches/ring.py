@@ -202,7 +202,8 @@ def array_deck(cells, vbp, vbn, t_rel, t_stop, step, klu=True):
         s.append(din)
         s.append(f"iib{f[0]} vdda {f[5]} {I_DIV:g}")
         s += [f"xcd{n} {n} 0 cap_cmim {C_DIV_OUT}" for n in f[3:5]]
-    s.append(".options method=trap rshunt=1e12" + (" klu" if klu else ""))
+    # gmin: KLU's op on the extracted array at tt 125 C
+    s.append(".options method=trap rshunt=1e12" + (" klu gmin=1e-11" if klu else ""))
     s.append(f".tran {step:.4g} {t_stop:.6g} 0 {step:.4g}")
     s.append(".save " + " ".join(f"v({p})" for p in osc.PH))
     s.append(".end")

@@ -132,6 +132,14 @@ def subckts(text):
     return out
 
 
+def array_extracted(text):
+    """True when the netlist's array is the flat extracted one: no abuf instances in it."""
+    sub = subckts(text).get("array")
+    if sub is None:
+        raise SpiceError("the netlist has no array subcircuit")
+    return not any(re.match(r"xb\d\d\s", ln, re.I) for ln in sub[1])
+
+
 def missing_cells(text, names):
     """The names of NAMES that the netlist TEXT defines no .subckt for."""
     have = subckts(text)

@@ -184,3 +184,19 @@ class Subckts(unittest.TestCase):
     def test_missing_cells_named(self):
         self.assertEqual(spice.missing_cells(self.NET, ("Buf", "top", "abuf")), ["abuf"])
         self.assertEqual(spice.missing_cells("", ("buf",)), ["buf"])
+
+
+class ArrayExtracted(unittest.TestCase):
+    SCHEMATIC = (".subckt array ph0 ph15 vbp vbn0 vdda vss\n"
+                 "xb00 l02n l02p l41n l41p l00p l00n ph0 ph15 vbp vbn0 vdda vss abuf\n.ends\n")
+    FLAT = (".subckt array ph0 ph15 vbp vbn0 vdda vss\n"
+            "Xb00_xq1 l00n l02n xb00_e vss npn13G2 Nx=1\n"
+            "X0 xb00_e vbn0 xb00_et vss sg13_hv_nmos w=4u l=1u\n.ends\n")
+
+    def test_schematic_and_flat(self):
+        self.assertFalse(spice.array_extracted(self.SCHEMATIC))
+        self.assertTrue(spice.array_extracted(self.FLAT))
+
+    def test_no_array_is_an_error(self):
+        with self.assertRaises(spice.SpiceError):
+            spice.array_extracted(".subckt abuf a b\n.ends\n")

@@ -5,7 +5,8 @@ The oscillator group is the array (cells/array.spice with cells/abuf.spice), the
 `array` (benches/array.py) measures it on transistors at each corner and both temperature ends;
 its project rows are in signoff/vco.toml. The decks come from benches/osc.py, which the array,
 model, loop and preset benches share (never their results). Everything here is schematic with
-planned wire loads; nothing is drawn yet. "Bench" below means the runs of
+planned wire loads, before the array was drawn (the figures on the extracted array are in the
+Tamsel array layout notes, Extracted array in the benches, and CI's). "Bench" below means the runs of
 `signoff sim signoff/tamsel.toml array --corner tt,ss,ff --out build/work/vco2/final2 -j 2` of
 2026-12-21 (started 10:12 UTC) on the cells as they are now, both temperature ends of each
 corner; "first cut's bench" the same command's runs of 07:10 UTC on the cells before the
@@ -222,8 +223,9 @@ benches/array.py --plot doc/plots/tuning_curves.png build/work/vco2/final2/spec/
   first cut's finger widths (Temperature, below).
 - vref: 16 and 84 kOhm of rhigh with 32 pF to vdda (0.37 MHz); the dividers are on with the
   supply, so their filters settle during reset, before bias_en.
-- Wire loads (cap_cmim) from the planned floorplan: 10 fF on each load node and each output.
-  They go when the array is drawn.
+- Wire loads: from the drawing. Until 2026-12-22 the schematic carried planned ones (cap_cmim,
+  10 fF on each load node and each output); they went when every bench that lists the array
+  moved to its extracted netlist (20.4 to 22.9 fF a load node; Tamsel array layout notes).
 
 ## Temperature (design review R4)
 
