@@ -67,11 +67,18 @@ pending:
 # Each locked configuration
 CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
 
-# Units, the drawn array, sign-offs, bench times, pending
+# Units, the drawn array, sign-offs side by side (the others' logs after the main one's), bench
+# times, pending
 test: $(VENV)/ok
 	$(MAKE) unit
 	$(MAKE) array-gds
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; pids=; mkdir -p build/log; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  signoff run $$config > build/log/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat build/log/$$(basename $$config .toml).log; done; \
 	$(PY) benches/bench_times.py $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) \
 	  || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status

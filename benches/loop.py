@@ -469,6 +469,12 @@ def perr_flags(p, ref, t_from):
     return int(np.sum(np.interp(at, t, p["v(perr)"]) > vl / 2))
 
 
+def spur_name(cells):
+    """The spur's figure name: spur_dbc only on the extracted array (Tamsel specification,
+    Definitions: Spur), spur_schematic_dbc on the schematic."""
+    return "spur_dbc" if spice.array_extracted(cells) else "spur_schematic_dbc"
+
+
 def spur_dbc(t, x, t_from, t_to):
     """Largest sideband at k * 156.25 MHz around the carrier, relative to it, in dBc."""
     fs = 400e9
@@ -633,6 +639,7 @@ def main():
     log(f"corner {corner['name']}, {corner['temp']:g} C, vdda {corner['vdd']} V, vddd "
         f"{corner['vdd_logic']} V")
     cells = spice.netlist()
+    log("array: " + ("the extracted netlist" if spice.array_extracted(cells) else "the schematic"))
 
     # window, search and trim (the oscillator deck), fit runs (with the feedback path)
     win = IDEAL_WINDOW if args.ideal else window.measure()
@@ -740,7 +747,7 @@ def main():
     # held run, started in the settled state; the model's Loop; then the step run's figures
     p_held = held_run(cells, band, icp, v_set, vc1_set, lf["err"], d_refbuf, nodeset)
     loop_model = model_response(cells, band, icp, v_lock, kvco, win)
-    ok, err_held = held_figures(p_held, lf["err"])
+    ok, err_held = held_figures(p_held, lf["err"], cells)
     p_step, step_at = stepper.result()
     ok = step_figures(p_step, err_held, step_at, loop_model, lf["err"]) and ok
     if ok:
@@ -905,7 +912,7 @@ def count_check(p, fb, tag):
     return []
 
 
-def held_figures(p, err_set):
+def held_figures(p, err_set, cells):
     """The held run's figures: count, power, ripple, spur, perr. Returns (False when the count
     is wrong, the mean error over the held cycles)."""
     t = p["time"]
@@ -930,7 +937,7 @@ def held_figures(p, err_set):
     w = (t >= held[0]) & (t <= held[1])
     print(f"vctrl_ripple_mv = {1e3 * np.ptp(vc[w]):.3f}")
     spur = spur_dbc(t, p["v(xpll.ph0)"] - p["v(xpll.ph15)"], *held)
-    print(f"spur_schematic_dbc = {spur:.2f}")
+    print(f"{spur_name(cells)} = {spur:.2f}")
     print(f"perr_flags_held = {perr_flags(p, ref[N_START:N_START + N_HELD + 1], held[0])}")
     if bad:
         print("loop bench: held run: " + "; ".join(bad) + ": no lock figure is printed",
@@ -1071,7 +1078,7 @@ def long_run(cells, band, icp, v_lock, t_long, nodeset):
     p_d = waves.supply_power(t, p["v(vddd)"], p["i(vddd)"], t_from, t[-1])
     print(f"power_mw = {(p_a + p_d) * 1e3:.3f}")
     spur = spur_dbc(t, p["v(xpll.ph0)"] - p["v(xpll.ph15)"], t_from, t[-1])
-    print(f"spur_schematic_dbc = {spur:.2f}")
+    print(f"{spur_name(cells)} = {spur:.2f}")
     for line in spice.cost_lines():
         print(line)
     return 0

@@ -68,8 +68,10 @@ def log(msg):
 # KLU in the oscillator's transients: 17 % less time, the frequency within 1e-9 (tt -40 C,
 # 2026-12-21); never in .noise (it breaks it). Its operating point failed at the bias cell's
 # start-up HBT in some runs (ss 125 C band 10 at V_B, ff -40 C band 2 at V_MID): those runs are
-# made again without it.
-KLU = [".options klu"]
+# made again without it. gmin 1e-11 (junction shunts of 10 pA/V): KLU's operating point on the
+# extracted array failed at tt 125 C with the default (Oscillator array drawn, The operating
+# point with KLU).
+KLU = [".options klu gmin=1e-11"]
 
 
 def without_klu_on_op_failure(run, tag):
@@ -542,6 +544,18 @@ def isf_fit(p, kicks, t_per, t_lo=1.2e-9, settle=0.6):
             "tcl": tcl, "resid": float(np.abs(resid).max()), "shifts": shifts}
 
 
+def buffer_cells(net):
+    """The netlist for one buffer's .noise, and where its abuf comes from. On the schematic
+    the netlist's own abuf. The extracted array is flat and has no abuf: there the buffer's
+    schematic, cells/abuf.spice, is included (its devices are the drawn ones, as LVS matches
+    them, and the extraction adds capacitance only), at the extracted array's bias points."""
+    if "abuf" in spice.subckts(net):
+        return net, "the netlist's abuf"
+    if not spice.array_extracted(net):
+        raise ModelError("the netlist has no abuf and its array is not the extracted one")
+    return net + spice.include_cells(["abuf"]), "cells/abuf.spice (the extracted array is flat)"
+
+
 def isf_and_array_noise(cells, band, v_lock, head, net):
     """Free-running timing noise of the array (s^2/Hz on F_NOISE), from its ISF and .noise.
 
@@ -551,7 +565,9 @@ def isf_and_array_noise(cells, band, v_lock, head, net):
     least-squares fit (each phase its own offset, one period, one step a kick): h(tau) in s/C.
     A buffer alone, its inputs held at the values they take at NOISE_POINTS points of the cycle
     (quasi-static bias points), gives by .noise the noise current at the load node and at the
-    output. S_x(f) = sum over nodes [<h sqrt(S_flicker)>^2 + <h^2 S_white>] / (2 pi f)^2, with
+    output (buffer_cells: on the extracted array the buffer's schematic, its ISF and bias
+    points the extracted array's).
+    S_x(f) = sum over nodes [<h sqrt(S_flicker)>^2 + <h^2 S_white>] / (2 pi f)^2, with
     15 buffers x 2 sides of each node kind (mode -2: every buffer the same up to a delay).
     """
     f0 = F_OUT              # the lock point, by construction; the fit reads the true period
@@ -594,14 +610,19 @@ def isf_and_array_noise(cells, band, v_lock, head, net):
         vals = {nm: float(np.interp(tj, t, p[f"v({nm})"])) for nm in nodes_in}
         pts.append((phase, vals))
     # .noise of one buffer at each point: noise current at l (lp) and at o (outp)
+    buf_net, buf_from = buffer_cells(net)
+    log(f"array noise: .noise of one buffer from {buf_from}, at {NOISE_POINTS} bias points "
+        "of the kicked run's cycle")
     s_load, s_out = [], []
     for j, (phase, vals) in enumerate(pts):
         body = (f"vi1 inp 0 {vals['xarr.l02n']:.5f}\nvi2 inn 0 {vals['xarr.l02p']:.5f}\n"
                 f"vi3 cp 0 {vals['xarr.l41n']:.5f}\nvi4 cn 0 {vals['xarr.l41p']:.5f}\n"
                 f"vsbp vbp 0 {vals['vbp']:.5f}\nvsbn vbn 0 {vals['vbn0']:.5f}\n"
                 "xb inp inn cp cn lp ln outp outn vbp vbn vdda 0 abuf\n")
-        fl, pl = small_noise(head, net, body + "iin 0 lp dc 0 ac 1\n", f"abuf_l{j}", "lp", "iin")
-        fo, po = small_noise(head, net, body + "iin 0 outp dc 0 ac 1\n", f"abuf_o{j}", "outp", "iin")
+        fl, pl = small_noise(head, buf_net, body + "iin 0 lp dc 0 ac 1\n", f"abuf_l{j}", "lp",
+                             "iin")
+        fo, po = small_noise(head, buf_net, body + "iin 0 outp dc 0 ac 1\n", f"abuf_o{j}",
+                             "outp", "iin")
         s_load.append(np.abs(pl["inoise_spectrum"]) ** 2)
         s_out.append(np.abs(po["inoise_spectrum"]) ** 2)
     ph_pts = np.array([q[0] for q in pts])

@@ -1,7 +1,11 @@
-"""Phase spacing of the array's 30 outputs: rising-edge times to rms DNL (bench phases).
+"""Phase spacing of the array's 30 outputs (bench phases): the array run, its rising edges and
+their rms DNL.
 
-    python3 benches/phases.py --extracted EDGES     prints dnl_rms_lsb
-    python3 benches/phases.py --schematic EDGES     prints dnl_schematic_lsb (design review R9)
+    python3 benches/phases.py                       the bench, run by signoff: dnl_rms_lsb on the
+                                                    extracted array, dnl_schematic_lsb on the
+                                                    schematic (design review R9)
+    python3 benches/phases.py --extracted EDGES     an edge file's figure as dnl_rms_lsb
+    python3 benches/phases.py --schematic EDGES     the same as dnl_schematic_lsb
 """
 
 import re
@@ -11,7 +15,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import osc  # noqa: E402
+import preset  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
 import waves  # noqa: E402
+import window  # noqa: E402
 
 N_PHASES = 30
 MIN_PERIODS = 20             # settled periods each edge time is averaged over (specification)
@@ -19,6 +28,19 @@ PERIOD_TOL_LSB = 0.5         # largest interval error, LSB: beyond it an edge is
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 PHASE = re.compile(r"ph([0-9]+)")
 FIGURES = {"--extracted": "dnl_rms_lsb", "--schematic": "dnl_schematic_lsb"}
+
+F_TARGET = 2.5e9             # Hz: the band search's 128 counts at V_MID
+N_BANDS = 16
+MODE_PHI = 24                # deg, mode -2's adjacent-ring offset
+F_SLOPE = 0.67               # log f against log iband, from one run (0.655 at tt, 0.69 at ss)
+STEP = ring.STEP_SAFE        # s: ring's 20 ps read the period 1.2 % long and the DNL wandering
+T_START = 1.5e-9             # s, pattern start to the first edge read
+N_SEARCH = 4                 # periods read by the search's first run
+MAX_READS = 3                # reads before the bench gives up
+SETTLED_STEP = 0.03          # LSB, largest change of a step's DNL between the read's halves
+SETTLED_RMS = 0.005          # LSB, largest change of the rms DNL between them
+SETTLED_PERIOD = 1e-3        # largest period change between the two halves, share
+EDGE_FILE = "edges.txt"
 
 
 class EdgeFileError(waves.WaveError):
@@ -175,5 +197,225 @@ def main(argv):
     return 0
 
 
+# ----------------------------------------------------------------------------- bench
+class BenchError(RuntimeError):
+    """A run of the array that cannot give the figure."""
+
+
+NOTES = []                   # runs made again, printed with the figures
+TAKEN = {"sampler": (0, 2, 4), "divin": (0, 1)}   # inputs wired inside (block interfaces)
+BIAS_LINES = ["v(vbp)"] + [f"v(vbn{i})" for i in osc.RINGS]
+
+
+def extra_loads():
+    """{output: [the inputs on it besides its phase buffer's]}, as the top netlist wires them."""
+    out = {}
+    for cell, ports in TAKEN.items():
+        for line in ring.top_lines(cell):
+            f = line.split()
+            for k in ports:
+                out.setdefault(f[1 + k], []).append(f"{f[0]} ({cell})")
+    return out
+
+
+def array_only(cells):
+    """The array's subcircuits alone (the array and the cells it places, as the netlist gives
+    them): bench ring's deck brings its loads itself, and no subcircuit is defined twice. Every
+    load node that the start pattern sets must be a net of the array."""
+    subs = spice.subckts(cells)
+    if "array" not in subs:
+        raise BenchError("the netlist has no array subcircuit")
+    need, todo = set(), ["array"]
+    while todo:
+        name = todo.pop()
+        need.add(name)
+        todo += [ln.split()[-1].lower() for ln in subs[name][1]
+                 if ln[0] in "xX" and ln.split()[-1].lower() in subs.keys() - need]
+    keep, inside = [], False
+    for line in cells.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] in need
+        if inside:
+            keep.append(line)
+        if words[:1] == [".ends"]:
+            inside = False
+    nets = {tok.lower() for ln in subs["array"][1] for tok in ln.split()[1:]}
+    lost = [n for pair in osc.NODES["load"].values() for n in pair
+            if n.split(".", 1)[1] not in nets]
+    if lost:
+        raise BenchError(f"the array's netlist has no net {', '.join(lost)} for the start")
+    return "\n".join(keep) + "\n"
+
+
+def band_bias(cells, v_mid):
+    """{band: (iband, vbp, tail line)} at v_mid: one control-point run over the 16 bands (bias
+    cell, banddac and replica, rings on), each read over the end of its hold and settled within
+    bench ring's BIAS_SETTLED, as ring reads its one band."""
+    plot = []
+    ib = osc.control_points(cells, range(N_BANDS), [v_mid], tag="phases_bias",
+                            saves=BIAS_LINES, plot=plot)
+    t = plot[0]["time"]
+    out = {}
+    for band in range(N_BANDS):
+        t1 = (band + 1) * osc.T_HOLD
+        vals = []
+        for n in BIAS_LINES:
+            now, before = (waves.mean_over(t, plot[0][n], t1 - (k + 1) * osc.T_AVG,
+                                           t1 - k * osc.T_AVG) for k in (0, 1))
+            if abs(now - before) > ring.BIAS_SETTLED:
+                raise BenchError(f"band {band}: {n} {now:.4f} V, {before:.4f} V "
+                                 f"{osc.T_AVG * 1e9:.0f} ns earlier: not settled")
+            vals.append(now)
+        if max(vals[1:]) - min(vals[1:]) > ring.BIAS_SETTLED:
+            raise BenchError(f"band {band}: the tail lines differ ({min(vals[1:]):.4f} to "
+                             f"{max(vals[1:]):.4f} V)")
+        out[band] = (ib[(band, v_mid)], vals[0], float(np.mean(vals[1:])))
+    return out
+
+
+def array_run(arr, band, bias, t_stop, tag):
+    """Bench ring's deck at band's bias with every ring on from the operating point, its load
+    nodes set into mode -2's pattern until 20 ps (the preset bench's start of its checks). KLU
+    at the whole top's safe step, 50 a period at 2.5 GHz; again without KLU when the operating
+    point fails."""
+    _, vbp, vbn = bias[band]
+    for klu in (True, False):
+        lines = ring.array_deck(arr, vbp, vbn, [None] * 5, t_stop, STEP, klu).splitlines()
+        lines[0] = f"* phases bench: the array alone, band {band} at V_MID, started in mode -2"
+        at = next(i for i, ln in enumerate(lines) if ln.startswith(".options"))
+        lines[at:at] = preset.pattern_lines(MODE_PHI)
+        try:
+            return spice.run("\n".join(lines) + "\n", f"phases_{tag}")[0][0]
+        except spice.SpiceError as why:
+            if not klu or "op failed" not in str(why).lower():
+                raise
+            NOTES.append(f"# {tag}: the operating point failed with KLU: run again without")
+
+
+def predict(f, bias):
+    """Every band's frequency at V_MID: the runs' own, else log f against log iband through the
+    two runs nearest in iband (slope F_SLOPE from one run)."""
+    x = {b: np.log(bias[b][0]) for b in bias}
+    out = {}
+    for b in bias:
+        near = sorted(f, key=lambda m: abs(x[m] - x[b]))
+        slope = F_SLOPE
+        if len(near) > 1:
+            slope = np.log(f[near[0]] / f[near[1]]) / (x[near[0]] - x[near[1]])
+        out[b] = f[b] if b in f else f[near[0]] * np.exp(slope * (x[b] - x[near[0]]))
+    return out
+
+
+def lock_read(arr, bias):
+    """The read at the band whose frequency at V_MID is nearest 2.5 GHz, as the logic's search
+    finds it: a short run at the search's start band, then reads at the band that the runs so
+    far put nearest, until the nearest is one that was read. Returns (band, {band: Hz} of the
+    runs, the read's plot, its edges (30, MIN_PERIODS + 1))."""
+    band = preset.BAND
+    t_stop = T_START + (N_SEARCH + 2.5) / osc.F_LOWEST
+    pl = array_run(arr, band, bias, t_stop, f"b{band:02d}")
+    f = {band: osc.plateau(pl, T_START, t_stop, f"band {band}", n_meas=N_SEARCH,
+                           mode=False)[0]}
+    reads = {}
+    while True:
+        est = predict(f, bias)
+        band = min(est, key=lambda b: abs(est[b] - F_TARGET))
+        if band in reads:
+            return (band, f) + reads[band]
+        if len(reads) == MAX_READS:
+            raise BenchError(f"no lock band after {MAX_READS} reads: " + ", ".join(
+                f"band {b} {v / 1e9:.4f} GHz" for b, v in f.items()))
+        t_stop = T_START + (MIN_PERIODS + 2.5) / (0.93 * est[band])
+        pl = array_run(arr, band, bias, t_stop, f"b{band:02d}_read")
+        diffs = [pl[f"v(ph{k})"] - pl[f"v(ph{(k + 15) % N_PHASES})"] for k in range(N_PHASES)]
+        edges = rising_edges(pl["time"], diffs, T_START, MIN_PERIODS + 1)
+        f[band] = MIN_PERIODS / float(np.mean(edges[:, -1] - edges[:, 0]))
+        reads[band] = (pl, edges)
+
+
+def check_order(pos, where):
+    """Mode -2 as the DNL reads it: ph0 .. ph29 rise in this order, once around the circle. Their
+    spacing is the figure, so it is not bounded here (osc.check_mode also holds each step within
+    0.5 to 1.5 LSB, which mismatch can exceed in mode -2)."""
+    order = [int(k) for k in np.argsort(pos)]
+    if order != list(range(N_PHASES)):
+        raise BenchError(f"{where}: the array is not in mode -2: phases rise in the order {order}")
+    waves.circular_dnl(pos, 1.0)
+
+
+def settled(edges):
+    """Changes between the read's first and second half: the largest of any step's DNL (LSB),
+    the rms DNL's (LSB) and the period's (share)."""
+    h = edges.shape[1] // 2
+    halves = (edges[:, :h + 1], edges[:, h:])
+    per = [float(np.mean(e[:, -1] - e[:, 0])) / (e.shape[1] - 1) for e in halves]
+    d = [waves.circular_dnl(np.mean(e, axis=1), p) for e, p in zip(halves, per)]
+    return (float(np.abs(d[1] - d[0]).max()), abs(rms(d[1]) - rms(d[0])),
+            abs(per[1] / per[0] - 1.0))
+
+
+def figure_flag(cells):
+    """The edge reader's flag: dnl_rms_lsb only on the extracted array (design review R9)."""
+    return "--extracted" if spice.array_extracted(cells) else "--schematic"
+
+
+def bench():
+    cells = spice.netlist()
+    flag = figure_flag(cells)
+    arr = array_only(cells)
+    v_mid = window.measure()["v_mid"]
+    bias = band_bias(cells, v_mid)
+    band, searched, pl, edges = lock_read(arr, bias)
+    t = pl["time"]
+    where = f"band {band}, read from {T_START * 1e9:g} ns"
+    check_order(osc.phase_positions(t, pl, edges[0, 0], edges[0, -1]), where)
+    d_step, d_rms, d_per = settled(edges)
+    if d_step > SETTLED_STEP or d_rms > SETTLED_RMS or d_per > SETTLED_PERIOD:
+        raise BenchError(f"{where}: not settled: between the read's halves a step's DNL moves "
+                         f"{d_step:.4f} LSB, the rms {d_rms:.4f} LSB, the period "
+                         f"{100 * d_per:.3f} %")
+    path = spice.workdir() / EDGE_FILE
+    write_edges(path, edges, [f"bench phases, {where}: {edges.shape[1]} rising crossings of "
+                              "each phK - ph(K+15)"])
+    d, T = dnl(read_edges(path))
+
+    for line in NOTES:
+        print(line)
+    print(f"# array: {'extracted' if flag == '--extracted' else 'schematic'}; every ring on "
+          f"from the operating point, load nodes set into mode -2's pattern until 20 ps")
+    for b, f in searched.items():
+        print(f"# run at band {b}, iband {1e6 * bias[b][0]:.3f} uA: {f / 1e9:.4f} GHz")
+    for out, names in sorted(extra_loads().items(), key=lambda e: int(e[0][2:])):
+        k = int(out[2:])
+        print(f"# {out} also loaded by {', '.join(names)}: DNL into it {d[k - 1]:+.4f}, "
+              f"out of it {d[k]:+.4f} LSB")
+    print("# DNL ph0..ph29 (LSB): " + " ".join(f"{x:+.3f}" for x in d))
+    print("# mode -2: ph0 .. ph29 rise in this order, once around the circle")
+    print("mode = -2")
+    print(f"v_mid_v = {v_mid:.4f}")
+    print(f"lock_band = {band}")
+    print(f"vbp_v = {bias[band][1]:.4f}")
+    print(f"vbn_v = {bias[band][2]:.4f}")
+    print(f"f_ghz = {1e-9 / T:.4f}")
+    print(f"period_ps = {1e12 * T:.3f}")
+    print(f"settle_step_lsb = {d_step:.5f}")
+    print(f"settle_rms_lsb = {d_rms:.5f}")
+    print(f"settle_period_pct = {100 * d_per:.4f}")
+    k, w = worst(d)
+    print(f"dnl_worst_lsb = {w:.4f}")
+    rc = main([flag, str(path)])
+    for line in spice.cost_lines():
+        print(line)
+    return rc
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    if len(sys.argv) > 1:
+        sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(bench())
+    except (spice.SpiceError, waves.WaveError, BenchError, osc.OscError, ring.BenchError,
+            preset.BenchError, window.WindowError, OSError) as err:
+        print(f"phases: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -367,15 +367,26 @@ def _session(cells, vmid, extra, runs, name, title, step, ic, state):
 # ---- reading -------------------------------------------------------------------------------
 
 def ring_outputs(cells):
-    """Each ring's position-0 output pair (outp, outn) from the array cell."""
-    out = {}
+    """Each ring's position-0 output pair (outp, outn) from the array cell: on the schematic the
+    abuf instance's outp and outn; on the flat extracted array the emitters of its two
+    followers (HBTs keep their names there, xb00_xqf1 and xb00_xqf2)."""
+    flat = spice.array_extracted(cells)
+    found = {}
     for line in spice.subckts(cells)["array"][1]:
-        f = line.split()
-        m = re.fullmatch(r"xb(\d)0", f[0], re.I)
-        if m:
-            out[int(m.group(1))] = (f[7].lower(), f[8].lower())
-    if sorted(out) != list(range(5)):
-        raise BenchError("cells/array.spice: ring position-0 buffers not found")
+        f = [w.lower() for w in line.split() if "=" not in w]
+        if flat:
+            m = re.fullmatch(r"xb(\d)0_xqf([12])", f[0])
+            if m and f[-1] == "npn13g2":
+                found[(int(m.group(1)), int(m.group(2)))] = f[3]
+        else:
+            m = re.fullmatch(r"xb(\d)0", f[0])
+            if m:
+                found[(int(m.group(1)), 1)], found[(int(m.group(1)), 2)] = f[7], f[8]
+    out = {i: (found[(i, 1)], found[(i, 2)]) for i in range(5)
+           if (i, 1) in found and (i, 2) in found}
+    if sorted(out) != list(range(5)) or len(found) != 10:
+        raise BenchError("the array cell: ring position-0 outputs not found"
+                         + (" (followers xb00_xqf1 .. xb40_xqf2)" if flat else ""))
     return out
 
 

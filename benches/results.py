@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 FILES = ("tamsel.limits.toml", "vco.toml", "pump.toml", "fbpath.toml", "outputs.toml", "loop.toml",
-         "model.toml")
+         "model.toml", "phases.toml")
 
 
 class ResultsError(RuntimeError):
@@ -79,7 +79,8 @@ def main():
     with open(spec / "values.csv") as f:
         measured = {r["row"] for r in csv.DictReader(f)}
     head = (f"Figures of {args.run}. Worst value over the row's corners and temperature ends; "
-            "'met on the schematic': no layout is extracted yet.")
+            "'on the schematic' is signoff's word for a run with any schematic cell: the array is "
+            "its extracted layout in every bench that lists it, the other blocks are schematic.")
     limits = rows_of(ROOT / "signoff" / FILES[0])
     readme = ROOT / "README.md"
     text = readme.read_text()

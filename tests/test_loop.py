@@ -173,6 +173,29 @@ class Spur(unittest.TestCase):
             loop.spur_dbc(t, np.sin(t * 1e10), 0, 1e-9)
 
 
+SCHEMATIC_ARRAY = """.subckt array ph0 ph15 vbp vbn0 vdda vss
+xb00 l02n l02p l41n l41p l00p l00n ph0 ph15 vbp vbn0 vdda vss abuf
+.ends array
+"""
+FLAT_ARRAY = """.subckt array ph0 ph15 vbp vbn0 vdda vss
+X0 ph0 vbn0 xb00_f1 vss sg13_hv_nmos w=10u l=0.45u
+Xb00_xqf1 vdda l00p ph0 vss npn13g2 nx=1
+.ends array
+"""
+
+
+class SpurName(unittest.TestCase):
+    def test_extracted_array_names_the_row(self):
+        self.assertEqual(loop.spur_name(FLAT_ARRAY), "spur_dbc")
+
+    def test_schematic_array_names_the_schematic_figure(self):
+        self.assertEqual(loop.spur_name(SCHEMATIC_ARRAY), "spur_schematic_dbc")
+
+    def test_no_array_fails(self):
+        with self.assertRaises(loop.spice.SpiceError):
+            loop.spur_name(".subckt phbuf inp inn out vdda vddd vss\n.ends phbuf\n")
+
+
 class RawTime(unittest.TestCase):
     def write(self, rows, extra=b""):
         fd, name = tempfile.mkstemp(suffix=".raw")

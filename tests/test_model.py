@@ -417,6 +417,32 @@ class OscillatorFit(unittest.TestCase):
         self.assertAlmostEqual(out["vbp"], -0.3 + 1.0 * 0.1, places=6)
 
 
+class BufferCells(unittest.TestCase):
+    SCHEMATIC = (".subckt array ph0 ph15 vbp vbn0 vdda vss\n"
+                 "xb00 l02n l02p l41n l41p l00p l00n ph0 ph15 vbp vbn0 vdda vss abuf\n"
+                 ".ends array\n")
+    ABUF = ".subckt abuf inp inn cp cn lp ln outp outn vbp vbn vdda vss\n.ends abuf\n"
+    FLAT = (".subckt array ph0 ph15 vbp vbn0 vdda vss\n"
+            "Xb00_xqf1 vdda l00p ph0 vss npn13g2 nx=1\n.ends array\n")
+
+    def test_schematic_keeps_its_own_buffer(self):
+        mb = bench_module()
+        net, said = mb.buffer_cells(self.SCHEMATIC + self.ABUF)
+        self.assertEqual(net, self.SCHEMATIC + self.ABUF)
+        self.assertIn("netlist", said)
+
+    def test_extracted_array_takes_the_buffer_schematic(self):
+        mb = bench_module()
+        net, said = mb.buffer_cells(self.FLAT)
+        self.assertTrue(net.startswith(self.FLAT))
+        self.assertIn(f".include {ROOT / 'cells' / 'abuf.spice'}", net)
+
+    def test_schematic_array_without_its_buffer_fails(self):
+        mb = bench_module()
+        with self.assertRaises(mb.ModelError):
+            mb.buffer_cells(self.SCHEMATIC)
+
+
 class OtherWindow(unittest.TestCase):
     HERE = {"ref_lo": 0.85, "ref_hi": 1.65, "v_a": 1.05, "v_b": 1.45, "v_mid_held": 1.25}
 

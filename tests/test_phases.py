@@ -166,5 +166,57 @@ class FromWaveforms(unittest.TestCase):
             phases.rising_edges(t, diffs[:29], 2e-9, 21)
 
 
+class BenchParts(unittest.TestCase):
+    """The bench's own steps around its runs: band prediction, settling, netlist and loads."""
+
+    ROOT = Path(__file__).resolve().parent.parent
+
+    def test_predict_follows_iband(self):
+        bias = {b: (1e-4 * 1.05 ** b, 0.0, 0.0) for b in range(16)}
+        est = phases.predict({8: 2.3e9}, bias)
+        self.assertAlmostEqual(est[8], 2.3e9)
+        self.assertAlmostEqual(est[10] / 2.3e9, 1.05 ** (2 * phases.F_SLOPE), places=9)
+        est = phases.predict({8: 2.3e9, 10: 2.3e9 * 1.05 ** 1.6}, bias)   # slope 0.8
+        self.assertAlmostEqual(est[12] / 2.3e9, 1.05 ** 3.2, places=9)
+        self.assertAlmostEqual(est[4] / 2.3e9, 1.05 ** -3.2, places=9)
+
+    def test_settled_sees_a_drifting_phase(self):
+        i = np.arange(21)
+        e = (np.arange(30) * make.LSB)[:, None] + i * make.T + 6e-9
+        np.testing.assert_allclose(phases.settled(e), (0.0, 0.0, 0.0), atol=1e-9)
+        e[7] += 0.1 * make.LSB * i / 20                     # ph7 drifts 0.1 LSB late
+        d_step, d_rms, d_per = phases.settled(e)
+        self.assertAlmostEqual(d_step, 0.05, places=3)
+        # rms of +-0.025 against +-0.075 in two steps of 30
+        self.assertAlmostEqual(d_rms, np.sqrt(2 / 30) * 0.05, places=3)
+        self.assertLess(d_per, 1e-4)
+
+    def test_order_not_spacing_makes_the_mode(self):
+        pos = np.arange(30) / 30
+        pos[7] += 0.6 / 30                                  # a 1.6 LSB step is still mode -2
+        phases.check_order(pos, "test")
+        for bad in (pos[::-1], pos[[0, 2, 1] + list(range(3, 30))]):
+            with self.assertRaises(phases.BenchError):
+                phases.check_order(bad, "test")
+
+    def test_array_only_keeps_the_array(self):
+        cells = "".join((self.ROOT / "cells" / f"{n}.spice").read_text()
+                        for n in ("abuf", "array", "phbuf", "sampler"))
+        text = phases.array_only(cells)
+        self.assertEqual(sorted(phases.spice.subckts(text)), ["abuf", "array"])
+        with self.assertRaises(phases.BenchError):
+            phases.array_only(cells.replace(" l21n ", " l21x "))
+
+    def test_extra_loads_from_the_top_netlist(self):
+        loads = phases.extra_loads()
+        self.assertEqual(sorted(loads), ["ph0", "ph15", "ph2", "ph27"])
+        self.assertEqual(len(loads["ph0"]), 2)
+
+    def test_schematic_array_gives_no_dnl_rms(self):
+        schematic = (self.ROOT / "cells" / "array.spice").read_text()
+        self.assertEqual(phases.figure_flag(schematic), "--schematic")
+        self.assertEqual(phases.FIGURES[phases.figure_flag(schematic)], "dnl_schematic_lsb")
+
+
 if __name__ == "__main__":
     unittest.main()

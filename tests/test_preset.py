@@ -64,6 +64,36 @@ class PhaseMode(unittest.TestCase):
         self.assertIn("fewer than two rising edges", words)
 
 
+def follower(i, side, out):
+    return f"Xb{i}0_xqf{side} vdda l{i}0{'p' if side == 1 else 'n'} {out} vss npn13g2 nx=1"
+
+
+class RingOutputs(unittest.TestCase):
+    SCHEMATIC = "\n".join([".subckt array ph0 ph2 ph4 ph6 ph8 ph15 ph17 ph19 ph21 ph23 vbp "
+                           "vdda vss"]
+                          + [f"xb{i}0 a b c d l{i}0p l{i}0n ph{2 * i} ph{2 * i + 15} vbp vbn{i} "
+                             "vdda vss abuf" for i in range(5)] + [".ends array", ""])
+
+    def flat(self, order):
+        lines = [follower(i, side, f"ph{2 * i + (15 if side == 2 else 0)}")
+                 for i in range(5) for side in (1, 2)]
+        lines = lines if order > 0 else lines[::-1]
+        return "\n".join([".subckt array ph0 ph15 vbp vdda vss", "X0 vdda vbp l00p vdda "
+                          "sg13_hv_pmos w=12u l=0.4u"] + lines + [".ends array", ""])
+
+    def test_schematic_instances(self):
+        self.assertEqual(preset.ring_outputs(self.SCHEMATIC), RINGS)
+
+    def test_extracted_followers_in_either_order(self):
+        self.assertEqual(preset.ring_outputs(self.flat(1)), RINGS)
+        self.assertEqual(preset.ring_outputs(self.flat(-1)), RINGS)
+
+    def test_a_missing_follower_fails(self):
+        text = self.flat(1).replace(follower(3, 2, "ph21") + "\n", "")
+        with self.assertRaises(preset.BenchError):
+            preset.ring_outputs(text)
+
+
 class Harness(unittest.TestCase):
     def test_tries(self):
         tries = preset.tries_of(preset.parse_harness(HARNESS_OUT + "ring_en 1032800 00011\n"

@@ -125,8 +125,8 @@ Other commands:
     make array-gds                   # the array drawn (build/array/array.gds; KLayout's Python in $PYTHON_EXE)
 
 `make bringup`, `make tempsweep` and `make datasheet` belong to parts not built yet; each says
-so and fails. The drawn array is not yet in any sign-off configuration (signoff/pending,
-array-layout).
+so and fails. Every bench that lists the array simulates its drawn, extracted netlist; the
+targets that run a bench draw it first.
 
 ## Layout of the repository
 

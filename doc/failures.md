@@ -625,6 +625,16 @@ within each block's section.
   error. Cause: the modulo's range and no finite check. Fix: each step taken into [-T/2, T/2)
   (meeting or passing phases give DNL -1 or below, a figure) and NaN times raise; tests in
   tests/test_waves.py (Dnl) fail on the old code and pass on the new.
+- Phases bench at bench ring's 20 ps step, extracted array, tt sample 1 (2026-12-22 04:52 UTC):
+  no figure, the settling check failed with single steps' DNL 0.073 LSB apart between the read's
+  halves. Over 40 ns the steps wandered by about +-0.05 LSB with a ~12 ns period and did not
+  decay. Cause: the time step; the same deck at 8 ps held every step within 0.003 LSB and read
+  the period 1.2 % shorter. Fix: the bench runs at 8 ps.
+- Phases bench, ss sample 5 (2026-12-22 05:17 UTC): no figure; the first run at band 8 stopped
+  on "phase steps 0.48 to 1.54 LSB: not mode -2's even 12 degree spacing" with the phases in
+  mode -2's order. Cause: osc.check_mode bounds each step to 0.5 to 1.5 LSB, which mismatch
+  exceeds at band 8 there. Fix: the bench takes the mode from the order alone (once around the
+  circle) and reads the spacing as its figure; the run at band 8 reads only the frequency.
 
 ## array layout
 - First drawing, DRC: 60 Metal1 notches of 0.05 um (M1.b) at the npn13G2 collectors. Cause: the

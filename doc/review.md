@@ -30,7 +30,7 @@ run:
 | R6 mode check blind to two modes | outputs bench: the sampler at the five modes (rows sampler_verdicts, sampler_margin); bench preset: the logic's own sequence on the transistor oscillator group and sampler, four release timings, the check alone in each other mode, the mode change after lock (row mode) | met: 0 wrong verdicts in the outputs bench; preset errors 0 at all six corner-ends (preset final runs). Pending: ci-time (the preset bench's 17 to 24 minutes) |
 | R7 window against the PMOS threshold; corners | array bench `sink_vds_margin_v`, `hbt_vbc_max_v`, `tail_vds_margin_v` at both ends of every corner | met: tail margin >= 0.65 V, sink >= 0.43 V, V_BC <= 0.423 V (array final runs) |
 | R8 gain trim against the slope at lock | bench model: the trim's count difference and code, bandwidth and peaking at the trim point, one code either side, and the ramp's worst point; PFD-pump gain (pump_pulse `cp_gain_min_pct`, `cp_gain_max_pct`) | met: see R2; PFD-pump gain 90.8 to 114 % of Icp (pump final runs). Listed thin: pump-trim-range (code 0 at ff 125 C) |
-| R9 DNL and spur on the schematic array | the loop bench prints `spur_schematic_dbc`, never `spur_dbc`; benches/phases.py prints `dnl_rms_lsb` only with --extracted and `dnl_schematic_lsb` only with --schematic, neither by default (tests/test_phases.py); the rows dnl and spur stay pending until the extracted array is in the benches | spur_schematic_dbc -74.25 dBc at tt (loop runs of 2026-12-21 18:08 UTC); `make unit` passes the phases tests (2026-12-22); the array is drawn (DRC 0, LVS match on the array without wire loads, scratch configuration) but not yet in any configuration's benches (a scratch array bench on it met every band row, 2026-12-22); pending: tamsel:spec:spur, tamsel:spec:dnl, array-layout, phases-bench |
+| R9 DNL and spur on the schematic array | the array's layout key in both configurations, so every bench that lists it simulates the extracted netlist; the loop bench prints `spur_dbc` only when `spice.array_extracted` is true, else `spur_schematic_dbc` (tests/test_loop.py, SpurName); benches/phases.py prints `dnl_rms_lsb` only on the extracted array and `dnl_schematic_lsb` on the schematic (tests/test_phases.py); spice.array_extracted (tests/test_spice.py) | on the extracted array: spur_dbc -75.19 dBc at tt, met (`signoff sim signoff/tamsel.toml loop --corner tt`, 2026-12-22 04:41 UTC); dnl_rms_lsb 0.180 to 0.322 LSB over five samples at tt, ss and ff, met, worst ff sample 5 (`signoff sim signoff/tamsel.toml phases --corner C`, 2026-12-22 05:13 to 05:40 UTC); a scratch schematic run printed only dnl_schematic_lsb (0.2202); CI's figures in the README's table |
 | R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: 101 minutes, 790 core-minutes, longest run 68.7 minutes (bench loop at ff) in the CI run; see Sign-off time; pending ci-time |
 | R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 148 to 179 Hz/rtHz (456, then 225 to 272, 180 to 186; array final runs; Tamsel design failures, vco); the path gives 6.8 to 8.1 ps of the model's 7.3 to 8.7 ps (model runs). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
 | R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.82 to 1.67 ns (pump final runs); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |

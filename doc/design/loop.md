@@ -74,8 +74,10 @@ is preceded by a comment line that names the run it comes from.
      steps. Figures: count_min and count_max (oscillator cycles in every feedback cycle),
      start_error_ps (the first edge against the settled error), held_error_ps and its spread,
      power_mw (both supplies over the 8 held cycles; the reference's buffer has its own
-     supply), vctrl_ripple_mv, spur_schematic_dbc (the schematic array: spur_dbc waits for the
-     extracted one, design review R9), perr_flags_held.
+     supply), vctrl_ripple_mv, the spur as spur_dbc when the netlist's array is the drawn
+     one's flat extraction and as spur_schematic_dbc on the schematic (design review R9; the
+     bench asks spice.array_extracted and names the array it runs on in its second line),
+     perr_flags_held.
    - **Step run**, started at the fit runs' lock point: V_CTRL and C1's plate at v_lock_v (the
      point where the settling run's oscillator, fitted to the same runs, settles too), and the
      reference's buffered edge on the first feedback edge (the buffer's delay from a short
@@ -158,8 +160,8 @@ ci-time). signoff/loop.toml sets minutes = 100.
 `make loop CORNER=C` runs bench loop_long: steps 1 to 3, then the whole top on transistors from
 the chosen codes with V_CTRL and C1's plate 27 mV above the fitted lock point and the reference
 1.2 ns after the probe's first feedback edge, for 1.1 us, with the same figures over its last 64
-reference cycles (freq_err_ppm, phase_drift_ps_per_cycle, power_mw, spur_schematic_dbc and the
-start offsets). It prints its progress (simulated time against the total) about every minute
+reference cycles (freq_err_ppm, phase_drift_ps_per_cycle, power_mw, the spur named as in the
+held run and the start offsets). It prints its progress (simulated time against the total) about every minute
 on stderr, from the raw file that ngspice writes as it goes. No row reads it, so the sign-off
 does not run it.
 
@@ -258,6 +260,46 @@ The lock transient (doc/plots/lock_transient.png) is the tt settling run of thes
 response (doc/plots/step_response.png) is the tt step run's 40 followed cycles against the model
 with that run's parameters and its 7.03 ns delay, D from the held run's mean error (read from
 the 18:08 run's raw files with the present bench's step_figures).
+
+### The extracted array at tt (run of 2026-12-22)
+
+`signoff sim signoff/tamsel.toml loop --corner tt --out build/work/xbench/loop_tt -j 1`, started
+2026-12-22 04:41 UTC, 60.3 minutes (112.8 core-minutes, 100 027 points at 68.2 ms, 29 runs,
+beside other benches), on the tree with the array's layout key: wherever the bench places the
+array (search, trim and fit runs, the held and step runs), it is Magic's flat extraction of
+build/array/array.gds, capacitance only, with no wire-load capacitors in cells/array.spice; the
+other cells are schematic. The bench ran as it is but for the spur's name; no probe of it names
+anything inside the array but the load node l00p that the kick drives, which the extraction
+keeps. Against CI's run of the same corner on the schematic (its loop run at tt, 2026-12-22
+00:52 UTC, commit 3bb52c1):
+
+| figure | CI, schematic | extracted |
+|---|---|---|
+| band_code, search_count | 6, 126 | 9, 127 |
+| pump_code, trim_count_diff | 2, 32 | 2, 33 |
+| kvco_ghz_per_v, v_lock_v, fb_delay_ps | 0.7734, 1.2886, 608.6 | 0.8018, 1.2526, 608.0 |
+| settle_start_dv_mv, settle_start_dphase_ns | 27.05, -1.213 | 27.03, -1.211 |
+| settle_vctrl_v, settle_static_error_ps | 1.28854, 23.33 | 1.25257, 21.22 |
+| phase_drift_ps_per_cycle (<= 0.1) | 0.0466 | 0.0121 |
+| freq_err_ppm (lock <= 100) | 10.185 | 5.190 |
+| count_min, count_max; step_count_min, step_count_max | 16, 16; 16, 16 | 16, 16; 16, 16 |
+| start_error_ps, held_error_ps, held_error_spread_ps | -1.79, 13.79, 9.05 | -1.52, 12.08, 9.09 |
+| power_mw (<= 90), power_vdda_mw, power_vddd_mw | 38.388, 27.733, 10.655 | 41.753, 31.110, 10.644 |
+| vctrl_ripple_mv | 2.866 | 2.919 |
+| spur (<= -35 dBc on the extracted array) | spur_schematic_dbc -74.25 | spur_dbc -75.19 |
+| perr_flags_held, step_perr_flags, step_correction_sign | 0, 0, 1 | 0, 0, 1 |
+| model_icp_ua, model_pfd_gain | 76.415, 0.9675 | 76.410, 0.9685 |
+| model_ctrl_lag_deg, model_ctrl_delay_ns, model_bw_mhz | 15.182, 7.029, 5.626 | 15.752, 7.293, 5.937 |
+| step_start_error_ps, step_peak_ps, model_step_peak_ps | -13.84, 123.72, 115.47 | -12.14, 125.26, 115.79 |
+| step_err_settle_base_pct, step_err_pct (model_match <= 20) | 13.12, 10.65 | 12.74, 11.09 |
+
+The loop locks three bands up, 36 mV lower on V_CTRL, and every row of the bench at tt is met
+on the extracted array: spur -75.2 dBc (the first spur_dbc), power 41.8 mW, lock 5.2 ppm,
+model_match 11.1 %, phase_drift 0.012 ps a cycle. Power rises 3.4 mW, all on vdda: the slower
+drawn array needs more tail current for 2.5 GHz. settle_ref_buffer_ps 150.0,
+settle_cp_lead_step_mv 0.003, settle_perr_flags 0 and the filter's R, C1, C2 are as on the
+schematic. The whole top's operating point with KLU passed (with the kit's usual gmin stepping)
+in the held and step runs; the bench needed no gmin change at 27 C.
 
 ### The final runs of 2026-12-21 11:03 UTC (earlier bench, TRIM_NOMINAL 29)
 The final runs, 2026-12-21, on the schematic (no layout extracted), the pump cells frozen at

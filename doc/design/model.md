@@ -135,6 +135,17 @@ summed over 15 buffers times two sides of both node kinds (in mode -2 every buff
 up to a delay). Left out: the correlation between the two sides' noise (a tail's noise moves
 both), and the kicks' nonlinearity (1 fC against ~20 fC of swing charge).
 
+On the extracted array the kicked run, its ISF and the six bias points are the extracted
+array's own, but the .noise runs on the buffer's schematic: the extraction is flat and has no
+abuf subcircuit, so the bench includes cells/abuf.spice from the repository for those runs
+alone (buffer_cells in benches/model.py, which says in its log line which buffer it took). The
+devices are the drawn ones (LVS matches them) and the extraction adds capacitance only, so
+the noise current referred to a node is the same where a device's own noise enters that node
+(the loads and the pair's collectors at l, the follower at o). What the schematic buffer lacks
+is the wiring on its inner nodes (the tail node e and the sinks' sources), which moves how a
+tail's noise splits between the two sides only near the 1 GHz point taken as white. The array
+line is therefore the extracted array's ISF and bias against the buffer's schematic noise.
+
 ### Control path and bias
 The probe is osc.ctrl_noise's (the vco group's): the array's frequency as df/dvbn times the
 mean tail line plus df/dvbp times vbp, so that its .noise over its gain from V_CTRL is the
@@ -350,6 +361,48 @@ made between the cuts of CI time, without the delay.
 
 Not run: `make model` (bench model, then the loop bench's transistor run and the step
 response plot) at any corner.
+
+### The extracted array (run of 2026-12-22)
+
+`signoff sim signoff/tamsel.toml model --corner tt --at temp=125 --out
+build/work/xbench/model_tt125 -j 1`, 2026-12-22 04:52 to 05:02 UTC (9.3 minutes, 9.0
+core-minutes, 12 157 points at 45.6 ms beside two loop runs), on the tree with the array's
+layout key: the array is Magic's flat extraction of build/array/array.gds (capacitance only,
+no wire-load capacitors in cells/array.spice), the other cells schematic. Against CI's run of
+the same corner on the schematic (2026-12-22 00:29 UTC, commit 3bb52c1):
+
+| figure | CI, schematic | extracted |
+|---|---|---|
+| band_code, search_count | 6, 126 | 9, 128 |
+| trim_count_diff, trim_code | 35, 1 | 36, 1 |
+| v_lock_v, kvco_ghz_per_v | 1.2913, 0.8421 | 1.2279, 0.8732 |
+| ctrl_nv_rthz at 1, 3, 10, 30 MHz | 206.00, 165.88, 152.27, 153.82 | 197.15, 158.49, 145.50, 146.93 |
+| ctrl_lag_6mhz_deg, ctrl_gain_6mhz_rel, ctrl_delay_ns | 21.27, 0.9834, 9.849 | 22.52, 0.9806, 10.428 |
+| isf_h_load_rms_ps_per_fc, isf_h_out_rms_ps_per_fc | 0.5379, 0.0824 | 0.4670, 0.0416 |
+| phbuf_edge_jitter_fs, phbuf_noise_bw_ghz | 402.43, 1.00 | 372.60, 1.00 |
+| icp_r_v, icp_chosen_ua, pfd_pump_gain | 0.5975, 65.537, 0.9517 | 0.5974, 65.530, 0.9518 |
+| pfd_offset_ps, perr_threshold_ns | -23.92, 1.10 | -23.92, 1.10 |
+| bw_mhz_code_m1, peaking_db_code_m1 | 4.739, 1.393 | 5.033, 1.380 |
+| bw_mhz_code_p1, peaking_db_code_p1 | 6.648, 1.215 | 7.061, 1.222 |
+| ctrl_delay_ns_other_end | 5.706 | 5.867 |
+| ramp_margin_mv, ramp_v_end_v, ramp_phase_err_ps | 358.89, 1.2924, 0.0055 | 367.53, 1.2837, 0.2852 |
+| bw_mhz (4 to 8), peaking_db (<= 1.5) | 4.384, 1.306 | 4.531, 1.289 |
+| bw_mhz_trim, peaking_db_trim, phase_margin_deg | 5.611, 1.294, 58.71 | 5.969, 1.289, 57.64 |
+| step_overshoot_pct, step_settle_cycles | 17.76, 102 | 18.58, 100 |
+| lock_us (<= 20), acq_us | 13.990, 1.766 | 15.962, 1.888 |
+| jitter_array_ps | 3.0409 | 2.5435 |
+| jitter_control_ps (model_jitter_control <= 1) | 8.0637 | 7.9200 |
+| jitter_pump_pfd_ps, jitter_filter_r_ps | 0.5688, 0.4933 | 0.5807, 0.5086 |
+| jitter_bias_ps, jitter_div_phbuf_ps | 0.2594, 0.0839 | 0.2384, 0.0780 |
+| jitter_ps (<= 4) | 8.6552 | 8.3578 |
+
+The lock moves three bands up (9 for 6), as the array group found on the extracted array
+(Oscillator array drawn, Lock band and rebalance), and V_CTRL locks 63 mV lower. Bandwidth,
+peaking, lock time and ramp stay met; jitter and model_jitter_control stay missed, the array's
+line 0.50 ps lower (its load nodes carry ~21.5 fF of wiring against the schematic's 10 fF, so a
+charge moves the edges less). The lock time grows by 1.97 us, 1.85 of it one more count of the search
+(counts 12.947 against 11.098 us, 1.849 us a count). The ramp's V_CTRL now moves 56 mV from end to end in the
+lock band (1 mV on the schematic), which is why ramp_phase_err_ps rises.
 
 ## Trim target (the logic's TRIM_NOMINAL)
 The runs above, with the plan's TRIM_NOMINAL = 29, miss bandwidth at tt -40 C and ss -40 C and

@@ -383,12 +383,12 @@ the logic's are kept.
 
 ## Phase spacing code
 
-The phases bench (not built yet) will read DNL with benches/phases.py. Each output's rising
+The phases bench reads DNL with benches/phases.py (Tamsel phase spacing bench notes). Each output's rising
 crossings of phK - ph(K+15) over at least 20 settled periods go into an edge file in the run's
 folder, and the figure is read back from that file alone. Each phase's edge time is averaged
 over the cycles, LSB is T/30 of the measured period, DNL(k) = (t(k+1) - t(k)) / LSB - 1 around the
-circle in mode -2's order, and the figure is the rms of the 30 values (dnl_rms_lsb with
---extracted, dnl_schematic_lsb with --schematic, neither by default). A file fails with an error
+circle in mode -2's order, and the figure is the rms of the 30 values (dnl_rms_lsb on the
+extracted array, dnl_schematic_lsb on the schematic). A file fails with an error
 and no figure when a phase is missing or listed twice, a row has a wrong count of edges, a value
 is not a plain number, an interval lies over half an LSB from the period (a missing or extra
 edge), fewer than 20 periods are given, the rows do not start in one cycle, the phases do not go
