@@ -639,7 +639,9 @@ def main():
     log(f"corner {corner['name']}, {corner['temp']:g} C, vdda {corner['vdd']} V, vddd "
         f"{corner['vdd_logic']} V")
     cells = spice.netlist()
-    log("array: " + ("the extracted netlist" if spice.array_extracted(cells) else "the schematic"))
+    if "array" in spice.subckts(cells):
+        log("array: " + ("the extracted netlist" if spice.array_extracted(cells)
+                         else "the schematic"))
 
     # window, search and trim (the oscillator deck), fit runs (with the feedback path)
     win = IDEAL_WINDOW if args.ideal else window.measure()

@@ -137,6 +137,13 @@ degree pattern at the frequency given, read (0, 0).
 
 The six runs took 130 core-minutes. No session was run again at 8 ps.
 
+On the extracted array (since 2026-12-22) the bench reads each ring's position-0 output from the
+emitters of its two followers (the flat netlist keeps the HBTs' names, Xb00_xqf1 and
+Xb00_xqf2; benches/preset.py, ring_outputs). `signoff sim signoff/tamsel.toml preset --corner
+ss --at temp=125 -j 1`, 2026-12-22 05:43 UTC: errors 0, every verdict right, period 485.8 ps
+at v0's check (446.9 above), ring 3's period before ring 4's release 460.6 ps (423.1), 7.6
+minutes and 18.1 core-minutes. CI's figures at every corner are in the README's table.
+
 ## Cost
 
 A run is ~12,200 points in three sessions, besides the window comparator's runs and the logic
