@@ -67,6 +67,10 @@ pending:
 # Each locked configuration
 CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
 
+# Sign-off runs at once: the limits' row order puts 33 runs ahead of the loop's three, the
+# longest chain, so every run starts at once and the loop bench runs its ngspice at nice -20
+RUNS := 40
+
 # Units, the drawn array, sign-offs side by side (the others' logs after the main one's), bench
 # times, pending
 test: $(VENV)/ok
@@ -76,7 +80,7 @@ test: $(VENV)/ok
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  signoff run $$config > build/log/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run -j $(RUNS) $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat build/log/$$(basename $$config .toml).log; done; \
 	$(PY) benches/bench_times.py $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) \

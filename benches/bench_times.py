@@ -55,6 +55,10 @@ def main():
     print(f"all runs: {len(runs)}, {total:.1f} core-minutes (budget {BUDGET_TOTAL_MIN}); longest "
           f"{longest[3]:.1f} min, {longest[1]} {longest[2]} (budget {BUDGET_RUN_MIN}): "
           f"{'budget held' if held else 'BUDGET NOT HELD'}")
+    # processor time alone, where runs share the cores
+    printed = [float(r[4]["core_minutes"]) for r in runs if "core_minutes" in r[4]]
+    print(f"processor time: {sum(printed):.1f} core-minutes in the {len(printed)} runs that print "
+          f"it; {len(runs) - len(printed)} runs print none")
 
 
 if __name__ == "__main__":

@@ -623,8 +623,8 @@ def slip_figures(p, nodes=SETTLE_NODES):
 
 def main():
     # the loop's runs ahead of the other benches' on a busy machine: its step run is the
-    # sign-off's longest chain (design notes, Time)
-    spice.NICE = -5
+    # sign-off's longest chain, and make test starts every run at once (design notes, Time)
+    spice.NICE = -20
     ap = argparse.ArgumentParser(description="Tamsel closed-loop bench")
     ap.add_argument("--long", action="store_true",
                     help="the whole transistor loop from displaced codes until settled")

@@ -761,6 +761,15 @@ def main():
         cal = calibrate(log_fit(runs), ib, levels, w0)
         if cal["band"] != info["band"]:
             raise ModelError("the band search does not settle on one band as runs are added")
+    elif abs(info["check"]) > CHECK_MAX:
+        # one more ISF run at the lock point of the fit that holds the first
+        log(f"the ISF run is {100 * info['check']:.3f} % off the fit: again at the lock point "
+            f"of the fit with it ({cal['v_lock']:.4f} V)")
+        print(f"spline_check_first_pct = {100 * info['check']:.4f}")
+        sx_arr, info = isf_at(cal)
+        cal = calibrate(log_fit(runs), ib, levels, w0)
+        if cal["band"] != info["band"]:
+            raise ModelError("the band search does not settle on one band as runs are added")
     print(f"spline_check_pct = {100 * info['check']:.4f}")
     if abs(info["check"]) > CHECK_MAX:
         raise ModelError(f"the ISF run's frequency is {100 * info['check']:.3f} % off the fit of "

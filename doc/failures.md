@@ -616,6 +616,15 @@ within each block's section.
   copy of the tree with that change, build/work/design/trim25, 2026-12-21 11:50 to 12:40 UTC).
   At ff 125 C the trim now picks code 0, the end of its range (peaking 1.47 dB there).
 
+- Bench model, the fit check on the extracted array: the CI run of 2026-12-22 06:01 UTC stopped
+  at ss 125 C on "the ISF run's frequency is 0.325 % off the fit of the runs before it (at most
+  0.3 %)". Cause: the two oscillator runs' spline predicts the lock point from the run at band 8
+  and one across 2.5 GHz, and on the extracted array at ss 125 C the lock band (12) lies farther
+  from both. Fix: when the band holds and the check misses, one more ISF run at the lock point of
+  the fit that holds the first one, and the check on that run (spline_check_first_pct prints the
+  first): 0.3247 % then -0.0026 % (`signoff sim signoff/tamsel.toml model --corner ss --at
+  temp=125 --out build/work/lead/m_ss125 -j 1`, 2026-12-22 14:33 UTC, 6.6 core-minutes alone).
+
 ## phases
 - Phase spacing, one phase late by 1 LSB read as a wrong order: waves.circular_dnl took each
   step modulo the period into [0, T), so a phase that meets its neighbour, a step of 0 that
@@ -715,3 +724,16 @@ within each block's section.
   The array bench still probes the buffers' MOS devices by name, and the model bench runs one
   abuf alone, a cell that the flat extracted netlist does not hold, so both need changes before
   they can run on the extracted array (signoff/pending, array-layout).
+
+- Bench loop_ideal, "the netlist has no array subcircuit" (CI run of 2026-12-22 06:01 UTC). Cause:
+  the loop bench logged which array it simulates by asking spice.array_extracted, which needs the
+  array, and the behavioural loop's netlist holds only the filter and a kit buffer. Fix: the log
+  line only where the netlist has an array (`signoff sim signoff/tamsel.toml loop_ideal --corner
+  tt`, 2026-12-22 14:33 UTC: 6.472 ppm, met).
+- CI over its 120 minutes: the CI run of 2026-12-22 06:01 UTC (commit 5894b99) took 131 minutes.
+  Cause: `signoff run` starts runs in the limits' row order, one a core, and 33 runs (array,
+  phases, preset, model) come before the loop's three, so these started ~30 minutes in; the ff
+  loop's chain (fit runs and the 42-cycle step run on the extracted array, ~88 minutes) then ended
+  ~120 minutes in, with the faults after it. Fix: make test starts every run of the main sign-off
+  at once (-j 40), the loop bench's ngspice runs at nice -20 so that its chains keep a core each,
+  and the other runs share what is left; time-outs are ten times a bench's minutes (patience).

@@ -127,11 +127,18 @@ the settling run, whose settled state it starts from; the model's decks follow t
 The two fit runs, the trim's two runs and the search's guessed pair of bands also run side by
 side. A bench run's wall time is then the fit runs' and the step run's, not the sum of all, and
 it prints core_minutes (its processor time with its simulations'), which make test's table
-counts where it exceeds the wall time. Its ngspice processes run at nice -5 (a line says so
-where the system refuses it): in a sign-off the other benches' runs, the preset's side-by-side
-sessions among them, put ~13 to 17 processes on the 8 cores (load 17.8 at 19:53 UTC in a CI run
-of 2026-12-21, stopped), and the loop's step run, the longest chain, would share a core with
-them.
+counts where it exceeds the wall time. Its ngspice processes run at nice -20 (a line says so
+where the system refuses it), so that the step run, the longest chain, keeps a core of its own
+while the other benches' runs share the rest.
+
+`signoff run` starts runs in the limits' row order, one a core, and 33 runs (array, phases,
+preset, model) come before the loop's three. In the CI run of 2026-12-22 06:01 UTC the loop's
+runs therefore started ~30 minutes in, the ff run's chain (~88 minutes on the extracted array)
+ended ~120 minutes in, and CI took 131 minutes, over its 120 (Tamsel design failures, benches).
+make test now starts every run of the main sign-off at once (`signoff run -j 40`): the loop's
+chains run from the start, the sign-off's wall time is about the larger of the ff chain and all
+runs' processor time over the 8 cores, and a run's wall time can be several times its time
+alone, so each time-out is ten times the bench's minutes (patience = 10 in the configurations).
 
 The runs of 2026-12-21 18:08 UTC (`signoff sim signoff/tamsel.toml loop --corner C --out
 build/work/design/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
