@@ -138,7 +138,10 @@ ended ~120 minutes in, and CI took 131 minutes, over its 120 (Tamsel design fail
 make test now starts every run of the main sign-off at once (`signoff run -j 40`): the loop's
 chains run from the start, the sign-off's wall time is about the larger of the ff chain and all
 runs' processor time over the 8 cores, and a run's wall time can be several times its time
-alone, so each time-out is ten times the bench's minutes (patience = 10 in the configurations).
+alone, so each time-out is ten times the bench's minutes (patience = 10 in the configurations). In the
+CI run of 2026-12-22 14:42 UTC (commit 778e8b9) the loop's runs took 50.1 (tt), 51.0 (ss) and
+65.7 (ff) minutes, 95.4, 95.3 and 117.3 core-minutes, on the extracted array, and make test 81
+minutes.
 
 The runs of 2026-12-21 18:08 UTC (`signoff sim signoff/tamsel.toml loop --corner C --out
 build/work/design/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
