@@ -117,7 +117,7 @@ What the project needs on the machine:
 Other commands:
 
     make tables                      # gm/ID, npn13G2 speed, CML and inverter delay tables (build/tables)
-    make bench BLOCK=array CORNER=ss # one bench at one corner (array, pump, fbpath, outputs, preset, model, loop)
+    make bench BLOCK=array CORNER=ss # one bench at one corner (array, phases, pump, fbpath, outputs, preset, model, loop)
     make loop CORNER=ff              # the whole-transistor loop at another corner (hours; progress every minute)
     make model CORNER=ss             # the model at both ends, the loop bench, and the two plots
     make logic                       # tamsel_ctrl against the behavioural analog, reset test, coverage
