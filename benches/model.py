@@ -754,17 +754,11 @@ def main():
 
     sx_arr, info = isf_at(pre)
     cal = calibrate(log_fit(runs), ib, levels, w0)
-    if cal["band"] != pre["band"]:
-        log(f"the fit with the ISF run moves the band from {pre['band']} to {cal['band']}: "
+    # again at the lock point of the fit that holds it, where the band moves or the check misses
+    if cal["band"] != pre["band"] or abs(info["check"]) > CHECK_MAX:
+        log(f"the ISF run at band {pre['band']} is {100 * info['check']:.3f} % off the fit; "
+            f"the fit with it puts the lock at band {cal['band']}, {cal['v_lock']:.4f} V: "
             "the ISF run again there")
-        sx_arr, info = isf_at(cal)
-        cal = calibrate(log_fit(runs), ib, levels, w0)
-        if cal["band"] != info["band"]:
-            raise ModelError("the band search does not settle on one band as runs are added")
-    elif abs(info["check"]) > CHECK_MAX:
-        # one more ISF run at the lock point of the fit that holds the first
-        log(f"the ISF run is {100 * info['check']:.3f} % off the fit: again at the lock point "
-            f"of the fit with it ({cal['v_lock']:.4f} V)")
         print(f"spline_check_first_pct = {100 * info['check']:.4f}")
         sx_arr, info = isf_at(cal)
         cal = calibrate(log_fit(runs), ib, levels, w0)

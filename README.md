@@ -70,7 +70,7 @@ with the extracted array; doc/design/loop.md):
 | power_mw (<= 90), spur_dbc (<= -35), held run | 41.753, -75.19 | 43.334, -84.66 | 41.555, -71.94 |
 
 The jitter row misses at every corner and end (7.0 to 8.7 ps against 4): the V_CTRL-to-tail
-path gives 6.8 to 8.1 ps of it, ~7 times the noise its budget allows after three recorded
+path gives 6.5 to 8.1 ps of it (model_jitter_control), ~7 times the noise its budget allows after three recorded
 attempts (doc/design/vco.md, Control-path noise). The figure below is the model's estimate by
 source; no transistor phase-noise run is made.
 

@@ -734,7 +734,7 @@ within each block's section.
   Cause: `signoff run` starts runs in the limits' row order, one a core, and 33 runs (array,
   phases, preset, model) come before the loop's three, so these started ~30 minutes in; the ff
   loop's chain (fit runs and the 42-cycle step run on the extracted array, ~88 minutes) then ended
-  ~120 minutes in, with the faults after it. Fix: make test starts every run of the main sign-off
+  ~116 minutes in, with the faults after it. Fix: make test starts every run of the main sign-off
   at once (-j 40), the loop bench's ngspice runs at nice -20 so that its chains keep a core each,
   and the other runs share what is left; time-outs are ten times a bench's minutes (patience). The CI
   run of 2026-12-22 14:42 UTC (commit 778e8b9) took 81 minutes, the ff loop ending 65.7 minutes

@@ -33,7 +33,7 @@ run:
 | R8 gain trim against the slope at lock | bench model: the trim's count difference and code, bandwidth and peaking at the trim point, one code either side, and the ramp's worst point; PFD-pump gain (pump_pulse `cp_gain_min_pct`, `cp_gain_max_pct`) | met: see R2; PFD-pump gain 90.8 to 114 % of Icp (pump final runs). Listed thin: pump-trim-range (code 0 at ff 125 C) |
 | R9 DNL and spur on the schematic array | the array's layout key in both configurations, so every bench that lists it simulates the extracted netlist; the loop bench prints `spur_dbc` only when `spice.array_extracted` is true, else `spur_schematic_dbc` (tests/test_loop.py, SpurName); benches/phases.py prints `dnl_rms_lsb` only on the extracted array and `dnl_schematic_lsb` on the schematic (tests/test_phases.py); spice.array_extracted (tests/test_spice.py) | met on the extracted array in the CI run: spur_dbc -75.19 dBc at tt; dnl_rms_lsb 0.1805 to 0.3220 LSB over five fixed-seed samples at tt, ss and ff (worst ff sample 5; dnl_stretch missed, a stretch row); lock 5.190 ppm at tt and lock_corners 20.595 (ss) and 2.570 (ff) with the extracted array in the whole-top runs; a scratch schematic run printed only dnl_schematic_lsb (0.2202) |
 | R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: make test 81 minutes, 603 core-minutes of processor time, the loop's ff run 65.7 minutes, every run started at once so that walls count shared time (longest 75.1 minutes, bench model at ss 125 C) in the CI run; see Sign-off time; pending ci-time |
-| R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 148 to 179 Hz/rtHz (456, then 225 to 272, 180 to 186; array final runs; Tamsel design failures, vco); the path gives 6.8 to 8.1 ps of the model's 7.3 to 8.7 ps (model runs). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
+| R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 143.6 to 171.4 Hz/rtHz on the extracted array (CI run; 456, then 225 to 272, 180 to 186 on the schematic array, Tamsel design failures, vco); the path gives 6.46 to 8.11 ps of the model's 7.02 to 8.75 ps (CI run). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
 | R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.82 to 1.67 ns (pump final runs); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |
 | R13 pump offset +-0.25 ns across the window | pump_offset and pump_pulse: static offset at V_LO, V_MID, V_HI (rows pump_offset_*, +-30 ps), PFD-pump gain at +-10 and +-100 ps (rows pump_gain_min, pump_gain_max); `cp_overlap_ns` printed; fault cp_dump_from_fb (the dump node driven from fb) | offsets met: -24.7 to +10.5 ps; gain 90.8 to 114 % (pump final runs); the fault reads -716.5 and -1133.8 ps at V_LO and V_HI and fails (tt -40 C, patched copy, 11:58 UTC). Overlap 0.58 to 1.15 ns, not cut: pending pump-overlap |
 | R14 lock row cannot tell lock from a loop that does nothing | the loop's settling run starts 27 mV and 1.2 ns off (`settle_start_dv_mv`, `settle_start_dphase_ns`) and prints `phase_drift_ps_per_cycle` (row phase_drift <= 0.1 ps) beside freq_err_ppm, which it prints only after both whole-top runs pass; recorded fault loop_pump_off (`make loop-fault`) | lock 5.190 ppm (tt), lock_corners 20.595 (ss) and 2.570 (ff); drift 0.0121 (tt), 0.1333 (ss, missed), 0.0495 (ff) (CI run, extracted array). loop_pump_off (2026-12-21 10:54 UTC, the bench of then): the settling run halted after 38 cycles, 8343.8 ppm and 53.4 ps a cycle, both rows fail. Pending: tamsel:spec:phase_drift |

@@ -134,7 +134,7 @@ while the other benches' runs share the rest.
 `signoff run` starts runs in the limits' row order, one a core, and 33 runs (array, phases,
 preset, model) come before the loop's three. In the CI run of 2026-12-22 06:01 UTC the loop's
 runs therefore started ~30 minutes in, the ff run's chain (~88 minutes on the extracted array)
-ended ~120 minutes in, and CI took 131 minutes, over its 120 (Tamsel design failures, benches).
+ended ~116 minutes in, and CI took 131 minutes, over its 120 (Tamsel design failures, benches).
 make test now starts every run of the main sign-off at once (`signoff run -j 40`): the loop's
 chains run from the start, the sign-off's wall time is about the larger of the ff chain and all
 runs' processor time over the 8 cores, and a run's wall time can be several times its time
