@@ -71,10 +71,11 @@ CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
 # longest chain, so every run starts at once and the loop bench runs its ngspice at nice -20
 RUNS := 40
 
-# Units, the drawn array, sign-offs side by side (the others' logs after the main one's), bench
+# Units, bring-up, the drawn array, sign-offs side by side (the others' logs after the main one's), bench
 # times, pending
 test: $(VENV)/ok
 	$(MAKE) unit
+	$(MAKE) bringup
 	$(MAKE) array-gds
 	status=0; pids=; mkdir -p build/log; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
@@ -103,8 +104,23 @@ array-gds: $(VENV)/ok
 $(ARRAY_GDS): layout/array_gds.py $(VENV)/ok
 	$(PY) layout/array_gds.py $@
 
+# C driver against the Verilated logic and the behavioural analog, one job
+BRINGUP := build/bringup
+bringup:
+	bash tools/apt-deps
+	rm -rf $(BRINGUP) && mkdir -p $(BRINGUP)
+	gcc -std=c99 -pedantic -Wall -Wextra -Werror -O2 -c bringup/tamsel.c -o $(BRINGUP)/tamsel.o
+	verilator --cc --exe --build --timing -j 1 --timescale 1ns/1fs -Wno-ZERODLY \
+	  --top-module tamsel_bringup -Itb -CFLAGS "-std=c++17 -Wall -I$(CURDIR)/bringup" \
+	  --Mdir $(BRINGUP)/obj_dir -o Vtamsel_bringup rtl/tamsel_ctrl.sv tb/tamsel_analog.sv \
+	  bringup/tamsel_bringup.sv bringup/harness.cpp $(CURDIR)/$(BRINGUP)/tamsel.o \
+	  > $(BRINGUP)/build.log 2>&1 || { tail -40 $(BRINGUP)/build.log; exit 1; }
+	! grep -n "bringup/.*warning:" $(BRINGUP)/build.log
+	set -o pipefail; $(BRINGUP)/obj_dir/Vtamsel_bringup | tee $(BRINGUP)/cases.log
+	grep -qx bringup_end $(BRINGUP)/cases.log
+
 # Not built yet: fail
-bringup tempsweep datasheet:
+tempsweep datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

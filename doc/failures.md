@@ -739,3 +739,16 @@ within each block's section.
   and the other runs share what is left; time-outs are ten times a bench's minutes (patience). The CI
   run of 2026-12-22 14:42 UTC (commit 778e8b9) took 81 minutes, the ff loop ending 65.7 minutes
   into the sign-off.
+
+## bring-up
+- First build of the harness (2026-12-22): Verilator stopped on two ZERODLY warnings in
+  tb/tamsel_analog.sv, the oscillator's delay `#(0.5e9 * N_DIV / f_osc())` and the trace's
+  `#(step)`. Cause: Verilator 5.046 cannot show that a delay computed at run time is non-zero,
+  and a warning stops the build by default (the logic bench passes -Wno-fatal for every
+  warning). Fix: -Wno-ZERODLY alone, since both delays are positive when the run reaches them
+  (f_osc is clamped at F_MIN, the trace only runs with a positive step). The default zero-delay
+  scheduling is kept as in the logic bench, and any other warning still stops the build.
+- Second build: harness.cpp did not compile ("'tamsel_status' does not name a type"). Cause: the
+  driver's struct and function share the name tamsel_status, which C allows (as struct stat and
+  stat() do) but which C++ resolves to the function. Fix: the harness writes `struct
+  tamsel_status`; the C API keeps its names.

@@ -64,3 +64,28 @@ tamsel_ctrl (rtl/tamsel_ctrl.sv) is the one RTL module; its registers are in its
 | perr | in | the PFD's phase-error flag, registered on ref |
 | mode[1:0] vc_hi vc_lo | in | sampler and window comparator (mode -2 reads mode0 = 1, mode1 = 0) |
 | bias_en ring_en[4:0] band[3:0] icp[2:0] cp_en hold hold_sel[1:0] | out | to bias, replica, banddac, cp and vhold, bit 0 to the cell's port 0 |
+
+## Bring-up driver
+bringup/tamsel.h is the driver's interface (C99). The platform sets `struct tamsel`'s `base`
+and supplies the two register hooks. The driver's design note (Bring-up driver and harness)
+gives the rules behind each return.
+
+| function or hook | returns |
+|---|---|
+| `uint32_t tamsel_reg_read(uintptr_t base, uint32_t offset)` (platform) | the register word |
+| `void tamsel_reg_write(uintptr_t base, uint32_t offset, uint32_t value)` (platform) | |
+| `int tamsel_init(struct tamsel *dev, const struct tamsel_config *config)` | OK, ERR_ARG, ERR_ID |
+| `int tamsel_wait_lock(const struct tamsel *dev, uint32_t max_polls, uint32_t *polls)` | OK (locked set), ERR_NO_BAND, ERR_MODE_FAIL, ERR_TRIM_FAIL, ERR_STOPPED, ERR_POLLS, ERR_ARG |
+| `int tamsel_status(const struct tamsel *dev, struct tamsel_status *status)` | OK, ERR_ARG |
+| `const char *tamsel_strerror(int result)`, `const char *tamsel_state_name(unsigned state)` | text |
+
+| code | value |
+|---|---|
+| TAMSEL_OK | 0 |
+| TAMSEL_ERR_ARG | -1 |
+| TAMSEL_ERR_ID | -2 |
+| TAMSEL_ERR_NO_BAND | -3 |
+| TAMSEL_ERR_MODE_FAIL | -4 |
+| TAMSEL_ERR_TRIM_FAIL | -5 (once STATUS has trim_fail) |
+| TAMSEL_ERR_STOPPED | -6 |
+| TAMSEL_ERR_POLLS | -7 |
