@@ -71,13 +71,14 @@ CONFIGS := $(patsubst %.limits.toml,%.toml,$(wildcard signoff/*.limits.toml))
 # longest chain, so every run starts at once and the loop bench runs its ngspice at nice -20
 RUNS := 40
 
-# Units, bring-up, the drawn array, sign-offs side by side (the others' logs after the main one's), bench
-# times, pending
+# Units, bring-up, the drawn array, sign-offs side by side (the others' logs after the main
+# one's), bench times, the datasheet from this run, pending
 test: $(VENV)/ok
 	$(MAKE) unit
 	$(MAKE) bringup
 	$(MAKE) array-gds
 	status=0; pids=; mkdir -p build/log; \
+	started="$$(date -u '+%Y-%m-%d %H:%M') UTC"; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  signoff run $$config > build/log/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -86,6 +87,8 @@ test: $(VENV)/ok
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat build/log/$$(basename $$config .toml).log; done; \
 	$(PY) benches/bench_times.py $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) \
 	  || status=1; \
+	RUN="make test on commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), started \
+	$$started, ended $$(date -u '+%H:%M') UTC" $(MAKE) --no-print-directory datasheet || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Model and loop, one corner
@@ -120,8 +123,14 @@ bringup:
 	grep -qx bringup_end $(BRINGUP)/cases.log
 
 # Not built yet: fail
-tempsweep datasheet:
+tempsweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# Datasheet from the last sign-off's tables; RUN names that run (command, date, time UTC)
+datasheet: $(VENV)/ok
+	@test -n "$$RUN" || { echo 'make datasheet: give RUN="the sign-off run"' >&2; exit 1; }
+	$(PY) benches/datasheet.py --run "$$RUN" --spec build/signoff/tamsel/spec \
+	  --array-spec build/signoff/array/spec
 
 clean:
 	rm -rf build
