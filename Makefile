@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all venv tables bench loop loop-fault test unit signoff pending model bringup array-gds \
-        tempsweep datasheet clean logic logic-params
+        tempsweep datasheet clean logic logic-params flow
 
 all: loop
 
@@ -53,6 +53,10 @@ logic: $(VENV)/ok
 
 logic-params: $(VENV)/ok
 	$(PY) tb/gen_analog.py
+
+# Logic's OpenROAD flow
+flow: $(VENV)/ok
+	$(PY) flow/flow.py --out build/flow/run
 
 unit: $(VENV)/ok
 	$(PY) -m unittest discover -s tests -t . -v

@@ -118,13 +118,15 @@ def write_model_runs(folder):
             (run / "phase_noise.json").write_text(json.dumps({"jitter_ps": by_source}))
 
 
-def write_run(folder, root=ROOT, drop=()):
-    """A whole run of the configuration in folder: tamsel/spec and array/spec, with reports."""
+def write_run(folder, root=ROOT, drop=(), unrun=()):
+    """A whole run of the configuration in folder: tamsel/spec and array/spec, with reports.
+    The benches in unrun print nothing, so their rows read as not measured."""
     folder = Path(folder)
     for config, name in ((datasheet.CONFIG, "tamsel"), (datasheet.ARRAY_CONFIG, "array")):
         files = datasheet.config_files(root, config)
         spec = folder / name / "spec"
-        write_spec(spec, files, datasheet.benches(files), datasheet.extracted_cells(files), drop)
+        ran = {b: c for b, c in datasheet.benches(files).items() if b not in unrun}
+        write_spec(spec, files, ran, datasheet.extracted_cells(files), drop)
         checks = {"spec": {"status": "pass", "items": [{"name": "x", "status": "pass"}]}}
         if name == "array":
             checks |= {k: {"status": "pass", "items": [{"name": "array", "status": "pass"}]}

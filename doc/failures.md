@@ -752,3 +752,24 @@ within each block's section.
   driver's struct and function share the name tamsel_status, which C allows (as struct stat and
   stat() do) but which C++ resolves to the function. Fix: the harness writes `struct
   tamsel_status`; the C API keeps its names.
+
+## flow
+- First flow run (2026-12-22): the stock flow stopped after synthesis, reading the SDC
+  (STA-0566, get_cells requires zero or one positional arguments). Cause: the false path of the
+  mode and window flags named their three first flops as three braced lists; OpenSTA's get_cells
+  takes one list of patterns. Fix: one list.
+- Second run: rst_n to fb_rst_q[0] missed by 0.62 ns at slow in the flow's final report. Cause:
+  rst_n had a 3.84 ns input delay against clk, and a set_max_delay from a port starts from the
+  port's input delay, so the one-fbclk-period bound (3.556 ns) was already spent at the pin.
+  Fix: rst_n's input delay 0 against clk, only a reference; from the pin, one period of each
+  domain's clock to its synchroniser (the flop's recovery time in it) and no removal check
+  (the logic's OpenROAD flow, design note, Constraints).
+- Same run: refclk's root clock buffer drove 16 loads against the Liberty's fanout limit of 8
+  (timing session at fast, report_check_types). Cause: with CTS_BUF_DISTANCE 100 um the tree
+  put one buffer level above the eight-sink clusters of refclk's 94 sinks. Fix: 50 um; no
+  fanout, slew or capacitance violator at either corner since.
+- Same run, the kit's KLayout deck on the flow's GDS: eight markers, one for each global density
+  rule (Activ 25 %, Metal1 20 %, Metal2 6.5 %, Metal3 5.6 %, Metal4 and Metal5 under 1 %,
+  TopMetal1 and TopMetal2 11 %, against 35 % and 25 %), no other rule. Cause: a block is streamed
+  without fill. Fix: the bench runs the deck with --no_density, density being met by the chip's
+  fill pass; the flow's design note lists it among what is not done.
