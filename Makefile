@@ -126,9 +126,11 @@ bringup:
 	set -o pipefail; $(BRINGUP)/obj_dir/Vtamsel_bringup | tee $(BRINGUP)/cases.log
 	grep -qx bringup_end $(BRINGUP)/cases.log
 
-# Not built yet: fail
-tempsweep:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# Recorded drift sweep, three runs at once; writes doc/tempsweep.md
+TEMPSWEEP_JOBS := 3
+tempsweep: $(VENV)/ok $(ARRAY_GDS)
+	$(PY) benches/tempsweep.py sweep --out build/tempsweep --jobs $(TEMPSWEEP_JOBS) \
+	  --doc doc/tempsweep.md
 
 # Datasheet from the last sign-off's tables; RUN names that run (command, date, time UTC)
 datasheet: $(VENV)/ok

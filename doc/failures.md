@@ -373,6 +373,14 @@ within each block's section.
   so the runs of 09:33 read them 0.2 to 0.5 V high (tail, tt 27 C, band 6: Vds 1.42 V against
   1.62 V at its drain; scratch). Fix: the bench saves each device's own Vds (its [vds]) and
   takes the least of those; all six rerun at 10:12 (oscillator array design notes, Runs).
+- array, drift at the window's top (design review R4): the lock bands drift +3.05 % at tt
+  (band 9) and +3.32 % at ss (band 13) from -40 to 125 C at V_HI, against 3 %, while V_MID holds
+  (+1.84, +2.90 %) and V_LO drifts +0.31 and +1.85 % (`make tempsweep`, 2026-12-22 22:11 UTC).
+  Cause: Kvco rises 11 to 13 % over the range at a fixed code; iband's span over the window
+  does not widen (39.6 to 38.4 % at tt), the array's f ~ iband^alpha steepens (alpha 0.63 cold,
+  0.69 to 0.72 hot). The PTAT term holds only the centre. Fix: open; a V_CTRL current that
+  falls ~10 % against the band current from -40 to 125 C (the V-to-I's degeneration of a
+  positive temperature coefficient) would hold Kvco.
 
 ## loop
 - Whole-top transients with a maximum step above 8 ps (10, 12, 16, 20, 30, 50 ps tried, trap and

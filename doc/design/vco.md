@@ -256,6 +256,59 @@ lock bands, up to +7.1 % at band 15, V_LO. Design review R4's 3 % is now met in 
 lock bands at V_MID, not across every band and level: the low bands fall and the high bands rise
 with temperature (-5.5 % to +4.8 % at the window's edges), which one PTAT term cannot serve.
 
+## Temperature sweep (design review R4)
+
+`make tempsweep` (benches/tempsweep.py) measures the group on the extracted array at every
+corner from -40 to 125 C in 15 C steps, the twelve temperatures of bench model's ramp. At each
+point the window comparator gives that temperature's window; at the two ends the logic's band
+search (its counts at V_MID, model/lock.py) chooses the band; both ends' bands are then run at
+V_LO, V_MID and V_HI at every temperature, and every band at both ends at ss and ff (direct
+transients, 48 an end, not the array bench's spline). Drift is read at a fixed V_CTRL, -40 C's
+V_LO, V_MID or V_HI, off each temperature's parabola through its three levels (the windows move
+by less than 0.5 mV). The lock point is where that parabola reaches 2.5 GHz; beside it, bench
+model's ramp (linear in T) fed with the same two ends. The table is generated into the
+Temperature sweep of the oscillator group, with its run.
+
+Each point is one `signoff sim` of bench tempsweep, which lives in benches/tempsweep.toml and
+includes the main configuration (cells, the drawn array's layout key, corners). signoff hands a
+command its header and netlist only through a bench, so the sweep needs one. `signoff run` runs
+no bench that no row names (it notes "not run, as no row uses them" in a probe configuration,
+2026-12-22 22:01 UTC); the bench is kept outside signoff/ all the same, so that make test, which
+runs every configuration there, reads nothing of the sweep and its variables (bands, search,
+run length) stay out of the main configuration.
+
+Cost: one point, the search run at tt -40 C (the window, four search counts and the band's two
+ends, 9 ngspice runs), took 2.0 minutes on one core (2026-12-22 22:03 UTC); the whole was
+estimated at ~140 core-minutes, under an hour on three. The run of 2026-12-22, 22:11 to 22:53
+UTC (working tree on commit caf6e00, 46 runs three at once, none failed) took 110
+core-minutes; every figure below is that run's.
+
+| corner | lock bands (-40, 125 C) | end-to-end drift at V_LO, V_MID, V_HI | least ramp margin (model's) |
+|---|---|---|---|
+| tt | 9, 9 | +0.31, +1.84, +3.05 % | 367.5 mV at -40 C (367.5) |
+| ss | 13, 12 | band 13 +1.85, +2.90, +3.32 %; band 12 +1.34, +2.54, +3.22 % | 287.4 mV at 110 C in band 13 (290.4); 236.3 mV at -40 C in band 12 (237.0) |
+| ff | 5, 5 | -1.68, +0.04, +1.61 % | 391.8 mV at -40 C (391.8, 390.7 from 125 C) |
+
+- At V_MID the lock bands hold design review R4's 3 % at every corner (ss band 13 by 0.1
+  point). At V_HI they miss it at tt (+3.05 %) and ss (+3.32 % in band 13; band 12, read from
+  125 C as its ramp starts, -3.12 %); at V_LO they stay within 1.9 %.
+- The ramp margin holds in both directions at every corner, least 236 mV (ss, the ramp from 125
+  C in band 12, at -40 C), as bench model's ramp row reads it in CI (236.49 mV).
+- The drift is bowed, not linear in T: at ss band 13 V_MID reaches +2.94 % at 110 C and ends at
+  +2.90 %; at tt V_LO peaks at +0.75 % at 50 C and ends at +0.31 %. Bench model's linear ramp
+  gets the least margin within 3 mV (it lies at or near an end) but misreads the middle of the
+  ramp by up to 25 mV high (ss band 13, 50 C), 20 mV low (ss band 12, 50 C) and 9 mV either way
+  at tt; at ff it agrees within 1.3 mV.
+- Every band (ss, ff): within 3 % at all three levels in bands 5 to 10 at ss and 3 to 7 at ff;
+  low bands fall and high bands rise, worst -5.29 % (ss band 0, V_LO) and +5.42 % (ff band 15,
+  V_HI), as the array bench's two ends showed on the extracted array.
+- Why V_HI drifts more than V_LO: the band's tuning widens with temperature (tt band 9: 25.2 %
+  of its centre at -40 C, 27.8 % at 125 C) while iband's own span over the window narrows a
+  little (39.6 to 38.4 %; scratch control-point runs, build/tempsweep/scratch, 2026-12-22 ~22:58
+  UTC, tt, ss and ff at both ends). The array's frequency rises more steeply with its current
+  when hot: f ~ iband^0.63 at -40 C against ^0.69 to ^0.72 at 125 C at every corner. The PTAT
+  term sets the centre's drift; nothing sets Kvco's (Design failures, vco).
+
 ## Runs
 
 Worst value of each run (bench); banddac's power, lv_vmax_switching_v and the rows below
@@ -403,8 +456,9 @@ tests/test_phases.py run on edge files that tests/cases/make_phases.py writes: o
   more current (Control-path noise, above); both are beyond this group.
 - V_CTRL's path lags 9.5 to 25 degrees at 6 MHz (ctrl_lag_6mhz_deg); the model takes Kvco as
   flat.
-- Temperature drift within 3 % in the lock bands at V_MID, not across every band and level
-  (to -5.5 %); on signoff/pending (array-drift, tempsweep).
+- Temperature drift within 3 % in the lock bands at V_MID, not at their V_HI (tt +3.05 %,
+  ss +3.32 %) nor across every band and level (-5.29 to +5.42 % at ss and ff); Kvco rises 11
+  to 13 % from -40 to 125 C at a fixed code (Temperature sweep).
 - The replica keeps narrower fingers than the buffers (Temperature).
 - vco_kvco_ratio is met at every corner and end, but thin at ss 125 C (1.233 against 1.25,
   band 15); vco_replica_power is met at tt (1.85 mW at 125 C) and reads 2.12 mW at ff 125 C,
