@@ -1,4 +1,5 @@
-"""Bench `outputs`: the phase buffer (phbuf) and the mode sampler (sampler) at one corner.
+"""Benches `outputs` and `outputs_match` (--match, mismatch samples): the phase buffer (phbuf)
+and the mode sampler (sampler) at one corner.
 
 Run by signoff (`make bench BLOCK=outputs CORNER=tt`), which sets the corner's header and the
 cells' netlist.  Every input is a source like the array's output as built (Tamsel VCO design
@@ -164,17 +165,20 @@ def pin_admittance(t, v, i, t0, n_periods):
     return float(y.imag / (2 * np.pi / PERIOD)), float(y.real)
 
 
-def phbuf_case(swing, corner):
-    vl = corner["vdd_logic"]
+def phbuf_deck(swing):
     t_to = T_SETTLE + N_MEAS * PERIOD
-    deck = (f"* outputs bench: phbuf, swing {swing} V\n{spice.header()}\n{spice.netlist()}\n"
+    return (f"* outputs bench: phbuf, swing {swing} V\n{spice.header()}\n{spice.netlist()}\n"
             + supplies() + cml_source("s", swing, 0.0)
             + "vmip sp x1p 0\nvmin sn x1n 0\n"
             "x1 x1p x1n o1 vdda vddd 0 phbuf\nx2 sn sp o2 vdda vddd 0 phbuf\n"
             f"c1 o1 0 {C_PICKER:g}\nc2 o2 0 {C_PICKER:g}\n"
             f".tran {T_STEP:g} {t_to + 20e-12:g} 0 {T_STEP:g}\n"
             ".save v(sp) v(sn) v(o1) v(o2) i(vdda) i(vddd) i(vmip) i(vmin)\n.end\n")
-    plots, _ = spice.run(deck, f"phbuf_{swing:g}")
+
+
+def phbuf_case(swing, corner):
+    vl = corner["vdd_logic"]
+    plots, _ = spice.run(phbuf_deck(swing), f"phbuf_{swing:g}")
     p = plots[0]
     t = p["time"]
     t0, t1 = window(t)
@@ -231,11 +235,16 @@ def sampler_cases():
     return cases
 
 
-def sampler_run(corner, c_phbuf):
+def sampler_run(corner, c_phbuf, probes=False):
+    """The sampler deck. With probes, also each instance's three converter outputs and inputs
+    (skews, below) as a seventh return value."""
     vl = corner["vdd_logic"]
     t_to = T_SETTLE + N_SAMPLER * PERIOD
     lines = [f"* outputs bench: sampler\n{spice.header()}\n{spice.netlist()}\n", supplies()]
     saves = ["i(vdda)", "i(vddd)", "v(am0p)", "i(vmam0)"]
+    if probes:
+        saves += [f"v(xs{label}.c{src}) v({src}{label}p)" for label, _, _, _, _ in sampler_cases()
+                  for src in ("a", "b", "e")]
     for label, phi, _, _, _ in sampler_cases():
         # B lags A by phi; B one position earlier lags A by phi - 60 degrees
         # each array output also carries two phase buffers (top netlist): their measured load
@@ -283,7 +292,178 @@ def sampler_run(corner, c_phbuf):
     power = (waves.supply_power(t, np.full_like(t, corner["vdd"]), p["i(vdda)"], t0, tw)
              + waves.supply_power(t, np.full_like(t, vl), p["i(vddd)"], t0, tw)) / n_all
     cin = pin_admittance(t, p["v(am0p)"], p["i(vmam0)"], t0, N_SAMPLER)
-    return errors, margin_errors, codes, power, cin, n_modes
+    if not probes:
+        return errors, margin_errors, codes, power, cin, n_modes
+    # a converter that never switches gives NaN skews: the verdicts above still stand
+    skews = {}
+    for label, _, _, _, _ in sampler_cases():
+        d = {}
+        for src in ("a", "b", "e"):
+            try:
+                d[src] = converter_delay(t, p[f"v({src}{label}p)"], p[f"v(xs{label}.c{src})"],
+                                         vl, t0)
+            except (waves.WaveError, BenchError) as why:
+                print(f"# {label}: converter {src.upper()} gives no delay ({why})")
+                d[src] = float("nan")
+        skews[label] = (skew(d["a"], d["b"]), skew(d["a"], d["e"]))
+    return errors, margin_errors, codes, power, cin, n_modes, skews
+
+
+# ---- mismatch samples (bench sampler_match) ---------------------------------------------------
+def converter_delay(t, v_in, v_out, vdd_logic, t0):
+    """Mean delay of one converter over the settled window from t0: from each rising crossing
+    of its input through the input's mean over whole periods to the next rising crossing of
+    its output through vdd_logic / 2, modulo the period (phase_lags)."""
+    t = np.asarray(t, dtype=float)
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    n = int((t[-1] - t0) / PERIOD * (1 + 1e-9)) if t.size else 0
+    if n < 3:
+        raise BenchError("converter delay: the settled window holds fewer than 3 periods")
+    mid = waves.mean_over(t, v_in, t0, t0 + n * PERIOD)
+    t_in = waves.crossings(t, v_in, mid, "rise", t_from=t0, t_to=t0 + (n - 1) * PERIOD)
+    t_out = waves.crossings(t, v_out, vdd_logic / 2, "rise", t_from=t0)
+    d = []
+    for x in t_in:
+        later = t_out[t_out > x]
+        if later.size == 0:
+            continue
+        if later[0] - x >= 1.1 * PERIOD:
+            raise BenchError(f"converter delay: no output edge within 1.1 periods of {x:g} s")
+        d.append((later[0] - x) % PERIOD)
+    if len(d) < n - 2:
+        raise BenchError(f"converter delay: {len(d)} output edges for {t_in.size} input edges")
+    return float(np.mean(unwrap(d)))
+
+
+def skew(d_ref, d):
+    """d less d_ref, two delays taken modulo the period, in [-PERIOD / 2, PERIOD / 2): a pair
+    on either side of a whole period is a few ps apart, not nearly a period."""
+    return (d - d_ref + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def worst_skew(skews):
+    """(label, pair, skew) of the largest |skew| over every instance's two pairs (B and E
+    against A, s); pair is 'b' or 'e'."""
+    if not skews:
+        raise BenchError("no converter skews")
+    best = None
+    for label, pair in skews.items():
+        for name, value in zip(("b", "e"), pair):
+            if not np.isfinite(value):
+                raise BenchError(f"the skew of {label} {name} is not a number")
+            if best is None or abs(value) > abs(best[2]):
+                best = (label, name, float(value))
+    return best
+
+
+def buffer_reading(t, v, vl, t0, t1, in_rise):
+    """One phase buffer's output v over [t0, t1] in a mismatch sample, where it may not switch.
+    It switches when v crosses vl / 2 at least N_MEAS - 2 times each way: then swing_pct is the
+    mean of the mid-high-phase levels less that of the mid-low-phase ones (as the bench's
+    phbuf_swing_pct), duty_pct its high share, edge the slower 20-80 % edge (NaN when it never
+    reaches 20 % or 80 %), delay its lag after the input's rising crossings in_rise (NaN when
+    an edge is missing). Otherwise swing_pct is its peak to peak over the window and the rest
+    NaN. Percentages are of vl."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 3 or v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise BenchError("buffer reading: the output is garbled (NaN or a wrong length)")
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise BenchError(f"buffer reading: the run does not cover {t0:g} to {t1:g} s")
+    nan = float("nan")
+    m = (t >= t0) & (t <= t1)
+    out = {"switches": False, "swing_pct": 100.0 * float(np.ptp(v[m])) / vl, "duty_pct": nan,
+           "edge": nan, "delay": nan}
+    d = v[m] - vl / 2
+    ups = np.count_nonzero((d[:-1] < 0) & (d[1:] >= 0))
+    downs = np.count_nonzero((d[:-1] > 0) & (d[1:] <= 0))
+    if min(ups, downs) < N_MEAS - 2:
+        return out
+    o_r = waves.crossings(t, v, vl / 2, "rise", t_from=t0, t_to=t1)
+    o_f = waves.crossings(t, v, vl / 2, "fall", t_from=t0, t_to=t1)
+    highs, mids_hi, lows = [], [], []
+    for x in o_r:
+        nxt = o_f[o_f > x]
+        if nxt.size:
+            highs.append(nxt[0] - x)
+            mids_hi.append(float(np.interp(x + 0.5 * highs[-1], t, v)))
+    for x in o_f:
+        nxt = o_r[o_r > x]
+        if nxt.size:
+            lows.append(float(np.interp(0.5 * (x + nxt[0]), t, v)))
+    if min(len(highs), len(lows)) < N_MEAS - 3:
+        return out
+    out["switches"] = True
+    out["swing_pct"] = 100.0 * (np.mean(mids_hi) - np.mean(lows)) / vl
+    out["duty_pct"] = 100.0 * float(np.mean(highs)) / float(np.mean(np.diff(o_r)))
+    try:
+        edges = []
+        for lvl_a, lvl_b, kind in ((0.2, 0.8, "rise"), (0.8, 0.2, "fall")):
+            ta = waves.crossings(t, v, lvl_a * vl, kind, t_from=t0)
+            tb = waves.crossings(t, v, lvl_b * vl, kind, t_from=t0)
+            edges.append(float(np.mean(paired_delays(ta, tb))))
+        out["edge"] = max(edges)
+    except (waves.WaveError, BenchError):
+        pass
+    try:
+        out["delay"] = float(np.mean(phase_lags(np.asarray(in_rise, dtype=float), o_r)))
+    except BenchError:
+        pass
+    return out
+
+
+def main_match():
+    """A mismatch sample: the two phase buffers at the least swing (swing, edges, duty, the
+    skew between them), then the sampler deck, its nets loaded by the phase buffers'
+    capacitance from that run, with each converter's delay."""
+    corner = spice.corner()
+    vl = corner["vdd_logic"]
+    print(f"# outputs mismatch sample at {corner['name']}, {corner['temp']:g} C, least swing "
+          f"{SWING_SMP:g} V")
+    p = spice.run(phbuf_deck(SWING_SMP), f"phbuf_{SWING_SMP:g}")[0][0]
+    t = p["time"]
+    t0, t1 = window(t)
+    diff = p["v(sp)"] - p["v(sn)"]
+    # each buffer from its own rising input: x2 takes the pair reversed
+    ins = (waves.crossings(t, diff, 0.0, "rise", t_from=t0, t_to=t1 - PERIOD),
+           waves.crossings(t, diff, 0.0, "fall", t_from=t0, t_to=t1 - PERIOD))
+    bufs = [buffer_reading(t, p[node], vl, t0, t1, t_in)
+            for node, t_in in (("v(o1)", ins[0]), ("v(o2)", ins[1]))]
+    for name, b in zip(("x1", "x2"), bufs):
+        if b["switches"]:
+            print(f"# phbuf {name}: delay {1e12 * b['delay']:.2f} ps, duty {b['duty_pct']:.2f} %, "
+                  f"swing {b['swing_pct']:.2f} %, slower edge {1e12 * b['edge']:.1f} ps")
+        else:
+            print(f"# phbuf {name} does not switch: {b['swing_pct']:.2f} % peak to peak")
+    print(f"phbuf_swing_pct = {min(b['swing_pct'] for b in bufs):.4g}")
+    if all(b["switches"] for b in bufs):
+        print(f"phbuf_duty_err_pct = {max(abs(b['duty_pct'] - 50.0) for b in bufs):.4g}")
+    if all(np.isfinite(b["edge"]) for b in bufs):
+        print(f"phbuf_edge_ps = {1e12 * max(b['edge'] for b in bufs):.4g}")
+    else:
+        print("# phbuf_edge_ps not measured: an output never reaches 20 % or 80 % of vdd_logic")
+    if all(np.isfinite(b["delay"]) for b in bufs):
+        print(f"phbuf_skew_ps = {1e12 * abs(skew(bufs[0]['delay'], bufs[1]['delay'])):.4g}")
+    cin = pin_admittance(t, p["v(sn)"], p["i(vmin)"], t0, N_MEAS)
+    cin_p = pin_admittance(t, p["v(sp)"], p["i(vmip)"], t0, N_MEAS)
+    c_smp = max(cin[0], cin_p[0])
+    errors, margin_errors, codes, _, _, _, skews = sampler_run(corner, c_smp, probes=True)
+    for phi, code in codes.items():
+        print(f"# sampler at {phi:+d} deg reads "
+              + (f"({code >> 1}, {code & 1})" if code >= 0 else "a toggling code"))
+    for label, (sb, se) in skews.items():
+        print(f"# {label}: converter B less A {1e12 * sb:+.2f} ps, E less A {1e12 * se:+.2f} ps")
+    print(f"sampler_errors = {errors}")
+    print(f"sampler_margin_errors = {margin_errors}")
+    if all(np.isfinite(x) for pair in skews.values() for x in pair):
+        label, pair, worst = worst_skew(skews)
+        print(f"# largest skew: {label}, {pair.upper()} less A")
+        print(f"sampler_skew_ps = {1e12 * worst:.4g}")
+    else:
+        print("# sampler_skew_ps not measured: a converter never switches")
+    for line in spice.cost_lines():
+        print(line)
 
 
 def main():
@@ -334,7 +514,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main_match() if "--match" in sys.argv[1:] else main()
     except (spice.SpiceError, waves.WaveError, BenchError) as err:
         print(f"outputs bench failed: {err}", file=sys.stderr)
         sys.exit(1)

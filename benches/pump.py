@@ -1,5 +1,6 @@
-"""Benches `pump`, `pump_pulse` (--pulse) and `pump_offset` (--offset): bias, charge pump, loop
-filter, V_CTRL hold, window comparators, level shifters; the PFD and pump together.
+"""Benches `pump`, `pump_pulse` (--pulse), `pump_offset` (--offset) and `pump_match` (--match,
+mismatch samples): bias, charge pump, loop filter, V_CTRL hold, window comparators, level
+shifters; the PFD and pump together.
 
 Run through signoff (make bench BLOCK=pump CORNER=tt); prints 'name = number' lines at the run's
 corner and temperature, and exits non-zero when a simulation or a measurement fails.
@@ -493,25 +494,142 @@ def figures_pulse(head, net, c, w, icp_mid, out, nodeset="", edges=True):
         figures_offsets(head, net, w, icp_mid, out, nodeset)
 
 
-def figures_offsets(head, net, w, icp_mid, out, nodeset=""):
-    """The static offset at V_LO and V_HI: as figures_pulse's, two channels with aligned edges
-    for WARM + 2 cycles (cp_offset_vlo_ps, cp_offset_vhi_ps)."""
+def figures_offsets(head, net, w, icp_mid, out, nodeset="", levels=("v_lo", "v_hi")):
+    """The static offset at V_LO and V_HI (or the window's levels named in levels): as
+    figures_pulse's, one channel a level with aligned edges for WARM + 2 cycles
+    (cp_offset_vlo_ps, cp_offset_vhi_ps; cp_offset_vmid_ps)."""
     i = icp_mid * 1e-6
     t0 = 3e-9
-    pfd_ns = pfd_nodesets(head, net, ("l", "h"))
-    body = (bias_block("ba", ("ib_cp", "ib_div0")) + nodeset + pfd_ns["l"] + pfd_ns["h"] +
-            "vcp vdda_cp 0 {vdd}\n")
+    chans = [({"v_lo": "l", "v_mid": "m", "v_hi": "h"}[name], name) for name in levels]
+    pfd_ns = pfd_nodesets(head, net, [tag for tag, _ in chans])
+    pins = ("ib_cp", "ib_div0", "ib_div1")
+    body = (bias_block("ba", pins[:len(chans)]) + nodeset +
+            "".join(pfd_ns[tag] for tag, _ in chans) + "vcp vdda_cp 0 {vdd}\n")
     zeros = (0,) * (WARM + 2)
-    for tag, level, ib in (("l", w["v_lo"], "ba_ib_cp"), ("h", w["v_hi"], "ba_ib_div0")):
-        body += pulse_channel(tag, zeros, t0, level, ib)
+    for (tag, name), ib in zip(chans, pins):
+        body += pulse_channel(tag, zeros, t0, w[name], f"ba_{ib}")
     # KLU and 1 pA/V shunts: 88 s against 142 s, offsets within 0.12 ps (tt -40 C)
     body += (".options method=gear reltol=1e-4 klu rshunt=1e12\n"
              f".tran 50p {t0 + len(zeros) * T_REF - 1.5e-9:.6g}\n")
-    p = spice.run(deck("pfd and pump: offset at the window's edges", head, net, body),
+    p = spice.run(deck("pfd and pump: offset at the window's levels", head, net, body),
                   "cp_offset")[0][0]
-    for tag, name in (("l", "cp_offset_vlo_ps"), ("h", "cp_offset_vhi_ps")):
+    for tag, name in chans:
         q = cycle_charges(p, tag, len(zeros), t0)[WARM:]
-        out[name] = 1e12 * q.mean() / i
+        out[f"cp_offset_{name.replace('_', '')}_ps"] = 1e12 * q.mean() / i
+
+
+# ---- mismatch samples (bench pump_match) ------------------------------------------------------
+MATCH_CODES = (0, MID_CODE, 7)
+
+
+def sweep_phases(t, v, i, up, dn):
+    """One pump's sweep of its output voltage v (i: current into the output's source) in two
+    spans of time: up steered out over a ramp in span up, dn over a ramp in span dn, each ramp
+    rising or falling. Returns (v, iu, idn) on the up ramp's voltages, rising: iu = i and
+    idn = -i, idn held at its end value beyond the dn ramp. Raises BenchError on a garbled or
+    short run, or a span whose voltage turns back."""
+    t, v, i = (np.asarray(x, dtype=float) for x in (t, v, i))
+    if t.size < 3 or v.shape != t.shape or i.shape != t.shape:
+        raise BenchError("sweep: too few points, or arrays of unequal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise BenchError("sweep: a value is not a number")
+    if np.any(np.diff(t) < 0) or t[0] > min(up[0], dn[0]) or \
+            t[-1] < max(up[1], dn[1]) * (1 - 1e-6):
+        raise BenchError("sweep: the run does not cover both ramps")
+    ramps = []
+    for a, b in (up, dn):
+        m = (t >= a) & (t <= b)
+        vv, ii = v[m], i[m]
+        if vv.size and vv[-1] < vv[0]:
+            vv, ii = vv[::-1], ii[::-1]
+        keep = np.concatenate(([True], np.diff(vv) > 0))
+        if keep.sum() < 10 or np.any(np.diff(vv) < -1e-6):
+            raise BenchError(f"sweep: the span from {a:.3g} to {b:.3g} s is not one ramp")
+        ramps.append((vv[keep], ii[keep]))
+    (vu, iu), (vd, idn) = ramps
+    if vd[0] > vu[0] + 0.05:
+        raise BenchError("sweep: the dn ramp ends far above the up ramp's start")
+    return vu, iu, -np.interp(vu, vd, idn)
+
+
+def match_schedule(lo, hi, top, codes=MATCH_CODES, settle=0.3e-6, ramp=2.5e-6):
+    """Times of the one-pump sweep: for each code, settle at lo with up steered out, ramp up to
+    hi, back to top, swap to dn, ramp down to lo, swap back. Returns a list of (code, up span,
+    dn span, swap time, swap-back time) and the end time. The dn ramp falls so that the output
+    node's capacitive current cancels in up less dn."""
+    rows, t = [], 0.0
+    for k in codes:
+        a = t + settle
+        b = a + ramp
+        swap = b + 100e-9 + settle
+        c = swap + settle
+        d = c + round(ramp * (top - lo) / (hi - lo), 9)     # whole ns: exact in the deck
+        rows.append((k, (a, b), (c, d), swap, d + 50e-9))
+        t = d + 100e-9
+    return rows, t
+
+
+def figures_match_sweep(head, net, c, w, out):
+    """Up and down currents of one and the same pump over V_CTRL at codes 0, 4 and 7 in turn:
+    up steered out over a rising ramp (lo to vdd - 0.3 V), then dn over a falling one (V_HI +
+    DN_ABOVE to lo). The worst up/dn mismatch over [V_LO, V_HI] (cp_mismatch_pct), the
+    compliance at code 7 against the sample's window (cp_compl_margin_mv) and Icp at the mid
+    code and V_MID (returned, uA)."""
+    vl = c["vdd_logic"]
+    lo, hi = 0.4, c["vdd"] - 0.3
+    top = min(hi, w["v_hi"] + DN_ABOVE)
+    rows, t_end = match_schedule(lo, hi, top)
+    # dn is steered out only below top: above ~1.95 V its dump buffer sinks the whole up
+    # current out of range (cp_sweep). Logic-fast edges: with 50 ns edges the run stopped in
+    # the bias cell's start-up copy (xqs) at the swap (tt, 'timestep too small').
+    su, sd, sv = [(0, vl)], [(0, 0)], [(0, lo)]
+    bits = {n: [(0, vl * ((rows[0][0] >> n) & 1))] for n in range(3)}
+    for j, (k, (a, b), (c0, d), swap, back) in enumerate(rows):
+        sv += [(a, lo), (b, hi), (b + 100e-9, top), (c0, top), (d, lo)]
+        su += [(swap, vl), (swap + 1e-9, 0), (back, 0), (back + 1e-9, vl)]
+        sd += [(swap, 0), (swap + 1e-9, vl), (back, vl), (back + 1e-9, 0)]
+        if j + 1 < len(rows):
+            nxt = rows[j + 1][0]
+            for n in range(3):
+                bits[n] += [(back, vl * ((k >> n) & 1)), (back + 1e-9, vl * ((nxt >> n) & 1))]
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{x:.9g} {y:.4f}" for x, y in points) + ")"
+
+    body = bias_block("ba", ("ib_cp",)) + "vcp vdda_cp 0 {vdd}\n"
+    body += f"vsu su 0 {pwl(su)}\nvsd sd 0 {pwl(sd)}\nvsw vs 0 {pwl(sv)}\n"
+    body += "".join(f"vb{n} b{n} 0 {pwl(bits[n])}\n" for n in range(3))
+    body += ("xm su sd b0 b1 b2 vddd ba_vref ba_ib_cp om vdda_cp vddd 0 cp\n"
+             "em om 0 vs 0 1\n")
+    # KLU, gear and 1 pA/V shunts as in cp_sweep; 10 ns steps keep cp_sweep's 7 mV a point
+    body += f".options klu method=gear rshunt=1e12\n.tran 10n {t_end:.9g}\n"
+    p = spice.run(deck("up and dn currents of one pump over V_CTRL, codes 0, 4, 7", head, net,
+                       body), "cp_match")[0][0]
+    t = p.scale
+    v = np.real(p["v(vs)"])
+    i = np.real(p["i(em)"]) * 1e6
+    worst, icp = 0.0, None
+    for k, up, dn, _, _ in rows:
+        vu, iu, idn = sweep_phases(t, v, i, up, dn)
+        inside = (vu >= w["v_lo"] - 1e-9) & (vu <= w["v_hi"] + 1e-9)
+        if inside.sum() < 10:
+            raise BenchError("the pump sweep has too few points inside the window")
+        mm = mismatch_pct(iu, idn, inside)
+        iu_mid, idn_mid = np.interp(w["v_mid"], vu, iu), np.interp(w["v_mid"], vu, idn)
+        print(f"# code {k}: up/dn mismatch {mm:.3f} % over the window, up {iu_mid:.3f} uA, "
+              f"dn {idn_mid:.3f} uA at V_MID")
+        worst = max(worst, mm)
+        if k == MID_CODE:
+            icp = 0.5 * float(iu_mid + idn_mid)
+        if k == 7:
+            out["cp_compl_lo_v"], out["cp_compl_hi_v"] = compliance(vu, iu, idn, w["v_mid"])
+    if icp is None or "cp_compl_lo_v" not in out:
+        raise BenchError("the sweep lacks the mid code or code 7")
+    out["cp_mismatch_pct"] = worst
+    out["cp_compl_margin_mv"] = 1e3 * min(w["v_lo"] - out["cp_compl_lo_v"],
+                                          out["cp_compl_hi_v"] - w["v_hi"])
+    out["icp_ua_c4"] = icp
+    return icp
 
 
 def figures_enable(head, net, c, w, out, nodeset=""):
@@ -603,7 +721,13 @@ def main(bench):
     c = spice.corner()
     out = {}
     w = figures_window(head, net, out)
-    if bench in ("pulse", "offset"):
+    if bench == "match":
+        # bench pump_match, a mismatch sample: the window (above), one pump's up and dn over
+        # V_CTRL, and the offset at V_LO, V_MID and V_HI, one channel a level
+        ns = bias_nodeset(head, net)
+        icp = figures_match_sweep(head, net, c, w, out)
+        figures_offsets(head, net, w, icp, out, ns, levels=("v_lo", "v_mid", "v_hi"))
+    elif bench in ("pulse", "offset"):
         # benches pump_pulse (gain and offset at V_MID, overlap, start after cp_en) and
         # pump_offset (offset at the window's edges), apart from the rest so that a fault in the
         # pump reruns only the short one
@@ -668,8 +792,9 @@ if __name__ == "__main__":
         plot(sys.argv[2], sys.argv[3])
         sys.exit(0)
     try:
-        main("pulse" if "--pulse" in sys.argv[1:] else "offset" if "--offset" in sys.argv[1:]
-             else "pump")
+        flags = {"--pulse": "pulse", "--offset": "offset", "--match": "match"}
+        chosen = [flags[a] for a in sys.argv[1:] if a in flags]
+        main(chosen[0] if chosen else "pump")
     except (spice.SpiceError, waves.WaveError, BenchError, OSError, KeyError) as err:
         print(f"pump bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -205,5 +205,96 @@ class WindowCrossing(unittest.TestCase):
             window._crossing(x, flag, 0.6, rising=False)
 
 
+
+class SweepPhases(unittest.TestCase):
+    """One pump's two-phase sweep as bench pump_match writes it: up over a rising ramp, then dn
+    over a falling one, i the current into the output's source (uA)."""
+    UP = (1e-6, 3e-6)
+    DN = (4e-6, 6e-6)
+
+    def run_of(self, up_ua, dn_ua, dn_falls=True, step=10e-9):
+        t = np.arange(0.0, 6e-6 + step / 2, step)
+        v = np.full_like(t, 0.4)
+        a, b = self.UP
+        m = (t >= a) & (t <= b)
+        v[m] = 0.4 + 1.8 * (t[m] - a) / (b - a)
+        v[(t > b) & (t < self.DN[0])] = 1.9
+        c, d = self.DN
+        m2 = (t >= c) & (t <= d)
+        frac = (t[m2] - c) / (d - c)
+        v[m2] = 1.9 - 1.5 * frac if dn_falls else 0.4 + 1.5 * frac
+        i = np.zeros_like(t)
+        i[m] = up_ua(v[m])
+        i[m2] = -dn_ua(v[m2])
+        return t, v, i
+
+    def test_known_currents(self):
+        # up 101 uA, dn 99 uA flat: 2 % apart wherever both run
+        t, v, i = self.run_of(lambda x: np.full_like(x, 101.0), lambda x: np.full_like(x, 99.0))
+        vu, iu, idn = pump.sweep_phases(t, v, i, self.UP, self.DN)
+        self.assertAlmostEqual(vu[0], 0.4, places=6)
+        self.assertAlmostEqual(vu[-1], 2.2, places=6)
+        np.testing.assert_allclose(iu, 101.0)
+        np.testing.assert_allclose(idn, 99.0)
+        inside = (vu >= 0.85) & (vu <= 1.65)
+        self.assertAlmostEqual(pump.mismatch_pct(iu, idn, inside), 2.0, places=6)
+
+    def test_slopes_land_on_the_right_voltages(self):
+        # dn rises 1 uA a volt: read back at the up ramp's voltages, not reversed in time
+        t, v, i = self.run_of(lambda x: np.full_like(x, 100.0), lambda x: 100.0 + x)
+        vu, iu, idn = pump.sweep_phases(t, v, i, self.UP, self.DN)
+        k = np.argmin(np.abs(vu - 1.0))
+        self.assertAlmostEqual(idn[k], 100.0 + vu[k], places=4)
+        self.assertAlmostEqual(idn[-1], 101.9, places=4)     # held at the dn ramp's top
+
+    def test_either_dn_direction_and_either_worse_side(self):
+        for falls in (True, False):
+            for up, dn in ((103.0, 100.0), (100.0, 103.0)):
+                t, v, i = self.run_of(lambda x, u=up: np.full_like(x, u),
+                                      lambda x, d=dn: np.full_like(x, d), dn_falls=falls)
+                vu, iu, idn = pump.sweep_phases(t, v, i, self.UP, self.DN)
+                self.assertAlmostEqual(pump.mismatch_pct(iu, idn, vu < 1.6), 300 / 101.5, places=6)
+
+    def test_dn_of_the_wrong_sign_fails(self):
+        t, v, i = self.run_of(lambda x: np.full_like(x, 100.0), lambda x: np.full_like(x, -100.0))
+        vu, iu, idn = pump.sweep_phases(t, v, i, self.UP, self.DN)
+        with self.assertRaises(pump.BenchError):
+            pump.mismatch_pct(iu, idn, vu < 1.6)
+
+    def test_garbled_or_short_run_fails(self):
+        t, v, i = self.run_of(lambda x: np.full_like(x, 100.0), lambda x: np.full_like(x, 100.0))
+        bad = i.copy()
+        bad[300] = np.nan
+        with self.assertRaises(pump.BenchError):
+            pump.sweep_phases(t, v, bad, self.UP, self.DN)
+        keep = t < 5e-6
+        with self.assertRaises(pump.BenchError):
+            pump.sweep_phases(t[keep], v[keep], i[keep], self.UP, self.DN)
+        with self.assertRaises(pump.BenchError):
+            pump.sweep_phases(t, v[:-1], i, self.UP, self.DN)
+
+    def test_span_that_turns_back_fails(self):
+        t, v, i = self.run_of(lambda x: np.full_like(x, 100.0), lambda x: np.full_like(x, 100.0))
+        # a span that holds the whole up ramp and the step back down is no ramp
+        with self.assertRaises(pump.BenchError):
+            pump.sweep_phases(t, v, i, (1e-6, 3.5e-6), self.DN)
+
+
+class MatchSchedule(unittest.TestCase):
+    def test_spans_in_order_on_whole_ns(self):
+        rows, t_end = pump.match_schedule(0.4, 2.2, 1.9)
+        self.assertEqual([r[0] for r in rows], [0, 4, 7])
+        last = 0.0
+        for k, up, dn, swap, back in rows:
+            self.assertTrue(last < up[0] < up[1] < swap < dn[0] < dn[1] < back)
+            self.assertAlmostEqual(up[1] - up[0], 2.5e-6, delta=1e-15)
+            # the dn ramp covers 1.5 V of the 1.8 V span at the same rate
+            self.assertAlmostEqual((dn[1] - dn[0]) / (up[1] - up[0]), 1.5 / 1.8, delta=1e-3)
+            for x in (*up, *dn, swap, back):
+                self.assertAlmostEqual(x * 1e9, round(x * 1e9), delta=1e-6)
+            last = back
+        self.assertGreater(t_end, last)
+
+
 if __name__ == "__main__":
     unittest.main()

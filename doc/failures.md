@@ -140,6 +140,24 @@ within each block's section.
   every end run; the offsets and gain stayed inside their rows (bench pump_pulse at tt -40 C:
   -13.0 ps, 93 to 104 %). No third attempt.
 
+- cp under mismatch (bench pump_match, 2026-12-22 22:28 UTC, three fixed-seed samples at tt, ss
+  and ff): up/dn mismatch 3.36 % (tt) and 3.73 % (ff) against 3 %, and static offsets of -41.5,
+  -40.5 and -39.6 ps at V_LO and -37.9 ps at V_MID (ff) against +-30 ps. Cause: the mirror units
+  are small for matching (hv NMOS 8u/0.9u, one against four: ~2.3 % sigma of up less dn by the
+  kit's 7 mV um; PMOS 28u/0.8u, ~0.9 % a side), and both currents flow 0.58 to 1.15 ns a cycle in
+  lock, so 1 % of mismatch moves the offset by 6 to 12 ps on top of the nominal -13 to -25 ps.
+  Not fixed yet: PMOS units at 56u/1.6u and NMOS units at 32u/3.6u read 0.19 to 1.77 % over ten
+  seeds (scratch, tt); the offset at ff also needs the nominal offset or the overlap cut
+  (Tamsel pump group notes, Mismatch samples).
+- pump_match bench, cp_match first cut: the up/dn swap with 50 ns edges on the pump's inputs
+  stopped the run ('timestep too small' in the bias cell's start-up HBT xqs, tt, no mismatch).
+  Fix: logic-fast 1 ns edges. The same cut compared the up current of one pump with the down
+  current of another (as bench pump does) and took the worst of three pumps, one a code, which
+  is three parts, not one: it read 3.2 and 4.0 % at tt. Fix: one pump through codes 0, 4 and 7
+  in turn. Then a dn ramp whose end time was printed to nine digits, just after the computed
+  end, lost its last point and the run stopped on the span check. Fix: the schedule on whole
+  nanoseconds, and a span check with 50 mV of tolerance.
+
 ## outputs
 - phbuf, first cut: an lv NMOS pair with a vbn tail, PMOS diode loads and mirrors into a push-pull
   output took 190 to 240 ps at tt and never swung at ss (scratch runs, 40 to 80 uA tails). Cause:
@@ -207,6 +225,21 @@ within each block's section.
   the operating point with 42 different drive values did not converge at ff 125 degC. Fix: each
   drive sits at its mean until its start (its offset within the first period), as the old pulse
   sources did.
+
+- phbuf and the sampler's converters under mismatch (bench outputs_match, 2026-12-22 22:48 UTC,
+  three fixed-seed samples at tt, ss and ff, 0.14 V pp in): phase buffers that do not switch or
+  swing 52 to 55 % in six runs of nine (every run at ss), 4 to 39 ps between two buffers where
+  both switch, 1 to 16 of 21 converters stuck, and mode -2 read right in two runs of nine.
+  Cause: the replica sets the first gate at its own devices' switching point, and the threshold
+  mismatch of 0.5u/0.13u lv NMOS (~15 mV a device) leaves ~20 mV of input offset against a
+  70 mV amplitude, which the three DC-coupled stages drive to a rail. Not fixed yet: the front
+  end needs an offset that does not accumulate (AC coupling or offset cancelling between
+  stages) or a differential input, with larger first-stage devices (Tamsel outputs group notes,
+  Mismatch samples).
+- outputs_match bench, first cut: it read the buffers with the nominal bench's code, which stops
+  on an output that never crosses vdd_logic / 2, so five runs of nine gave no figure at all.
+  Fix: a reading for samples (buffer_reading) that gives a stuck output's peak to peak as its
+  swing, and converter skews that leave a stuck converter out and the verdicts standing.
 
 ## vco
 - abuf, plan as written (symmetric hv PMOS loads swinging V_SG, followers in the loop): no

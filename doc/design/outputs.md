@@ -106,7 +106,8 @@ Delay over the corners: 232 ps (ff -40 C) to 398 ps (ss 125 C).
   an NMOS diode, mirrored) would take ~40 uW out at ff and put it back at ss; not done.
 - **Mismatch.** The three stages are DC-coupled with a DC gain of ~3 to 7 each, set by matching
   to the replica: an offset of a few mV at g1 moves d3 by ~0.1 V and the duty through I4's
-  centring only partly. No Monte Carlo run yet.
+  centring only partly. Fixed-seed samples at 0.14 V pp confirm it: buffers stuck or at 52 to
+  55 % swing in six runs of nine, every run at ss among them (Mismatch samples, below).
 - **Duty error** 1.3 to 7.1 % (ss -40 C worst); no row binds it. The pickers see it.
 - **Differential input** (the brief's advice): not done, for power (above).
 - Jitter: not yet estimated (.noise of the three stages and I4; budget 0.5 ps with the dividers).
@@ -163,9 +164,75 @@ at every corner and temperature run, as before the change.
   The architecture lumps the sampler with the pump, filter, comparators and shifters at 2 mW. A
   sampler enable from the logic (a port) would stop it outside the mode check.
 - The bench's sources have exact offsets; the array's own offsets (mismatch, the preset's
-  transients) are the preset bench's (row mode). The converters' mismatch (phbuf, Open) adds to
-  the race's offset: not yet run.
+  transients) are the preset bench's (row mode). The converters' own mismatch breaks the check:
+  mode -2 is read right in two runs of nine, and 1 to 16 of 21 converters do not switch
+  (Mismatch samples, below).
 - Sampler runs at 0.25 and 0.36 V pp: not run (the bench's sampler deck takes the least swing).
+
+## Mismatch samples (bench outputs_match)
+
+Bench outputs_match (`benches/outputs.py --match`) runs one fixed-seed mismatch sample a run,
+with the kit's mismatch sections and `.option seed=N` as for the phase spacing bench (Tamsel
+phase spacing bench notes, Mismatch samples). A run is the phbuf deck at the least swing
+(0.14 V pp a side, where an offset moves the edges most) and the sampler deck with every
+instance's three converter outputs saved. Every instance is its own draw: two phase buffers and
+seven samplers (21 converters) a run. For a buffer that does not switch (fewer than six
+crossings of vdd_logic / 2 each way in the window) the swing is its peak to peak; otherwise it
+is read as in bench outputs. phbuf_skew_ps is the two buffers' delays apart, each from its own
+rising input. A converter's delay runs from its input's rising crossing through the input's
+mean to its output's rising crossing through vdd_logic / 2; sampler_skew_ps is the largest B
+or E less A over the instances, printed only when every converter switches.
+
+The rows (signoff/outputs.toml) take the nominal rows' bounds: phbuf_match_swing (at least
+90 %), phbuf_match_edge (at most 100 ps), sampler_match_verdicts and sampler_match_margin (0).
+They run at all three corners at the corner's own temperature, three samples each: the
+buffers' gain is least at ss and the converters' delays, and so their skews, are longest there.
+
+### Results
+
+Run: `signoff sim signoff/tamsel.toml outputs_match -j 1 --out build/mismatch/full_outputs`,
+2026-12-22, 22:48 to 22:57 UTC, schematic, samples 1 to 3 at tt (27 C), ss (125 C) and
+ff (-40 C). A first run of the same samples (in the pump group's run of 22:28 UTC) stopped in
+five of nine runs on buffers that did not switch, before the bench read them as such.
+
+| corner | sample | phase buffers (swing, duty) | buffer skew (ps) | converters stuck | largest converter skew (ps) | mode -2 reads | verdict errors | margin errors | core-min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | x1 51.7 %, duty 80.9 %; x2 99.4 %, 52.5 % | 38.6 | 9 of 21 | 22.6 | (1, 1) | 1 | 1 | 0.9 |
+| tt | 2 | x1 97.5 %, 43.5 %; x2 100.1 %, 52.0 % | 35.6 | 5 of 21 | 22.2 | (1, 1) | 1 | 0 | 1.0 |
+| tt | 3 | x1 54.8 %, 88.4 %; x2 stuck, 0.6 % pp | - | 7 of 21 | 75.8 | (0, 0) | 1 | 1 | 0.9 |
+| ss | 1 | x1 stuck, 4.6 % pp; x2 90.0 %, 47.2 % | - | 16 of 21 | 15.5 | (0, 1) | 1 | 1 | 0.9 |
+| ss | 2 | x1 stuck, 3.4 % pp; x2 stuck, 0.8 % pp | - | 13 of 21 | 23.1 | (1, 0) | 1 | 2 | 0.9 |
+| ss | 3 | x1 stuck, 1.2 % pp; x2 stuck, 0.1 % pp | - | 14 of 21 | - | (0, 0) | 2 | 1 | 1.0 |
+| ff | 1 | x1 99.9 %, 56.7 %; x2 99.8 %, 52.2 % | 14.0 | 3 of 21 | 149.8 | (1, 0) | 0 | 1 | 1.2 |
+| ff | 2 | x1 99.8 %, 55.7 %; x2 99.7 %, 56.3 % | 4.3 | 2 of 21 | 36.7 | (1, 1) | 1 | 0 | 0.9 |
+| ff | 3 | x1 100.0 %, 49.5 %; x2 stuck, 33.9 % pp | - | 1 of 21 | 106.6 | (0, 1) | 1 | 1 | 1.0 |
+
+Every row misses: phbuf_match_swing in six runs of nine (0.14 % at ss sample 3),
+phbuf_match_edge is not measured in six (an output that never reaches 20 % or 80 %),
+sampler_match_verdicts in eight and sampler_match_margin in seven. At ss five of the six buffers
+and 13 to 16 of the 21 converters a run do not switch. Where both buffers switch, their delays
+are 4 to 39 ps apart, 0.3 to 2.9 LSB of the phase spacing. Where converters switch, B or E less
+A reaches 15 to 150 ps, against the 26.7 ps of mode -2's race and the 8.9 ps of the margin
+tests.
+
+The cause is the chain's DC-coupled front end, as the phbuf notes' open item on mismatch
+expected. The replica (xmr, xpr) sets g1 to the switching point of its own devices, not of xm1
+and xpl1: their threshold mismatch, ~15 mV a side for a 0.5u/0.13u lv NMOS by the kit's 3.9 mV
+um and ~6 mV for the 0.28u/0.5u lv PMOS loads, leaves an input offset of ~20 mV sigma against a
+70 mV amplitude. The three stages amplify it with their DC gain of ~3 to 7 each, and stages 2
+and 3 add their own, so d3 sits near a rail, and the MIM into I4 sees a clipped wave or none.
+The converters of the sampler are the same chain, so mode -2 is read wrong, and the preset's
+check would retry and end in mode_fail in most parts.
+
+Not fixed: the cells are the outputs group's, and the fix is a change of the front end, not a
+size: an offset that does not accumulate (each gain stage AC-coupled and self-biased like I4,
+or an offset-cancelling loop around the three stages), or a differential front end on inp and
+inn, with device areas that bring the input offset well under the 70 mV amplitude at 3 sigma
+(~16 times the first stage's area for ~5 mV). Larger swings were not run under mismatch.
+
+### Cost
+
+0.9 to 1.2 core-minutes a run, 8.7 for the nine (6 636 points at 7 to 11 ms a point).
 
 ## Bench (benches/outputs.py, bench outputs in signoff/outputs.toml)
 Sources like the array's outputs as built: an ideal sinusoidal base drive at 2.5 GHz whose high

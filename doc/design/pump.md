@@ -282,6 +282,87 @@ the bench's as_printed lets signoff judge it as printed.
 | sim_runs | 13 | 13 | 13 | 13 | 13 | 13 |
 | wall, minutes | 3.0 | 3.5 | 2.6 | 3.3 | 3.5 | 2.9 |
 
+## Mismatch samples (bench pump_match)
+
+Bench pump_match (`benches/pump.py --match`) runs one fixed-seed mismatch sample a run. The
+header of sample N takes the kit's mismatch sections and sets `.option seed=N`, as for the
+phase spacing bench (Tamsel phase spacing bench notes, Mismatch samples): every device instance
+draws its own threshold, mobility and size deviations, by the kit's own Pelgrom coefficients
+(hv NMOS 7 mV um, hv PMOS 4.5 mV um for the threshold). A seed draws the same deviations at
+every corner, so the nine runs below are three draws of each part, each at three corners.
+Each deck of a run draws anew, so the window, the swept pump and the three offset channels are
+separate parts. A run is:
+
+- the window (benches/window.py) on the sample's comparators and vhold string;
+- cp_match: one pump through codes 0, 4 and 7 in turn. For each code, up is steered out over
+  a rising ramp of the output (0.4 V to vdd - 0.3 V in 2.5 us), then dn over a falling one
+  (V_HI + 0.25 V down to 0.4 V). The mismatch over [V_LO, V_HI] and the compliance at code 7
+  are then one pump's, as in one part (bench pump compares two pumps, which a nominal run
+  allows). The falling dn ramp cancels the output node's capacitive current in up less dn;
+- cp_offset: three pfd, pump and filter channels with aligned edges at V_LO, V_MID and V_HI,
+  WARM + 2 cycles as in bench pump_offset, over cp_match's Icp at the mid code. Each channel
+  is its own pfd and pump, so the three offsets are three parts, one a level.
+
+The rows (signoff/pump.toml, pump_match_*) take the bounds of the nominal rows: offsets within
++-30 ps at V_LO, V_MID and V_HI, up/dn mismatch at most 3 %, compliance margin at least 0, V_MID
+1.15 to 1.35 V, window at least 0.75 V. They run at all three corners at the corner's own
+temperature, three samples each. The offset's nominal part is largest at ff (-24.7 ps at V_MID,
+Measured above) and the window is narrowest at ss (12.8 mV above its row), so tt alone would
+miss both. Three samples a corner is what CI's time allows (Cost, below).
+
+### Results
+
+Run: `signoff sim signoff/tamsel.toml pump_match outputs_match -j 1 --out build/mismatch/full`,
+2026-12-22, 22:28 to 22:47 UTC, schematic, samples 1 to 3 at tt (27 C), ss (125 C) and
+ff (-40 C). Mismatch is the worst of the window, at codes 0, 4 and 7 (in that order).
+
+| corner | sample | V_LO (V) | V_HI (V) | V_MID (V) | window (V) | compliance margin (mV) | up/dn mismatch (%) | offset V_LO (ps) | V_MID | V_HI | Icp (uA) | core-min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.8452 | 1.654 | 1.250 | 0.8091 | 254.4 | 0.72, 0.76, 0.86 | -41.5 | -19.8 | -14.5 | 103.8 | 1.5 |
+| tt | 2 | 0.8513 | 1.654 | 1.253 | 0.8029 | 289.3 | 3.36, 2.91, 2.55 | -21.5 | -28.2 | +5.7 | 99.5 | 1.6 |
+| tt | 3 | 0.8446 | 1.654 | 1.249 | 0.8089 | 261.0 | 0.92, 0.80, 0.85 | -16.4 | -26.2 | +3.2 | 102.4 | 1.6 |
+| ss | 1 | 0.8030 | 1.571 | 1.187 | 0.7684 | 192.0 | 0.60, 0.61, 0.64 | -40.5 | -11.3 | -26.1 | 90.7 | 1.5 |
+| ss | 2 | 0.8090 | 1.572 | 1.190 | 0.7626 | 211.4 | 2.93, 2.55, 2.23 | -28.0 | -12.5 | +7.8 | 87.8 | 1.4 |
+| ss | 3 | 0.8024 | 1.571 | 1.187 | 0.7685 | 191.3 | 0.78, 0.74, 0.90 | -9.4 | -27.7 | +0.1 | 90.3 | 1.9 |
+| ff | 1 | 0.8874 | 1.737 | 1.312 | 0.8496 | 337.3 | 0.83, 0.87, 1.02 | -39.6 | -27.6 | -15.0 | 118.1 | 1.7 |
+| ff | 2 | 0.8937 | 1.737 | 1.315 | 0.8432 | 382.0 | 3.73, 3.22, 2.88 | -19.7 | -37.9 | -2.5 | 112.5 | 1.7 |
+| ff | 3 | 0.8871 | 1.736 | 1.312 | 0.8492 | 344.6 | 1.02, 0.83, 0.75 | -20.4 | -29.6 | -3.1 | 116.0 | 1.5 |
+
+- **Window and compliance hold** in every run: V_MID 1.187 to 1.315 V, the window at least
+  0.7626 V (ss sample 2, 12.6 mV above its row), the compliance margin at least 191 mV. The
+  comparators' own offsets are small: a scratch deck of eight wincmp instances on ideal
+  thresholds and 20 uA sources (tt, seeds 1 to 3, 2026-12-22 23:05 UTC) read V_LO offsets of
+  -7.8 to +7.3 mV (sigma ~3.5 mV) and V_HI offsets of -8.8 to +9.3 mV (sigma ~4.5 mV). The
+  window's 12.8 mV over its row at ss is therefore ~2.2 sigma of the two offsets together.
+- **Up/dn mismatch misses its 3 %** in sample 2 at tt (3.36 %) and ff (3.73 %); ss sample 2
+  reads 2.93 %. In those three runs code 0 is the worst code (the lowest current, the
+  highest gm/ID). Scratch runs of the window and cp_match decks alone on the tt header,
+  seeds 1 to 10 (2026-12-22 22:58 to 23:01 UTC; seeds 1 to 3 repeat the table's tt figures),
+  read 0.60 to 5.77 %, three seeds of ten above 3 %; the signed mismatch at V_MID has a sigma
+  of 2.2 % at code 4 and 2.6 % at code 0. By the kit's coefficients the down side's NMOS units (8u/0.9u, one against
+  four) give ~2.3 % of it and the PMOS units (28u/0.8u) ~0.9 % on each side.
+- **Offset misses** at V_LO in sample 1 at every corner (-41.5, -40.5, -39.6 ps: one draw of
+  that channel's pump) and at V_MID at ff sample 2 (-37.9 ps); ff sample 3 reads -29.6 ps. V_HI
+  stays inside (-26.1 to +7.8 ps). The offset is the nominal part (-13 to -25 ps at V_MID) plus
+  the up/dn current mismatch times the time both currents flow in lock (0.58 to 1.15 ns,
+  cp_overlap_ns): 3 % of mismatch is 17 to 35 ps.
+
+Not fixed (the cells are as committed). The mismatch row needs larger mirror units: the same
+scratch deck with the PMOS units at 56u/1.6u and the NMOS units at 32u/3.6u (four and sixteen
+times the area at the same W/L; cascodes unchanged; 2026-12-22 23:01 to 23:05 UTC) read 0.19 to
+1.77 % over seeds 1 to 10, sigma 0.6 % at code 4, and compliance margins of 362 to 397 mV
+against 254 to 289 mV. The offset rows need that and more at ff: with the nominal -24.7 ps at
+V_MID, 5 ps of room is ~0.8 % of mismatch at ff's 0.58 to 0.69 ns of overlap, so the nominal
+offset must move toward zero or the overlap shrink (Open problems, first item), besides the
+mirrors.
+
+### Cost
+
+1.4 to 1.9 core-minutes a run, 14.4 for the nine (points 4 224 to 4 454 at 19 to 26 ms a
+point; one run at a time on a machine shared with other runs). Of a run, the offset deck is
+~55 s (three channels, four cycles), the pfds' operating point for .nodeset ~15 s, cp_match
+~8 s and the window ~7 s.
+
 ## Open problems
 
 - The up/dn shifters inside cp still stretch a pulse shorter than ~0.5 ns (tt) or ~0.7 ns
@@ -309,8 +390,10 @@ the bench's as_printed lets signoff judge it as printed.
 - The largest trim step is 14.93 % (ff -40 C) against the row's 15 %: the steps grow slightly with
   the code (14.2 to 14.9 %); the string could be refitted for 14.3 % average with the range
   still >= 2.5:1.
-- No mismatch (Monte Carlo) run yet: the bandgap's amplifier offset and the up/dn mirrors'
-  mismatch are not in these figures.
+- Mismatch: the up/dn mismatch and the static offset miss their rows in fixed-seed samples
+  (Mismatch samples, above): larger mirror units and a smaller nominal offset or overlap are
+  needed. The bandgap's and the reference OTA's offsets move Icp (99.5 to 103.8 uA at the mid
+  code over the three samples at tt, 99.9 uA without mismatch); no row under mismatch binds it.
 - The bias currents are PTAT-like (15 to 28 uA over corners and temperature), except ib_div0..2,
   which copy the bandgap core's current (~20 uA over temperature, for the dividers' power and
   swing, design review R15); the consumers' designers should check their blocks at those ends.
