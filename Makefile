@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all venv tables bench loop loop-fault test unit signoff pending model bringup array-gds \
-        tempsweep datasheet clean logic logic-params flow
+        tempsweep datasheet clean logic logic-params flow crossings
 
 all: loop
 
@@ -131,6 +131,13 @@ TEMPSWEEP_JOBS := 3
 tempsweep: $(VENV)/ok $(ARRAY_GDS)
 	$(PY) benches/tempsweep.py sweep --out build/tempsweep --jobs $(TEMPSWEEP_JOBS) \
 	  --doc doc/tempsweep.md
+
+# Corner crossings, each block's shortest bench, three runs at once on three cores (a preset run
+# holds five ngspice sessions); writes doc/crossings.md
+CROSSINGS_CPUS := 0-2
+crossings: $(VENV)/ok $(ARRAY_GDS)
+	taskset -c $(CROSSINGS_CPUS) $(PY) benches/crossings.py all --out build/crossings \
+	  --doc doc/crossings.md
 
 # Datasheet from the last sign-off's tables; RUN names that run (command, date, time UTC)
 datasheet: $(VENV)/ok

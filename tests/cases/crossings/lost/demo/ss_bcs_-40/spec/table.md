@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the low demo row | at least 2 | 2.5 | V | ss_bcs temp=-40.0 | 2.5 | 2.5 | met on the schematic |
