@@ -33,7 +33,7 @@ RTL = spice.ROOT / "rtl" / "tamsel_ctrl.sv"
 # cells that the settling run replaces by benches/ideal.spice's vco_fb (or leaves out: the phase
 # buffers and the sampler hang on the behavioural array there)
 SETTLE_DROPPED = ("banddac", "replica", "array", "divin", "div2", "cml2cmos", "div4", "phbuf",
-                  "sampler")
+                  "sampler", "divin_dummy", "sampler_dummy")
 # cells that the behavioural loop (--ideal) swaps for benches/ideal.spice's models
 IDEAL_CELLS = ("pfd", "cp", "lvlup", "lvldn", "bias", "vhold", "wincmp")
 

@@ -31,7 +31,7 @@ I_DIV = 20e-6               # A, divin's reference (the bias cell's ib_div0)
 C_DIV_OUT = "w=2.5u l=2.5u"  # 10 fF cap_cmim on each divin output: the first div2's input
 R_LINE = "w=1u l=5.5u"      # 1.5 kOhm rppd (divin's notes: 1.10 kOhm at w=1u l=4u measured)
 TOP = spice.ROOT / "cells" / "tamsel_pll.spice"
-LOADS = ("phbuf", "sampler", "divin")
+LOADS = ("phbuf", "sampler", "divin", "divin_dummy", "sampler_dummy")
 BIAS_CELLS = ("bias", "replica", "banddac", "lvlup")
 
 
@@ -202,6 +202,8 @@ def array_deck(cells, vbp, vbn, t_rel, t_stop, step, klu=True):
         s.append(din)
         s.append(f"iib{f[0]} vdda {f[5]} {I_DIV:g}")
         s += [f"xcd{n} {n} 0 cap_cmim {C_DIV_OUT}" for n in f[3:5]]
+    # dummies: divin's reference line (its diode, above) and vddd, as in the top netlist
+    s += top_lines("divin_dummy") + top_lines("sampler_dummy")
     # gmin: KLU's op on the extracted array at tt 125 C
     s.append(".options method=trap rshunt=1e12" + (" klu gmin=1e-11" if klu else ""))
     s.append(f".tran {step:.4g} {t_stop:.6g} 0 {step:.4g}")

@@ -26,7 +26,7 @@ xarr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + vbp vbn0 vbn1 vbn2 vbn3 vbn4 vdda vss array
 
 * Phase buffers: phase k is the pair (ph k, ph k+15); each buffer drives its own picker load,
-* which the benches place on clk0 .. clk29. Buffer k loads only its inn (ph k+15), so each of the
+* which the benches place on clk0 .. clk29. Buffer k loads only its inp (ph k), so each of the
 * 30 array outputs carries exactly one buffer's input.
 xpb0 ph0 ph15 clk0 vdda vddd vss phbuf
 xpb1 ph1 ph16 clk1 vdda vddd vss phbuf
@@ -78,4 +78,48 @@ xwin vctrl v_lo v_hi ib_win vc_lo vc_hi vdda vddd vss wincmp
 * Mode sampler on two adjacent rings: ring 0 position 0 (ph0, ph15) sampled at ring 1 position 0's
 * edge (ph2, ph17) and at ring 1's edge one position (60 degrees) earlier (ph27, ph12).
 xsmp ph0 ph15 ph2 ph17 ph27 ph12 mode0 mode1 vdda vddd vss sampler
+
+* Equal loads: divin's input pair on every other output pair, the sampler's converter input on
+* every output but ph0, ph2 and ph27; every output then carries one input of each kind.
+xdd1 ph1 ph16 ib_div0 vdda vss divin_dummy
+xdd2 ph2 ph17 ib_div0 vdda vss divin_dummy
+xdd3 ph3 ph18 ib_div0 vdda vss divin_dummy
+xdd4 ph4 ph19 ib_div0 vdda vss divin_dummy
+xdd5 ph5 ph20 ib_div0 vdda vss divin_dummy
+xdd6 ph6 ph21 ib_div0 vdda vss divin_dummy
+xdd7 ph7 ph22 ib_div0 vdda vss divin_dummy
+xdd8 ph8 ph23 ib_div0 vdda vss divin_dummy
+xdd9 ph9 ph24 ib_div0 vdda vss divin_dummy
+xdd10 ph10 ph25 ib_div0 vdda vss divin_dummy
+xdd11 ph11 ph26 ib_div0 vdda vss divin_dummy
+xdd12 ph12 ph27 ib_div0 vdda vss divin_dummy
+xdd13 ph13 ph28 ib_div0 vdda vss divin_dummy
+xdd14 ph14 ph29 ib_div0 vdda vss divin_dummy
+xsd1 ph1 vddd vss sampler_dummy
+xsd3 ph3 vddd vss sampler_dummy
+xsd4 ph4 vddd vss sampler_dummy
+xsd5 ph5 vddd vss sampler_dummy
+xsd6 ph6 vddd vss sampler_dummy
+xsd7 ph7 vddd vss sampler_dummy
+xsd8 ph8 vddd vss sampler_dummy
+xsd9 ph9 vddd vss sampler_dummy
+xsd10 ph10 vddd vss sampler_dummy
+xsd11 ph11 vddd vss sampler_dummy
+xsd12 ph12 vddd vss sampler_dummy
+xsd13 ph13 vddd vss sampler_dummy
+xsd14 ph14 vddd vss sampler_dummy
+xsd15 ph15 vddd vss sampler_dummy
+xsd16 ph16 vddd vss sampler_dummy
+xsd17 ph17 vddd vss sampler_dummy
+xsd18 ph18 vddd vss sampler_dummy
+xsd19 ph19 vddd vss sampler_dummy
+xsd20 ph20 vddd vss sampler_dummy
+xsd21 ph21 vddd vss sampler_dummy
+xsd22 ph22 vddd vss sampler_dummy
+xsd23 ph23 vddd vss sampler_dummy
+xsd24 ph24 vddd vss sampler_dummy
+xsd25 ph25 vddd vss sampler_dummy
+xsd26 ph26 vddd vss sampler_dummy
+xsd28 ph28 vddd vss sampler_dummy
+xsd29 ph29 vddd vss sampler_dummy
 .ends tamsel_pll

@@ -240,6 +240,40 @@ within each block's section.
   on an output that never crosses vdd_logic / 2, so five runs of nine gave no figure at all.
   Fix: a reading for samples (buffer_reading) that gives a stuck output's peak to peak as its
   swing, and converter skews that leave a stuck converter out and the verdicts standing.
+- phbuf with a constant-current bias, first tries (scratch runs, 2026-12-22): each NMOS stage
+  AC-coupled and self-biased through rhigh gave a gain of ~1.1 a stage at ss 125 C; with a PMOS
+  pseudo-resistor instead, ~30 % less swing than the DC-coupled chain at the same current; and
+  loads mirrored from a beta multiplier alone put ff 125 C at 0.40 mW for 95 % swing at ss.
+  Cause: rhigh's ~1.5 fF an end at 100 kOhm and each coupling capacitor's divider load every
+  node; a beta multiplier's current rises ~1.5x from -40 to 125 C, and its rppd sets ff above ss.
+  Fix: the stages DC-coupled, each self-biased by a pseudo-resistor to its gate (the previous
+  drain), and each load a beta-multiplier mirror beside a PMOS with its gate on vss, whose
+  currents move oppositely with temperature (stage 1: 13.6 / 14.0 uA at ss -40 / 125 C).
+- phbuf output duty: with the new front end out stayed high 52 to 55 % of the period at every
+  corner, which cost 1 to 2 % of swing at ss. Cause: the stages' slow rises through their loads
+  against fast falls through the NMOS. Fix: I6's NMOS 1.6 -> 1.8 um (Wp/Wn 1.94).
+- outputs at the crossings of ss MOS with bcs passives and HBT (`make crossings`, bench
+  outputs, 2026-12-23 00:05 UTC, build/crossings/outputs, on the working-tree phbuf of
+  2026-12-22 23:35 UTC, not yet committed): at -40 C the phase buffer gave no output edge
+  within a period of an input edge at the 0.14 V swing (no figure), and at 125 C phbuf_swing
+  read 87.8 % against 90 (edge 89.6 ps). The committed phbuf (commit d607d91, scratch copy of
+  the tree, same commands) met every row at ss_bcs -40 C (swing 97.3 %) and stopped at ss_bcs
+  125 C (only 3 output edges after 4 input edges); the working-tree phbuf met every row at ss
+  -40 C with wcs passives (swing 96.8 %). Cause: not traced; the crossing moves the buffer's
+  rhigh and cap_cmim (bias and coupling) to their low ends against the MOS's slow end. Fix:
+  open, not mended here (the cell is the outputs group's).
+- outputs at ff MOS with wcs passives and HBT, 125 C: the sampler deck's operating point failed
+  (VBIC at the bench's source follower xqam0p, 'Transient op failed, timestep too small'), on
+  the committed and the working-tree cells alike, so no figure. The deck's operating point
+  alone (scratch copy, `op`) fails as is and holds with `.options gmin=1e-11`. Cause: the
+  operating point's convergence with the default gmin at this crossing. Fix: open, not mended
+  (the bench is the outputs group's).
+- phbuf at ss MOS with bcs passives, -40 C (`make crossings`, 2026-12-23 00:05 UTC,
+  build/crossings/outputs): no output edge at 0.14 V; a scratch run of the same buffer agreed
+  (2026-12-23 ~00:20 UTC). Cause: bcs rhigh puts I4's self-bias resistor at ~34 kOhm against
+  ~57 kOhm with wcs, and that shunt took I4's output from 0.81 to 0.73 V pp. Fix: xrf4 l = 12 ->
+  18 um (~59 kOhm at tt): 95.8 % there (scratch), and 96.2 % at ss 125 C and 0.373 mW at ff
+  125 C in bench outputs (00:22 UTC). ss_bcs at 125 C was not rerun.
 
 ## vco
 - abuf, plan as written (symmetric hv PMOS loads swinging V_SG, followers in the loop): no
@@ -414,6 +448,17 @@ within each block's section.
   0.69 to 0.72 hot). The PTAT term holds only the centre. Fix: open; a V_CTRL current that
   falls ~10 % against the band current from -40 to 125 C (the V-to-I's degeneration of a
   positive temperature coefficient) would hold Kvco.
+- array at the crossing of ss MOS with bcs passives and HBT, 125 C, 2.375 V (`make crossings`,
+  bench array, 2026-12-22 23:08 UTC, build/crossings/array/ss_bcs_125): vco_kvco_ratio 1.784
+  against 1.25 (band 15: 1.19 GHz/V at V_LO, 0.65 at V_HI) and vco_hbt_vbc 0.474 V against
+  0.45, while every range row holds (lock band 6). Cause, as far as the run shows: the
+  replica's half buffer, in the top band at V_HI (iband 2.06 mA, 3.72 GHz), sits 0.474 V
+  below vdda against 0.37 to 0.39 V in the other four transients of the run (read off the
+  run's waveforms), so the swing loop no longer holds 0.16 vdda there and the array's swing
+  grows with it (0.39 V against 0.30 V at the lock point); bcs rppd raises iband and ss
+  loads need more V_SG at that current. At ss 125 C with wcs passives the CI run of
+  2026-12-22 14:42 UTC read 1.246 and 0.423 V at most. Fix: open, not mended (the cells are
+  unchanged); listed in the crossing table (Corner crossings).
 
 ## loop
 - Whole-top transients with a maximum step above 8 ps (10, 12, 16, 20, 30, 50 ps tried, trap and
@@ -586,6 +631,17 @@ within each block's section.
   file is written only when it differs, to a temporary name and renamed into place
   (spice.write_spiceinit; unit test with a rewriting thread); the preset at ff -40 C was run
   again with it (2026-12-21 21:32 UTC).
+- Preset at the crossing of ff MOS with wcs passives and HBT, 125 C, 2.625 V (`make crossings`,
+  bench preset, 2026-12-22 23:30 UTC, build/crossings/preset/ff_wcs_125): the shared run's
+  operating point failed (VBIC's 'temperature limiting function received NaN' at the bias
+  cell's xqs, then gmin and source stepping failed and 'Transient op failed, timestep too
+  small', at the 20 ps step and at the safe step), so the bench exited 1 and the mode row has
+  no figure there. The same deck's operating point alone (scratch copy, KLU, `op`) fails as
+  is in 18 s and holds with `.options gmin=1e-11` in 7 s (2026-12-22 ~23:40 UTC), as the
+  extracted array's did at tt 125 C in bench ring. Cause: the operating point's convergence
+  with the default gmin at this crossing (the array and fbpath benches found theirs with the
+  same bias cell there); whether the trials pass from the held point was not run. Fix: open,
+  not mended (the bench is the preset group's).
 
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,

@@ -48,6 +48,8 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
 | wincmp | vctrl v_lo v_hi ib vc_lo vc_hi (vc_lo high while V_CTRL < V_LO, vc_hi high while V_CTRL > V_HI) |
 | sampler | ap an bp bn bep ben mode0 mode1 (takes ap, bp, bep; an, bn, ben and vdda are not connected inside) |
 | phbuf | inp inn out (takes its input from inp alone; inn and vdda are not connected inside) |
+| divin_dummy | inp inn ib (divin's input load on an output pair; ib is divin's reference line, ib_div0, used as a gate line only; no outputs) |
+| sampler_dummy | in (the sampler's converter input load on one output; supplies vddd vss; no output) |
 
 Where a cell needs a port that this table lacks, its owner adds it here and in the top netlist.
 

@@ -2,116 +2,157 @@
 
 ## For the other groups (read first)
 
-- **The buffers are redesigned for the array as built** (0.14 to 0.36 V pp a side, Tamsel VCO
-  design notes, For the other groups). Figures below: `signoff sim outputs --corner C`,
-  2026-12-20, schematic, with the changed bench (sinusoidal sources at those swings).
-- **phbuf now takes inp, not inn.** It is single-ended on inp; inn and vdda are not connected
-  inside (Tamsel block interfaces, cell table, now says so). In the top netlist every array
-  output is the inp of exactly one phase buffer (phbuf k takes ph k, phbuf k+15 takes ph k+15),
-  so each array output still carries one buffer input, now on the other buffer of its pair.
-- **Input load of one phbuf: 1.85 to 2.38 fF** (phbuf_cin_ff, Im(I1/V1)/omega at 2.5 GHz over
-  whole periods; table below), with 23 to 38 uS beside it: less than the ~5 fF the array's
-  followers were sized for.
-- **Bias: none from the bias block.** Each buffer (and each sampler converter) makes its own
-  first-gate bias with a replica stage (~10 uA at tt). vbn_ph and ib_smp stay unneeded.
-- **Power: 0.23 to 0.40 mW a buffer** at 2.5 GHz into 30 fF (was 0.21 to 0.31 mW on the plan's
-  swing): 0.327 mW at tt -40 C, 0.305 at tt 125 C, 9.2 to 9.8 mW for the thirty at tt, inside
-  the architecture's 12 mW (tt 27 C not run). The ff -40 C figure (0.398 mW) is at the 0.4 mW bound.
-- **Delay 232 to 398 ps** (ff -40 C to ss 125 C): about one period at ss 125 C. It is not bound
-  (the phase spacing is specified at the array outputs) and moves all thirty phases together.
-- **Divider input (fbpath).** phbuf's input stage is now a 24 fF MIM onto the gate of an lv NMOS
-  biased from a replica (cells/phbuf.spice, xcc, xrb, xm1): ~2 fF on the array net. A divin that
-  is not this stage should still put about this load on its array output.
-- **Sampler loads moved to ap, bp, bep** (ph0, ph2, ph27 in the top netlist), 1.85 to 2.35 fF
-  each, the same as one phbuf input (sampler_cin_diff_ff within 0.001 fF); an, bn, ben are not
-  connected. The top netlist's wiring (bp = ph2, bn = ph17, bep = ph27, ben = ph12) is unchanged.
+- **phbuf redesigned on 2026-12-22** for margin and for mismatch: three lv NMOS stages, each held
+  at its own operating point by a small PMOS pseudo-resistor (no replica), loads biased from a
+  beta multiplier inside the cell, then the self-biased inverter and two inverters as before.
+  Figures below: `signoff sim signoff/tamsel.toml outputs --corner tt,ss,ff --out
+  build/outputs/outputs -j 1`, 2026-12-23 00:22 to 00:27 UTC, schematic, with the bench's
+  sinusoidal sources at 0.14 to 0.36 V pp a side (Tamsel VCO design notes, For the other groups).
+  Under mismatch it switches cleanly at tt and ff and is marginal at ss (phbuf, Mismatch).
+- **phbuf takes inp, not inn.** It is single-ended on inp; inn and vdda are not connected
+  inside (Tamsel block interfaces, cell table). In the top netlist every array output is the inp
+  of exactly one phase buffer (phbuf k takes ph k, phbuf k+15 takes ph k+15).
+- **Input load of one phbuf: 0.97 to 1.22 fF** (phbuf_cin_ff, Im(I1/V1)/omega at 2.5 GHz over
+  whole periods), with 20 to 36 uS beside it. It was 1.87 to 2.38 fF: every array output now
+  carries ~1 fF less, the same on all thirty, so the array runs slightly faster at a band.
+- **Equal loads: dummies in the top netlist.** Every array output now carries one phbuf input,
+  one divin input (the real one on ph0 and ph15, a divin_dummy elsewhere) and one sampler
+  converter input (the real one on ph0, ph2 and ph27, a sampler_dummy elsewhere): Dummies, below.
+  Together 7.6 mW at tt (Dummies, Power).
+- **Bias: none from the bias block.** Each buffer makes its own load bias with a beta multiplier
+  (~2.5 uA a branch at tt); each sampler converter still has its replica (~10 uA at tt).
+  divin_dummy mirrors divin's reference line ib_div0 as a gate line and draws no current from it.
+- **Power: 0.24 to 0.37 mW a buffer** at 2.5 GHz into 30 fF: 0.304 mW at tt -40 C, 0.312 at tt
+  125 C (9.1 to 9.4 mW for the thirty), 0.353 at ff -40 C and 0.373 at ff 125 C (was 0.398
+  and 0.378).
+- **Delay 254 to 398 ps** (ff -40 C to ss 125 C; was 232 to 398). It is not bound (the phase
+  spacing is specified at the array outputs) and moves all thirty phases together.
+- **Sampler loads on ap, bp, bep** (ph0, ph2, ph27 in the top netlist), 1.85 to 2.35 fF each;
+  an, bn, ben are not connected. The sampler's converters are still the earlier phbuf chain, so a
+  sampler input is now ~1 fF more than a phbuf input (sampler_cin_diff_ff 0.99 to 1.15 fF).
 - **When to read the sampler.** The converters' DC-coupled gain after the input's DC restore
   (time constant ~1.2 ns) turns a start off-centre into a slow drift: in the first ss run of
   the changed bench (signoff sim outputs --corner ss, 2026-12-20, sources started at their phase
   rather than at their mean) the -48 and -120 degree modes read (1, 0) at ss 125 C, and a rerun
-  of that deck showed two converters still ~0.2 V off at their third stage 5 ns after the start. Read mode[1:0] one logic clock (12.8 ns) or more after releasing
-  the last ring (as before; now needed), and the check's repeat after lock is safe.
+  of that deck showed two converters still ~0.2 V off at their third stage 5 ns after the start.
+  Read mode[1:0] one logic clock (12.8 ns) or more after releasing the last ring, and the
+  check's repeat after lock is safe.
 - **Standard cells.** The sampler uses sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_dlygate4sd1_1
   (a bench that includes the sampler must list them, as signoff/outputs.toml does).
-- **With the array stopped** the chains sit at their bias: not re-measured since the change
-  (each NMOS stage keeps its load current, 8 to 40 uA, and I4 sits at its switching point).
+- **With the array stopped** the chains sit at their bias: not re-measured since the change.
 
 ## phbuf
 
-### What changed, and why (2026-12-20)
-The first buffer (a 18 fF MIM onto an inverter held at its switching point, then two inverters)
-was designed for 0.9 to 1.1 V a side. On the array's 0.14 to 0.36 V it did not switch when cold:
-the array bench read 0.55 V pp out and 42 % duty error at tt -40 C, and the changed outputs bench
-0.06 to 0.58 V at tt -40 C with 0.14 V in (scratch run). An inverter at its switching point has
-both devices just above threshold: at ss -40 C (1.14 V against 0.49 + 0.52 V) their fT is 11
-and 5 GHz at 0.57 V (mos_sg13_lv_*_L0.13_ss_-40.csv), and scratch runs read ~1x a stage at 2.5
-GHz (0.12 V pp in, 0.08 to 0.19 V pp out). The brief's differential version (a self-biased
-inverter on each side, the two combined by a cross-coupled pair) stuck in one state for the same
-reason: the halves had too little gain to flip even a weak pair (Design failures, outputs).
-
-An lv NMOS at ~20 A/m, well above threshold, has fT ~20 to 25 GHz at those corners
-(mos_sg13_lv_nmos_L0.13_ss_-40.csv, _tt_27.csv). So the new buffer amplifies
-first with three NMOS common-source stages and only then goes to CMOS, through the old buffer's
-AC-coupled self-biased inverter, which now gets 0.6 to 0.9 V pp instead of 0.1.
-
 ### Circuit (cells/phbuf.spice)
-inp -> 24 fF MIM -> g1 -> three NMOS common-source stages (0.5, 0.5, 1.0 um; loads: PMOS 0.28,
-0.28, 0.8 / 0.5 um, gates on vss) -> 18 fF MIM -> self-biased inverter I4 (0.6/1.4, 39 kOhm
-rhigh feedback) -> I5 (0.8/1.8) -> I6 (1.6/3.5) -> out (30 fF). Six inversions: out in phase with
-inp. Sizes and the table lines behind them are beside each device; in short:
-- **Loads.** A PMOS with its gate on vss at |Vds| ~0.4 V carries 27 A/m at ss 125 C, 35 at tt, 49
-  at ff -40 C (mos_sg13_lv_pmos_L0.5_*.csv): the stages' currents move ~1.8x over the corners.
-  rhigh loads moved them 3.2x (rhigh itself spans 2.4x from wcs -40 C to bcs 125 C, scratch .op),
-  which left too little gain at ss and 0.6 mW at ff 125 C.
-- **DC.** All stages run at one current density, so each drain sits at V*, the voltage at which
-  an NMOS with gate = drain carries its load's current (0.63 V at ss 125 C to 0.73 V at ss -40 C).
-  A replica (xmr, xpr) makes V* and holds g1 there through a 39 kOhm rhigh (tau ~1.2 ns with the
-  24 fF); each later gate is the previous drain, already at V*. The third stage has ~1.5x the
-  current density and sits higher; it is AC-coupled on.
-- **Gain.** ~2.3 a stage at 2.5 GHz (0.13 V pp at g1, ~0.3 at d1, ~0.75 at d2, 0.7 to 0.9 at d3,
-  scratch runs at ss -40 C); the third stage is twice as wide to drive the MIM.
-- **I4 to I6** as the old buffer's chain, a little smaller (its 0.7/1.4, 1.2/2.64, 2.5/5.5 put
-  ff -40 C at 0.42 mW): fan-out ~1.3 and ~2.1, below the FO4 of 81 to 94 ps at ss (inv_ss_*.csv).
-- **Single-ended, on purpose.** A second chain on inn, combined with the first, would set the
-  duty by the differential crossing, but it doubles the front end: ~0.15 mW more at ff, and
-  ff -40 C is already at 0.398 mW. The self-bias of I4 centres the decision on the mean of the
-  sinusoid, which for a balanced pair is its differential crossing; the residual duty error is
-  1.3 to 7.1 % (table).
+inp -> 24 fF MIM -> g1 -> three lv NMOS common-source stages (0.5, 0.56, 1.0 um), DC-coupled ->
+23 fF MIM -> self-biased inverter I4 (0.6/1.4, 59 kOhm rhigh feedback) -> I5 (0.72/1.62) -> I6
+(1.8/3.5) -> out (30 fF). Six inversions: out is in phase with inp, rising at its rising
+crossing. Single-ended on inp: the self-bias of I4 centres the decision on the mean of the
+sinusoid, which for a balanced pair is its differential crossing.
 
-Tried on the way (scratch runs; Design failures, outputs): NMOS pairs with rhigh loads and tails (gain
-~1.6 a stage for 50 uA); DC coupling of the last NMOS stage into the inverters (duty 58 to 68 %);
-a DCVSL converter (stuck, or too slow at ss -40 C); a fourth NMOS stage on inn instead of the MIM
-(d4's rise too slow to drive the MIM).
+- **Why NMOS stages first.** The array swings only 0.14 to 0.36 V pp a side, nearly sinusoidal,
+  around vdda - 0.2 V - V_BE. A CMOS inverter held at its switching point has almost no gain at
+  2.5 GHz on that: at ss -40 C (1.14 V against thresholds of 0.49 + 0.52 V) both devices sit
+  near threshold, fT 11 and 5 GHz at 0.57 V (mos_sg13_lv_*_L0.13_ss_-40.csv), ~1x a stage. An
+  lv NMOS at 27 to 39 A/m has gm/ID 8 to 10 and fT 24 to 28 GHz at every corner
+  (mos_sg13_lv_nmos_L0.13_*.csv), so three such stages bring 0.13 V pp at g1 to 0.65 to 0.75 V
+  pp at d3 before the inverters.
+- **Self-bias, no replica.** Each stage's drain feeds back to its gate through a PMOS
+  pseudo-resistor (0.15/0.4 um, gate on vss, 75 to 210 kOhm over the corners, scratch .op):
+  xf1 from d1 to g1, xf2 from d2 to d1 (g2), xf3 from d3 to d2 (g3). At DC every gate sits at
+  its own stage's operating point, so a threshold offset between stages no longer runs the
+  chain into a rail as the replica-biased chain did (Mismatch samples, below). The feedback
+  costs some gain: at 2.5 GHz each pseudo-resistor loads its nodes by ~R/(1+A).
+- **Loads, flat over temperature.** Each load is two PMOS in parallel: xpl mirrors pb from a
+  beta multiplier (xpa, xpb, xna, xnb 4x, 42 kOhm rppd), whose current rises with temperature
+  (the lv NMOS diode runs at 5 A/m, below its 21 A/m zero-TC point, mos_sg13_lv_nmos_L0.5_*.csv),
+  and xpt has its gate on vss, whose current falls with temperature (30 to 49 A/m at |Vgs| = vdd,
+  mos_sg13_lv_pmos_L0.5_*.csv). Stage 1 carries 13.6 / 14.0 uA at ss -40 / 125 C, 16.0 at tt and
+  19.3 / 19.4 at ff -40 / 125 C; the front end with its bias takes 67 to 97 uA (was 60 to 124 uA
+  with the replica and loads with their gates on vss alone: 2.1x between ss 125 C and ff -40 C).
+  The beta multiplier's start-up is a 0.15/10 um PMOS leak into its NMOS diode (0.3 to 0.9 uA).
+- **Duty.** I6's NMOS is 1.8 um (Wp/Wn 1.94): its faster fall takes back the 2 to 5 % by which
+  the chain's output stayed high longer; the duty error is 1.5 to 4.4 % (table, ss -40 C worst).
+- **I4 to I6** as the earlier buffer's chain, I5 a little smaller (0.72/1.62, fan-out 1.2 from
+  I4), I6's NMOS larger and I4's feedback rhigh 59 kOhm (was 39 kOhm, which loaded I4 at bcs
+  passives); the FO4 delay at ss is 81 to 94 ps (inv_ss_*.csv).
 
-### Measured (signoff sim outputs --corner tt, ss, ff, 2026-12-20; schematic; 30 fF)
+### History
+- The first buffer (a 18 fF MIM onto an inverter held at its switching point, then two
+  inverters) was designed for 0.9 to 1.1 V a side; on the array's 0.14 to 0.36 V it did not
+  switch when cold (Design failures, outputs).
+- 2026-12-20: three DC-coupled NMOS stages with PMOS loads on vss and a replica for the first
+  gate. It met every row with thin margins (ff -40 C 0.398 mW, ss 125 C 92.6 % swing) and fails
+  under mismatch (Mismatch samples, below).
+- 2026-12-22, this design. Tried on the way (scratch runs, build/outputs/scratch; Design
+  failures, outputs): AC-coupled stages self-biased through rhigh (gain ~1.1 a stage: rhigh's
+  ~1.5 fF an end at 100 kOhm), AC-coupled stages with pseudo-resistors (about 30 % less swing
+  at the same current, and worse under mismatch at ss), loads on the beta multiplier alone
+  (0.40 mW at ff 125 C for 95 % at ss), and one NMOS stage fewer with I5 self-biased (did not
+  switch at ss -40 C).
+
+### Measured (signoff sim outputs --corner tt,ss,ff, 2026-12-23 00:22 to 00:27 UTC; schematic; 30 fF)
 Each row: worst over input swings 0.14, 0.25 and 0.36 V pp, except the delay (0.25 V). Delays
-are modulo the period (see Bench); at ss 125 C the six delays straddle 400 ps.
+are modulo the period (see Bench).
 
 | corner | delay ps | spread in run ps | duty err % | swing % | 20-80 % edge ps | power mW | Cin fF |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 297.1 | 6.2 | 3.47 | 99.4 | 48.5 | 0.327 | 2.20 |
-| tt 125 C | 322.5 | 3.4 | 2.50 | 99.3 | 57.0 | 0.305 | 2.04 |
-| ss -40 C | 377.1 | 6.7 | 7.08 | 99.8 | 65.7 | 0.261 | 2.05 |
-| ss 125 C | 398.3 | 9.7 | 5.59 | 92.6 | 79.2 | 0.234 | 1.87 |
-| ff -40 C | 231.5 | 11.7 | 2.14 | 99.8 | 37.3 | 0.398 | 2.38 |
-| ff 125 C | 255.4 | 11.9 | 1.29 | 99.3 | 45.8 | 0.378 | 2.24 |
+| tt -40 C | 316.4 | 12.3 | 2.55 | 99.7 | 49.4 | 0.304 | 1.11 |
+| tt 125 C | 323.8 | 1.3 | 1.48 | 99.4 | 56.6 | 0.312 | 1.09 |
+| ss -40 C | 393.7 | 16.6 | 4.40 | 97.7 | 73.1 | 0.245 | 0.97 |
+| ss 125 C | 398.1 | 6.9 | 1.74 | 96.2 | 78.0 | 0.252 | 0.99 |
+| ff -40 C | 253.7 | 7.1 | 1.87 | 99.8 | 37.2 | 0.353 | 1.22 |
+| ff 125 C | 261.6 | 4.6 | 1.70 | 99.5 | 43.3 | 0.373 | 1.17 |
 
-The rows hold at every corner and both ends, with thin margins at two: power at ff -40 C (0.398
-against 0.4 mW) and swing at ss 125 C (92.6 against 90 %, at 0.14 V in; 95 % at 0.25 and 0.36 V).
-Delay over the corners: 232 ps (ff -40 C) to 398 ps (ss 125 C).
+The same bench on the buffer with a 39 kOhm xrf4 (23:35 to 23:41 UTC) read 95.0 % at ss 125 C,
+96.8 % at ss -40 C and 0.376 mW at ff 125 C; at ss MOS with bcs passives, -40 C (a crossing
+outside the specification's corners, run by the crossings work) it gave no output edge, and a
+scratch run with the 59 kOhm xrf4 reads 95.8 % there (Design failures, outputs).
+
+### Margins
+Against the rows (signoff/outputs.toml): power 0.373 mW at ff 125 C against 0.4 (7 %; it was
+0.398 at ff -40 C, 0.5 %), and 0.353 at ff -40 C (12 %); swing 96.2 % at ss 125 C against 90
+(was 92.6 %); edge 78.0 ps against 100; Cin 1.22 fF against 5. The worst power moved from ff
+-40 C to ff 125 C: the loads are flat over temperature, so both ff ends now cost about the same.
+Layout adds the MIMs' bottom-plate capacitance on d3 and inp and the wiring of six nodes, which
+these margins have to carry.
+
+### Mismatch (scratch runs, build/outputs/scratch/drv.py)
+outputs.py's phbuf deck at the least swing (0.14 V pp) with the kit's mismatch sections and
+`.option seed=N`, N = 1 to 5, 2026-12-23 00:27 to 00:29 UTC, on the buffer above. Swing of the
+worse of the two buffers; power of one at ff:
+
+| corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|
+| tt 27 C | 99.7 % | 99.5 % | 99.6 % | 99.6 % | 99.9 % |
+| ss 125 C | 93.1 % | 94.0 % | 95.5 % | 93.9 % | no output edge |
+| ss -40 C | 90.9 % | 93.5 % | 87.2 % | stuck | stuck |
+| ff -40 C | 99.7 %, 0.365 mW | 99.7 %, 0.358 mW | 99.8 %, 0.355 mW | 99.8 %, 0.351 mW | 99.8 %, 0.368 mW |
+| ff 125 C | 99.5 %, 0.382 mW | 99.4 %, 0.380 mW | 99.5 %, 0.374 mW | 99.5 %, 0.371 mW | 99.6 %, 0.389 mW |
+| ss MOS, bcs passives, -40 C | 84.0 % | 81.4 % | stuck | stuck | stuck |
+| ss MOS, bcs passives, 125 C | 89.9 % | 89.3 % | 93.9 % | 89.3 % | no output edge |
+
+At tt and ff every sample switches cleanly, where the 2026-12-20 buffer did not switch in most
+samples of bench outputs_match (Mismatch samples, below). At ss, where the chain has least
+gain, seed 5 stops at 125 C and three seeds of five miss 90 % at -40 C; the ss-bcs crossing
+(outside the specification's corners) is worse. Each pseudo-resistor holds its gate at its own
+stage's operating point, but a stage's threshold offset still leaves a current offset (gm times
+~15 mV, ~2 uA) that flows in the pseudo-resistors and moves the DC-coupled nodes by ~0.1 to
+0.2 V; at ss that clips the waveform into I4 on one side. Bench outputs_match (its rows at tt
+27 C, ss 125 C, ff -40 C, seeds 1 to 3) has not been run on this buffer; by these runs its
+phase buffer rows would pass there.
 
 ### Open
-- **Margins.** ff -40 C power and ss 125 C swing (above) leave nothing for layout parasitics or
-  mismatch. A constant-current bias for the NMOS stages (a reference from vdda through rhigh into
-  an NMOS diode, mirrored) would take ~40 uW out at ff and put it back at ss; not done.
-- **Mismatch.** The three stages are DC-coupled with a DC gain of ~3 to 7 each, set by matching
-  to the replica: an offset of a few mV at g1 moves d3 by ~0.1 V and the duty through I4's
-  centring only partly. Fixed-seed samples at 0.14 V pp confirm it: buffers stuck or at 52 to
-  55 % swing in six runs of nine, every run at ss among them (Mismatch samples, below).
-- **Duty error** 1.3 to 7.1 % (ss -40 C worst); no row binds it. The pickers see it.
-- **Differential input** (the brief's advice): not done, for power (above).
-- Jitter: not yet estimated (.noise of the three stages and I4; budget 0.5 ps with the dividers).
-- Layout: the MIMs' bottom plates face inp and d3; their substrate capacitance adds to the load.
+- **Mismatch at ss** (above): not closed. What is left to try: larger NMOS stages at lower
+  density (area against the ~15 mV threshold mismatch of a 0.5u/0.13u device, paid in gain at
+  ss), or each gate AC-coupled with its own pseudo-resistor, which removed the DC offsets but
+  lost swing and did worse at ss -40 C in the scratch runs (History).
+- **Jitter:** not estimated for this buffer (bench model's phbuf_edge_jitter_fs runs it; not
+  run here). The pseudo-resistors and the beta multiplier add noise sources at g1 to d3.
+- **Duty error** 1.5 to 4.4 % (ss -40 C worst); no row binds it. The pickers see it.
+- **Differential input:** not done, for power.
+- **Layout:** the MIMs' bottom plates face inp and d3; their substrate capacitance adds to the
+  load. The bias line pb carries ~40 mV of 2.5 GHz from the loads' gate-drain capacitance.
 
 ## sampler
 
@@ -145,19 +186,21 @@ The kit's sg13g2_dfrbp_1 decides ~95 ps (tt) to ~170 ps (ss 125 C) before its cl
 (scratch set-up sweep), as long as the grant stays valid at ss, and missed the race
 (doc/failures.md).
 
-### Measured (signoff sim outputs, the same runs; every source at 0.14 V pp, the least swing)
+### Measured (signoff sim outputs, the phbuf runs above, 2026-12-23 00:22 to 00:27 UTC; every source at 0.14 V pp, the least swing)
+Each net also carries twice the phbuf_cin_ff of its run, for the two phase buffers on it.
 
 | corner | errors (5 modes) | margin errors (+-8 deg) | power mW | Cin fF | Cin less phbuf's fF |
 |---|---|---|---|---|---|
-| tt -40 C | 0 | 0 | 1.061 | 2.16 | -0.000 |
-| tt 125 C | 0 | 0 | 1.003 | 2.03 | -0.000 |
-| ss -40 C | 0 | 0 | 0.846 | 2.00 | -0.001 |
-| ss 125 C | 0 | 0 | 0.784 | 1.85 | -0.000 |
-| ff -40 C | 0 | 0 | 1.318 | 2.35 | -0.000 |
-| ff 125 C | 0 | 0 | 1.269 | 2.24 | 0.000 |
+| tt -40 C | 0 | 0 | 1.061 | 2.16 | 1.07 |
+| tt 125 C | 0 | 0 | 1.003 | 2.03 | 1.05 |
+| ss -40 C | 0 | 0 | 0.846 | 2.00 | 1.08 |
+| ss 125 C | 0 | 0 | 0.784 | 1.85 | 0.99 |
+| ff -40 C | 0 | 0 | 1.318 | 2.35 | 1.13 |
+| ff 125 C | 0 | 0 | 1.269 | 2.24 | 1.15 |
 
 The five modes read: 24 -> (1, 0); 96 -> (1, 1); 168 -> (0, 1); -120 -> (0, 0); -48 -> (0, 0)
-at every corner and temperature run, as before the change.
+at every corner and temperature run, as in the runs of 2026-12-20. The converters are still the
+earlier phbuf chain (replica and DC-coupled stages), so the last column is now ~1 fF.
 
 ### Open
 - Power: 0.78 to 1.32 mW (was 0.66 to 1.0): the three converters now carry phbuf's front end.
@@ -168,6 +211,71 @@ at every corner and temperature run, as before the change.
   mode -2 is read right in two runs of nine, and 1 to 16 of 21 converters do not switch
   (Mismatch samples, below).
 - Sampler runs at 0.25 and 0.36 V pp: not run (the bench's sampler deck takes the least swing).
+
+## Dummies (divin_dummy, sampler_dummy)
+
+The architecture asks that the 30 outputs see identical loads (The array: Symmetry). Before the
+dummies, ph0 carried a phase buffer, divin's input and a sampler input, ph15 a phase buffer and
+divin's, ph2 and ph27 a phase buffer and a sampler input, the rest a phase buffer alone; a
+scratch run of the phase spacing bench put ph0 and ph15 0.06 to 0.07 LSB late and ph2 and ph27
+0.01 to 0.02 LSB late (Tamsel phase spacing bench notes). Now every output carries one input of
+each kind: the real divin on the pair (ph0, ph15) and a divin_dummy on each other pair (ph k,
+ph k+15), k = 1 to 14; the real sampler on ph0, ph2 and ph27 and a sampler_dummy on each of the
+other 27 outputs. That is the least set: a load can only be added, and the two kinds differ from
+each other and from a phase buffer's input (2.3 to 2.8 fF, 1.9 to 2.4 fF and 1.0 to 1.2 fF), so
+no input stands in for another.
+
+### divin_dummy (cells/divin_dummy.spice)
+divin's input stage as it is, devices and bias: two 30 fF MIMs, the two 50 kOhm rhigh to vbb,
+vbb's rppd and mirror, the two npn13G2 followers with their 40 uA sinks. Its sinks mirror divin's
+reference line ib_div0 as gate lines, so the currents track divin's over corner and temperature.
+The followers' emitters drive divin's pair as in divin, but at a fifth of its tail (40 uA) with
+five times its load resistors (7.5 kOhm), so the pair keeps divin's 0.3 V swing and gain;
+divin's output followers are left out. Input admittance on an array-like source (0.25 V pp;
+build/outputs/scratch/din.py, outputs.py's source and reading, 2026-12-22 ~23:43 UTC):
+
+| corner | divin C fF | dummy C fF | divin G uS | dummy G uS |
+|---|---|---|---|---|
+| tt 27 C | 2.483 | 2.496 | 12.2 | 12.6 |
+| ss 125 C | 2.802 | 2.812 | 9.1 | 9.9 |
+| ss -40 C | 2.600 | 2.613 | 6.6 | 7.0 |
+| ff -40 C | 2.281 | 2.289 | 16.8 | 17.0 |
+| ff 125 C | 2.430 | 2.442 | 23.8 | 24.2 |
+
+Within 0.013 fF (0.5 %). Tried in the same runs: the followers alone (no pair on their
+emitters) read 0.01 to 0.16 fF low and 2 to 5 uS high; divin's pair without a tail 0.01 to
+0.10 fF low; divin's full pair (0.2 mA) matches to 0.007 fF but costs 0.4 mW more a dummy.
+
+### sampler_dummy (cells/sampler_dummy.spice)
+The sampler converter's input (sampler_cv in cells/sampler.spice): replica, 24 fF MIM, 39 kOhm
+rhigh, and stages 1 to 3 as they are, which set g1's Miller load; stage 3's drain drives
+nothing, so its load PMOS is a third of sampler_cv's. Input admittance at 0.14 V pp (same runs):
+
+| corner | sampler C fF | dummy C fF | sampler G uS | dummy G uS |
+|---|---|---|---|---|
+| tt 27 C | 2.097 | 2.109 | 29.8 | 30.1 |
+| ss 125 C | 1.852 | 1.856 | 28.1 | 28.2 |
+| ss -40 C | 2.004 | 2.014 | 25.1 | 25.4 |
+| ff -40 C | 2.351 | 2.369 | 32.7 | 32.6 |
+| ff 125 C | 2.237 | 2.256 | 37.5 | 37.8 |
+
+Within 0.019 fF (0.8 %). A copy through stage 2 only read 8 % low (d2 without stage 3's gate).
+Since the dummy is the converter's DC-coupled front end, it draws its own mismatch like the real
+converter (Mismatch samples, below); its load then moves as the sampler's does.
+
+### Power
+Scratch runs of one dummy beside a real divin (build/outputs/scratch/dpow.py, 2026-12-22 ~23:44
+UTC): divin_dummy 0.400 mW at tt, 0.365 at ss 125 C, 0.445 at ff -40 C, 0.441 at ff 125 C (from
+vdda); sampler_dummy 0.072, 0.047, 0.110 and 0.087 mW (from vddd). The 14 and 27 take 7.6 mW at
+tt and 9.2 mW at ff -40 C, beside the 41.8 mW that the last CI run read for the whole top at tt
+(Tamsel results) and the 90 mW limit. The architecture's budget has no line for them.
+
+### Benches
+Bench ring's deck (and so bench phases) places both as the top netlist does. Benches that build
+their own output loads do not have them: preset (osc's deck with thirty phase buffers and the
+sampler), the loop's fit runs (its FB_CHAIN list), array and osc; the whole-top loop deck gets
+them from the top netlist, but its cell lists (signoff/loop.toml) and the settling run's dropped
+cells (benches/loop.py) do not name them yet.
 
 ## Mismatch samples (bench outputs_match)
 

@@ -13,14 +13,13 @@ extracted one and dnl_schematic_lsb otherwise (design review R9).
 - **The array** as signoff hands it over: the flat extracted netlist (capacitance only) of
   build/array/array.gds, or the schematic with `--schematic`.
 - **Loads** as the top netlist places them, through bench ring's deck (Tamsel VCO design notes,
-  Order bench): every output drives one phase buffer into its 30 fF picker load; ph0 and ph15
-  also drive divin's input (its 20 uA reference from a bench source, 10 fF on each output for
-  the first div2), and ph0, ph2 and ph27 the mode sampler's three converters (an, bn, ben are
-  not connected inside). So ph0 carries two extra inputs, ph2, ph15 and ph27 one each: a
-  sampler input is 1.9 to 2.4 fF and divin's 2.3 to 2.9 fF (outputs and fbpath benches), beside
-  the phase buffer's 1.9 to 2.4 fF. The architecture asks for dummies on
-  every other output (The array: Symmetry); the top netlist has none yet, and the bench loads
-  the outputs as the top netlist does.
+  Order bench): every output drives one phase buffer into its 30 fF picker load, one divin
+  input and one sampler converter input. ph0 and ph15 drive divin's input (its 20 uA reference
+  from a bench source, 10 fF on each output for the first div2), ph0, ph2 and ph27 the mode
+  sampler's three converters (an, bn, ben are not connected inside), and every other output a
+  divin_dummy (on its pair) and a sampler_dummy, which copy those inputs' loads within 0.8 %
+  (Tamsel outputs group notes, Dummies; The array: Symmetry). A phase buffer's input is 1.0 to
+  1.2 fF, a sampler input 1.9 to 2.4 fF and divin's 2.3 to 2.8 fF.
 - **Bias** as bench ring biases the array, at the band that the logic's search would choose.
   The window comparator's own window gives V_MID (benches/window.py, this run). One
   control-point run of bias cell, banddac and replica (osc.control_points, rings on) holds each
@@ -114,12 +113,47 @@ on the other outputs. A scratch run of tt sample 5 with the phase buffers alone 
 script, build/work/phases/attr, 05:36 UTC) read 0.2949 LSB against 0.3006 with them: divin
 (with the sampler on ph0) makes ph0 and ph15 about 0.06 to 0.07 LSB (0.8 to 0.9 ps) late, the
 sampler alone makes ph2 and ph27 0.01 to 0.02 LSB late, and the rms moves by 0.006 LSB. The
-dummies that the architecture asks for would take out about that much.
+dummies now take that out (Dummies, below).
 
 The bench on the schematic array (no wire loads since the layout went in) prints
 dnl_schematic_lsb and no dnl_rms_lsb: a scratch run on tt sample 5's header with the schematic
 put back in the netlist read 0.2202 at band 0 (2.4841 GHz; the bare schematic runs fast enough
 that band 0 is nearest 2.5 GHz), 05:40 UTC.
+
+## Dummies (2026-12-22)
+
+Every output now carries one input of each kind (Loads, above). Three sets of tt runs on the same
+five samples (the extracted array; commit 4a264db's cells and benches otherwise):
+
+- **Both changes** (dummies and the phase buffer of 2026-12-22, Tamsel outputs group notes):
+  `signoff sim signoff/tamsel.toml phases --corner tt --out build/outputs/phases_tt`, 2026-12-22
+  23:45 to 23:54 UTC.
+- **Dummies, earlier phase buffer:** a copy of the tree with commit 4a264db's cells/phbuf.spice
+  (build/outputs/tree_old_dum), benches/phases.py run on each sample's header and netlist from
+  the run above, 23:55 to 00:03 UTC.
+- **Neither** (commit 4a264db's phase buffer, top netlist and bench ring): the same way
+  (build/outputs/tree_old_nodum), 00:03 to 00:08 UTC. It reads the CI figures to every printed
+  digit.
+
+| sample | neither: band, f GHz, rms | dummies | dummies and new phbuf |
+|---|---|---|---|
+| 1 | 10, 2.5347, 0.1805 | 10, 2.5268, 0.1730 | 10, 2.5278, 0.1733 |
+| 2 | 9, 2.4688, 0.2365 | 9, 2.4610, 0.2329 | 9, 2.4621, 0.2311 |
+| 3 | 7, 2.4524, 0.2042 | 8, 2.5404, 0.1959 | 8, 2.5415, 0.1960 |
+| 4 | 9, 2.4888, 0.2020 | 9, 2.4811, 0.1976 | 9, 2.4820, 0.1985 |
+| 5 | 9, 2.4560, 0.3006 | 9, 2.4483, 0.2924 | 9, 2.4493, 0.2941 |
+
+dnl_rms_lsb in LSB. The dummies' load (~4.6 fF more on most outputs) slows the array by
+0.3 % at a band, so sample 3's nearest band moved from 7 to 8. The rms drops by 0.004 to
+0.008 LSB; the worst sample (5) reads 0.294 LSB with both changes, so dnl (0.4) is met and
+dnl_stretch (0.25) is still missed at tt sample 5.
+Without the dummies each extra-loaded output was late against the dummied array by, over the
+five samples (half the change of the DNL into it less the change out of it, neither against
+dummies with the earlier buffer): ph0 0.065 to 0.069 LSB, ph15 0.074 to 0.080, ph2 0.020 to
+0.028 and ph27 0.007 to 0.018. With the dummies those outputs carry the same loads as the
+others; what is left is the dummies' own error, within 0.013 fF of 2.3 to 2.8 fF for divin's
+input and 0.019 fF of 1.9 to 2.4 fF for the sampler's, about 0.001 LSB by the lateness above.
+The new phase buffer (1 fF less on every output) moves each sample by at most 0.002 LSB.
 
 ## Steps
 
@@ -150,9 +184,7 @@ load, ~30 % slower a point, that is ~58 core-minutes, none over 7 minutes.
 
 - The stretch row is missed by four samples of fifteen (0.258 to 0.322 LSB). The spacing is
   the array's device mismatch, so meeting 0.25 LSB is a matter of the buffer's device sizes.
-- The dummies that the architecture asks for are not in the top netlist (signoff/pending,
-  phase-load-symmetry); by the scratch run above they would take ~0.06 LSB off the steps at
-  ph0 and ph15 and ~0.006 LSB off the rms.
+- ss and ff were not run with the dummies (tt only, Dummies below).
 - The DNL is taken at V_MID of the lock band. The loop locks within about half a band step of
   it; that point was not run.
 - osc.check_mode, which the array, model and preset benches use, bounds each step to 0.5 to
