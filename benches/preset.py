@@ -333,10 +333,12 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
         return _session(cells, vmid, extra, runs, name + "_safe", title, STEP_SAFE, ic, state)
 
 
+# KLU with gmin 1e-11 (junction shunts of 10 pA/V), as bench model and bench ring: with the
+# default gmin the operating point failed at ff MOS with wcs passives, 125 C (corner crossings)
 def _session(cells, vmid, extra, runs, name, title, step, ic, state):
     t_end = max(t for t, _ in runs) + T_TAIL
     text = osc.deck(cells, band=BAND, vctrl=vmid, t_stop=t_end, step=step, rings="off",
-                    extra=list(extra) + [".options klu", "btr tramp 0 v=time * 1e9"],
+                    extra=list(extra) + [".options klu gmin=1e-11", "btr tramp 0 v=time * 1e9"],
                     saves=SAVES, title=title)
     keep = [ln for ln in text.splitlines()
             if ln.split()[:1] not in ([".tran"], [".save"], [".end"])]

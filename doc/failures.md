@@ -640,8 +640,10 @@ within each block's section.
   is in 18 s and holds with `.options gmin=1e-11` in 7 s (2026-12-22 ~23:40 UTC), as the
   extracted array's did at tt 125 C in bench ring. Cause: the operating point's convergence
   with the default gmin at this crossing (the array and fbpath benches found theirs with the
-  same bias cell there); whether the trials pass from the held point was not run. Fix: open,
-  not mended (the bench is the preset group's).
+  same bias cell there). Fix: the preset bench's sessions take KLU with gmin 1e-11, as bench
+  model and bench ring do; the same crossing then read mode errors 0 (signoff sim of
+  benches/crossings.toml preset --corner ff_wcs --at temp=125, 2026-12-23 00:33 UTC), and tt at
+  both ends read 0 as before (signoff sim preset --corner tt, 00:43 UTC).
 
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,
