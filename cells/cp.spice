@@ -5,7 +5,6 @@
 xlb0 icp0 b0 vdda vddd vss lvlup
 xlb1 icp1 b1 vdda vddd vss lvlup
 xlb2 icp2 b2 vdda vddd vss lvlup
-xlen cp_en en vdda vddd vss lvlup
 xb0n b0b b0 vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter, minimum hv sizes
 xb0p b0b b0 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
 xb1n b1b b1 vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter
@@ -13,54 +12,88 @@ xb1p b1b b1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
 xb2n b2b b2 vss vss sg13_hv_nmos w=1u l=0.45u ; logic inverter
 xb2p b2b b2 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
 
-* --- up and dn to 2.5 V
-xi1u ub up vss vss sg13_lv_nmos w=2u l=0.13u ; lv inverter
-xi2u ub up vddd vddd sg13_lv_pmos w=4u l=0.13u ; 2x the NMOS
-xi3u ubb ub vss vss sg13_lv_nmos w=3u l=0.13u ; second lv inverter
-xi4u ubb ub vddd vddd sg13_lv_pmos w=6u l=0.13u ; 2x the NMOS
-xn1u uo1 ubb vss vss sg13_hv_nmos w=10u l=0.45u ; up high: uo1 down, ~35 A/m at Vgs 1.2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
-xn2u uo2 ub vss vss sg13_hv_nmos w=12u l=0.45u ; up low: uo2 down, against the stronger xp2u
-xp1u uo1 uo2 vdda vdda sg13_hv_pmos w=1.5u l=0.4u ; cross-coupled, ~1/3 of xn1u (75 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv)
-xp2u uo2 uo1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; stronger: uo2 is up before the pulse ends, so the next edge starts from the rail
-xo1u ul uo1 vss vss sg13_hv_nmos w=1u l=0.45u ; ul = up at 2.5 V, to the switch drive
-xo2u ul uo1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
+* --- up and dn to 2.5 V: both edges NMOS-driven
+xuv1 ub up uv5 vss sg13_lv_nmos w=4u l=0.13u ; nand(up, cp_en): sinks xus1's ~0.4 mA near 0.1 V (380 A/m, mos_sg13_lv_nmos_L0.13_tt_27.csv)
+xuv5 uv5 cp_en vss vss sg13_lv_nmos w=4u l=0.13u ; its series NMOS
+xuv2 ub up vddd vddd sg13_lv_pmos w=4u l=0.13u ; nand pull-up
+xuv6 ub cp_en vddd vddd sg13_lv_pmos w=4u l=0.13u ; nand pull-up
+xuv3 ubb ub vss vss sg13_lv_nmos w=1u l=0.13u ; ubb = up and cp_en, gates xuk1 only
+xuv4 ubb ub vddd vddd sg13_lv_pmos w=2u l=0.13u ; 2x the NMOS
+xug1 uqn ub ug5 vss sg13_lv_nmos w=4u l=0.13u ; nand(ub, utn): low for the reset window, sinks xur1's current
+xug5 ug5 utn vss vss sg13_lv_nmos w=4u l=0.13u ; its series NMOS
+xug2 uqn ub vddd vddd sg13_lv_pmos w=2u l=0.13u ; nand pull-up
+xug6 uqn utn vddd vddd sg13_lv_pmos w=2u l=0.13u ; nand pull-up
+xuh1 utn ub uh5 vss sg13_lv_nmos w=1u l=0.13u ; nand(ub, uy): low once the window has run
+xuh5 uh5 uy vss vss sg13_lv_nmos w=1u l=0.13u ; its series NMOS
+xuh2 utn ub vddd vddd sg13_lv_pmos w=1u l=0.13u ; high again as soon as up rises
+xuh6 utn uy vddd vddd sg13_lv_pmos w=1u l=0.13u ; nand pull-up
+xuj1 uy utn uj5 vss sg13_lv_nmos w=0.5u l=0.13u ; nand(utn, uq2): latches the window's end
+xuj5 uj5 uq2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; its series NMOS
+xuj2 uy utn vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; nand pull-up
+xuj6 uy uq2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; nand pull-up
+xue1n uq1 uqn vss vss sg13_lv_nmos w=0.5u l=0.5u ; window length: long L, half the L=0.13u current at 3x the gate (mos_sg13_lv_nmos_L0.5_tt_27.csv)
+xue1p uq1 uqn vddd vddd sg13_lv_pmos w=1u l=0.5u ; 2x the NMOS
+xue2n uq2 uq1 vss vss sg13_lv_nmos w=0.5u l=0.5u ; second delay inverter
+xue2p uq2 uq1 vddd vddd sg13_lv_pmos w=1u l=0.5u ; 2x the NMOS
+xus1 nu vddd ub vss sg13_hv_nmos w=8u l=0.45u ; set: nu falls while up is high, ~0.36 mA at Vgs 1.2 V (45 A/m, mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xuk1 nu ubb vdda vdda sg13_hv_pmos w=0.5u l=0.8u ; holds nu high, ~20 uA; ~4 uA against xus1 at Vsg 1.3 V (mos_sg13_hv_pmos_L0.8_tt_27.csv)
+xur1 urb vddd uqn vss sg13_hv_nmos w=8u l=0.45u ; reset: urb falls in the window, as xus1
+xur4 urb vss vdda vdda sg13_hv_pmos w=1u l=0.8u ; restores urb after the window, ~40 uA, a tenth of xur1 (mos_sg13_hv_pmos_L0.8_tt_27.csv)
+xup1 nu urb vdda vdda sg13_hv_pmos w=4u l=0.4u ; reset: nu rises, ~0.3 mA at Vsg 2.5 V (80 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv)
 
-xi1d db dn vss vss sg13_lv_nmos w=2u l=0.13u ; lv inverter
-xi2d db dn vddd vddd sg13_lv_pmos w=4u l=0.13u ; 2x the NMOS
-xi3d dbb db vss vss sg13_lv_nmos w=3u l=0.13u ; second lv inverter
-xi4d dbb db vddd vddd sg13_lv_pmos w=6u l=0.13u ; 2x the NMOS
-xn1d do1 dbb vss vss sg13_hv_nmos w=10u l=0.45u ; dn high: do1 down, ~35 A/m at Vgs 1.2 V (mos_sg13_hv_nmos_L0.45_tt_27.csv)
-xn2d do2 db vss vss sg13_hv_nmos w=12u l=0.45u ; dn low: do2 down, against the stronger xp2d
-xp1d do1 do2 vdda vdda sg13_hv_pmos w=1.5u l=0.4u ; cross-coupled, ~1/3 of xn1d (75 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv)
-xp2d do2 do1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; stronger: do2 is up before the pulse ends, so the next edge starts from the rail
-xo1d dl do1 vss vss sg13_hv_nmos w=1u l=0.45u ; dl = dn at 2.5 V, to the switch drive
-xo2d dl do1 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
+xdv1 db dn dv5 vss sg13_lv_nmos w=4u l=0.13u ; nand(dn, cp_en), as for up
+xdv5 dv5 cp_en vss vss sg13_lv_nmos w=4u l=0.13u ; its series NMOS
+xdv2 db dn vddd vddd sg13_lv_pmos w=4u l=0.13u ; nand pull-up
+xdv6 db cp_en vddd vddd sg13_lv_pmos w=4u l=0.13u ; nand pull-up
+xdv3 dbb db vss vss sg13_lv_nmos w=1u l=0.13u ; dbb = dn and cp_en, gates xdk1 only
+xdv4 dbb db vddd vddd sg13_lv_pmos w=2u l=0.13u ; 2x the NMOS
+xdg1 dqn db dg5 vss sg13_lv_nmos w=4u l=0.13u ; nand(db, dtn): low for the reset window, sinks xdr1's current
+xdg5 dg5 dtn vss vss sg13_lv_nmos w=4u l=0.13u ; its series NMOS
+xdg2 dqn db vddd vddd sg13_lv_pmos w=2u l=0.13u ; nand pull-up
+xdg6 dqn dtn vddd vddd sg13_lv_pmos w=2u l=0.13u ; nand pull-up
+xdh1 dtn db dh5 vss sg13_lv_nmos w=1u l=0.13u ; nand(db, dy): low once the window has run
+xdh5 dh5 dy vss vss sg13_lv_nmos w=1u l=0.13u ; its series NMOS
+xdh2 dtn db vddd vddd sg13_lv_pmos w=1u l=0.13u ; high again as soon as dn rises
+xdh6 dtn dy vddd vddd sg13_lv_pmos w=1u l=0.13u ; nand pull-up
+xdj1 dy dtn dj5 vss sg13_lv_nmos w=0.5u l=0.13u ; nand(dtn, dq2): latches the window's end
+xdj5 dj5 dq2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; its series NMOS
+xdj2 dy dtn vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; nand pull-up
+xdj6 dy dq2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; nand pull-up
+xde1n dq1 dqn vss vss sg13_lv_nmos w=0.5u l=0.5u ; window length: long L, half the L=0.13u current at 3x the gate (mos_sg13_lv_nmos_L0.5_tt_27.csv)
+xde1p dq1 dqn vddd vddd sg13_lv_pmos w=1u l=0.5u ; 2x the NMOS
+xde2n dq2 dq1 vss vss sg13_lv_nmos w=0.5u l=0.5u ; second delay inverter
+xde2p dq2 dq1 vddd vddd sg13_lv_pmos w=1u l=0.5u ; 2x the NMOS
+xds1 nd vddd db vss sg13_hv_nmos w=8u l=0.45u ; set, as for up
+xdk1 nd dbb vdda vdda sg13_hv_pmos w=0.5u l=0.8u ; holds nd high, as for up
+xdr1 drb vddd dqn vss sg13_hv_nmos w=8u l=0.45u ; reset, as for up
+xdr4 drb vss vdda vdda sg13_hv_pmos w=1u l=0.8u ; restores drb, as for up
+xdp1 nd drb vdda vdda sg13_hv_pmos w=4u l=0.4u ; reset: nd rises, as for up
 
 * --- switch drive: make before break
-xua1 nu ul vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(up, en): parallel PMOS
-xua2 nu en vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND, second PMOS
-xua3 nu ul ua vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS 2x for the stack
-xua4 ua en vss vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
-xui1 u1 nu vss vss sg13_hv_nmos w=1u l=0.45u ; inverter: u1 = up and en
-xui2 u1 nu vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
-xut1 nu2 vdda nu vss sg13_hv_nmos w=1u l=0.45u ; always-on transmission gate: nu2 = nu, delayed like u1
-xut2 nu2 vss nu vdda sg13_hv_pmos w=2u l=0.4u ; its PMOS half
-xui3 ugo u1 vss vss sg13_hv_nmos w=2u l=0.45u ; ugo = not(up and en), the out switch's gate: fast fall (turn-on)
-xui4 ugo u1 vdda vdda sg13_hv_pmos w=1u l=0.4u ; weak: slow rise, so the switch pair makes before it breaks
-xui5 ugd nu2 vss vss sg13_hv_nmos w=2u l=0.45u ; ugd = up and en, the dump switch's gate: fast fall (turn-on)
-xui6 ugd nu2 vdda vdda sg13_hv_pmos w=1u l=0.4u ; weak: slow rise
-xda1 nd dl vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND(dn, en), as for up
-xda2 nd en vdda vdda sg13_hv_pmos w=2u l=0.4u ; NAND, second PMOS
-xda3 nd dl da vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
-xda4 da en vss vss sg13_hv_nmos w=2u l=0.45u ; NAND, series NMOS
-xdi1 d1 nd vss vss sg13_hv_nmos w=1u l=0.45u ; inverter: d1 = dn and en
-xdi2 d1 nd vdda vdda sg13_hv_pmos w=2u l=0.4u ; 2x the NMOS
-xdt1 nd2 vdda nd vss sg13_hv_nmos w=1u l=0.45u ; always-on transmission gate: nd2 = nd, delayed like d1
-xdt2 nd2 vss nd vdda sg13_hv_pmos w=2u l=0.4u ; its PMOS half
-xdi3 dgd d1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; dgd = not(dn and en), the dump switch's gate: weak NMOS, slow fall
-xdi4 dgd d1 vdda vdda sg13_hv_pmos w=4u l=0.4u ; fast rise (turn-on): the pair makes before it breaks
-xdi5 dgo nd2 vss vss sg13_hv_nmos w=0.5u l=0.45u ; dgo = dn and en, the out switch's gate: slow fall
-xdi6 dgo nd2 vdda vdda sg13_hv_pmos w=4u l=0.4u ; fast rise (turn-on)
+xua1 ul nu vss vss sg13_hv_nmos w=2u l=0.45u ; ul = up at 2.5 V; nu stays light
+xua2 ul nu vdda vdda sg13_hv_pmos w=4u l=0.4u ; 2x the NMOS
+xua3 ua2 ul vss vss sg13_hv_nmos w=4u l=0.45u ; buffer, fan-out 2 (mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xua4 ua2 ul vdda vdda sg13_hv_pmos w=8u l=0.4u ; 2x the NMOS
+xui1 u1 ua2 vss vss sg13_hv_nmos w=3u l=0.45u ; u1 = up and cp_en
+xui2 u1 ua2 vdda vdda sg13_hv_pmos w=6u l=0.4u ; 2x the NMOS
+xut1 nu2 vdda ua2 vss sg13_hv_nmos w=3u l=0.45u ; always-on transmission gate: nu2 delayed like u1
+xut2 nu2 vss ua2 vdda sg13_hv_pmos w=6u l=0.4u ; its PMOS half
+xuo1 ugo u1 vss vss sg13_hv_nmos w=4u l=0.45u ; ugo, the out switch's gate: fast fall (turn-on), 1 mA (250 A/m, mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xuo2 ugo u1 vdda vdda sg13_hv_pmos w=3u l=0.4u ; rise ~4x slower (80 A/m, mos_sg13_hv_pmos_L0.4_tt_27.csv): makes before it breaks
+xud1 ugd nu2 vss vss sg13_hv_nmos w=4u l=0.45u ; ugd, the dump switch's gate: fast fall (turn-on)
+xud2 ugd nu2 vdda vdda sg13_hv_pmos w=3u l=0.4u ; slower rise, as xuo2
+xda1 dl nd vss vss sg13_hv_nmos w=2u l=0.45u ; dl = dn at 2.5 V, as for up
+xda2 dl nd vdda vdda sg13_hv_pmos w=4u l=0.4u ; 2x the NMOS
+xda3 da2 dl vss vss sg13_hv_nmos w=4u l=0.45u ; buffer, fan-out 2
+xda4 da2 dl vdda vdda sg13_hv_pmos w=8u l=0.4u ; 2x the NMOS
+xdi1 d1 da2 vss vss sg13_hv_nmos w=3u l=0.45u ; d1 = dn and cp_en
+xdi2 d1 da2 vdda vdda sg13_hv_pmos w=6u l=0.4u ; 2x the NMOS
+xdt1 nd2 vdda da2 vss sg13_hv_nmos w=3u l=0.45u ; always-on transmission gate: nd2 delayed like d1
+xdt2 nd2 vss da2 vdda sg13_hv_pmos w=6u l=0.4u ; its PMOS half
+xdd1 dgd d1 vss vss sg13_hv_nmos w=1u l=0.45u ; dgd, the dump switch's gate: slow fall, 0.25 mA against xdd2's 0.64 (mos_sg13_hv_nmos_L0.45_tt_27.csv)
+xdd2 dgd d1 vdda vdda sg13_hv_pmos w=8u l=0.4u ; fast rise (turn-on), 0.64 mA (mos_sg13_hv_pmos_L0.4_tt_27.csv)
+xdo1 dgo nd2 vss vss sg13_hv_nmos w=1u l=0.45u ; dgo, the out switch's gate: slow fall, as xdd1
+xdo2 dgo nd2 vdda vdda sg13_hv_pmos w=8u l=0.4u ; fast rise (turn-on), as xdd2
 
 * --- bias lines from ib
 xbd ib ib vss vss sg13_hv_nmos w=16u l=2u ; diode, 20 uA at gm/ID 8, Vgs 0.82 V (mos_sg13_hv_nmos_L2_tt_27.csv)

@@ -6,7 +6,7 @@ xtie one vddd vss sg13g2_tiehi ; D of the flip-flops held high
 xffu uq uqn ref one rstb vddd vss sg13g2_dfrbp_1 ; set by ref's rising edge
 xffd dq dqn fb one rstb vddd vss sg13g2_dfrbp_1 ; set by fb's rising edge
 xnand r0 uq dq vddd vss sg13g2_nand2_1 ; low while both are set
-xdly rstb r0 vddd vss sg13g2_dlygate4sd1_1 ; reset delay, ~0.12 ns on the flip-flops' reset-to-Q: the pump's shifters settle within it
+xdly rstb r0 vddd vss sg13g2_buf_1 ; reset delay, ~0.05 ns on the flip-flops' reset-to-Q: what the pump's switches need
 xbu up uq vddd vss sg13g2_buf_2 ; drives the up shifter
 xbd dn dq vddd vss sg13g2_buf_2 ; drives the dn shifter, matched to xbu
 

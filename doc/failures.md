@@ -157,6 +157,38 @@ within each block's section.
   in turn. Then a dn ramp whose end time was printed to nine digits, just after the computed
   end, lost its last point and the run stopped on the span check. Fix: the schedule on whole
   nanoseconds, and a span check with 50 mV of tolerance.
+- cp, R13 overlap, attempt 1 (shifter with both edges NMOS-driven, scratch runs of the pump_pulse
+  decks at tt -40 C, 2026-12-22 23:15 to 23:45 UTC): a 2.5 V NAND latch set and reset by
+  1.2 V-gated NMOS pull-downs, each disarmed by the latch's own state. First the bench's
+  operating point (deck cp_mid, plain .op) settled on the latch's metastable point (both
+  outputs at 1.05 V, no pump current), then, with the state defined, the set took three hv
+  stages (~450 ps) and a 243 ps pulse came out as a runt (no figure: the up switch never
+  turned on). Cause: hv logic at 2.5 V is 120 to 180 ps a stage with these loads, slower than
+  the pulses the latch must pass; a latch that only its own state defines has a metastable
+  operating point. Fix: the self-timing moved to the 1.2 V side (lv gates), the 2.5 V side
+  reduced to one node per pulse, set by an NMOS and reset by a PMOS that a second NMOS turns
+  on, with a keeper whose strength the input sets (defined at DC).
+- cp, R13 overlap, attempt 2 (scratch, tt -40 C, 2026-12-22 23:45 to 2026-12-23 00:05 UTC):
+  the pfd's up and dn cut at the reset request (up = uq and not the delayed reset, 187 to
+  351 ps over the corners) with the new shifter: gain 148 to 745 % of Icp with the old switch
+  drive, 105 to 176 % with a buffered one (overlap 0.21 to 0.30 ns). Cause: the switch gates'
+  edges (100 to 300 ps into 12u and 6u switches) do not finish inside such pulses, so every
+  stage adds width-dependent charge. Fix: no gating; the flip-flops' own reset with no delay
+  gate (275 to 519 ps): 95 to 109 % at tt -40 C.
+- cp, R13 overlap, attempt 3 (scratch, 2026-12-23 00:05 to 00:25 UTC): with no reset delay the
+  gain read 126 and 127 % at +-10 ps at ff 125 C (the lv pfd fast against the hot hv drive), and
+  the skew of the drive's slow edges traded the offset at ss against ff: V_HI +28 ps at ss 125 C
+  with 5u/1u slow devices, +58 with 8u/2u, and -23 ps at ff -40 C with 3u/0.6u. Fix: an
+  sg13g2_buf_1 in the reset (304 to 570 ps), a buffered drive, slow devices 3u (PMOS) and 1u
+  (NMOS): every pump and pfd row met in all six runs (final run, Tamsel pump group notes,
+  Measured). The overlap is cut to 0.37 to 0.72 ns, not to the ~0.4 ns aimed for at ss.
+- pump_match on the new cells (2026-12-23 00:47 UTC, build/pump/match): three of nine runs
+  stopped in the operating point of the pfds-alone deck that feeds the offset deck's .nodeset
+  lines (tt sample 3, ff samples 1 and 2), so the mismatch rows read 'not measured'. Cause: that
+  operating point converges or not with the seed's draw (tt seeds 1 to 12: one failure with
+  the buf_1 reset, two with the dlygate4sd1 one); the new cells only redrew the samples. Fix:
+  open, the bench is benches/pump.py's: `.options rshunt=1e12 klu` in that deck held every
+  failed case (scratch copies).
 
 ## outputs
 - phbuf, first cut: an lv NMOS pair with a vbn tail, PMOS diode loads and mirrors into a push-pull

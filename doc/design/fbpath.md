@@ -35,11 +35,13 @@ array's real output swing (Bench `fbpath`).
   it), plus 20 % for the drawn divider; it also covers the top band at V_HI (~3.75 x 1.11 =
   4.2 GHz, 260 MHz). Once the array bench prints the top band's frequency at V_MID and V_HI at
   every corner, the constraint is 1.2 x (the larger) / 16.
-- **PFD reset pulse for the pump.** up and dn both rise for 0.36 ns (ff -40 degC) to 0.67 ns
-  (ss 125 degC) with aligned edges (pfd_reset_ps). The reset delay is one dlygate4sd1 since
-  2026-12-21: the pump's own up/dn shifters settle in ~0.45 ns at tt and ~0.7 ns at ss 125 degC,
-  and a pulse shorter than that comes out with a width-dependent stretch (pump group's design
-  notes, up and dn shifting).
+- **PFD reset pulse for the pump.** up and dn both rise for 0.30 ns (ff -40 degC) to 0.57 ns
+  (ss 125 degC) with aligned edges (pfd_reset_ps, run of 2026-12-23 below). The reset delay is
+  one sg13g2_buf_1 since 2026-12-23 (one dlygate4sd1 from 2026-12-21, 0.36 to 0.67 ns): the
+  pump's shifters now pass a pulse with a constant widening whatever its width, and what the
+  reset must cover is the pump's switch drive, whose edges must finish inside the pulse (pump
+  group's design notes, up and dn shifting, Overlap). Shorter resets were tried there and
+  missed the pump's gain row.
 - **perr, the phase-error flag (logic group).** A fifth port of pfd and a port of tamsel_pll
   (after vc_hi). 1.2 V, registered on each rising edge of ref, high for the following reference
   period when up xor dn stayed high for longer than a delay line of seven dlygate4sd1 (~0.85 ns
@@ -107,9 +109,13 @@ first stage's delay and its supply sensitivity). rst (active high) clears both b
 sg13g2_inv_1; out is buffered by an sg13g2_buf_2 for the pfd and the fbclk wire (20 fF).
 
 **pfd.** Two sg13g2_dfrbp_1 with D tied high (sg13g2_tiehi), an sg13g2_nand2_1 and one
-sg13g2_dlygate4sd1_1 as the reset delay, sg13g2_buf_2 on up and dn. The flip-flop's own
-reset-to-Q is most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt, a buf_1 0.39 ns,
-too short for the pump's shifters (doc/failures.md).
+sg13g2_buf_1 as the reset delay, sg13g2_buf_2 on up and dn. The flip-flop's own reset-to-Q
+is most of the reset pulse; a dlygate4sd3 first gave 0.81 ns at tt, a buf_1 0.39 ns, then too
+short for the pump's cross-coupled shifters, so a dlygate4sd1 served from 2026-12-21 to
+2026-12-23 (0.36 to 0.67 ns). With the pump's NMOS-driven shifters the buf_1 is back: 0.30 to
+0.57 ns. No delay at all (0.27 to 0.52 ns, scratch runs) left the pump's gain at 126 % of Icp at
+ff 125 degC, and up and dn cut at the reset request (0.19 to 0.35 ns) left it far outside
+(Design failures, pump, attempts 2 and 3).
 
 **perr.** up xor dn (an sg13g2_xor2_1, with a second one, pins swapped, as a dummy so that up and
 dn carry equal loads) runs through seven dlygate4sd1_1; a nand2 of the xor and the line's end is
@@ -201,6 +207,29 @@ this comes from is not traced further. In the pump_pulse runs, where the pump's 
 up and dn, the PFD-pump gain stays within 91 to 114 % (pump group's design notes). The six runs
 took 23.7 minutes, two side by side on a loaded machine (the stepped sweep of 2026-12-20: ~9
 minutes a run).
+
+### pfd with the one-buffer reset (bench fbpath, 2026-12-23)
+
+Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
+--out build/pump/final -j 2`, 2026-12-23, 00:29 to 00:46 UTC (fbpath's six runs among
+them), schematic, each corner at -40 and 125 degC, cells as in the pump group's run of that
+date; the table above is of the dlygate4sd1 reset. The pfd's rows are met in every run; the
+chain's figures read as in the table above to three or four digits (fbpath_div_power again
+6.07 mW at ff 125 degC, a row that binds at tt only), at 1.2 to 1.6 core-minutes a run.
+
+| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | row |
+|---|---|---|---|---|---|---|---|
+| pfd_reset_ps | 410 | 429 | 556 | 570 | 304 | 327 | 150 to 700 |
+| pfd_lead_ps | 216.5 | 206.2 | 213.4 | 205.8 | 214.7 | 217.4 |  |
+| pfd_lag_ps | 200.9 | 198.8 | 207.2 | 202.8 | 209.0 | 209.9 |  |
+| pfd_gain_err_pct | 8.3 | 3.1 | 6.7 | 2.9 | 7.4 | 8.7 | <= 10 |
+| perr_errors | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 |
+
+Against the dlygate4sd1 reset: the reset is 56 to 101 ps shorter (365 to 671 ps before), the
+gain error reads 2.9 to 8.7 % (2.9 to 9.2 %), and perr is unchanged. In lock the pump sees
+pulses of the reset's width, 0.30 to 0.57 ns, against perr's line of seven delay gates (~0.6 ns
+at ff -40 degC, ~1.2 ns at ss 125 degC); the line acts on up xor dn, so the reset itself never
+counts, and an in-lock phase error of a few ps stays far below it.
 
 ## Earlier runs (bench fbpath, schematic, 2026-12-20, ideal 20 uA references)
 

@@ -68,9 +68,13 @@ benches.
   lines only set gate voltages, and at 20 uA they took 60 uA of the pump's ~220 uA of overhead
   (pump_power; attempt 2, doc/failures.md).
 - **Switches**: current steering (12u PMOS pair, 6u NMOS pair) between out and a dump node. The
-  drive is NAND(pulse, en), then an inverter and an always-on transmission gate (equal delays)
-  and a last inverter each, skewed to turn its switch on fast and off slowly, so each pair makes
-  before it breaks (break-before-make on the down side gave -109 ps of static offset at tt).
+  drive takes the shifted pulse (ul, dl) through a buffer of fan-out 2, then an inverter and an
+  always-on transmission gate (equal delays) and a last inverter each, skewed to turn its
+  switch on fast and off about four times slower (4u NMOS against a 3u PMOS on the up side,
+  8u PMOS against a 1u NMOS on the down side), so each pair makes before it breaks
+  (break-before-make on the down side gave -109 ps of static offset at tt). The skew trades
+  the offset at ss against ff: weaker slow devices move it negative at ff -40 C, stronger
+  ones positive at ss 125 C (Design failures, pump, attempt 3).
 - **Dump buffer** (design review R13): the dump follows out (V_CTRL) through a unity-gain
   buffer, so that a switch pair splits its current the same way at every V_CTRL and the charge
   a cycle does not move across the window. The first cut held the dump near vdda/2 with two
@@ -84,18 +88,30 @@ benches.
   caps on each output gate and the 2 pF dump cap; the buffer settles a static Icp step in
   ~30 ns (scratch run, tt).
 - **up and dn shifting** (design review R13): up and dn come straight from the pfd at 1.2 V and
-  are shifted inside cp by a cross-coupled pair each: 10u hv NMOS at Vgs 1.2 V against a
-  1.5u/0.4u PMOS on the output node (a third of the NMOS's current; 3u no longer flips at tt),
-  and 12u against 2u on the other node, which must be up before the next edge. It settles in
-  ~0.45 ns at tt and ~0.7 ns at ss 125 C; a shorter pulse comes out stretched by a
-  width-dependent amount (dW_out/dW_in 1.4 at 0.3 ns, 1.0 from 0.4 ns at tt 125 C; 3.1 and 1.09
-  at ss 125 C, scratch sweeps of the pair alone). So the PFD's reset grew by one delay gate (0.36 to 0.67 ns, bench fbpath),
-  and both pulses in lock sit above that knee. lvlup keeps the slow control bits, for which its
-  150 ps row stands; it no longer carries timing.
+  are shifted inside cp with both edges NMOS-driven, so that no edge waits on a PMOS that had
+  to win against an NMOS, and no edge starts from a level that the pulse's width left behind.
+  One 2.5 V node a side (nu, nd; low while the pulse is on):
+  - set: an 8u hv NMOS with its gate on vddd and its source on nand(up, cp_en) pulls nu down
+    for as long as up is high (~0.36 mA at Vgs 1.2 V);
+  - reset: a lv one-shot (a nand, a two-nand latch and two long-L inverters) pulls the source of
+    a second 8u NMOS low for ~0.45 ns after up falls, whatever the pulse's width; that NMOS
+    pulls urb down against a 1u/0.8u restore, and urb turns on a 4u PMOS that pulls nu up. The
+    window then closes, urb is restored and the PMOS is off long before the next set;
+  - hold: a 0.5u/0.8u PMOS whose gate is up itself (1.2 V): ~20 uA holds nu high while up is
+    low, ~4 uA against the set while up is high, so the state is defined at DC with no latch
+    (a latch whose only definition was its own state gave the operating point its metastable
+    solution, Design failures, pump, attempt 1), and a held-high input costs ~10 uW.
+  The set starts on the rail (nu held high since the last reset) and the reset's window and
+  node start from their rest levels (restored for most of a period), so both edges are timed
+  from the input's edges alone: nu is the input widened by the reset's extra stages (~85 ps at
+  tt -40 C, Overlap below), not by an amount that depends on the width. ul and dl, the up and
+  dn pulses at 2.5 V (active high), are nu and nd inverted. cp_en enters the lv nands, so it
+  no longer needs an lvlup inside cp. lvlup keeps the slow control bits, for which its 150 ps
+  row stands; it carries no timing.
 - **Enable** (design review R12): the reference, OTA, mirrors and dump buffer stay biased while
   cp_en is low; cp_en only steers both pairs to the dump (tri-state) and resets nothing, so the
-  currents are within 2 % of their final values ~1 to 2 ns after cp_en (cp_en_settle_ns). icp2:0
-  and cp_en are shifted inside by lvlup.
+  currents are within 2 % of their final values ~0.6 to 1.2 ns after cp_en (cp_en_settle_ns).
+  icp2:0 are shifted inside by lvlup; cp_en gates up and dn in the lv nands of the shifters.
 
 ## lpf
 
@@ -137,96 +153,111 @@ V_CTRL > V_HI. 0.09 to 0.19 mW over the runs.
 
 ## lvlup
 
-Cross-coupled hv shifter for the control bits (icp, cp_en, bias_en, hold): lv inverters drive
+Cross-coupled hv shifter for the control bits (icp, bias_en, hold and hold_sel): lv inverters drive
 two 10u hv NMOS at Vgs 1.2 V against 0.8u/0.5u cross-coupled PMOS; the output follows ob, the
 node the NMOS pulls down when the input rises, through three inverters. The NMOS-driven edge is
 the faster (270 to 560 ps over the runs) and the PMOS-driven one the slower (540 to 1160 ps), so
 a pulse comes out stretched, never shortened: a 150 ps pulse passes at every corner and end.
 It no longer carries up and dn: its slow edge started from a level that depended on the pulse's
 width, so the PFD-pump gain moved 82 to 132 % of Icp (runs of 2026-12-20). up and dn are now
-shifted inside cp (cp, above), and lvlup's speed binds nothing that needs timing.
+shifted inside cp (cp, above), and lvlup's speed binds nothing that needs timing. The pump's
+cp_en no longer goes through it either (cp, Enable).
 
 ## Measured (benches pump_pulse and pump_offset)
 
 Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
---out build/work/pump3/final -j 2`, schematic, 2026-12-21, 11:13 UTC (each corner at both
-temperature ends), cells as frozen at 10:55 UTC. All six rows of the PFD and pump (offsets at
-V_LO, V_MID and V_HI, gain, start after cp_en) are met in all six runs. Through the real pfd
-(clocks from kit buffers at 156.25 MHz), the pump's own up/dn shifters, the mid code and the
-filter. Offsets are the charge a cycle with aligned edges over Icp (net up positive); the gain
-is (Q(e) - Q(0)) over Icp e. Wall times are of two runs side by side on a loaded machine.
+--out build/pump/final -j 2`, schematic, 2026-12-23, 00:29 to 00:46 UTC (each corner at both
+temperature ends, two runs side by side), with the shifters of cp (up and dn shifting, above)
+and the pfd's one-buffer reset delay (Tamsel fbpath group notes, pfd). All six rows of the PFD
+and pump (offsets at V_LO, V_MID and V_HI, gain least and largest, start after cp_en) are met
+in all six runs. Through the real pfd (clocks from kit buffers at 156.25 MHz), the pump's own
+up/dn shifters, the mid code and the filter. Offsets are the charge a cycle with aligned
+edges over Icp (net up positive); the gain is (Q(e) - Q(0)) over Icp e. The last column is
+the run of 2026-12-21, 11:13 UTC (build/work/pump3/final) with the cross-coupled shifters and
+the delay-gate reset, as its range over the six runs.
 
-| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
-|---|---|---|---|---|---|---|
-| icp_ua_c4 | 100.8 | 97.97 | 90.95 | 88.48 | 112.9 | 109.8 |
-| cp_offset_vmid_ps | -13.01 | -13.63 | -0.09163 | -0.1269 | -24.28 | -24.67 |
-| cp_offset_spread_ps | 0.874 | 0.4853 | 0.4814 | 0.4327 | 2.536 | 2.624 |
-| cp_gain_m300_pct | 96.58 | 97.05 | 98.04 | 97.97 | 95.93 | 96.88 |
-| cp_gain_m100_pct | 98.42 | 99.16 | 99.13 | 97.91 | 99.91 | 101.8 |
-| cp_gain_m10_pct | 103.6 | 100.3 | 106 | 100.5 | 100.4 | 98.53 |
-| cp_gain_p10_pct | 102.2 | 101.5 | 106.5 | 102.4 | 114 | 111.5 |
-| cp_gain_p100_pct | 94.36 | 96.04 | 97.13 | 96.81 | 91.71 | 95.21 |
-| cp_gain_p300_pct | 93.29 | 94.28 | 96.77 | 96.73 | 90.82 | 92.24 |
-| cp_overlap_ns | 0.7533 | 0.8777 | 1.018 | 1.147 | 0.5757 | 0.689 |
-| cp_en_settle_ns | 0.9812 | 1.352 | 1.218 | 1.67 | 0.8165 | 1.123 |
-| cp_offset_vlo_ps (pump_offset) | -14.5 | -14.36 | -10.83 | -9.988 | -16.86 | -17.41 |
-| cp_offset_vhi_ps (pump_offset) | -0.01101 | -4.513 | 10.46 | 4.442 | -9.878 | -12 |
-| pump_pulse: points, ms a point, wall min | 5783, 56, 5.5 | 5400, 50, 4.5 | 5611, 48, 4.5 | 5247, 43, 3.8 | 5948, 38, 3.8 | 5525, 36, 3.4 |
-| pump_offset: points, ms a point, wall min | 2306, 60, 2.3 | 2183, 64, 2.3 | 2238, 76, 2.8 | 2117, 80, 2.8 | 2344, 90, 3.5 | 2212, 81, 3.0 |
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | 2026-12-21 |
+|---|---|---|---|---|---|---|---|
+| icp_ua_c4 | 100.8 | 97.97 | 90.95 | 88.48 | 112.9 | 109.8 | same |
+| cp_offset_vmid_ps | -10.89 | -5.577 | 3.313 | 9.219 | -21.33 | -16.28 | -24.67 to -0.09 |
+| cp_offset_spread_ps | 0.5766 | 0.4692 | 0.8938 | 1.093 | 2.254 | 1.149 | 0.43 to 2.62 |
+| cp_gain_m300_pct | 97.41 | 98.45 | 98.34 | 99.19 | 96.18 | 98.68 | 95.93 to 98.04 |
+| cp_gain_m100_pct | 102.0 | 103.8 | 100.7 | 103.4 | 101.6 | 106.6 | 97.91 to 101.8 |
+| cp_gain_m10_pct | 107.8 | 110.7 | 111.2 | 111.8 | 105.9 | 111.6 | 98.53 to 106.0 |
+| cp_gain_p10_pct | 107.7 | 103.5 | 110.7 | 98.53 | 111.7 | 112.4 | 101.5 to 114.0 |
+| cp_gain_p100_pct | 96.71 | 100.7 | 99.11 | 99.16 | 93.18 | 99.53 | 91.71 to 97.13 |
+| cp_gain_p300_pct | 93.85 | 95.45 | 96.59 | 97.37 | 91.13 | 93.78 | 90.82 to 96.77 |
+| cp_gain_min_pct, max | 93.85, 107.8 | 95.45, 110.7 | 96.59, 111.2 | 97.37, 111.8 | 91.13, 111.7 | 93.78, 112.4 | 90.82, 114.0 |
+| cp_overlap_ns | 0.4927 | 0.543 | 0.6713 | 0.7227 | 0.371 | 0.418 | 0.5757 to 1.147 |
+| cp_en_settle_ns | 0.7701 | 0.9733 | 0.9729 | 1.194 | 0.6275 | 0.8493 | 0.8165 to 1.67 |
+| cp_offset_vlo_ps (pump_offset) | -9.645 | -6.808 | -4.164 | 0.3409 | -13.21 | -10.83 | -17.41 to -9.99 |
+| cp_offset_vhi_ps (pump_offset) | -0.9289 | -2.665 | 14.95 | 11.07 | -16.71 | -14.34 | -12.0 to 10.46 |
+| pump_pulse: points, ms a point, core-min | 5990, 16, 1.6 | 5497, 14, 1.3 | 5831, 15, 1.5 | 5357, 13, 1.2 | 6064, 14, 1.4 | 5619, 13, 1.2 | 3.4 to 5.5 wall min |
+| pump_offset: points, ms a point, core-min | 2388, 31, 1.2 | 2224, 29, 1.1 | 2345, 33, 1.3 | 2183, 28, 1.0 | 2406, 30, 1.2 | 2259, 28, 1.1 | 2.3 to 3.5 wall min |
 
-Against the runs of 2026-12-20 (passive dump, lvlup on up and dn): the static offset was -3 to
--26 ps at V_MID and is now -25 to 0 ps; across the window it reached +-0.25 ns (design review
-R13) and is now -17 to +10 ps; the gain for a 100 ps lead was 82 to 132 % and is now 92 to
-97 %, and 91 to 114 % over +-10 to +-300 ps. The pump starts within 0.8 to 1.7 ns of cp_en
-(design review R12: ~70 ns before). The offset at V_MID is closest to its row at ff (-24.7 ps
-against -30 ps).
+Against the run of 2026-12-21: both currents now flow 0.37 to 0.72 ns a cycle in lock, 34 to
+39 % less at every corner and end (0.58 to 1.15 ns before); the offset at V_MID moved from -25
+to 0 ps to -21 to +9 ps, and at V_LO and V_HI from -17 to +10 ps to -17 to +15 ps; the gain
+over +-10 to +-300 ps stays within 91 to 112 % (91 to 114 % before); the pump starts within
+0.6 to 1.2 ns of cp_en. The offset is now closest to its row at ff -40 C (-21.3 ps at V_MID
+against -30 ps); it moves with the drive's skew, positive at ss and negative at ff (Switches,
+above). The machine ran lighter than on 2026-12-21, so the costs are core-minutes as the bench
+prints them, not the earlier wall minutes.
 
 Fault cp_dump_from_fb (tests/faults/cp_dump_from_fb.patch: the dump buffer follows fb, ~0.4 V,
-not V_CTRL), applied to a copy of this tree: `signoff sim signoff/tamsel.toml pump_offset
---corner tt --at temp=-40`, 2026-12-21, 11:58 UTC: cp_offset_vlo_ps -716.5 and
-cp_offset_vhi_ps -1133.8, both rows missed (2.7 minutes).
+not V_CTRL; its hunk's line numbers moved with the shifters, the slip is the same), applied to
+a copy of this tree: `signoff sim signoff/tamsel.toml pump_offset --corner tt --at temp=-40`,
+2026-12-23, 00:46 UTC (build/pump/faultcopy/run): cp_offset_vlo_ps -557.3 and
+cp_offset_vhi_ps -975.3, both rows missed (1 core-minute). On 2026-12-21: -716.5 and -1133.8.
 
 ## Overlap of the two currents (design review R13)
 
 cp_overlap_ns is the time in an aligned cycle at V_MID during which both out switches are
-driven on (up's gate below vdda/2, dn's above): 0.58 ns (ff -40 C) to 1.15 ns (ss 125 C), 0.75
-to 0.88 ns at tt (table above). R13 read ~0.94 ns at tt (0.39 ns reset, ~0.38 ns of lvlup's
-stretch, ~0.18 ns of switch drive). Where it comes from now, in aligned cycle 2 of the
-pump_pulse deck at tt -40 C (scratch reading of that run's waveforms, 2026-12-21, 10:47 UTC):
+driven on (up's gate below vdda/2, dn's above): 0.37 ns (ff -40 C) to 0.72 ns (ss 125 C), 0.49
+to 0.54 ns at tt (table above; 0.58 to 1.15 ns with the cross-coupled shifters). Where it comes
+from, in aligned cycle 2 of the pump_pulse deck at tt -40 C (reading of the final run's
+waveforms, build/pump/final/spec/pump_pulse/tt_temp_-40/cp_gain.raw, 2026-12-23 00:50 UTC),
+against the same reading of 2026-12-21:
 
-| stage | on (ps after ref) | off | width |
-|---|---|---|---|
-| pfd up, dn (1.2 V, at vdd_logic / 2) | 352 | 802 | 450 ps: the reset |
-| cp's shifters ul, dl (at vdda / 2) | 614 | 1207 | 593 ps: +143 ps of stretch |
-| out switch gates ugo, dgo | 794 to 809 | 1552 to 1572 | 750 to 763 ps |
-| dump switches off (ugd, dgd) | 910 | 1432 to 1469 | the whole current in out |
+| stage | on (ps after ref) | off | width | 2026-12-21 |
+|---|---|---|---|---|
+| pfd up, dn (1.2 V, at vdd_logic / 2) | 349 | 740 | 391 ps: the reset | 450 ps |
+| shifter nodes nu, nd (low = on, at vdda / 2) | 496 | 971 | 475 ps: +84 ps | ul, dl: 593 ps, +143 ps |
+| ul, dl (at vdda / 2) | 602 | 1052 | 450 ps | - |
+| out switch gates ugo, dgo | 761 to 787 | 1280 to 1296 | 493 to 535 ps | 750 to 763 ps |
+| dump switches off (ugd, dgd) | 817 to 853 | 1216 to 1240 | 387 to 399 ps | 522 to 559 ps |
+| reset window (uqn low) | 834 | 1296 | 462 ps | - |
 
-So 0.52 to 0.56 ns is the reset as the shifters pass it, and ~0.1 ns at each end is the
-make-before-break of each switch pair. What the switches need: the reset must keep the in-lock
-pulses above the shifters' knee (~0.45 ns at tt, ~0.7 ns at ss 125 C, where a shorter pulse
-comes out stretched by a width-dependent amount and the gain near zero error moves), and each
-pair must make before it breaks (break-before-make on the down side gave -109 ps of offset).
-Two cuts were weighed before the cells were frozen and not made: the reset back to one
-sg13g2_buf_1 (~0.1 ns less, but the in-lock pulses at ss would sit at ~0.5 ns, below that
-knee), and narrower make-before-break margins (~0.05 ns at each end, with the offset at V_MID
-already -24.7 ps at ff against +-30 ps). The overlap stays as measured: a shifter without the
-width-dependent stretch (both edges NMOS-driven) would let the reset shrink toward what the
-switches alone need; not built or simulated.
+The reset is the flip-flops' own reset-to-Q, the nand and one sg13g2_buf_1 (0.39 ns here,
+0.30 to 0.57 ns over the corners and ends), 59 ps less than with the delay gate. The shifters
+add a constant 84 ps (the reset's second NMOS and its PMOS against the set's one NMOS) instead
+of 143 ps that grew for shorter pulses, and the drive keeps ~30 to 90 ps of make-before-break
+at each end. What the switches need: the drive's stages have edges of 60 to 150 ps at tt into
+the 12u and 6u switches, and the transfer stays linear only while every stage finishes its
+swing inside the pulse; pulses cut to ~0.25 ns at tt (the pfd's outputs gated off at the reset
+request) gave 105 to 176 % of Icp at +-10 ps, and no reset delay at all gave 126 % at ff
+125 C (Design failures, pump, attempts 2 and 3). So the overlap is what this drive needs, not
+the ~0.4 ns aimed for at every corner: 0.37 to 0.42 ns at ff, 0.49 to 0.54 ns at tt, 0.67 to
+0.72 ns at ss. No row is added for cp_overlap_ns. The next cut is in the drive: fewer hv stages
+between nu and the switches, or smaller switches with the same drop.
 
 ## Measured (bench pump)
 
 Run: `signoff sim signoff/tamsel.toml pump pump_pulse pump_offset fbpath --corner tt,ss,ff
---out build/work/pump3/final -j 2`, schematic, 2026-12-21, 11:13 UTC (each corner at both
-temperature ends; two runs at a time on a loaded machine). Every row of the bench is met in all
-six runs, pump_power too since attempt 2 (the gate lines at 5 uA; doc/failures.md, pump):
-0.65 to 0.94 mW against 1 mW (attempt 1: 0.74 to 1.10 mW). pump_mw is the deck with one side
-steered out and the other into the dump, which the dump buffer feeds or drains with a whole
-Icp; pump_idle_mw (lock's state between pulses, no row) reads 0.53 to 0.86 mW. Plot:
+--out build/pump/final -j 2`, schematic, 2026-12-23, 00:29 to 00:46 UTC (each corner at both
+temperature ends; two runs at a time). Every row of the bench is met in all six runs,
+pump_power too: 0.66 to 0.96 mW against 1 mW (0.65 to 0.94 mW on 2026-12-21; the shifters'
+hold PMOS takes ~4 uA while its input is held high, 8 to 17 uW here; attempt 1 of the dump
+buffer read 0.74 to 1.10 mW). pump_mw is the deck with one side steered out and the other into
+the dump, which the dump buffer feeds or drains with a whole Icp; pump_idle_mw (lock's state
+between pulses, no row) reads 0.53 to 0.86 mW, as before. Every other figure reads as on
+2026-12-21 to three or four digits (the cells' DC paths are unchanged). Plot:
 doc/plots/pump_currents.png (up and dn currents over V_CTRL, dn to V_HI + 0.25 V, codes 0, 4
-and 7, the window's edges as grey lines; tt -40 C of this run, `python benches/pump.py --plot
-doc/plots/pump_currents.png RUN_DIR`). icp_r_v spreads 0.5924 to 0.6027 V, -0.9 % to +0.8 % of
-0.5979 V at tt 27 C, against R3's +-5 %. cp_off_leak_na is femtoamps when cold (5.5e-7 nA);
-the bench's as_printed lets signoff judge it as printed.
+and 7, the window's edges as grey lines; tt -40 C of the run of 2026-12-21, `python
+benches/pump.py --plot doc/plots/pump_currents.png RUN_DIR`; not redrawn, its figures are
+unchanged). icp_r_v spreads 0.5924 to 0.6027 V, -0.9 % to +0.8 % of 0.5979 V at tt 27 C,
+against R3's +-5 %. cp_off_leak_na is femtoamps when cold (5.4e-7 nA); the bench's as_printed
+lets signoff judge it as printed.
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -255,14 +286,14 @@ the bench's as_printed lets signoff judge it as printed.
 | trim_ratio | 2.579 | 2.571 | 2.574 | 2.566 | 2.583 | 2.575 |
 | trim_step_max_pct | 14.84 | 14.72 | 14.76 | 14.64 | 14.92 | 14.79 |
 | trim_step_min_pct | 14.24 | 14.24 | 14.24 | 14.24 | 14.24 | 14.23 |
-| pump_mw | 0.7642 | 0.7942 | 0.6498 | 0.6757 | 0.9062 | 0.9421 |
+| pump_mw | 0.7776 | 0.8058 | 0.6575 | 0.6833 | 0.9276 | 0.9591 |
 | icp_r_v | 0.5972 | 0.5974 | 0.5924 | 0.5932 | 0.6026 | 0.6027 |
 | pump_idle_mw | 0.627 | 0.7146 | 0.5285 | 0.6022 | 0.7502 | 0.8562 |
 | cp_compl_lo_v | 0.49 | 0.6412 | 0.5039 | 0.6379 | 0.4808 | 0.6425 |
 | cp_compl_hi_v | 2.106 | 1.97 | 1.983 | 1.849 | 2.227 | 2.088 |
 | cp_mismatch_pct | 0.4637 | 0.5758 | 0.3856 | 0.3797 | 0.5284 | 0.6945 |
 | cp_compl_margin_mv | 358.4 | 207.4 | 302.1 | 168.4 | 409.9 | 248.4 |
-| cp_off_leak_na | 5.482e-07 | 0.04822 | 5.966e-07 | 0.04314 | 3.789e-05 | 0.0587 |
+| cp_off_leak_na | 5.447e-07 | 0.04822 | 5.966e-07 | 0.04314 | 3.789e-05 | 0.0587 |
 | wincmp_mw | 0.1099 | 0.1549 | 0.09032 | 0.1279 | 0.1349 | 0.1896 |
 | lvlup_rise_ps | 339.7 | 431.4 | 461.4 | 557 | 267.3 | 348.9 |
 | lvlup_fall_ps | 675.9 | 918.2 | 885.7 | 1159 | 535.8 | 745.8 |
@@ -271,16 +302,16 @@ the bench's as_printed lets signoff judge it as printed.
 | lvldn_fall_ps | 238.6 | 226.3 | 387.1 | 319.3 | 162.3 | 170 |
 | lvlup_delay_ps | 675.9 | 918.2 | 885.7 | 1159 | 535.8 | 745.8 |
 | lvldn_delay_ps | 238.6 | 226.3 | 387.1 | 319.3 | 162.3 | 170 |
-| hold_start_us | 0.3725 | 0.4414 | 0.4908 | 0.55 | 0.2928 | 0.3625 |
-| hold_settle_a_ns | 91.59 | 115.5 | 113.8 | 156.3 | 77 | 92.6 |
+| hold_start_us | 0.3698 | 0.4414 | 0.4894 | 0.5509 | 0.2927 | 0.3626 |
+| hold_settle_a_ns | 91.12 | 115.5 | 113.8 | 156.3 | 77 | 92.6 |
 | hold_settle_b_ns | 181.7 | 203.4 | 268.4 | 274.6 | 132.4 | 157.1 |
 | hold_count_err_mv | 0.3078 | 0.3699 | 0.5499 | 0.5868 | 0.1863 | 0.2403 |
-| release_drift_mv_per_us | 0.08128 | 0.1377 | 0.1206 | 0.2339 | 0.03437 | 0.07681 |
-| release_step_mv | 0.3064 | 0.4591 | 0.286 | 0.4788 | 0.3224 | 0.4681 |
-| sim_points | 5639 | 5608 | 5630 | 5605 | 5638 | 5609 |
-| ms_per_point | 31.5 | 36.79 | 27.55 | 34.9 | 37.09 | 31.3 |
+| release_drift_mv_per_us | 0.08128 | 0.1377 | 0.1206 | 0.2339 | 0.03184 | 0.07681 |
+| release_step_mv | 0.3064 | 0.4591 | 0.286 | 0.4788 | 0.3199 | 0.4681 |
+| sim_points | 5642 | 5609 | 5633 | 5603 | 5639 | 5610 |
+| ms_per_point | 14.57 | 15.85 | 14.87 | 17.34 | 17.89 | 13.47 |
 | sim_runs | 13 | 13 | 13 | 13 | 13 | 13 |
-| wall, minutes | 3.0 | 3.5 | 2.6 | 3.3 | 3.5 | 2.9 |
+| core-minutes | 1.4 | 1.5 | 1.4 | 1.6 | 1.7 | 1.3 |
 
 ## Mismatch samples (bench pump_match)
 
@@ -306,11 +337,15 @@ separate parts. A run is:
 The rows (signoff/pump.toml, pump_match_*) take the bounds of the nominal rows: offsets within
 +-30 ps at V_LO, V_MID and V_HI, up/dn mismatch at most 3 %, compliance margin at least 0, V_MID
 1.15 to 1.35 V, window at least 0.75 V. They run at all three corners at the corner's own
-temperature, three samples each. The offset's nominal part is largest at ff (-24.7 ps at V_MID,
-Measured above) and the window is narrowest at ss (12.8 mV above its row), so tt alone would
-miss both. Three samples a corner is what CI's time allows (Cost, below).
+temperature, three samples each. The offset's nominal part is largest at ff (-24.7 ps at V_MID
+on the earlier cells, -21.3 ps now; Measured above) and the window is narrowest at ss (12.8 mV
+above its row), so tt alone would miss both. Three samples a corner is what CI's time allows
+(Cost, below).
 
 ### Results
+
+These samples are of the cells before the overlap cut (cross-coupled shifters, delay-gate
+reset; up and dn shifting, above); the run on the present cells follows them.
 
 Run: `signoff sim signoff/tamsel.toml pump_match outputs_match -j 1 --out build/mismatch/full`,
 2026-12-22, 22:28 to 22:47 UTC, schematic, samples 1 to 3 at tt (27 C), ss (125 C) and
@@ -356,6 +391,33 @@ V_MID, 5 ps of room is ~0.8 % of mismatch at ff's 0.58 to 0.69 ns of overlap, so
 offset must move toward zero or the overlap shrink (Open problems, first item), besides the
 mirrors.
 
+### On the present cells
+
+Run: `signoff sim signoff/tamsel.toml pump_match -j 2 --out build/pump/match`, 2026-12-23,
+00:47 to 00:57 UTC, schematic, the same seeds. A cell change redraws every instance after it,
+so sample N is not the same part as in the table above. Three of the nine runs stopped in the
+operating point of the pfds-alone deck that gives the offset deck its .nodeset lines ('Transient
+op failed, timestep too small', tt sample 3, ff samples 1 and 2), so every pump_match row reads
+'not measured'. That deck alone fails for some seeds with either reset delay (tt, seeds 1 to
+12: seed 3 with the buf_1, seeds 8 and 11 with the dlygate4sd1) and holds in all the failed
+ones with `.options rshunt=1e12 klu` (scratch copies, 2026-12-23 ~01:00 UTC); the bench is
+not changed here. The six runs that finished:
+
+| corner | sample | window (V) | compliance margin (mV) | up/dn mismatch (%) | offset V_LO (ps) | V_MID | V_HI |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.8091 | 261.6 | 0.97 | -12.2 | -15.3 | +22.5 |
+| tt | 2 | 0.8029 | 289.3 | 1.33 | -2.5 | +5.9 | -15.0 |
+| ss | 1 | 0.7684 | 198.7 | 0.85 | -0.1 | -0.8 | +41.7 |
+| ss | 2 | 0.7626 | 211.4 | 1.12 | +6.0 | +27.8 | -1.9 |
+| ss | 3 | 0.7685 | 191.3 | 3.14 | +30.2 | +17.7 | +4.1 |
+| ff | 3 | 0.8492 | 336.9 | 4.09 | +6.1 | -7.0 | -17.2 |
+
+The offset still leaves +-30 ps under mismatch (ss: +41.7 ps at V_HI, +30.2 ps at V_LO), and
+the up/dn mismatch its 3 % (ss sample 3, ff sample 3); the mirrors are unchanged. Three
+samples are too few to tell whether the shorter overlap narrowed the offset's spread: the
+nominal part at ss reads -4 to +15 ps and the switch drive's 1u and 3u slow
+devices add a timing mismatch of their own, not separated here.
+
 ### Cost
 
 1.4 to 1.9 core-minutes a run, 14.4 for the nine (points 4 224 to 4 454 at 19 to 26 ms a
@@ -365,19 +427,22 @@ point; one run at a time on a machine shared with other runs). Of a run, the off
 
 ## Open problems
 
-- The up/dn shifters inside cp still stretch a pulse shorter than ~0.5 ns (tt) or ~0.7 ns
-  (ss 125 C) by a width-dependent amount; the PFD's reset pulse (0.37 to 0.67 ns) keeps the
-  in-lock pulses near that knee, not past it at ss. Both currents flow 0.58 to 1.15 ns a cycle
-  in lock (cp_overlap_ns; Overlap, above): R13's overlap is not cut below what this shifter
-  needs. A shifter with no cross-coupled contention (pulse-set latch) was sketched and dropped:
-  it has no defined state at DC, which the static code sweep and the control bits need.
-- CI time (final runs of 2026-12-21, two runs side by side on a loaded machine): bench pump
-  2.6 to 3.5 minutes a run (18.8 for six; ~5 600 points; before the cp_sweep's shunts 4.1 to
-  8.3 and one run stopped), pump_pulse 3.4 to 5.5 (25.5 for six; the gain deck is ~2 minutes
-  of it, 11 cycles of the pfd, pump and filter at 36 to 56 ms a point), pump_offset 2.3 to 3.5
-  (16.7 for six), and the fault cp_dump_from_fb reruns pump_offset. Against the pump2 brief's
-  share (~70 core-minutes for pump, pump_pulse, fbpath and the fault, under CI's load) this
-  is over: see the fbpath group's notes for its part.
+- Both currents flow 0.37 to 0.72 ns a cycle in lock (cp_overlap_ns; Overlap, above), 34 to
+  39 % less than with the cross-coupled shifters, not the ~0.4 ns aimed for at ss (design review
+  R13). The shifters no longer set it: the pfd's reset is what the switch drive needs, and the
+  drive's four hv stages with 60 to 150 ps edges into the 12u and 6u switches are what it needs
+  it for. Shorter pulses cost gain linearity (Design failures, pump, attempts 2 and 3).
+- The offset moves with the drive's skew in opposite directions at ss and ff (V_MID -21.3 ps at
+  ff -40 C, V_HI +14.9 ps at ss -40 C); the slow devices (3u, 1u) sit where both ends keep
+  ~9 ps of room or more. Under mismatch the offset still leaves its rows (Mismatch samples,
+  On the present cells), and three of nine pump_match runs stop in an operating point there.
+- CI time (final runs of 2026-12-23, two runs side by side): bench pump 1.3 to 1.7
+  core-minutes a run (8.9 for six; ~5 600 points), pump_pulse 1.2 to 1.6 (8.2 for six; ~5 500
+  to 6 100 points at 13 to 16 ms a point), pump_offset 1.0 to 1.3 (6.9 for six), fbpath 1.2 to
+  1.6 (8.3 for six), and the fault cp_dump_from_fb reruns pump_offset (1 core-minute at tt
+  -40 C). Against the share of ~70 core-minutes for pump, pump_pulse, fbpath and the fault,
+  these add up to ~32 (the fault's six runs at ~1.1 each); the runs of 2026-12-21, on a loaded
+  machine, took 2.3 to 5.5 wall minutes each, so CI's load can double or treble them.
 - The gain at +-10 ps rests on ~1 fC a cycle out of ~50 fC pulses: the pulse decks run gear at
   reltol 1e-4, and the same deck at 20 ps steps moved it by ~3 % (scratch run, tt 125 C).
 - The pump_pulse decks need .nodeset lines from operating points of the bias cell and the pfds
