@@ -2,7 +2,11 @@
 
 The array, model, loop and preset benches share this code (never results). Every deck holds the
 bias cell (design review R15), banddac, replica and array, with the 30 phase buffers each into
-its 30 fF picker load, fed from {vdd} and {vdd_logic}:
+its 30 fF picker load, fed from {vdd} and {vdd_logic}, and the top netlist's other loads on the
+outputs: divin's input on every output pair (a divin_dummy on each pair that a divin placed in
+`extra` does not take; on ph0 and ph15 it stands for divin, whose input it matches within 0.5 %)
+and the sampler's converter input on every output (a sampler_dummy on each output that a sampler
+placed in `extra` does not take):
 
     osc.deck(cells, band=8, vctrl=1.25, t_stop=4e-9)       -> deck text
     osc.frequency(cells, 8, 1.25, tag="b8_mid")             -> Hz, settled, mode -2 checked
@@ -14,7 +18,9 @@ its 30 fF picker load, fed from {vdd} and {vdd_logic}:
 cells is $SIGNOFF_NETLIST's text (spice.netlist()); the header is the corner's
 ($SIGNOFF_HEADER), with its temperature replaced where temp is given. Each block has its own
 analog source, so that benches can read its power: vdda (array), vdda_rep (replica), vdda_dac
-(banddac), vdda_bias (bias); vddd feeds the logic-level parts.
+(banddac), vdda_bias (bias); vddd feeds the logic-level parts; vdda_dum and vddd_dum feed the
+dummies. The dummies' cells come from cells/ when the netlist lacks them (they are loads at the
+bench's boundary, as in bench ring).
 
 The array's tail lines and its load bias pass through 0 V sources (vs_vbp, vs_vbn0..4) between
 the replica and the array; ctrl_noise offsets them in two short transients to weigh the two
@@ -63,6 +69,7 @@ NODES = {
 }
 SUPPLY_SOURCES = {"array": "vdda", "replica": "vdda_rep", "banddac": "vdda_dac",
                   "bias": "vdda_bias"}
+DUMMY_CELLS = ("divin_dummy", "sampler_dummy")
 
 
 class OscError(RuntimeError):
@@ -117,6 +124,10 @@ def control_lines(band, vctrl, vl="{vdd_logic}"):
     for p in BIAS_PINS:
         if p in ("ib_rep", "ib_dac"):
             pins.append(p)
+        elif p == "ib_div0":
+            # divin's own diode (its xm0): the divin_dummies mirror this line, as in the top
+            pins.append(f"w_{p}")
+            s.append(f"xd_{p} w_{p} w_{p} 0 0 sg13_hv_nmos w=4u l=0.45u")
         else:
             pins.append(f"w_{p}")
             s.append(f"xd_{p} w_{p} w_{p} 0 0 sg13_hv_nmos w=16u l=2u")
@@ -134,6 +145,44 @@ def control_lines(band, vctrl, vl="{vdd_logic}"):
     s.append("vm_iband iband iband_dac 0")
     s.append("xdac band0 band1 band2 band3 ibd ivc iband_dac vdd_dac vddd 0 banddac")
     return s
+
+
+def output_loads(extra=()):
+    """The top netlist's loads on the array outputs besides the phase buffers, as instance lines:
+    a divin_dummy on each output pair (ph k, ph k+15) that no divin in extra takes, and a
+    sampler_dummy on each output that no sampler in extra takes (a sampler line's ap, bp and bep
+    nets: its converters' inputs). Raises OscError on such a line with too few nets or on an
+    input that is not an array output."""
+    pairs, taken = set(), set()
+    for line in extra:
+        f = [x.lower() for x in line.split()]
+        if not f or f[-1] not in ("divin", "sampler"):
+            continue
+        need, ins = (7, (1, 2)) if f[-1] == "divin" else (13, (1, 3, 5))
+        if len(f) < need:
+            raise OscError(f"{f[-1]} line with {len(f) - 2} nets, {need - 2} expected: {line!r}")
+        for i in ins:
+            if f[i] not in PH:
+                raise OscError(f"{f[-1]} input {f[i]} is not an array output")
+        if f[-1] == "divin":
+            pairs.add(PH.index(f[1]) % 15)
+        else:
+            taken.update(f[i] for i in ins)
+    s = [f"xdd{k} {PH[k]} {PH[k + 15]} w_ib_div0 vdd_dum 0 divin_dummy"
+         for k in range(15) if k not in pairs]
+    s += [f"xsd{k} {PH[k]} vddd_dum 0 sampler_dummy" for k in range(30) if PH[k] not in taken]
+    return s
+
+
+def dummy_cells(cells):
+    """The dummies' subcircuits that the netlist lacks, read from cells/."""
+    out = []
+    for name in spice.missing_cells(cells, DUMMY_CELLS):
+        path = spice.ROOT / "cells" / f"{name}.spice"
+        if not path.is_file():
+            raise OscError(f"{path} is missing")
+        out.append(path.read_text())
+    return "\n".join(out)
 
 
 def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra=(),
@@ -163,7 +212,7 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
         if undriven:
             raise OscError(f"rings='off' but extra drives no {', '.join(undriven)}")
     vl = "{vdd_logic}"
-    s = [f"* {title}: oscillator group", header_at(temp), cells]
+    s = [f"* {title}: oscillator group", header_at(temp), cells, dummy_cells(cells)]
     s += control_lines(band, vctrl, vl)
     if rings == "on":
         s += [f"ven{i} en{i} 0 {vl}" for i in RINGS]
@@ -178,6 +227,8 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
     for k in range(30):
         s.append(f"xpb{k} {PH[k]} {PH[(k + 15) % 30]} clk{k} vdda vddd 0 phbuf")
         s.append(f"cpk{k} clk{k} 0 {C_PICKER:g}")
+    # the top netlist's other loads, on their own supplies
+    s += ["vdda_dum vdd_dum 0 {vdd}", f"vddd_dum vddd_dum 0 {vl}"] + output_loads(extra)
     s += list(extra)
 
     # rshunt: 1 TOhm from every node to ground, a guard for the operating point at the

@@ -80,14 +80,17 @@ def cml_source(name, swing, delay, c_extra=0.0):
     by the swing, follower, sink, wire C (plus c_extra), its differential crossing rising at
     delay (mod the period).  Each drive sits at its mean until it starts, at that delay: so
     every AC-coupled input starts centred (a drive started at another phase leaves its coupling
-    capacitor off-centre, which the inputs' DC restore takes several ns to remove)."""
+    capacitor off-centre, which the inputs' DC restore takes several ns to remove).  The
+    followers have no self-heating node (selft=0): it moves the common mode by 2 to 3 mV, and
+    with it the sampler deck's operating point failed at 125 C under mismatch (Design failures,
+    outputs)."""
     mid = f"{{vdd-{V_HEAD}-{swing / 2:g}}}"
     td = delay % PERIOD
     c = C_NODE + c_extra
     return (f"vb{name}p b{name}p 0 sin({mid} {swing / 2:g} {1 / PERIOD:.6g} {td:.6g} 0)\n"
             f"vb{name}n b{name}n 0 sin({mid} {-swing / 2:g} {1 / PERIOD:.6g} {td:.6g} 0)\n"
-            f"xq{name}p vsrc b{name}p {name}p 0 npn13G2 Nx=1\n"
-            f"xq{name}n vsrc b{name}n {name}n 0 npn13G2 Nx=1\n"
+            f"xq{name}p vsrc b{name}p {name}p 0 npn13G2 Nx=1 selft=0\n"
+            f"xq{name}n vsrc b{name}n {name}n 0 npn13G2 Nx=1 selft=0\n"
             f"is{name}p {name}p 0 {I_FOLLOWER:g}\nis{name}n {name}n 0 {I_FOLLOWER:g}\n"
             f"cn{name}p {name}p 0 {c:g}\ncn{name}n {name}n 0 {c:g}\n")
 
@@ -257,6 +260,9 @@ def sampler_run(corner, c_phbuf, probes=False):
     # The flip-flops' stacked nodes float between off devices at DC, as dynamic nodes do; a
     # 1 TOhm shunt on every node (1 pA at 1 V) gives the first time point a solution at ss.
     lines.append(".option rshunt=1e12\n")
+    # At ff MOS with wcs passives, 125 C the operating point failed at the sources' followers
+    # with the default gmin; 10 pA at 1 V across each junction holds it.
+    lines.append(".option gmin=1e-11\n")
     lines.append(f".tran {T_STEP:g} {t_to + 20e-12:g} 0 {T_STEP:g}\n")
     lines.append(".save " + " ".join(saves) + "\n.end\n")
     plots, _ = spice.run("".join(lines), "sampler")

@@ -1,57 +1,39 @@
-* sampler: the mode check's two bits (Tamsel architecture, The array: Mode preset and check;
-* design review R6).
-*
-*   mode0 = 1 when ring A's output rises before the adjacent ring B's (A is high at B's edge)
-*   mode1 = 1 when ring A's output rises before ring B's output one position (60 deg) earlier
-*
-* With B lagging A by the adjacent-ring offset phi, mode0 = 1 for phi in (0, 180) and
-* mode1 = 1 for phi - 60 in (0, 180). Of the five modes only mode -2 (phi = 24) gives (1, 0):
-* 96 and 168 give (1, 1), -120 gives (0, x) and -48 gives (0, 0). The tightest margins are 24
-* deg (26.7 ps, mode -2's mode0) and 36 deg (40 ps, mode -2's mode1 and the 96 deg mode's).
-*
-* Each of the three inputs (ap, bp, bep) passes through a copy of phbuf's chain, so the three
-* CMOS clocks come out with equal delays and each array net sees one phbuf input load; an, bn
-* and ben are not connected inside. Then, for each bit, a NAND latch (a mutual-exclusion
-* element) decides which of the two clocks rose first: it is symmetric, so its decision point
-* is the equal-time point whatever the corner, with no flip-flop set-up offset in the race. A
-* flip-flop reads the latch's grant a few gate delays after B's edge, when it is settled.
-* Outputs are static while the mode holds (1.2 V CMOS); mode1 may toggle in the -120 deg mode,
-* where A and B one position earlier are in antiphase, but mode0 = 0 there decides the verdict.
-*
-* ib: the sampler needs no bias; the diode only terminates the bias block's 20 uA reference.
-
-* Converter: phbuf's chain (cells/phbuf.spice) unchanged up to I5, so that the three clocks keep
-* phbuf's gain at the array's 0.14 to 0.36 V swing at every corner and come out with equal delays
-* (its own replica in each copy), and a small I6 for two gate loads (~6 fF). Six inversions: out
-* is in phase with in, as phbuf's out is with inp. The clocks' high phase is phbuf's: 51 to 57 %
-* of the period (bench outputs); the complement (five inversions, 43 to 49 % high) shortened the
-* window in which a grant stays valid, and the 96 degree mode toggled at ss -40 C (Design failures).
-.subckt sampler_cv in out vddd vss
-xmr vb vb vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf: replica of xm1, vb = V*
-xpr vb vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf
-xcc g1 in cap_cmim w=4u l=4u ; as phbuf: 24 fF, bottom plate on the array net
-xrb vb g1 vss rhigh w=0.5u l=12u ; as phbuf: ~39 kOhm, tau ~1 ns
-xm1 d1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf (15 to 27 A/m, mos_sg13_lv_nmos_L0.13_ss_-40.csv, _tt_27.csv)
-xpl1 d1 vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf (27 to 49 A/m, mos_sg13_lv_pmos_L0.5_ss_125.csv, _ff_-40.csv)
-xm2 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as phbuf
-xpl2 d2 vss vddd vddd sg13_lv_pmos w=0.28u l=0.5u ; as phbuf
-xm3 d3 d2 vss vss sg13_lv_nmos w=1u l=0.13u ; as phbuf
-xpl3 d3 vss vddd vddd sg13_lv_pmos w=0.8u l=0.5u ; as phbuf
-xc4 b4 d3 cap_cmim w=3.5u l=3.5u ; as phbuf: 18 fF
-xrf4 o4 b4 vss rhigh w=0.5u l=12u ; as phbuf: ~39 kOhm, tau ~0.9 ns
-xn4 o4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as phbuf (27.3 A/m at 0.6 V, mos_sg13_lv_nmos_L0.13_tt_27.csv)
-xp4 o4 b4 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ; as phbuf, Wp/Wn 2.3
-xn5 o5 o4 vss vss sg13_lv_nmos w=0.8u l=0.13u ; as phbuf's I5
-xp5 o5 o4 vddd vddd sg13_lv_pmos w=1.8u l=0.13u ; as phbuf's I5, Wp/Wn 2.25
-xn6 out o5 vss vss sg13_lv_nmos w=1u l=0.13u ; two inv_1-sized inputs (~6 fF): 0.38 mA at full drive (381 A/m, mos_sg13_lv_nmos_L0.13_tt_27.csv), ~20 ps edges; fan-out ~1.2 from I5 as phbuf's I6 is
-xp6 out o5 vddd vddd sg13_lv_pmos w=2.2u l=0.13u ; Wp/Wn 2.2 as phbuf's I6
+* sampler: the mode check's two bits from ring A, ring B and ring B one position earlier
+* --- converter: phbuf's front end, larger after stage 1 for matching, high ~57 % of the period
+.subckt sampler_cv in out pb vddd vss
+* stage currents: 21 / 32 / 42 uA at tt (1.5x, 2x, 2x phbuf's)
+xcn1 gn1 in cap_cmim w=4.9u l=4.9u ; 36 fF against ~2.2 fF at gn1: 0.94 of the input
+xfn1 d1 vss gn1 vddd sg13_lv_pmos w=0.15u l=0.4u ; pseudo-resistor: gn1 = d1 at DC
+xmn1 d1 gn1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; 1.5x phbuf's xmn1 (27 to 45 A/m, mos_sg13_lv_nmos_L0.13_*.csv): input load ~3 fF
+xcp1 gp1 in cap_cmim w=2.9u l=2.9u ; 12.6 fF against ~3 fF at gp1
+xfp1 gp1 vss pb vddd sg13_lv_pmos w=0.15u l=0.4u ; pseudo-resistor: gp1 = pb at DC
+xmp1 d1 gp1 vddd vddd sg13_lv_pmos w=1.15u l=0.13u ; 3.8x xpb, ~10 A/m at tt (mos_sg13_lv_pmos_L0.13_tt_27.csv)
+xpt1 d1 vss vddd vddd sg13_lv_pmos w=0.22u l=0.78u ; gate on vss, 1.5x phbuf's xpt1
+xcn2 gn2 d1 cap_cmim w=4.2u l=4.2u ; 26 fF against ~3 fF at gn2
+xfn2 d2 vss gn2 vddd sg13_lv_pmos w=0.15u l=0.4u ; as xfn1
+xmn2 d2 gn2 vss vss sg13_lv_nmos w=0.9u l=0.13u ; 2x phbuf's: half its Vt spread (kit 3.9 mV um), skew 6 -> 4 ps (scratch runs)
+xcp2 gp2 d1 cap_cmim w=3.4u l=3.4u ; 17 fF against ~4 fF at gp2
+xfp2 gp2 vss pb vddd sg13_lv_pmos w=0.15u l=0.4u ; as xfp1
+xmp2 d2 gp2 vddd vddd sg13_lv_pmos w=1.76u l=0.13u ; 2x phbuf's xmp2
+xpt2 d2 vss vddd vddd sg13_lv_pmos w=0.3u l=0.66u ; 2x phbuf's xpt2
+xcn3 gn3 d2 cap_cmim w=4.2u l=4.2u ; as xcn2
+xfn3 d3 vss gn3 vddd sg13_lv_pmos w=0.15u l=0.4u ; as xfn1
+xmn3 d3 gn3 vss vss sg13_lv_nmos w=1u l=0.13u ; 2x phbuf's xmn3
+xcp3 gp3 d2 cap_cmim w=3.7u l=3.7u ; 20 fF against ~5 fF at gp3
+xfp3 gp3 vss pb vddd sg13_lv_pmos w=0.15u l=0.4u ; as xfp1
+xmp3 d3 gp3 vddd vddd sg13_lv_pmos w=2.3u l=0.13u ; 2x phbuf's xmp3
+xpt3 d3 vss vddd vddd sg13_lv_pmos w=0.3u l=0.5u ; 2x phbuf's xpt3
+xc4 b4 d3 cap_cmim w=5u l=5u ; 37 fF against ~4 fF at b4
+xrf4 o4 b4 vss rhigh w=0.5u l=18u ; as phbuf's: b4 at I4's trip
+xn4 o4 b4 vss vss sg13_lv_nmos w=0.9u l=0.13u ; 2x phbuf's I4: its trip sets the edge's time
+xp4 o4 b4 vddd vddd sg13_lv_pmos w=2.1u l=0.13u ; Wp/Wn 2.3 as phbuf's
+xn5 o5 o4 vss vss sg13_lv_nmos w=0.9u l=0.13u ; trip below I4's: out high ~57 % of the period, grants held ~100 ps past the read at ss 125 C (scratch runs)
+xp5 o5 o4 vddd vddd sg13_lv_pmos w=1.3u l=0.13u ; Wp/Wn 1.44 against I4's 2.3
+xn6 out o5 vss vss sg13_lv_nmos w=0.8u l=0.13u ; two inv_1-sized inputs (~6 fF): 0.3 mA at full drive (381 A/m, mos_sg13_lv_nmos_L0.13_tt_27.csv), ~25 ps fall
+xp6 out o5 vddd vddd sg13_lv_pmos w=2.6u l=0.13u ; Wp/Wn 3.25: the rise, which races, is the faster edge
 .ends sampler_cv
 
-* Flip-flop: true single-phase clock (TSPC), positive edge. The kit's sg13g2_dfrbp_1 decides
-* ~95 ps (tt) to ~170 ps (ss 125 C) before its clock edge (scratch set-up sweep), longer than
-* the ~180 ps that a grant stays valid at ss: it missed the 24 deg race at ss (doc/failures.md).
-* This one decides one gate delay before the edge. It is dynamic, which suits a clock that runs
-* whenever its output is read (the array's); q is static while d is the same every cycle.
+* --- flip-flop: true single-phase clock, positive edge, decides one gate before its edge
 .subckt sampler_ff d clk q vddd vss
 xp1 n0 d vddd vddd sg13_lv_pmos w=0.84u l=0.13u ; stage 1 (clk low: n1 = NOT d): 2x the NMOS for two PMOS in series (11.5 against 27.3 A/m at 0.6 V, mos_sg13_lv_*_L0.13_tt_27.csv)
 xp2 n1 clk n0 vddd sg13_lv_pmos w=0.84u l=0.13u ; as xp1
@@ -67,29 +49,30 @@ xno q qb vss vss sg13_lv_nmos w=0.74u l=0.13u ; as sg13g2_inv_1
 .ends sampler_ff
 
 .subckt sampler ap an bp bn bep ben mode0 mode1 vdda vddd vss
-* three matched converters: ca, cb, ce are in phase with ap, bp, bep
-xca ap ca vddd vss sampler_cv
-xcb bp cb vddd vss sampler_cv
-xce bep ce vddd vss sampler_cv
-* bit 0: A against B. ga low = A rose first (held until A falls); gb low = B rose first.
-* Each clock drives one NAND input pin A; ca drives two (both latches), cb and ce drive one
-* NAND and one inverter of the same input size (inv_1 = nand2_1 pin: 0.74 n + 1.12 p um).
+* --- bias: one beta multiplier for the three converters, as phbuf's
+xpa n1 pb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ; as phbuf's xpa
+xna n1 n1 vss vss sg13_lv_nmos w=2u l=2u ; as phbuf's xna
+xpb pb pb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ; as phbuf's xpb; shared, so its offset moves the three converters alike
+xnb pb n1 s vss sg13_lv_nmos w=8u l=2u ; as phbuf's xnb
+xrs s vss vss rppd w=0.5u l=90u ; as phbuf's xrs
+xst n1 vss vddd vddd sg13_lv_pmos w=0.15u l=10u ; as phbuf's xst
+* --- three matched converters: ca, cb, ce in phase with ap, bp, bep
+xca ap ca pb vddd vss sampler_cv
+xcb bp cb pb vddd vss sampler_cv
+xce bep ce pb vddd vss sampler_cv
+* --- bit 0: A against B; ga low = A rose first (held until A falls), gb low = B rose first
+* ca drives two NAND pins, cb and ce one NAND and one inverter pin of the same size
 xl0a ga ca gb vddd vss sg13g2_nand2_1
 xl0b gb cb ga vddd vss sg13g2_nand2_1
-* bit 1: A against B one position earlier
+* --- bit 1: A against B one position earlier
 xl1a ha ca he vddd vss sg13g2_nand2_1
 xl1b he ce ha vddd vss sg13g2_nand2_1
-* grants through equal inverters (the B-side one a dummy), so both latch nodes see one load
+* --- grants through equal inverters (the B side a dummy load)
 xg0a ga_n ga vddd vss sg13g2_inv_1
 xg0b gb_n gb vddd vss sg13g2_inv_1
 xg1a ha_n ha vddd vss sg13g2_inv_1
 xg1b he_n he vddd vss sg13g2_inv_1
-* sampling clocks: B's clock delayed by two inv_1 and a dlygate4sd1 (~145 ps at tt, ~105 ps at
-* ff -40 C, ~210 ps at ss 125 C, scratch runs of the kit cells). The grant of a 24 deg race is
-* settled ~55 ps after B's edge at tt (~100 ps at ss 125 C: the NAND latch resolving, then
-* inv_1) and stays until A's fall takes it away ~170 ps after B's edge plus the same gates
-* (~275 ps at ss 125 C): the read point, one gate before the clock edge, sits inside at every
-* corner, and moves with the gates whose delays set the window.
+* --- read clocks: B's and E's clocks through two inv_1 and a dlygate4sd1 (~145 ps at tt)
 xd0a cbd_n cb vddd vss sg13g2_inv_1
 xd0b cbd_x cbd_n vddd vss sg13g2_inv_1
 xd0c cbd cbd_x vddd vss sg13g2_dlygate4sd1_1

@@ -9,6 +9,9 @@ import numpy as np
 from tests import _path  # noqa: F401
 from tests.test_preset import F, array_plot
 import osc
+import spice
+
+TOP = spice.ROOT / "cells" / "tamsel_pll.spice"
 
 # benches/array.py by its path: the name 'array' is also a standard module
 _spec = importlib.util.spec_from_file_location("array_bench", _path.BENCHES / "array.py")
@@ -87,6 +90,68 @@ class BandSources(unittest.TestCase):
     def test_schedule_needs_start(self):
         with self.assertRaises(osc.OscError):
             osc.band_sources([(1e-9, 4), (10e-9, 8)])
+
+
+class OutputLoads(unittest.TestCase):
+    """osc.output_loads against the top netlist's placement (cells/tamsel_pll.spice)."""
+
+    @staticmethod
+    def per_output(lines):
+        """Per array output: (divin-type inputs, sampler converter inputs) of the instance lines."""
+        n = {p: [0, 0] for p in osc.PH}
+        for line in lines:
+            f = [x.lower() for x in line.split()]
+            if f[-1] in ("divin", "divin_dummy"):
+                nets, i = f[1:3], 0
+            elif f[-1] == "sampler":
+                nets, i = [f[1], f[3], f[5]], 1
+            elif f[-1] == "sampler_dummy":
+                nets, i = [f[1]], 1
+            else:
+                continue
+            for net in nets:
+                n[net][i] += 1
+        return n
+
+    @staticmethod
+    def top():
+        body = spice.subckts(TOP.read_text())["tamsel_pll"][1]
+        return [ln for ln in body if ln.split()[-1].lower() in
+                ("divin", "divin_dummy", "sampler", "sampler_dummy")]
+
+    def test_alone_one_of_each_on_every_output(self):
+        loads = osc.output_loads()
+        self.assertEqual(sum(ln.endswith("divin_dummy") for ln in loads), 15)
+        self.assertEqual(sum(ln.endswith("sampler_dummy") for ln in loads), 30)
+        self.assertEqual(set(map(tuple, self.per_output(loads).values())), {(1, 1)})
+
+    def test_as_the_top_netlist_with_its_divin_and_sampler(self):
+        top = self.top()
+        real = [ln for ln in top if ln.split()[-1].lower() in ("divin", "sampler")]
+        self.assertEqual(len(real), 2)
+        self.assertEqual(self.per_output(osc.output_loads(real) + real), self.per_output(top))
+        self.assertEqual(set(map(tuple, self.per_output(top).values())), {(1, 1)})
+
+    def test_sampler_takes_its_three_inputs_only(self):
+        smp = "xsmp ph4 ph19 ph6 ph21 ph1 ph16 m0 m1 vdda vddd 0 sampler"
+        loads = osc.output_loads([smp])
+        dummies = {ln.split()[1] for ln in loads if ln.endswith("sampler_dummy")}
+        self.assertEqual(set(osc.PH) - dummies, {"ph4", "ph6", "ph1"})
+
+    def test_divin_either_way_round(self):
+        for din in ("xdin ph3 ph18 a b ib vdda 0 divin", "xdin ph18 ph3 a b ib vdda 0 divin"):
+            loads = osc.output_loads([din])
+            pairs = {tuple(ln.split()[1:3]) for ln in loads if ln.endswith("divin_dummy")}
+            self.assertEqual(len(pairs), 14)
+            self.assertNotIn(("ph3", "ph18"), pairs)
+
+    def test_garbled_lines_fail(self):
+        for bad in ("xsmp ph0 ph15 ph2 m0 m1 vdda vddd 0 sampler",
+                    "xsmp ph0 ph15 ph2 ph17 x27 ph12 m0 m1 vdda vddd 0 sampler",
+                    "xdin ph0 a b ib 0 divin",
+                    "xdin clk0 ph15 a b ib vdda 0 divin"):
+            with self.assertRaises(osc.OscError):
+                osc.output_loads([bad])
 
 
 if __name__ == "__main__":

@@ -293,19 +293,70 @@ within each block's section.
   125 C (only 3 output edges after 4 input edges); the working-tree phbuf met every row at ss
   -40 C with wcs passives (swing 96.8 %). Cause: not traced; the crossing moves the buffer's
   rhigh and cap_cmim (bias and coupling) to their low ends against the MOS's slow end. Fix:
-  open, not mended here (the cell is the outputs group's).
+  the buffer of 2026-12-23 (push-pull stages, each AC-coupled): 99.3 % at ss_bcs -40 C and
+  95.25 % at 125 C (`benches/crossings.py run --out build/crossings --benches outputs --jobs 2`,
+  2026-12-23 01:31 to 01:35 UTC).
 - outputs at ff MOS with wcs passives and HBT, 125 C: the sampler deck's operating point failed
   (VBIC at the bench's source follower xqam0p, 'Transient op failed, timestep too small'), on
   the committed and the working-tree cells alike, so no figure. The deck's operating point
   alone (scratch copy, `op`) fails as is and holds with `.options gmin=1e-11`. Cause: the
-  operating point's convergence with the default gmin at this crossing. Fix: open, not mended
-  (the bench is the outputs group's).
+  operating point's convergence with the default gmin at this crossing. Fix: gmin 1e-11 in the
+  sampler deck (2026-12-23); the crossings run of 01:31 to 01:35 UTC read every row there.
 - phbuf at ss MOS with bcs passives, -40 C (`make crossings`, 2026-12-23 00:05 UTC,
   build/crossings/outputs): no output edge at 0.14 V; a scratch run of the same buffer agreed
   (2026-12-23 ~00:20 UTC). Cause: bcs rhigh puts I4's self-bias resistor at ~34 kOhm against
   ~57 kOhm with wcs, and that shunt took I4's output from 0.81 to 0.73 V pp. Fix: xrf4 l = 12 ->
   18 um (~59 kOhm at tt): 95.8 % there (scratch), and 96.2 % at ss 125 C and 0.373 mW at ff
   125 C in bench outputs (00:22 UTC). ss_bcs at 125 C was not rerun.
+- phbuf under mismatch, first attempt of the second round (scratch runs, build/outputs2/scratch,
+  2026-12-23 00:30 to 00:50 UTC; outputs.py's phbuf deck at 0.14 V pp with the kit's mismatch
+  sections, seeds 1 to 10): the three NMOS stages each AC-coupled and self-biased (the cell of
+  2026-12-22 with coupling capacitors between stages) read 78.5 to 100 % swing at ss -40 C,
+  duty 40 to 61 %. Cause: the offsets no longer accumulated, but the chain had no gain margin
+  (0.13 V pp at g1 to 0.63 to 0.81 V pp at d3), and the beta multiplier's minimum-size devices
+  moved every stage current of a buffer together (pb 0.40 to 0.465 V over the seeds). Fix:
+  each stage push-pull (its PMOS gate AC-coupled from the stage input, DC at pb), so the load's
+  current also amplifies: 97.1 to 100 % over the same seeds (next entries).
+- phbuf push-pull, second attempt (same scratch runs): with the stages' PMOS at l = 0.26 um
+  stage 2 gained only 1.1 at ss 125 C and the buffer took 0.391 mW at ff (0.36 V in); at
+  l = 0.13 um with the same widths, 0.429 mW. Cause: an l = 0.26 um PMOS has fT ~5 GHz at
+  13.5 A/m against 11 GHz at l = 0.13 um (mos_sg13_lv_pmos_L0.26_*.csv, _L0.13_*.csv), so stage
+  3's PMOS gate loaded d2 with ~4 fF; and the stage currents were the NMOS-only chain's. Fix:
+  the PMOS and the beta multiplier's mirror at l = 0.13 um, stage 3 at half its width and stages
+  1 and 2 at 0.8x: 0.370 mW at ff -40 C.
+- phbuf, smaller I4 to save power (same scratch runs): I4 at 0.3/0.7 um (and l = 0.2 um at
+  0.45/1.05) left 64 to 74 % swing and 17 to 26 % duty error under mismatch at ss. Cause: I4 is
+  the slicer; with less drive its output swings less, so I5's trip offset moves the edges more.
+  Fix: I4 kept at 0.45/1.05 um; the power came from the stages instead. Two push-pull stages
+  instead of three (input on inn, five inversions) read 50 to 54 % swing at ss: three stay.
+- sampler converters under mismatch, phbuf-sized with their own bias each (scratch runs, phbuf
+  deck with 6 fF loads, seeds 1 to 10 at ss -40 C): 14 to 17 ps rms between two converters'
+  rising delays, up to 40 ps, against the margin tests' 8.9 ps. Cause: each converter's beta
+  multiplier (xpb 0.3/0.13 um, ~11 mV of Vt) moved all its stage currents and so its phase
+  together; with that removed, 7 to 10 ps rms from the stages and I4. Fix: one bias for the three
+  converters (its offset moves them alike), stages 2 and 3 and I4 at twice phbuf's width and
+  stage 1 at 1.5x (input load 2.8 to 3.5 fF): 3.3 to 4.4 ps rms at ss -40, ss 125 and ff -40 C.
+- sampler margin test under mismatch (scratch outputs_match run, ss 125 C sample 1, ~01:07 UTC):
+  mode0 toggled at +8 deg with the converters only 0.4 ps apart. Cause: the new converters' clocks
+  were high ~51 % of the period, so even without mismatch A's grant ended 285 ps after B's edge
+  against the read at 234 ps (51 ps, less the flip-flop's decision, at ss 125 C); the old
+  chain's 51 to 57 % had hidden it. Fix: the converter's I5 trip below I4's (Wp/Wn 1.44) and
+  I6 at Wp/Wn 3.25: high ~57 %, the grant held to 329 ps (105 ps past the read); the nine
+  scratch samples then read no error.
+- outputs_match bench, sampler deck at ss 125 C under mismatch (scratch runs, samples 1 and 2):
+  'Transient op failed, timestep too small' at the sources' followers (xqam4n, xqam3n), with
+  .option gmin=1e-11 too (and 1e-10). Cause: the bench followers' VBIC self-heating nodes at
+  125 C (singular matrix on their internal nodes); without them the operating point holds. Fix: the bench's source followers without self-heating
+  (selft=0; their common mode moves by 2 to 3 mV) and gmin 1e-11 in the sampler deck (which the
+  crossings run at ff MOS with wcs passives, 125 C, needed).
+- sampler margin tests under mismatch, a wider draw (`signoff sim signoff/tamsel.toml
+  outputs_match --corner ss --samples 10 --out build/outputs2/match_ss10 -j 3`, 2026-12-23 01:52
+  to 01:56 UTC, on the cells of 2026-12-23): one margin error in ten samples (sample 8, +8 deg:
+  B's converter 6.7 ps faster than A's), converter skews up to 13.7 ps; the bench's own three
+  samples a corner pass. Cause: ~5 ps rms between two converters' delays against the tests'
+  8.9 ps; stage 1's devices set it, and their area is bound by the input load (Pelgrom). Fix:
+  open (stage 1 at ~4 times its area would halve it but load the input above the 5 fF row; or
+  a sampler that compares the rings' outputs without two converter chains).
 
 ## vco
 - abuf, plan as written (symmetric hv PMOS loads swinging V_SG, followers in the loop): no

@@ -19,7 +19,8 @@ the top netlist, cells/tamsel_pll.spice, relies on. A change here changes the to
 - The bias block sends each consumer that needs one its own 20 µA reference current, flowing out
   of the bias pin into the consumer's `ib` port, which sinks it to vss through an NMOS diode. A
   consumer scales it with its own mirrors. The phase buffers, the CML-to-CMOS stage and the mode
-  sampler need none (capacitively coupled, self-biased inverters and clocked latches).
+  sampler need none: the CML-to-CMOS stage is self-biased, and each phase buffer, the sampler
+  and each sampler_dummy bias their capacitively coupled stages from a beta multiplier inside.
 - ib_div0, ib_div1 and ib_div2 (divin and the two div2) are copies of the bandgap core's
   current (vref / R3), not of the beta-multiplier: ~20 µA that holds over temperature, so the
   dividers' power and swing hold too (design review R15). The other outputs follow the

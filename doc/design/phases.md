@@ -18,8 +18,9 @@ extracted one and dnl_schematic_lsb otherwise (design review R9).
   from a bench source, 10 fF on each output for the first div2), ph0, ph2 and ph27 the mode
   sampler's three converters (an, bn, ben are not connected inside), and every other output a
   divin_dummy (on its pair) and a sampler_dummy, which copy those inputs' loads within 0.8 %
-  (Tamsel outputs group notes, Dummies; The array: Symmetry). A phase buffer's input is 1.0 to
-  1.2 fF, a sampler input 1.9 to 2.4 fF and divin's 2.3 to 2.8 fF.
+  (Tamsel outputs group notes, Dummies; The array: Symmetry). A phase buffer's input is 2.0 to
+  2.5 fF, a sampler input 2.8 to 3.5 fF and divin's 2.3 to 2.8 fF (since 2026-12-23; 1.0 to 1.2
+  and 1.9 to 2.4 fF before).
 - **Bias** as bench ring biases the array, at the band that the logic's search would choose.
   The window comparator's own window gives V_MID (benches/window.py, this run). One
   control-point run of bias cell, banddac and replica (osc.control_points, rings on) holds each
@@ -154,6 +155,14 @@ dummies with the earlier buffer): ph0 0.065 to 0.069 LSB, ph15 0.074 to 0.080, p
 others; what is left is the dummies' own error, within 0.013 fF of 2.3 to 2.8 fF for divin's
 input and 0.019 fF of 1.9 to 2.4 fF for the sampler's, about 0.001 LSB by the lateness above.
 The new phase buffer (1 fF less on every output) moves each sample by at most 0.002 LSB.
+
+The cells of 2026-12-23 (the push-pull phase buffer and sampler converters, 2.0 to 2.4 fF more
+on every output; Tamsel outputs group notes, Loads on the array): `signoff sim
+signoff/tamsel.toml phases --corner tt --out build/outputs2/phases_tt -j 3`, 2026-12-23 01:44 to
+01:49 UTC, read dnl_rms_lsb 0.1734, 0.2318, 0.1972, 0.1993 and 0.2877 for samples 1 to 5
+(lock bands 10, 9, 8, 9, 10). Samples 1 to 4 run 0.18 to 0.19 % slower in the same band and move
+by at most 0.0012 LSB; sample 5's nearest band moved from 9 to 10 (2.5491 GHz). dnl is met;
+dnl_stretch is still missed at sample 5.
 
 ## Steps
 

@@ -51,6 +51,15 @@ control path's attempts 2 and 3; "scratch" a deck run by hand through benches/os
   signatures (with added keyword arguments); `osc.measure`, `osc.control_points` and
   `osc.band_settle` are added. The deck's supplies are per block: vdda (array), vdda_rep,
   vdda_dac, vdda_bias.
+- **Output loads as in the top netlist (2026-12-23).** `osc.deck` now places, beside the 30
+  phase buffers, a divin_dummy on each output pair and a sampler_dummy on each output, less
+  those that a divin or sampler in the bench's own lines takes, so every output carries one
+  phase buffer, one divin input and one sampler converter input as in cells/tamsel_pll.spice;
+  the dummies run from their own supplies (vdda_dum, vddd_dum), and ib_div0 ends in a diode like
+  divin's. Bench array at tt reads every band 0.52 to 0.59 % slower than on the cells and deck
+  of 2026-12-22 (0.44 to 0.46 % from the dummies, the rest from the new phase buffer's input),
+  vco_slew_margin 1.79 at -40 C against 2.25, and costs ~1.6 times the processor time (Tamsel
+  outputs group notes, Loads on the array).
 
 ## The circuit
 
@@ -359,8 +368,9 @@ array is drawn, then the extracted array):
 - **Loads** as the top netlist places them: each of the 30 outputs drives a phase buffer's
   input (the 30 phase buffers, each into its 30 fF picker load), ph0 and ph15 the divider's input
   stage (divin, its 20 uA reference from a bench source, its outputs into 10 fF each for the
-  first div2), and ph0, ph15, ph2, ph17, ph27 and ph12 the mode sampler (its gates the kit's
-  standard cells).
+  first div2), ph0, ph15, ph2, ph17, ph27 and ph12 the mode sampler (its gates the kit's
+  standard cells), and every other output pair a divin_dummy and every other output a
+  sampler_dummy (Tamsel outputs group notes, Dummies).
 - **Boundary bias** for band 8 (the search's start) at V_MID, the middle of the window
   comparator's own window at the run's corner (benches/window.py): the array bench's control-point
   run (osc.control_points: bias cell, banddac and replica with the rings on, one 60 ns hold)
