@@ -131,20 +131,23 @@ def unwrap(lags):
     return mean + (lags - mean + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
-def phase_lags(t_in, t_out):
+def phase_lags(t_in, t_out, least=N_MEAS - 2, what=""):
     """For each input edge, the delay to the first output edge after it, modulo the period and
-    unwrapped (unwrap).  An output edge more than 1.1 periods after an input edge is a missing
-    edge (1.1: the DC restore still moves the delay by a few ps a period in the window)."""
+    unwrapped (unwrap); fewer than least such edges stop the bench.  An output edge more than
+    1.1 periods after an input edge is a missing edge (1.1: the DC restore still moves the
+    delay by a few ps a period in the window).  what names the reading in an error."""
+    said = f"{what}: " if what else ""
     d = []
     for x in t_in:
         later = t_out[t_out > x]
         if later.size == 0:
             continue
         if later[0] - x >= 1.1 * PERIOD:
-            raise BenchError(f"no output edge within 1.1 periods of the input edge at {x:g} s")
+            raise BenchError(f"{said}no output edge within 1.1 periods of the input edge at "
+                             f"{x:g} s")
         d.append((later[0] - x) % PERIOD)
-    if len(d) < N_MEAS - 2:
-        raise BenchError(f"only {len(d)} output edges follow the {len(t_in)} input edges")
+    if len(d) < least:
+        raise BenchError(f"{said}only {len(d)} output edges follow the {len(t_in)} input edges")
     return unwrap(d)
 
 
@@ -329,17 +332,7 @@ def converter_delay(t, v_in, v_out, vdd_logic, t0):
     mid = waves.mean_over(t, v_in, t0, t0 + n * PERIOD)
     t_in = waves.crossings(t, v_in, mid, "rise", t_from=t0, t_to=t0 + (n - 1) * PERIOD)
     t_out = waves.crossings(t, v_out, vdd_logic / 2, "rise", t_from=t0)
-    d = []
-    for x in t_in:
-        later = t_out[t_out > x]
-        if later.size == 0:
-            continue
-        if later[0] - x >= 1.1 * PERIOD:
-            raise BenchError(f"converter delay: no output edge within 1.1 periods of {x:g} s")
-        d.append((later[0] - x) % PERIOD)
-    if len(d) < n - 2:
-        raise BenchError(f"converter delay: {len(d)} output edges for {t_in.size} input edges")
-    return float(np.mean(unwrap(d)))
+    return float(np.mean(phase_lags(t_in, t_out, n - 2, "converter delay")))
 
 
 def skew(d_ref, d):

@@ -320,25 +320,43 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
     just past t_need ('stop when' on a ramp node: the kit's npn13G2 stops a run that steps onto
     a breakpoint near its end). ic: {node: V} held through each run's operating point (.ic)
     and let go at its start. state, a file name: the last run writes every node's voltage at
-    its end there (wrnodev, as .ic lines). A session that stops with 'timestep too small' at
-    STEP is run again at STEP_SAFE, the whole top's safe step. Returns one plot a run."""
-    try:
-        return _session(cells, vmid, extra, runs, name, title, step, ic, state)
-    except spice.SpiceError as why:
-        if step == STEP_SAFE or "timestep too small" not in str(why).lower():
-            raise
-        NOTES.append(f"# {name}: 'timestep too small' at {step * 1e12:.0f} ps "
-                     f"({' '.join(str(why).splitlines()[1:2]).strip()[:100]}); run again at "
-                     f"{STEP_SAFE * 1e12:.0f} ps")
-        return _session(cells, vmid, extra, runs, name + "_safe", title, STEP_SAFE, ic, state)
+    its end there (wrnodev, as .ic lines). A session whose operating point fails with KLU is
+    run again without it, as in bench model; one that stops with 'timestep too small' at STEP
+    is run again at STEP_SAFE, the whole top's safe step. Returns one plot a run."""
+    klu = True
+    while True:
+        try:
+            return _session(cells, vmid, extra, runs, name, title, step, ic, state, klu)
+        except spice.SpiceError as why:
+            text = str(why)
+            if any(words in text.lower() for words in OP_FAILED):
+                if not klu:
+                    raise
+                NOTES.append(f"# {name}: the operating point failed with KLU; run again without it")
+                klu, name = False, name + "_noklu"
+            elif step != STEP_SAFE and "timestep too small" in text.lower():
+                NOTES.append(f"# {name}: 'timestep too small' at {step * 1e12:.0f} ps "
+                             f"({' '.join(text.splitlines()[1:2]).strip()[:100]}); run again at "
+                             f"{STEP_SAFE * 1e12:.0f} ps")
+                step, name = STEP_SAFE, name + "_safe"
+            else:
+                raise
 
 
-# KLU with gmin 1e-11 (junction shunts of 10 pA/V), as bench model and bench ring: with the
-# default gmin the operating point failed at ff MOS with wcs passives, 125 C (corner crossings)
-def _session(cells, vmid, extra, runs, name, title, step, ic, state):
+# ngspice's words when a run's operating point fails (the first fatal line, or a later one)
+OP_FAILED = ("transient op failed", "operating point could not be simulated")
+
+
+# gmin 1e-11 (junction shunts of 10 pA/V), as bench model and bench ring: with the default
+# gmin the operating point failed at ff MOS with wcs passives, 125 C (corner crossings). KLU's
+# operating point failed at tt 125 C and at that crossing once the outputs were AC-coupled
+# (signoff sim of bench preset at tt 125 C, 2026-12-23 05:13 UTC); the default solver's held
+# at both (scratch .op of those decks).
+def _session(cells, vmid, extra, runs, name, title, step, ic, state, klu):
     t_end = max(t for t, _ in runs) + T_TAIL
     text = osc.deck(cells, band=BAND, vctrl=vmid, t_stop=t_end, step=step, rings="off",
-                    extra=list(extra) + [".options klu gmin=1e-11", "btr tramp 0 v=time * 1e9"],
+                    extra=list(extra) + [".options gmin=1e-11" + (" klu" if klu else ""),
+                                         "btr tramp 0 v=time * 1e9"],
                     saves=SAVES, title=title)
     keep = [ln for ln in text.splitlines()
             if ln.split()[:1] not in ([".tran"], [".save"], [".end"])]

@@ -95,7 +95,9 @@ def pfd_nodesets(head, net, tags):
     buffers, from one operating point of those alone with their clocks low: with the pfd's
     latches in the deck the operating point otherwise fails at ff -40 C."""
     # rshunt: the kit buffers' operating point fails at ss -40 C without it (as in bench fbpath)
-    body = "".join(clock_lines(tag, (0,), 1e-9) for tag in tags) + ".options rshunt=1e12\n.op\n"
+    # KLU: the default solver's gmin stepping met NaN for some mismatch seeds and failed
+    body = ("".join(clock_lines(tag, (0,), 1e-9) for tag in tags) +
+            ".options rshunt=1e12 klu\n.op\n")
     p = spice.run(deck("pfds alone, for .nodeset", head, net, body), "pfd_nodeset")[0][0]
     out = {}
     for tag in tags:

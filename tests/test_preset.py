@@ -4,11 +4,13 @@ import math
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
 from tests import _path  # noqa: F401
 import preset
+import spice
 
 F = 2.5e9
 RINGS = {i: (f"ph{2 * i}", f"ph{2 * i + 15}") for i in range(5)}
@@ -215,3 +217,53 @@ class LogicSource(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SessionRetries(unittest.TestCase):
+    """A session's operating point failed with KLU runs again without it; a step too small runs
+    again at the safe step; any other failure stops the bench."""
+
+    def calls(self, errors):
+        seen = []
+
+        def fake(cells, vmid, extra, runs, name, title, step, ic, state, klu):
+            seen.append((name, step, klu))
+            if len(seen) <= len(errors):
+                raise spice.SpiceError(errors[len(seen) - 1])
+            return ["plot"]
+        return seen, fake
+
+    def run_session(self, errors):
+        seen, fake = self.calls(errors)
+        with mock.patch.object(preset, "_session", fake), mock.patch.object(preset, "NOTES", []):
+            got = preset.session("cells", 1.25, [], [(1e-9, [])], "s", "title")
+        return got, seen
+
+    def test_op_failure_drops_klu(self):
+        got, seen = self.run_session(["ngspice exited 1 on s.sp:\nError: Transient op failed, "
+                                      "timestep too small"])
+        self.assertEqual(got, ["plot"])
+        self.assertEqual(seen, [("s", preset.STEP, True), ("s_noklu", preset.STEP, False)])
+
+    def test_later_op_line_drops_klu(self):
+        _, seen = self.run_session(["ngspice reported on s.sp: Warning\nError: The operating "
+                                    "point could not be simulated successfully."])
+        self.assertEqual(seen[1], ("s_noklu", preset.STEP, False))
+
+    def test_op_failure_without_klu_stops(self):
+        seen, fake = self.calls(["Transient op failed, timestep too small"] * 2)
+        with mock.patch.object(preset, "_session", fake), mock.patch.object(preset, "NOTES", []):
+            with self.assertRaises(spice.SpiceError):
+                preset.session("cells", 1.25, [], [(1e-9, [])], "s", "title")
+        self.assertEqual(len(seen), 2)
+
+    def test_step_too_small_takes_safe_step(self):
+        _, seen = self.run_session(["doAnalyses: TRAN: Timestep too small; trouble with q1"])
+        self.assertEqual(seen, [("s", preset.STEP, True), ("s_safe", preset.STEP_SAFE, True)])
+
+    def test_other_failure_stops(self):
+        seen, fake = self.calls(["s.sp: 1 plots written, 2 expected"])
+        with mock.patch.object(preset, "_session", fake), mock.patch.object(preset, "NOTES", []):
+            with self.assertRaises(spice.SpiceError):
+                preset.session("cells", 1.25, [], [(1e-9, [])], "s", "title")
+        self.assertEqual(len(seen), 1)

@@ -1,6 +1,7 @@
 """Unit tests of the pump group's readings (benches/pump.py, benches/window.py)."""
 
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -184,6 +185,40 @@ class Compliance(unittest.TestCase):
     def test_mismatch_of_a_dead_side(self):
         with self.assertRaises(pump.BenchError):
             pump.mismatch_pct([100, 100], [0, 0], np.array([True, True]))
+
+
+class PfdNodesets(unittest.TestCase):
+    """The .nodeset lines from the pfds-alone operating point: a failed point fails the bench."""
+
+    def op_plot(self, tag, n):
+        names = [f"v(xp{tag}.n{k})" for k in range(n)] + [f"v(u{tag})", "v(other)"]
+        return FakePlot([0.0], {k: [0.1 * (j + 1)] for j, k in enumerate(names)})
+
+    def test_known_nodes(self):
+        decks = []
+
+        def run(deck, name):
+            decks.append(deck)
+            return [self.op_plot("l", 12)], ""
+        with mock.patch.object(pump.spice, "run", run):
+            lines = pump.pfd_nodesets("* head", "* net", ["l"])["l"]
+        self.assertIn("v(xpl.n0)=0.1 ", lines)
+        self.assertIn("v(ul)=1.3", lines)
+        self.assertNotIn("v(other)", lines)
+        self.assertEqual(lines.count(".nodeset"), 2)
+        self.assertIn(".options rshunt=1e12 klu\n.op\n", decks[0])
+
+    def test_failed_operating_point_fails(self):
+        def run(deck, name):
+            raise spice.SpiceError("Transient op failed, timestep too small")
+        with mock.patch.object(pump.spice, "run", run):
+            with self.assertRaises(spice.SpiceError):
+                pump.pfd_nodesets("* head", "* net", ["l", "m", "h"])
+
+    def test_missing_channel_fails(self):
+        with mock.patch.object(pump.spice, "run", lambda deck, name: ([self.op_plot("l", 12)], "")):
+            with self.assertRaises(pump.BenchError):
+                pump.pfd_nodesets("* head", "* net", ["l", "h"])
 
 
 class WindowCrossing(unittest.TestCase):

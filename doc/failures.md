@@ -186,9 +186,17 @@ within each block's section.
   stopped in the operating point of the pfds-alone deck that feeds the offset deck's .nodeset
   lines (tt sample 3, ff samples 1 and 2), so the mismatch rows read 'not measured'. Cause: that
   operating point converges or not with the seed's draw (tt seeds 1 to 12: one failure with
-  the buf_1 reset, two with the dlygate4sd1 one); the new cells only redrew the samples. Fix:
-  open, the bench is benches/pump.py's: `.options rshunt=1e12 klu` in that deck held every
-  failed case (scratch copies).
+  the buf_1 reset, two with the dlygate4sd1 one); the new cells only redrew the samples. The
+  last CI run on record stopped on the same deck at tt sample 3. Fix: `.options rshunt=1e12 klu`
+  in that deck (benches/pump.py, pfd_nodesets), which held every failed case in scratch copies;
+  tt's three samples then gave every figure (`signoff sim signoff/tamsel.toml pump_match
+  --corner tt --samples 3`, 2026-12-23 05:15 UTC).
+- pump_match_updn under mismatch (scratch, not landed): larger mirror units. PMOS units 56u/1.6u
+  and NMOS units 32u/3.6u read 0.19 to 1.77 % over ten tt seeds (scratch, 2026-12-22). The sizing then tried on the cell (PMOS units 56u/2u,
+  NMOS 48u/4.8u, ~0.3 to 0.4 % matching by area; 2026-12-23) left the long down sink holding
+  only above ~0.34 V at -40 C, close to the sweeps' 0.4 V low end, and it was not run through
+  the pump benches at every corner nor through the loop. The cells stay as committed and the
+  row stays pending.
 
 ## outputs
 - phbuf, first cut: an lv NMOS pair with a vbn tail, PMOS diode loads and mirrors into a push-pull
@@ -727,6 +735,16 @@ within each block's section.
   model and bench ring do; the same crossing then read mode errors 0 (signoff sim of
   benches/crossings.toml preset --corner ff_wcs --at temp=125, 2026-12-23 00:33 UTC), and tt at
   both ends read 0 as before (signoff sim preset --corner tt, 00:43 UTC).
+- Preset at tt 125 C on the outputs' AC-coupled converters (the last CI run on record; again in
+  `signoff sim signoff/tamsel.toml preset --corner tt --at temp=125`, 2026-12-23 05:13 UTC): the
+  shared run's operating point failed with KLU and gmin 1e-11 ('Transient op failed, timestep
+  too small' at the bias cell's xqs), at the 20 ps step and at the safe step, so the mode row had
+  no figure there; the ff_wcs 125 C crossing failed the same way in its check session. The
+  same decks' operating points alone (scratch copies, `op`) held without KLU, with or without
+  gmin 1e-11, and failed with KLU with either gmin. Cause: KLU's operating point on this circuit
+  at these corners; the step does not enter an operating point. Fix: a session whose operating
+  point fails with KLU runs again without it (as bench model does), and only a step too small
+  in the transient takes the safe step (tests/test_preset.py, SessionRetries).
 
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,
@@ -797,6 +815,19 @@ within each block's section.
   at all six (bench model, `signoff sim signoff/tamsel.toml model` at each corner and end in a
   copy of the tree with that change, build/work/design/trim25, 2026-12-21 11:50 to 12:40 UTC).
   At ff 125 C the trim now picks code 0, the end of its range (peaking 1.47 dB there).
+
+- Bench model, bandwidth and peaking at ss -40 C on the cells of 2026-12-23 (the pump's
+  shortened overlap and the outputs' AC-coupled converters with their dummies): the last CI run
+  on record read 8.233 MHz (4 to 8) and 1.997 dB (at most 1.5) there, and `signoff sim
+  signoff/tamsel.toml model --corner ss --at temp=-40 --out build/lead/model_ss -j 1`
+  (2026-12-23 05:05 UTC) the same, both at the ramp's 125 C point; the trim point read 6.480 MHz
+  and 1.005 dB at code 3, as before. The CI run of 2026-12-22 14:42 UTC read 1.49 dB there.
+  Cause, in part: the PFD-to-pump gain now reads 1.036 (0.952 at tt 125 C on the earlier cells,
+  Phase-domain model: design notes, The extracted array), so the same code gives ~9 % more loop gain,
+  and the control path's 14.9 ns delay at the hot end takes the phase margin; the two were not
+  separated by a run. Fix: open; the trim's target set again for the pump's gain, with the
+  model judging every code that d - 1, d and d + 1 can pick (design review R20), goes with the
+  repairs of the trim in the issue on the array's noise line. Both rows stay pending with these figures.
 
 - Bench model, the fit check on the extracted array: the CI run of 2026-12-22 06:01 UTC stopped
   at ss 125 C on "the ISF run's frequency is 0.325 % off the fit of the runs before it (at most

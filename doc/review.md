@@ -1,7 +1,8 @@
 # Tamsel review table
 
 Each finding of the design reviews (Tamsel design review: the plan, R1 to R10; the first loop,
-R11 to R15; the amended plan, R16 to R19) with the test or run that answers it and its result.
+R11 to R15; the amended plan, R16 to R19; the calibrated loop and its model, R20 to R23; the
+two-part control path, R24 to R28) with the test or run that answers it and its result.
 Figures are the worst over the corners and temperature ends each row names, and each names its
 run:
 
@@ -42,6 +43,11 @@ run:
 | R17 two-run lock passes a wrong count | the loop bench's held run (the whole top, 8 held cycles from the settled state) and step run (the whole top, 40 cycles followed after the 100 ps step) gate the bench on 16 oscillator cycles in every reference cycle and the correction's sign; recorded fault loop_div_miscount | count 16/16 in both runs and sign +1 at tt, ss and ff (CI run); loop_div_miscount (2026-12-21 09:46 UTC): the fit runs count 8, the bench fails with no lock figure |
 | R18 perr counted at half the reference rate | pfd registers perr on each reference edge; the logic counts it in the reference domain; make logic: loss with exactly 4 flags in 16, 3 in 16, 4 in 17, lock after 256 clean cycles; fault logic_loss_window; fbpath bench `perr_errors` | met: make logic failures 0, coverage 99.7 % (2026-12-21 12:45 UTC); perr_errors 0 at every corner and end (pump final runs); the fault fails the loss case |
 | R19 the control-path budget as spot densities | the row vco_ctrl_fnoise as frequency noise from 1 to 40 MHz; the model's control-path line (row model_jitter_control <= 1 ps) | not met: see R11 |
+| R20 bandwidth and peaking hold only at the trim code the model's counts pick | bench model prints bw_mhz_code_m1, peaking_db_code_m1, bw_mhz_code_p1, peaking_db_code_p1 at the trim point (not yet along the ramp, nor for every code d - 1 and d + 1 can pick) | not answered yet: the issue on the array's noise line, part B. At ss -40 C the rows now miss at the trim's own code along the ramp (8.233 MHz, 1.997 dB at its 125 C point; bench model, 2026-12-23 05:05 UTC). Pending: review-r20-r23, tamsel:spec:bandwidth, tamsel:spec:peaking |
+| R21 the step response reads the feedback phase half a period early | none yet | not answered yet: the issue on the array's noise line, part B. Pending: review-r20-r23 |
+| R22 the array's noise line over its share; the sides' correlation dropped | bench model's jitter_array_ps (the ISF line, sides independent) | not answered yet: the issue on the array's noise line, part A (correlation, transient check, row array_jitter). Pending: review-r20-r23 |
+| R23 a trim that fails or ends at its range is not flagged | the C driver reserves TAMSEL_STATUS_TRIM_FAIL unset (bringup/tamsel.h); the logic has no trim_fail bit | not answered yet: the issue on the array's noise line, part B. Pending: review-r20-r23, pump-trim-range |
+| R24 to R28 the two-part control path | none yet | not answered yet: the issues on the array's 3 ps share and the control path's rebuild. Pending: review-r24-r28, tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control |
 
 ## Sign-off time (R10)
 

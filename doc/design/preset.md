@@ -38,8 +38,13 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
   small' on a source's breakpoint (Design failures, preset), so ring_en, clk and the kicks are
   behavioural sources with straight 50 ps (kicks 10 ps) edges, which set no breakpoint. Each run
   is halted by 'stop when' on a ramp node, and a session that still stops so is run again at
-  8 ps, the step at which every whole-top run has finished. The bench prints a comment line for
-  each such rerun.
+  8 ps, the step at which every whole-top run has finished. A session whose operating point
+  fails with KLU (tt 125 C and the ff_wcs 125 C crossing, on the AC-coupled outputs) is run
+  again with the default solver, whose operating point held there, at the same step. Those
+  two runs took 24 and 28 core-minutes (122 to 139 ms a point, on a machine running ten
+  processes on its eight cores; 2026-12-23 05:13 and 05:29 UTC), mode errors 0 at both; the
+  crossing's run with KLU took 9.6 (47 ms a point) on the cells before. The bench prints a
+  comment line for each such rerun.
 - **Sessions.** Six ngspice sessions a run: the shared run of the preset up to ring 4's
   release, then from there the four timings, a session each, side by side, and the four checks
   alone in a sixth, which needs no shared run and runs beside the others from the start. Each

@@ -397,23 +397,32 @@ Run: `signoff sim signoff/tamsel.toml pump_match -j 2 --out build/pump/match`, 2
 00:47 to 00:57 UTC, schematic, the same seeds. A cell change redraws every instance after it,
 so sample N is not the same part as in the table above. Three of the nine runs stopped in the
 operating point of the pfds-alone deck that gives the offset deck its .nodeset lines ('Transient
-op failed, timestep too small', tt sample 3, ff samples 1 and 2), so every pump_match row reads
-'not measured'. That deck alone fails for some seeds with either reset delay (tt, seeds 1 to
-12: seed 3 with the buf_1, seeds 8 and 11 with the dlygate4sd1) and holds in all the failed
-ones with `.options rshunt=1e12 klu` (scratch copies, 2026-12-23 ~01:00 UTC); the bench is
-not changed here. The six runs that finished:
+op failed, timestep too small', tt sample 3, ff samples 1 and 2). That deck alone fails for some
+seeds with either reset delay (tt, seeds 1 to 12: seed 3 with the buf_1, seeds 8 and 11 with
+the dlygate4sd1) and holds in all the failed ones with `.options rshunt=1e12 klu` (scratch
+copies, 2026-12-23 ~01:00 UTC), which the bench now takes. The nine runs on it
+(`signoff sim signoff/tamsel.toml pump_match --corner C --samples 3 -j 3 --out
+build/lead/pm_C`, C = tt, ss, ff, 2026-12-23 05:13 to 05:30 UTC) read the six of before
+unchanged and the three that had stopped:
 
 | corner | sample | window (V) | compliance margin (mV) | up/dn mismatch (%) | offset V_LO (ps) | V_MID | V_HI |
 |---|---|---|---|---|---|---|---|
 | tt | 1 | 0.8091 | 261.6 | 0.97 | -12.2 | -15.3 | +22.5 |
 | tt | 2 | 0.8029 | 289.3 | 1.33 | -2.5 | +5.9 | -15.0 |
+| tt | 3 | 0.8089 | 251.1 | 3.68 | +15.9 | +5.5 | -4.2 |
 | ss | 1 | 0.7684 | 198.7 | 0.85 | -0.1 | -0.8 | +41.7 |
 | ss | 2 | 0.7626 | 211.4 | 1.12 | +6.0 | +27.8 | -1.9 |
 | ss | 3 | 0.7685 | 191.3 | 3.14 | +30.2 | +17.7 | +4.1 |
+| ff | 1 | 0.8496 | 345.0 | 1.08 | -18.1 | -27.1 | +1.7 |
+| ff | 2 | 0.8432 | 374.3 | 1.47 | -8.6 | -11.0 | -29.5 |
 | ff | 3 | 0.8492 | 336.9 | 4.09 | +6.1 | -7.0 | -17.2 |
 
+pump_match_window, pump_match_compliance, pump_match_v_mid and pump_match_offset_vmid are met
+in all nine; pump_match_updn (tt, ss and ff samples 3), pump_match_offset_vlo (ss sample 3) and
+pump_match_offset_vhi (ss sample 1) are missed and listed on signoff/pending.
+
 The offset still leaves +-30 ps under mismatch (ss: +41.7 ps at V_HI, +30.2 ps at V_LO), and
-the up/dn mismatch its 3 % (ss sample 3, ff sample 3); the mirrors are unchanged. Three
+the up/dn mismatch its 3 % (sample 3 at every corner); the mirrors are unchanged. Three
 samples are too few to tell whether the shorter overlap narrowed the offset's spread: the
 nominal part at ss reads -4 to +15 ps and the switch drive's 1u and 3u slow
 devices add a timing mismatch of their own, not separated here.
