@@ -187,7 +187,7 @@ within each block's section.
   lines (tt sample 3, ff samples 1 and 2), so the mismatch rows read 'not measured'. Cause: that
   operating point converges or not with the seed's draw (tt seeds 1 to 12: one failure with
   the buf_1 reset, two with the dlygate4sd1 one); the new cells only redrew the samples. The
-  last CI run on record stopped on the same deck at tt sample 3. Fix: `.options rshunt=1e12 klu`
+  CI run of the submission before commit 1b5dabe stopped on the same deck at tt sample 3. Fix: `.options rshunt=1e12 klu`
   in that deck (benches/pump.py, pfd_nodesets), which held every failed case in scratch copies;
   tt's three samples then gave every figure (`signoff sim signoff/tamsel.toml pump_match
   --corner tt --samples 3`, 2026-12-23 05:15 UTC).
@@ -735,7 +735,7 @@ within each block's section.
   model and bench ring do; the same crossing then read mode errors 0 (signoff sim of
   benches/crossings.toml preset --corner ff_wcs --at temp=125, 2026-12-23 00:33 UTC), and tt at
   both ends read 0 as before (signoff sim preset --corner tt, 00:43 UTC).
-- Preset at tt 125 C on the outputs' AC-coupled converters (the last CI run on record; again in
+- Preset at tt 125 C on the outputs' AC-coupled converters (CI's run of the submission before commit 1b5dabe; again in
   `signoff sim signoff/tamsel.toml preset --corner tt --at temp=125`, 2026-12-23 05:13 UTC): the
   shared run's operating point failed with KLU and gmin 1e-11 ('Transient op failed, timestep
   too small' at the bias cell's xqs), at the 20 ps step and at the safe step, so the mode row had
@@ -817,11 +817,11 @@ within each block's section.
   At ff 125 C the trim now picks code 0, the end of its range (peaking 1.47 dB there).
 
 - Bench model, bandwidth and peaking at ss -40 C on the cells of 2026-12-23 (the pump's
-  shortened overlap and the outputs' AC-coupled converters with their dummies): the last CI run
-  on record read 8.233 MHz (4 to 8) and 1.997 dB (at most 1.5) there, and `signoff sim
+  shortened overlap and the outputs' AC-coupled converters with their dummies): CI's run of the
+  submission before commit 1b5dabe, and the CI run of 2026-12-23 on it, read 8.233 MHz (4 to 8) and 1.997 dB (at most 1.5) there, and `signoff sim
   signoff/tamsel.toml model --corner ss --at temp=-40 --out build/lead/model_ss -j 1`
   (2026-12-23 05:05 UTC) the same, both at the ramp's 125 C point; the trim point read 6.480 MHz
-  and 1.005 dB at code 3, as before. The CI run of 2026-12-22 14:42 UTC read 1.49 dB there.
+  and 1.005 dB at code 3. The CI run of 2026-12-22 14:42 UTC read 1.49 dB there.
   Cause, in part: the PFD-to-pump gain now reads 1.036 (0.952 at tt 125 C on the earlier cells,
   Phase-domain model: design notes, The extracted array), so the same code gives ~9 % more loop gain,
   and the control path's 14.9 ns delay at the hot end takes the phase margin; the two were not

@@ -431,6 +431,16 @@ more of the control path's noise through) and misses as before. The fault lpf_ha
 patched copy of the same tree (build/work/design/trim25_fault, `--corner tt --at temp=125`):
 peaking 3.32 dB, bandwidth 2.55 MHz, so model_peaking_tt_hot fails there.
 
+On the cells of 2026-12-23 (the pump's shorter overlap, the outputs' AC-coupled converters and
+their dummies) the rows miss again at ss -40 C: bandwidth 8.233 MHz and peaking 1.997 dB at the
+ramp's 125 C point, with the trim point at 6.480 MHz and 1.005 dB at code 3 (`signoff sim
+signoff/tamsel.toml model --corner ss --at temp=-40 --out build/lead/model_ss -j 1`, 2026-12-23
+05:05 UTC, the same as the CI run of 2026-12-23 there). pfd_pump_gain now reads 1.036
+there and the other end's control path delay 14.888 ns. The target is not moved again here:
+design review R20 asks the model to judge every code that d - 1, d and d + 1 can pick and the
+room to come back from a shorter control-path delay or a re-centred filter (Tamsel design
+failures, model; signoff/pending).
+
 ## Not done yet
 - The PFD's and shifters' own edge noise (the pump_pfd line holds the pump's current noise
   only), and the noise of the two /2 stages, cml2cmos and div4 (the div_phbuf line holds the
