@@ -19,6 +19,10 @@ Then, at the lock band and V_MID: the control path's noise referred to V_CTRL (o
 design review R11, R19) and the settling of the frequency after a band step of four codes
 (osc.band_settle; design review R16).
 
+The whole group's operating point comes from gmin stepping at once, in steps of 3 (osc.deck's
+op_gmin): the plain Newton attempt fails on it at every corner and end, and steps of 10 took
+twice as long to the same point (within 6 uV, CI decks of 2026-12-23 at every corner).
+
 Figures (Tamsel specification, part 2, Definitions, Band figures; design review R1, R5, R7, R11,
 R16, R19; second review of the plan, cases 1 and 2):
   window_source, v_lo_v, v_hi_v       the window used
@@ -238,7 +242,8 @@ def transient(cells, code, vctrl, f_guess, tag, lv, vdd):
     where = f"band {code}, V_CTRL {vctrl:.3f} V"
     nm, conn = Names(cells), connections(cells)
     f, (w0, w1), pl = osc.measure(cells, code, vctrl, tag=tag, f_guess=f_guess,
-                                  step=step_for(f_guess), saves=save_list(lv, nm, conn))
+                                  step=step_for(f_guess), saves=save_list(lv, nm, conn),
+                                  op_gmin=True)
     tt = pl["time"]
     res = {"f": f, "f_guess": f_guess, "where": where}
     w = (tt >= w0) & (tt <= w1)
@@ -503,7 +508,7 @@ def main():
     detail = {}
     dens = osc.ctrl_noise(cells, lock, v_mid, NOISE_FREQS, detail=detail,
                           f_guess=at_lock["f_guess"], f_base=at_lock["f"],
-                          step=step_for(at_lock["f_guess"]))
+                          step=step_for(at_lock["f_guess"]), op_gmin=True)
     fr, sweep = detail["sweep"]
     inband = (fr >= FNOISE_BAND[0] * 0.9999) & (fr <= FNOISE_BAND[1] * 1.0001)
     if inband.sum() < 10:

@@ -712,6 +712,9 @@ def build(root, spec_dir, array_spec_dir, run, floor_dbc=REF_FLOOR_DBC, plots_di
         f"{t_lo:g} and at {t_hi:g} °C.",
         f"- Reference {levels['f_ref']}, N = {mloop.N_DIV}, output {levels['f_out']}.",
         "- Phase outputs into 30 fF each.",
+        "- V_CTRL above V_HI fails the lv rating: the replica's V-to-I input PMOS then exceeds "
+        "1.5 V, and the pump can hold V_CTRL there while the loop does not lock (for example "
+        f"under a band override that cannot reach {levels['f_out']}).",
         "",
         "The corners of every sign-off run:",
         "",

@@ -59,7 +59,8 @@ DV_START = 27e-3         # V, the settling and long runs start this far above th
 DPH_START = 1.2e-9       # s, and with the reference this much later than the feedback
 DV_FIT = 15e-3           # V, the two fit runs sit this far either side of the first estimate
 SETTLE_LOCK_PPM = 1000   # a settling run whose last cycles are further off has not locked
-BAND_STEP = 1.038        # frequency ratio a band code, for the search's guess (1.035 to 1.042 in the runs)
+BAND_STEPS = (1.035, 1.045)  # frequency ratio a band code, least and largest, for the search's
+                             # guess (1.035 on the schematic, 1.038 to 1.045 on the extracted array)
 SLIP_CYCLES = 0.5        # reference cycles of phase error that halt the settling run (the
                          # start's 1.2 ns is 0.19; a locking loop never comes near 0.5)
 
@@ -113,9 +114,10 @@ def pump_code(diff, k):
 
 # ---- band search and gain trim on the oscillator deck ----------------------------------------
 
-def search(count):
+def search(count, compared=None):
     """The logic's binary search from band 8 over the four bits, then the closest-band check.
-    count(code) is the search's count (fbclk edges / 2) at V_MID. Returns (band, counts, miss)."""
+    count(code) is the search's count (fbclk edges / 2) at V_MID. Returns (band, counts, miss);
+    compared, a set, receives the codes whose counts the closest-band check compares."""
     counts = {}
 
     def c(code):
@@ -131,19 +133,23 @@ def search(count):
         if c(trial) <= target:
             code = trial
     best = code
+    if compared is not None:
+        compared.update((code, code + 1) if code < 15 else (code,))
     if code < 15 and abs(c(code + 1) - target) < abs(c(code) - target):
         best = code + 1
     return best, counts, abs(c(best) - target) > k["NO_BAND_MARGIN"]
 
 
-def inferred_search(measure, first=8, step=BAND_STEP):
-    """The logic's search (search()) with the fewest runs of measure(code), the count at a band:
-    measure the search's first trial, guess the band pair that brackets SEARCH_TARGET from it
-    (counts rise by about `step` a code), measure that pair, then run search() on a count that
+def inferred_search(measure, first=8, steps=BAND_STEPS):
+    """The logic's search (search()) with few runs of measure(code), the count at a band, and
+    few of them one after another: measure the search's first trial, then side by side the
+    bands that can bracket SEARCH_TARGET by it (counts rising by steps[0] to steps[1] a code:
+    two, or more where that spread spans a code), then run search() on a count that
     measures a code only when no measured code decides it (counts rise with the code: a code at
     or below one that counts <= target counts <= target too, and one at or above a code that
-    counts more does too). The codes that search() returns and checks are measured ones, so
-    its answer is the logic's. Returns (band, measured counts, miss)."""
+    counts more does too). The codes that the closest-band check compares are measured ones
+    (the band is one of them), so its answer is the logic's; a trial decided without a run is
+    not measured later. Returns (band, measured counts, miss)."""
     k = logic_constants()
     target = k["SEARCH_TARGET"]
     got = {}
@@ -153,13 +159,18 @@ def inferred_search(measure, first=8, step=BAND_STEP):
             got[code] = measure(code)
         return got[code]
 
+    def meas_all(codes):
+        # side by side
+        if codes:
+            with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+                for code, n in zip(codes, pool.map(measure, codes)):
+                    got[code] = n
+
     c0 = meas(first)
-    guess = first + int(math.floor(math.log(target / c0) / math.log(step)))
-    pair = [code for code in (guess, guess + 1) if 0 <= code <= 15 and code not in got]
-    # the guessed pair side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for code, n in zip(pair, pool.map(measure, pair)):
-            got[code] = n
+    # the band below the target's code at the largest and least step, and the band above
+    ends = [first + math.floor(math.log(target / c0) / math.log(s)) for s in steps]
+    meas_all([code for code in range(min(ends), max(ends) + 2)
+              if 0 <= code <= 15 and code not in got])
     while True:
         def count(code):
             if code in got:
@@ -170,13 +181,13 @@ def inferred_search(measure, first=8, step=BAND_STEP):
                 return target + 1
             return meas(code)
 
-        band, asked, miss = search(count)
-        # the closest-band check compares the band with a neighbour: all three are measured
-        need = sorted(({band - 1, band, band + 1} & set(asked)) - set(got))
+        compared = set()
+        band, _, miss = search(count, compared)
+        # the closest-band check compares the band with a neighbour: both are measured
+        need = sorted(compared - set(got))
         if not need:
             return band, dict(got), miss
-        for c in need:
-            meas(c)
+        meas_all(need)
 
 
 def search_and_trim(cells, win):
@@ -642,6 +653,10 @@ def main():
     if "array" in spice.subckts(cells):
         log("array: " + ("the extracted netlist" if spice.array_extracted(cells)
                          else "the schematic"))
+    # the step run's reference buffer delay (cells alone) beside the window and the search
+    refbuf = None
+    if not (args.ideal or args.long):
+        refbuf = Background(lambda: refbuf_delay(cells))
 
     # window, search and trim (the oscillator deck), fit runs (with the feedback path)
     win = IDEAL_WINDOW if args.ideal else window.measure()
@@ -688,7 +703,8 @@ def main():
     # the step run (whole top, from the fit runs' lock point) beside the settling and held runs
     stepper = None
     if not args.ideal:
-        stepper = Background(lambda: step_run(cells, band, icp, v_lock, nodeset))
+        buf_delay = refbuf.result()
+        stepper = Background(lambda: step_run(cells, band, icp, v_lock, nodeset, buf_delay))
 
     # settling run
     v_start = v_lock + DV_START
@@ -865,13 +881,12 @@ def held_run(cells, band, icp, v_set, vc1_set, err_set, d_refbuf, nodeset):
     return run_with_progress(text, "held", t_stop)[0][0]
 
 
-def step_run(cells, band, icp, v_lock, nodeset):
+def step_run(cells, band, icp, v_lock, nodeset, d_refbuf):
     """The whole top started at the fit runs' lock point (V_CTRL and C1's plate at v_lock, the
-    buffered reference edge on the first feedback edge): N_START_STEP cycles, then the
-    reference PHASE_STEP later for N_FOLLOW cycles. Runs beside the settling run, so it cannot
-    take that run's settled error: its start error is the figures' D(0), which the model
-    carries. Returns (plot, the step's edge)."""
-    d_refbuf = refbuf_delay(cells)
+    buffered reference edge, d_refbuf after its wave's, on the first feedback edge):
+    N_START_STEP cycles, then the reference PHASE_STEP later for N_FOLLOW cycles. Runs beside
+    the settling run, so it cannot take that run's settled error: its start error is the
+    figures' D(0), which the model carries. Returns (plot, the step's edge)."""
     t_fb0 = first_edge(cells, band, icp, v_lock, v_lock, nodeset, "probe_step")
     t_ref0 = t_fb0 - d_refbuf
     n_edges = N_START_STEP + N_FOLLOW + 1
@@ -1016,7 +1031,8 @@ def model_response(cells, band, icp_code, v_lock, kvco, win):
     the mean of +100 and -100 ps, the step's size) from the pump bench's pulse deck (the real
     pfd, pump and filter at the mid code, V_CTRL at the lock point), the filter's R, C1, C2,
     and the V_CTRL-to-frequency delay from the oscillator group's .ac at the lock point
-    (osc.ctrl_noise's lag at osc.F_LAG)."""
+    (osc.ctrl_noise's lag at osc.F_LAG, without its .noise). Only what the model reads is run:
+    no offset deck, no .noise."""
     mod = model_loop_module()
     print("# model parameters: the pump bench's decks (benches/pump.py) and the oscillator "
           "group's .ac (benches/osc.py) at this corner, at the lock point")
@@ -1027,11 +1043,12 @@ def model_response(cells, band, icp_code, v_lock, kvco, win):
     icp_a = icp[icp_code] * 1e-6
     pulse = {}
     pump.figures_pulse(head, cells, c, dict(win, v_mid=v_lock), icp[pump.MID_CODE], pulse,
-                       pump.bias_nodeset(head, cells))
+                       pump.bias_nodeset(head, cells), edges=False)
     gain = 0.5 * (pulse["cp_gain_p100_pct"] + pulse["cp_gain_m100_pct"]) / 100
     c1, c2 = out["lpf_c1_pf"] * 1e-12, out["lpf_c2_pf"] * 1e-12
     d = {}
-    osc.ctrl_noise(cells, band, v_lock, [1e4, 1e7], detail=d, points_per_decade=10)
+    osc.ctrl_noise(cells, band, v_lock, [1e4, 1e7], detail=d, points_per_decade=10,
+                   noise=False)
     try:
         tau = mod.delay_from_lag(d["lag_deg_at_f_lag"], d["gain_rel_at_f_lag"], osc.F_LAG)
     except ValueError as err:

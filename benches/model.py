@@ -71,7 +71,12 @@ def log(msg):
 # made again without it. gmin 1e-11 (junction shunts of 10 pA/V): KLU's operating point on the
 # extracted array failed at tt 125 C with the default (Oscillator array drawn, The operating
 # point with KLU).
-KLU = [".options klu gmin=1e-11"]
+# noopiter: the first, direct Newton attempt of the operating point (100 iterations) fails in
+# every deck that holds the bias cell, at every corner and end (CI run of 2026-12-23: each log
+# goes on to gmin stepping), and gmin stepping starts again from zero; without the attempt the
+# operating point is the same to the bit (tt 125 C, 2026-12-24) and ~100 iterations shorter.
+OP = ".options noopiter"
+KLU = [".options klu gmin=1e-11", OP]
 
 
 def without_klu_on_op_failure(run, tag):
@@ -82,7 +87,7 @@ def without_klu_on_op_failure(run, tag):
         if "operating point could not be simulated" not in str(err):
             raise
         log(f"{tag}: the operating point failed with KLU; again without it")
-        return run([])
+        return run([OP])
 
 
 def osc_freq(cells, band, v, tag, temp=None, f_guess=F_GUESS):
@@ -165,10 +170,12 @@ def calibrate(fit, ib, levels, w):
             "kvco": float(np.polyval(np.polyder(coef), v_lock))}
 
 
-def held_levels(head, net, c, tag):
+def held_levels(head, net, c, tag, ran=None):
     """vhold's levels at the header's temperature: V_CTRL held at hold_sel 00, 01 and 10 (V_MID,
     V_A, V_B) and the references it gives the window comparator, from a DC sweep of hold_sel
-    with the comparator as the load (benches/window.py's held deck, the references saved)."""
+    with the comparator as the load (benches/window.py's held deck, the references saved).
+    ran: the .sp path of a deck already run; its plot is read where that deck is this one
+    (window.measure's held deck at this temperature)."""
     vl = c["vdd_logic"]
     lines = [f"* vhold levels, {tag}", head, net, window.SUPPLIES + window._bias_lines(),
              "vhl hl 0 {vdd_logic}", "vs0 s0 0 0", "vs1 s1 0 0",
@@ -177,7 +184,14 @@ def held_levels(head, net, c, tag):
              "cvc1 vc1 0 1p", "cvctrl vctrl 0 1p",
              f".dc vs0 0 {vl:.4f} {vl:.4f} vs1 0 {vl:.4f} {vl:.4f}",
              ".save v(vctrl) v(v_lo) v(v_hi) v(s0) v(s1)", ".end"]
-    p = spice.run("\n".join(lines) + "\n", f"held_{tag}")[0][0]
+    def body(text):         # the deck less its title, blank lines and its .save's order
+        return [" ".join(sorted(x.split())) if x.startswith(".save") else x
+                for x in text.splitlines()[1:] if x.strip()]
+    deck = "\n".join(lines) + "\n"
+    if ran is not None and ran.is_file() and body(ran.read_text()) == body(deck):
+        p = spice.read_raw(ran.with_suffix(".raw"))[0]
+    else:
+        p = spice.run(deck, f"held_{tag}")[0][0]
     sel = 2 * (np.real(p["v(s1)"]) > vl / 2) + (np.real(p["v(s0)"]) > vl / 2)
     if sorted(sel.tolist()) != [0, 1, 2, 3]:
         raise ModelError(f"vhold's sweep at {tag} gave the codes {sel.tolist()}, not 00 to 11")
@@ -220,7 +234,7 @@ def icp_codes(head, net, codes, v_lock):
         body = pump.bias_block("ba", ("ib_cp", "ib_div0")) + "vcp vdda_cp 0 {vdd}\n"
         body += pump.cp_line("xu", "vddd", "0", k, "ba_ib_cp", "ou")
         body += pump.cp_line("xd", "0", "vddd", k, "ba_ib_div0", "od")
-        body += f"vou ou 0 {v_lock:.4f}\nvod od 0 {v_lock:.4f}\n.op\n"
+        body += f"vou ou 0 {v_lock:.4f}\nvod od 0 {v_lock:.4f}\n{OP}\n.op\n"
         p = spice.run(pump.deck(f"pump current at code {k}, the lock point", head, net, body),
                       f"cp_code{k}")[0][0]
         up, dn = pump.val(p, "i(vou)"), -pump.val(p, "i(vod)")
@@ -261,13 +275,35 @@ def pfd_figures(head, net, c, code, v_mid, tag):
     t_stop = t0 + n * T_REF + 0.7 * T_REF         # the last cycle's flag is read too
     body += (f".options method=gear\n.tran {PFD_STEP:g} {t_stop:.6g}\n"
              ".save i(vmg) v(eg) v(xcg.ul) v(xcg.dl) v(vcg)\n")
-    # KLU: without it the operating point failed at ss 125 C (the bias cell's start-up HBT);
-    # with it the charges agree to 0.01 fC at tt -40 and 125 C (2026-12-21)
-    p = without_klu_on_op_failure(
-        lambda k: spice.run(pump.deck(f"pfd and pump at code {code}: gain, perr", head, net,
-                                      body + "\n".join(k) + "\n"), f"pfd_{tag}")[0][0],
-        "pfd")
+    # the run stops a reference cycle after perr first sets: nothing reads a later cycle (the
+    # flagged cycle's flag is read half a cycle after its next edge), and the points up to there
+    # are the whole run's to the bit (tt 125 C, 2026-12-24); perr set before the sweep (not
+    # seen at tt 125 C) runs the whole length again
+    t_arm = t0 + (PFD_SWEEP_FROM + 1) * T_REF
+    stop = (".control\n"
+            f"stop when v(eg) > {vl / 2:.4f}\nrun\n"
+            f"if time[length(time) - 1] < {t_stop * (1 - 1e-9):.6g}\n"
+            "  delete all\n"
+            f"  let t_more = time[length(time) - 1] + {T_REF:.6g}\n"
+            "  stop when time > $&t_more\n  resume\nend\n"
+            f"write pfd_{tag}.raw i(vmg) v(eg) v(xcg.ul) v(xcg.dl) v(vcg)\n.endc\n")
+
+    def pfd_run(tail):
+        # KLU: without it the operating point failed at ss 125 C (the bias cell's start-up
+        # HBT); with it the charges agree to 0.01 fC at tt -40 and 125 C (2026-12-21)
+        return without_klu_on_op_failure(
+            lambda k: spice.run(pump.deck(f"pfd and pump at code {code}: gain, perr", head, net,
+                                          body + "\n".join(k) + "\n" + tail), f"pfd_{tag}")[0][0],
+            "pfd")
+
+    p = pfd_run(stop)
     t = p.scale
+    if t[-1] < t_stop * (1 - 1e-9):
+        set_at = t[np.nonzero(np.real(p["v(eg)"]) > vl / 2)[0][0]]
+        if set_at < t_arm:
+            log(f"pfd: perr set at {1e9 * set_at:.2f} ns, before the sweep; the whole run again")
+            p = pfd_run("")
+            t = p.scale
     v0 = float(np.interp(t0 - 0.5e-9, t, np.real(p["v(vcg)"])))
     if abs(v0 - v_mid) > 0.02:
         raise ModelError(f"PFD run: V_CTRL is {v0:.4f} V at the first edge, not V_MID "
@@ -379,10 +415,10 @@ def control_noise(cells, band, v, f_base, kvco, slopes):
     of the same probe over the same sweep gives the path's lag and gain at osc.F_LAG, and so its
     delay (ctrl_lag)."""
     f1 = osc.measure(cells, band, v, tag=f"noise_b{band}_vbn", f_guess=F_OUT,
-                     offsets={"vbn": osc.DV_SENSE})[0]
+                     offsets={"vbn": osc.DV_SENSE}, extra=[OP])[0]
     w_vbn = (f1 - f_base) / osc.DV_SENSE
     w_vbp = (kvco - w_vbn * slopes["vbn"]) / slopes["vbp"]
-    d = osc.deck(cells, band=band, vctrl=v, t_stop=1e-9, extra=[probe_line(w_vbn, w_vbp)],
+    d = osc.deck(cells, band=band, vctrl=v, t_stop=1e-9, extra=[probe_line(w_vbn, w_vbp), OP],
                  title="control path noise by device",
                  analysis=f".noise v(probe) vctl {SWEEP} 1\n.ac {SWEEP}")
     plots, _ = spice.run(d, "ctrl_noise_sweep")
@@ -423,7 +459,7 @@ def ctrl_lag_at(cells, band, v, detail, temp):
     """ctrl_lag at another temperature: an .ac alone of the same probe, its weights as measured
     here (no transient there)."""
     d = osc.deck(cells, band=band, vctrl=v, t_stop=1e-9, temp=temp,
-                 extra=[probe_line(detail["df_dvbn"], detail["df_dvbp"])],
+                 extra=[probe_line(detail["df_dvbn"], detail["df_dvbp"]), OP],
                  title=f"control path lag at {temp:g} C", analysis=f".ac {SWEEP}")
     plots, _ = spice.run(d, "ctrl_lag_there")
     return ctrl_lag(plots)
@@ -713,8 +749,10 @@ def main():
     rec = {"corner": c["name"], "temp": t0, "run": run_name}
 
     # the window here; at the other end, vhold's levels there and this end's comparator offsets
+    # (window.measure's held deck is held_levels' here: its plot is read, not run again)
     w0 = window.measure(spice.workdir() / "window", head, net)
-    w1 = other_window(w0, held_levels(head, net, c, "here"),
+    w1 = other_window(w0, held_levels(head, net, c, "here",
+                                      ran=spice.workdir() / "window" / "window_held.sp"),
                       held_levels(osc.header_at(t1), net, c, "there"))
     for key in ("v_lo", "v_mid", "v_hi", "v_a", "v_b"):
         rec[key] = w0[key]

@@ -70,6 +70,7 @@ NODES = {
 SUPPLY_SOURCES = {"array": "vdda", "replica": "vdda_rep", "banddac": "vdda_dac",
                   "bias": "vdda_bias"}
 DUMMY_CELLS = ("divin_dummy", "sampler_dummy")
+OP_GMIN = "noopiter gminfactor=3"   # deck(op_gmin=True): gmin stepping at once, steps of 3
 
 
 class OscError(RuntimeError):
@@ -186,7 +187,7 @@ def dummy_cells(cells):
 
 
 def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra=(),
-         saves=(), title="osc", analysis=None, offsets=None, kick=True):
+         saves=(), title="osc", analysis=None, offsets=None, kick=True, op_gmin=False):
     """The oscillator group on transistors with a transient (or the given analysis line).
 
     band: a code, or a schedule [(t, code), ...]. vctrl: volts, or a PWL / PULSE string.
@@ -196,6 +197,9 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
     caller's extra lines must drive en0..en4 (and kick if it wants one).
     offsets {"vbp": V, "vbn": V}: the array's vbp, or every tail line, that much above the
     replica's (ctrl_noise's weighing runs); otherwise 0.
+    op_gmin: the operating point by gmin stepping from the start, in steps of 3 (OP_GMIN; the
+    plain Newton attempt fails on this group at every corner and end, and steps of 10 take
+    longer to the same point); off by default.
     """
     offsets = dict(offsets or {})
     if set(offsets) - {"vbp", "vbn"}:
@@ -233,7 +237,7 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
 
     # rshunt: 1 TOhm from every node to ground, a guard for the operating point at the
     # temperature ends (doc/failures.md, vco)
-    s.append(".options method=trap rshunt=1e12")
+    s.append(".options method=trap rshunt=1e12" + (f" {OP_GMIN}" if op_gmin else ""))
     if analysis is None:
         s.append(f".tran {step:.4g} {t_stop:.6g} 0 {step:.4g}")
         sv = {"v(ph0)", "v(ph15)", "i(vm_ibrep)", "i(vm_ibdac)", "i(vm_iband)"} | set(saves)
@@ -309,16 +313,17 @@ def run_length(f_guess, n_meas=N_MEAS):
 
 
 def measure(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, step=None,
-            extra=(), saves=(), folder=None, n_meas=N_MEAS, offsets=None):
+            extra=(), saves=(), folder=None, n_meas=N_MEAS, offsets=None, op_gmin=False):
     """One kick-started transient: (settled frequency, its read window, the plot), mode -2
     checked. step defaults to 50 a period of f_guess, at most 8 ps; the run lasts
-    run_length(f_guess)."""
+    run_length(f_guess); op_gmin as deck()'s."""
     if step is None:
         step = min(8e-12, 1.0 / (50 * f_guess))
     t_stop = run_length(f_guess, n_meas)
     sv = sorted({f"v({p})" for p in PH} | set(saves))
     d = deck(cells, band=band, vctrl=vctrl, t_stop=t_stop, step=step, temp=temp,
-             extra=extra, saves=sv, offsets=offsets, title=f"osc run {tag}")
+             extra=extra, saves=sv, offsets=offsets, title=f"osc run {tag}",
+             op_gmin=op_gmin)
     plots, _ = spice.run(d, f"osc_{tag}", folder=folder)
     where = f"band {band}, V_CTRL {vctrl}" + (f", offsets {offsets}" if offsets else "")
     check_bias(plots[0], where)
@@ -334,7 +339,8 @@ def frequency(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, ste
 
 
 def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None,
-               points_per_decade=20, f_guess=F_LOWEST / 0.8, f_base=None, step=None):
+               points_per_decade=20, f_guess=F_LOWEST / 0.8, f_base=None, step=None,
+               op_gmin=False, noise=True):
     """.noise of the V_CTRL-to-tail path at (band, vctrl), referred to V_CTRL: {Hz: V/rtHz}.
 
     The array's frequency moves with its tail lines (vbn0..4) and with its loads' bias (vbp),
@@ -352,19 +358,21 @@ def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None
     receives the weights, the base frequency, the probe's gain from V_CTRL (Hz/V, a small-
     signal Kvco), the whole sweep (Hz, V/rtHz) and, from an .ac of the same probe over the
     same sweep, the path's phase lag (degrees) and gain at F_LAG against its lowest point
-    (f_ac_lo, lag_deg_at_f_lag, gain_rel_at_f_lag).
+    (f_ac_lo, lag_deg_at_f_lag, gain_rel_at_f_lag). op_gmin, deck()'s, goes to every run.
+    noise False: the .ac alone (its response is the same with or without the .noise), detail
+    without the sweep and gain_hz_per_v, and None returned.
     """
     freqs = sorted(float(f) for f in freqs)
     if not freqs or freqs[0] <= 0:
         raise OscError(f"frequencies {freqs!r}: positive values are needed")
     if f_base is None:
         f_base = measure(cells, band, vctrl, tag=f"noise_b{band}_base", temp=temp,
-                         folder=folder, f_guess=f_guess, step=step)[0]
+                         folder=folder, f_guess=f_guess, step=step, op_gmin=op_gmin)[0]
     sens = {}
     for which in ("vbn", "vbp"):
         f1 = measure(cells, band, vctrl, tag=f"noise_b{band}_{which}", temp=temp,
                      folder=folder, f_guess=f_guess, step=step,
-                     offsets={which: DV_SENSE})[0]
+                     offsets={which: DV_SENSE}, op_gmin=op_gmin)[0]
         sens[which] = (f1 - f_base) / DV_SENSE
     if detail is not None:
         detail.update({"f0": f_base, "df_dvbn": sens["vbn"], "df_dvbp": sens["vbp"]})
@@ -377,35 +385,40 @@ def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None
     sweep = f"dec {points_per_decade} {lo:.4g} {hi:.4g}"
     d = deck(cells, band=band, vctrl=vctrl, t_stop=1e-9, temp=temp, extra=[probe],
              title=f"osc control-path noise, band {band}",
-             analysis=f".noise v(probe) vctl {sweep}\n.ac {sweep}")
+             analysis=(f".noise v(probe) vctl {sweep}\n" if noise else "") + f".ac {sweep}",
+             op_gmin=op_gmin)
     plots, _ = spice.run(d, f"osc_noise_b{band}", folder=folder)
     spec = [p for p in plots if "inoise_spectrum" in p]
-    if not spec:
+    if noise and not spec:
         raise OscError(".noise wrote no input-referred spectrum")
     ac = [p for p in plots if "v(probe)" in p and "inoise_spectrum" not in p]
     if not ac:
         raise OscError(".ac wrote no response of the probe")
-    fr = np.real(spec[0]["frequency"])
-    dens = np.abs(spec[0]["inoise_spectrum"])
-    onoise = np.abs(spec[0]["onoise_spectrum"]) if "onoise_spectrum" in spec[0] else None
-    if fr.size < 2 or not np.all(np.isfinite(dens)) or np.any(dens <= 0):
-        raise OscError(".noise gave no usable input-referred density")
-    if fr[0] > freqs[0] * 1.0001 or fr[-1] < freqs[-1] * 0.9999:
-        raise OscError(f".noise swept {fr[0]:g} to {fr[-1]:g} Hz, short of the asked range")
+    if noise:
+        fr = np.real(spec[0]["frequency"])
+        dens = np.abs(spec[0]["inoise_spectrum"])
+        onoise = np.abs(spec[0]["onoise_spectrum"]) if "onoise_spectrum" in spec[0] else None
+        if fr.size < 2 or not np.all(np.isfinite(dens)) or np.any(dens <= 0):
+            raise OscError(".noise gave no usable input-referred density")
+        if fr[0] > freqs[0] * 1.0001 or fr[-1] < freqs[-1] * 0.9999:
+            raise OscError(f".noise swept {fr[0]:g} to {fr[-1]:g} Hz, short of the asked range")
     fa = np.real(ac[0]["frequency"])
     h = np.asarray(ac[0]["v(probe)"])
     if fa.size < 2 or fa[-1] < F_LAG * 0.9999 or np.real(h[0]) <= 0:
         raise OscError(".ac gave no usable V_CTRL-to-frequency response up to F_LAG")
     lag = -np.degrees(np.unwrap(np.angle(h)) - np.angle(h[0]))
     if detail is not None:
-        detail["sweep"] = (fr, dens)
-        if onoise is not None:
-            detail["gain_hz_per_v"] = float(np.median(onoise / dens))
+        if noise:
+            detail["sweep"] = (fr, dens)
+            if onoise is not None:
+                detail["gain_hz_per_v"] = float(np.median(onoise / dens))
         # V_CTRL to frequency: phase lag (deg) and gain over the sweep's lowest point, at F_LAG
         detail["f_ac_lo"] = float(fa[0])
         detail["lag_deg_at_f_lag"] = float(np.interp(np.log(F_LAG), np.log(fa), lag))
         detail["gain_rel_at_f_lag"] = float(np.interp(np.log(F_LAG), np.log(fa), np.abs(h))
                                             / np.abs(h[0]))
+    if not noise:
+        return None
     ld = np.interp(np.log(freqs), np.log(fr), np.log(dens))
     return {f: float(np.exp(v)) for f, v in zip(freqs, ld)}
 

@@ -40,6 +40,8 @@ MAX_READS = 3                # reads before the bench gives up
 SETTLED_STEP = 0.03          # LSB, largest change of a step's DNL between the read's halves
 SETTLED_RMS = 0.005          # LSB, largest change of the rms DNL between them
 SETTLED_PERIOD = 1e-3        # largest period change between the two halves, share
+READ_TOL = 0.03              # share a read may run below its estimate (CI: up to 1.2 % above it)
+TAIL = 3                     # steps before the stop time: samples that a longer run has too
 EDGE_FILE = "edges.txt"
 
 
@@ -203,6 +205,7 @@ class BenchError(RuntimeError):
 
 
 NOTES = []                   # runs made again, printed with the figures
+KLU_FAILED = []              # runs whose operating point failed with KLU
 TAKEN = {"sampler": (0, 2, 4), "divin": (0, 1)}   # inputs wired inside (block interfaces)
 BIAS_LINES = ["v(vbp)"] + [f"v(vbn{i})" for i in osc.RINGS]
 
@@ -278,19 +281,28 @@ def array_run(arr, band, bias, t_stop, tag):
     """Bench ring's deck at band's bias with every ring on from the operating point, its load
     nodes set into mode -2's pattern until 20 ps (the preset bench's start of its checks). KLU
     at the whole top's safe step, 50 a period at 2.5 GHz; again without KLU when the operating
-    point fails."""
+    point fails, and for every later run of the sample (CI of 2026-12-23: ss sample 2 alone
+    failed, in both its runs). noopiter with KLU: the operating point goes straight to gmin
+    stepping, which starts again from zero (the same run to the bit); the plain Newton try
+    before it failed in every run of that CI. Without KLU the try sets the pivots, so it stays."""
     _, vbp, vbn = bias[band]
-    for klu in (True, False):
+    for klu in (False,) if KLU_FAILED else (True, False):
         lines = ring.array_deck(arr, vbp, vbn, [None] * 5, t_stop, STEP, klu).splitlines()
         lines[0] = f"* phases bench: the array alone, band {band} at V_MID, started in mode -2"
         at = next(i for i, ln in enumerate(lines) if ln.startswith(".options"))
+        if klu:
+            lines[at] += " noopiter"
         lines[at:at] = preset.pattern_lines(MODE_PHI)
+        if not klu:
+            NOTES.append(f"# {tag}: the operating point failed with KLU: run again without"
+                         if KLU_FAILED[0] == tag else
+                         f"# {tag}: without KLU, whose operating point failed at {KLU_FAILED[0]}")
         try:
             return spice.run("\n".join(lines) + "\n", f"phases_{tag}")[0][0]
         except spice.SpiceError as why:
             if not klu or "op failed" not in str(why).lower():
                 raise
-            NOTES.append(f"# {tag}: the operating point failed with KLU: run again without")
+            KLU_FAILED.append(tag)
 
 
 def predict(f, bias):
@@ -305,6 +317,37 @@ def predict(f, bias):
             slope = np.log(f[near[0]] / f[near[1]]) / (x[near[0]] - x[near[1]])
         out[b] = f[b] if b in f else f[near[0]] * np.exp(slope * (x[b] - x[near[0]]))
     return out
+
+
+def edges_of(pl):
+    """The read's edges (30, MIN_PERIODS + 1): each phase's first rising crossings from T_START."""
+    diffs = [pl[f"v(ph{k})"] - pl[f"v(ph{(k + 15) % N_PHASES})"] for k in range(N_PHASES)]
+    return rising_edges(pl["time"], diffs, T_START, MIN_PERIODS + 1)
+
+
+def shared_part(pl, t_stop):
+    """The samples of a run to t_stop that a run to any later stop time has too (every one but
+    the last few: the step onto the stop time is cut short), as {vector: array}."""
+    n = int(np.searchsorted(pl["time"], t_stop - TAIL * STEP, side="right"))
+    return {v: pl[v][:n] for v in pl.variables}
+
+
+def read_run(arr, band, bias, f_est):
+    """The read at band: (its plot, its edges). The run stops a step past the last edge at
+    READ_TOL below f_est, and the edges come from the samples that a longer run shares, so they
+    are the full run's. Failing that, the full run (to its stop time of before, 2.5 periods
+    past the read at 7 % below f_est) gives them."""
+    tag = f"b{band:02d}_read"
+    t_stop = T_START + (MIN_PERIODS + 1) / ((1 - READ_TOL) * f_est) + (TAIL + 1) * STEP
+    pl = shared_part(array_run(arr, band, bias, t_stop, tag), t_stop)
+    try:
+        return pl, edges_of(pl)
+    except EdgeFileError as why:
+        NOTES.append(f"# band {band}: the read's short run holds too few edges ({why}): "
+                     "run again to the full length")
+    t_stop = T_START + (MIN_PERIODS + 2.5) / (0.93 * f_est)
+    pl = array_run(arr, band, bias, t_stop, tag + "_full")
+    return pl, edges_of(pl)
 
 
 def lock_read(arr, bias):
@@ -326,10 +369,7 @@ def lock_read(arr, bias):
         if len(reads) == MAX_READS:
             raise BenchError(f"no lock band after {MAX_READS} reads: " + ", ".join(
                 f"band {b} {v / 1e9:.4f} GHz" for b, v in f.items()))
-        t_stop = T_START + (MIN_PERIODS + 2.5) / (0.93 * est[band])
-        pl = array_run(arr, band, bias, t_stop, f"b{band:02d}_read")
-        diffs = [pl[f"v(ph{k})"] - pl[f"v(ph{(k + 15) % N_PHASES})"] for k in range(N_PHASES)]
-        edges = rising_edges(pl["time"], diffs, T_START, MIN_PERIODS + 1)
+        pl, edges = read_run(arr, band, bias, est[band])
         f[band] = MIN_PERIODS / float(np.mean(edges[:, -1] - edges[:, 0]))
         reads[band] = (pl, edges)
 

@@ -296,7 +296,7 @@ def held_mode(phi, t_on, t0=0.0):
 
 
 def driven_nodes(text):
-    """Nodes that a top-level voltage source of a deck drives (kept out of the .ic lines)."""
+    """Nodes that a top-level voltage source of a deck drives (kept out of the holds)."""
     out, depth = set(), 0
     for line in text.splitlines():
         f = line.split()
@@ -314,15 +314,36 @@ def driven_nodes(text):
     return out
 
 
+# Holds instead of .ic: ngspice clears each .ic node's matrix row at every operating-point
+# iteration by a search over every node, about 1 s an iteration with the fork's 2366 nodes
+# (20 s a timing at -40 C, 4 min at 125 C, where the held point needs gmin stepping). A switch
+# to a source at each node's voltage, on through the operating point and off from the first
+# step, costs 20 ms an iteration and gives the same point to ngspice's printed digits.
+HOLD_RON = 1e-4            # Ohm, the hold's on resistance: under 1 uV at a 10 mA node
+HOLD_ROFF = 1e30           # Ohm, the hold's off resistance (1e-18 of rshunt's conductance)
+
+
+def hold_lines(ic, skip=()):
+    """Deck lines that hold each node of ic ({node: V}) at its voltage through the operating
+    point and let it go at the first step, as .ic does; nodes in skip are left out."""
+    s = ["bhic hic_on 0 v=time > 0 ? 0 : 1",
+         f".model hic_sw sw vt=0.5 vh=0 ron={HOLD_RON:g} roff={HOLD_ROFF:g}"]
+    for k, (n, v) in enumerate((n, v) for n, v in sorted(ic.items()) if n not in skip):
+        s.append(f"vhic{k} hic{k} 0 {v:.9g}")
+        s.append(f"shic{k} {n} hic{k} hic_on 0 hic_sw on")
+    return s
+
+
 def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=None):
     """The oscillator group with extra, one transient a run, all in one ngspice session.
     runs: [(t_need, lines)], each run's lines (alter ...) before its transient, which is halted
     just past t_need ('stop when' on a ramp node: the kit's npn13G2 stops a run that steps onto
-    a breakpoint near its end). ic: {node: V} held through each run's operating point (.ic)
-    and let go at its start. state, a file name: the last run writes every node's voltage at
-    its end there (wrnodev, as .ic lines). A session whose operating point fails with KLU is
-    run again without it, as in bench model; one that stops with 'timestep too small' at STEP
-    is run again at STEP_SAFE, the whole top's safe step. Returns one plot a run."""
+    a breakpoint near its end). ic: {node: V} held through each run's operating point
+    (hold_lines) and let go at its start. state, a file name: the last run writes every node's
+    voltage at its end there (wrnodev, as .ic lines). A session whose operating point fails
+    with KLU is run again without it, as in bench model; one that stops with 'timestep too
+    small' at STEP is run again at STEP_SAFE, the whole top's safe step. Returns one plot a
+    run."""
     klu = True
     while True:
         try:
@@ -361,8 +382,7 @@ def _session(cells, vmid, extra, runs, name, title, step, ic, state, klu):
     keep = [ln for ln in text.splitlines()
             if ln.split()[:1] not in ([".tran"], [".save"], [".end"])]
     if ic:
-        skip = driven_nodes(text) | {"tramp"}
-        keep += [f".ic v({n})={v:.9g}" for n, v in sorted(ic.items()) if n not in skip]
+        keep += hold_lines(ic, driven_nodes(text) | {"tramp"})
     keep += [".control", "set appendwrite"]
     for t_need, lines in runs:
         keep += list(lines)

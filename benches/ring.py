@@ -204,8 +204,9 @@ def array_deck(cells, vbp, vbn, t_rel, t_stop, step, klu=True):
         s += [f"xcd{n} {n} 0 cap_cmim {C_DIV_OUT}" for n in f[3:5]]
     # dummies: divin's reference line (its diode, above) and vddd, as in the top netlist
     s += top_lines("divin_dummy") + top_lines("sampler_dummy")
-    # gmin: KLU's op on the extracted array at tt 125 C
-    s.append(".options method=trap rshunt=1e12" + (" klu gmin=1e-11" if klu else ""))
+    # gmin: KLU's op on the extracted array at tt 125 C; gmin stepping at once (its plain
+    # Newton try fails at 125 C, and the default solver then reran the whole run)
+    s.append(".options method=trap rshunt=1e12" + (f" klu gmin=1e-11 {osc.OP_GMIN}" if klu else ""))
     s.append(f".tran {step:.4g} {t_stop:.6g} 0 {step:.4g}")
     s.append(".save " + " ".join(f"v({p})" for p in osc.PH))
     s.append(".end")

@@ -30,7 +30,8 @@ rating, and no row of the plan looked at it.
 
 Answer: the follower sinks (and the tails) are sg13_hv_nmos. The array bench prints
 ``lv_vmax_v``, the largest voltage between two terminals of any lv MOS in the simulated cells,
-with the rings off and on, at every corner and both ends (row ``vco_lv_vmax``), and
+with the rings off and on and V_CTRL inside the window, at every corner and both ends (row
+``vco_lv_vmax``); above V_HI the replica's input PMOS exceeds the rating. It prints
 ``sink_vds_margin_v`` for the sinks' headroom (row ``vco_sink_vds_margin``).
 
 3. Lock bit set while the loop slips

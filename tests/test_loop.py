@@ -95,14 +95,17 @@ class Logic(unittest.TestCase):
         self.assertLess(np.mean(runs), np.mean(plain) - 0.3)
 
     def test_inferred_search_from_the_runs(self):
-        # counts of the search runs of 2026-12-21 (ff, ss, tt): three runs each, not four
-        for first, guess, want in ((163, {1: 128, 2: 132}, 1), (108, {12: 128, 13: 134}, 12),
-                                   (133, {6: 124, 7: 128}, 7)):
-            table = {**guess, 8: first}
+        # counts of the CI run of 2026-12-23 (ff, ss, tt; the extracted array): band 8 and the
+        # bands in reach of its count; ff's band 4 (a trial that band 5 decides) is not run
+        for first, runs, unrun, want in ((141, {5: 126, 6: 131}, {4: 121}, 5),
+                                         (105, {12: 125, 13: 131, 14: 136}, {}, 12),
+                                         (122, {9: 127, 10: 132}, {}, 9)):
+            table = {**runs, **unrun, 8: first}
             measured = []
-            band, _, _ = loop.inferred_search(lambda c: measured.append(c) or table[c])
+            band, counts, _ = loop.inferred_search(lambda c: measured.append(c) or table[c])
             self.assertEqual(band, want)
-            self.assertEqual(sorted(measured), sorted(table))
+            self.assertEqual(sorted(measured), sorted({**runs, 8: first}))
+            self.assertEqual(counts, {**runs, 8: first})
 
 
 class LockFigures(Setup):

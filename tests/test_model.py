@@ -463,6 +463,74 @@ class OtherWindow(unittest.TestCase):
             mb.other_window({"v_lo": 0.85, "v_hi": 1.65}, self.HERE, there)
 
 
+class HeldLevels(unittest.TestCase):
+    """held_levels reads the plot of the same deck already run (window.measure's held deck),
+    and runs its own where that deck differs."""
+    VL = 1.2
+    PLOT = FakePlot({"v(s0)": np.array([0, VL, 0, VL]), "v(s1)": np.array([0, 0, VL, VL]),
+                     "v(vctrl)": np.array([1.25, 1.05, 1.45, 1.3]),
+                     "v(v_lo)": np.array([0.85, 0.86, 0.87, 0.88]),
+                     "v(v_hi)": np.array([1.65, 1.66, 1.67, 1.68])})
+
+    def levels(self, ran_text):
+        mb = bench_module()
+        runs = []
+
+        def run(deck, name, *_a, **_k):
+            runs.append(deck)
+            return [self.PLOT], ""
+        saved = mb.spice.run, mb.spice.read_raw
+        mb.spice.run, mb.spice.read_raw = run, lambda _p: [self.PLOT]
+        try:
+            with tempfile.TemporaryDirectory() as d:
+                ran = Path(d) / "window_held.sp"
+                if ran_text is None:        # the deck as held_levels writes it, to learn it
+                    mb.held_levels("* h", "* n", {"vdd_logic": self.VL}, "here")
+                    return runs[0]
+                ran.write_text(ran_text)
+                got = mb.held_levels("* h", "* n", {"vdd_logic": self.VL}, "here", ran=ran)
+        finally:
+            mb.spice.run, mb.spice.read_raw = saved
+        self.assertEqual((got["v_mid_held"], got["v_a"], got["v_b"]), (1.25, 1.05, 1.45))
+        self.assertEqual((got["ref_lo"], got["ref_hi"]), (0.85, 1.65))
+        return runs
+
+    def test_the_same_deck_is_read_not_run(self):
+        own = self.levels(None).splitlines()
+        other = ["* another title"] + own[1:-2] + [".save v(s1) v(s0) v(v_hi) v(v_lo) v(vctrl)",
+                                                   "", own[-1]]
+        self.assertEqual(self.levels("\n".join(other)), [])
+
+    def test_another_deck_is_run_again(self):
+        own = self.levels(None).replace("cvctrl vctrl 0 1p", "cvctrl vctrl 0 2p")
+        self.assertEqual(len(self.levels(own)), 1)
+
+
+class PfdDeck(unittest.TestCase):
+    """The PFD run stops a reference cycle after perr sets, its operating point without the
+    direct attempt."""
+
+    def test_the_deck_stops_after_the_flag(self):
+        mb = bench_module()
+        decks = []
+
+        def keep(deck, name, *_a, **_k):
+            decks.append((deck, name))
+            raise mb.ModelError("deck kept")
+        saved, mb.spice.run = mb.spice.run, keep
+        try:
+            with self.assertRaises(mb.ModelError):
+                mb.pfd_figures("", "", {"vdd_logic": 1.2, "vdd": 2.5}, 3, 1.25, "this")
+        finally:
+            mb.spice.run = saved
+        deck, name = decks[0]
+        self.assertEqual(name, "pfd_this")
+        for line in ("stop when v(eg) > 0.6000", "  resume", ".options noopiter",
+                     "write pfd_this.raw i(vmg) v(eg) v(xcg.ul) v(xcg.dl) v(vcg)"):
+            self.assertIn(line, deck.splitlines())
+        self.assertIn("+ 6.4e-09", deck)
+
+
 if __name__ == "__main__":
     unittest.main()
 

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -154,5 +155,71 @@ class OutputLoads(unittest.TestCase):
                 osc.output_loads([bad])
 
 
+class CtrlLag(unittest.TestCase):
+    """osc.ctrl_noise's lag from the .ac, with and without its .noise (noise=False)."""
+
+    def run_ctrl(self, noise):
+        fa = np.logspace(math.log10(6667), math.log10(1.5e7), 34)
+        h = 1e9 / (1 + 1j * fa / 30e6)
+        ac = spice.Plot("t", "AC Analysis", ["frequency", "v(probe)"],
+                        {"frequency": fa, "v(probe)": h})
+        nz = spice.Plot("t", "Noise Spectral Density Curves",
+                        ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                        {"frequency": fa, "inoise_spectrum": 1e-8 + 0 * fa,
+                         "onoise_spectrum": 10 + 0 * fa})
+        decks = []
+
+        def run(deck, name, folder=None):
+            decks.append(deck)
+            return ([ac, nz] if ".noise" in deck else [ac]), ""
+
+        def measure(*a, **k):
+            return 2.5e9 + (1e6 if k.get("offsets") else 0.0), None, None
+
+        d = {}
+        with mock.patch.object(osc, "measure", measure), \
+                mock.patch.object(osc, "deck", lambda cells, **kw: kw["analysis"]), \
+                mock.patch.object(osc.spice, "run", run):
+            out = osc.ctrl_noise("", 5, 1.3, [1e4, 1e7], detail=d, points_per_decade=10,
+                                 noise=noise)
+        return decks, d, out
+
+    def test_the_ac_alone_gives_the_same_lag(self):
+        decks, d, out = self.run_ctrl(True)
+        decks_ac, d_ac, out_ac = self.run_ctrl(False)
+        ac_line = ".ac dec 10 6667 1.5e+07"
+        self.assertEqual(decks, [".noise v(probe) vctl dec 10 6667 1.5e+07\n" + ac_line])
+        self.assertEqual(decks_ac, [ac_line])
+        self.assertAlmostEqual(d["lag_deg_at_f_lag"], math.degrees(math.atan(0.2)), delta=0.05)
+        for key in ("lag_deg_at_f_lag", "gain_rel_at_f_lag", "f_ac_lo", "df_dvbn", "df_dvbp"):
+            self.assertEqual(d_ac[key], d[key])
+        self.assertNotIn("sweep", d_ac)
+        self.assertIsNone(out_ac)
+        self.assertEqual(sorted(out), [1e4, 1e7])
+
+
 if __name__ == "__main__":
     unittest.main()
+
+
+class OpOptions(unittest.TestCase):
+    """osc.deck's op_gmin: the options line, and nothing else, changes."""
+
+    CELLS = "\n".join(f".subckt {c} a\n.ends {c}" for c in
+                      ("array", "replica", "banddac", "phbuf", "bias", "lvlup"))
+
+    def deck(self, **kw):
+        from unittest import mock
+        with mock.patch.object(osc, "header_at", return_value="* header"):
+            return osc.deck(self.CELLS, band=8, vctrl=1.25, t_stop=4e-9, **kw).splitlines()
+
+    def test_off_by_default(self):
+        opts = [ln for ln in self.deck() if ln.startswith(".options")]
+        self.assertEqual(opts, [".options method=trap rshunt=1e12"])
+
+    def test_on_adds_gmin_stepping_only(self):
+        plain, fast = self.deck(), self.deck(op_gmin=True)
+        diff = [(a, b) for a, b in zip(plain, fast) if a != b]
+        self.assertEqual(len(plain), len(fast))
+        self.assertEqual(diff, [(".options method=trap rshunt=1e12",
+                                 ".options method=trap rshunt=1e12 noopiter gminfactor=3")])

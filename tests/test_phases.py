@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 import numpy as np
@@ -198,6 +199,63 @@ class BenchParts(unittest.TestCase):
         for bad in (pos[::-1], pos[[0, 2, 1] + list(range(3, 30))]):
             with self.assertRaises(phases.BenchError):
                 phases.check_order(bad, "test")
+
+    def fake_runs(self, f_true):
+        """array_run as sines at f_true to each stop time, and the stop times asked for."""
+        asked = []
+
+        def run(arr, band, bias, t_stop, tag):
+            asked.append((t_stop, tag))
+            t = np.append(np.arange(0.0, t_stop, phases.STEP), t_stop)
+            data = {"time": t}
+            for k in range(30):
+                data[f"v(ph{k})"] = np.sin(2 * np.pi * (f_true * t - k / 30) + 0.3)
+            return phases.spice.Plot("sines", "tran", list(data), data)
+        return run, asked
+
+    def test_read_stops_past_its_last_edge(self):
+        run, asked = self.fake_runs(2.5e9)
+        full, _ = self.fake_runs(2.5e9)
+        with mock.patch.object(phases, "array_run", run):
+            pl, edges = phases.read_run(None, 9, None, 2.45e9)
+        self.assertEqual([tag for _, tag in asked], ["b09_read"])
+        t_full = phases.T_START + (phases.MIN_PERIODS + 2.5) / (0.93 * 2.45e9)
+        self.assertLess(asked[0][0], t_full - 2 / 2.5e9)
+        np.testing.assert_array_equal(edges, phases.edges_of(full(None, 9, None, t_full, "")))
+        self.assertLess(pl["time"][-1], asked[0][0] - phases.TAIL * phases.STEP * 0.999)
+
+    def test_read_runs_again_when_short(self):
+        run, asked = self.fake_runs(2.3e9)                  # 8 % below the estimate
+        phases.NOTES.clear()
+        with mock.patch.object(phases, "array_run", run):
+            _, edges = phases.read_run(None, 9, None, 2.5e9)
+        self.assertEqual([tag for _, tag in asked], ["b09_read", "b09_read_full"])
+        self.assertEqual(edges.shape, (30, phases.MIN_PERIODS + 1))
+        self.assertEqual(len(phases.NOTES), 1)
+        phases.NOTES.clear()
+
+    def test_klu_left_after_its_operating_point_failed(self):
+        decks = []
+
+        def run(deck, name):
+            klu = " klu " in next(ln for ln in deck.splitlines() if ln.startswith(".options"))
+            decks.append((name, klu))
+            if klu:
+                raise phases.spice.SpiceError("ngspice reported: op failed")
+            return [["plot"]], ""
+        bias = {8: (1e-3, 1.1, 1.2), 10: (1e-3, 1.1, 1.2)}
+        phases.NOTES.clear()
+        with mock.patch.object(phases.spice, "run", run), \
+                mock.patch.object(phases.ring, "array_deck", lambda *a: "* t\n.options x"
+                                  + (" klu gmin=1e-11" if a[-1] else "") + " \n.end"), \
+                mock.patch.object(phases, "KLU_FAILED", []):
+            phases.array_run(None, 8, bias, 1e-9, "b08")
+            phases.array_run(None, 10, bias, 1e-9, "b10_read")
+        self.assertEqual(decks, [("phases_b08", True), ("phases_b08", False),
+                                 ("phases_b10_read", False)])
+        self.assertIn("failed with KLU: run again without", phases.NOTES[0])
+        self.assertIn("without KLU, whose operating point failed at b08", phases.NOTES[1])
+        phases.NOTES.clear()
 
     def test_array_only_keeps_the_array(self):
         cells = "".join((self.ROOT / "cells" / f"{n}.spice").read_text()

@@ -167,6 +167,15 @@ class Timings(unittest.TestCase):
         self.assertEqual(preset.driven_nodes(deck), {"vdda", "tramp"})
 
 
+class Holds(unittest.TestCase):
+    def test_each_node_held_on_at_the_operating_point(self):
+        lines = preset.hold_lines({"b": 0.5, "a": 1.25, "vdda": 2.5}, {"vdda"})
+        self.assertEqual(lines[0], "bhic hic_on 0 v=time > 0 ? 0 : 1")
+        self.assertIn("ron=0.0001", lines[1])
+        self.assertEqual(lines[2:], ["vhic0 hic0 0 1.25", "shic0 a hic0 hic_on 0 hic_sw on",
+                                     "vhic1 hic1 0 0.5", "shic1 b hic1 hic_on 0 hic_sw on"])
+
+
 class NodeVoltages(unittest.TestCase):
     HEAD = ("* Intermediate Transient Solution\n* Circuit: * preset try 1\n"
             "* Recorded at simulation time: 5.13056e-08\n")

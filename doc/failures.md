@@ -746,6 +746,16 @@ within each block's section.
   point fails with KLU runs again without it (as bench model does), and only a step too small
   in the transient takes the safe step (tests/test_preset.py, SessionRetries).
 
+- Preset in the CI runs of 2026-12-23 (clean clones of commits eacfc7a and 465343f): the
+  timings at 125 C (tt, ss and ff) had not finished when the runs were stopped, so the mode row
+  had no figure there. Cause: ngspice applies .ic by clearing each held node's row at every
+  iteration of the operating point, searching every node for each of the fork's 2366 held
+  ones: ~1 s an iteration against ~20 ms. At 125 C the held operating point needs gmin
+  stepping (~255 iterations), ~4 minutes of processor time a timing. Fix: each timing holds the
+  fork's nodes through switches to sources at their voltages, opened at the first step
+  (preset.hold_lines): tt -40 C read the same figures as before, and ss and tt 125 C read
+  errors 0 at 19.9 and 22.4 core-minutes (`signoff sim signoff/tamsel.toml preset`, 2026-12-24).
+
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,
   10 ps steps, tt -40 C): V_CTRL sat at 0.757 V from the first point, not at the lock point
@@ -858,6 +868,11 @@ within each block's section.
   exceeds at band 8 there. Fix: the bench takes the mode from the order alone (once around the
   circle) and reads the spacing as its figure; the run at band 8 reads only the frequency.
 
+- Phases bench, ss sample 2 (CI runs of 2026-12-23): KLU's operating point failed at band 8 and
+  again at band 13, and each run was made again without KLU (~45 s of processor time lost each
+  time). Cause: not investigated. Fix, in part: once it has failed, the sample's later runs go
+  without KLU at once; the same figures before and after (2026-12-24).
+
 ## array layout
 - First drawing, DRC: 60 Metal1 notches of 0.05 um (M1.b) at the npn13G2 collectors. Cause: the
   stubs from the lanes stopped at the base strip's end (0.975 um from the emitter's centre), 0.05
@@ -952,6 +967,24 @@ within each block's section.
   and the other runs share what is left; time-outs are ten times a bench's minutes (patience). The CI
   run of 2026-12-22 14:42 UTC (commit 778e8b9) took 81 minutes, the ff loop ending 65.7 minutes
   into the sign-off.
+- CI over its 120 minutes again: CI's run of commit 465343f (2026-12-23) did not finish in
+  7200 s, a clean clone's run of eacfc7a took 173 minutes (phases at ss sample 2 and ring at tt
+  -40 C ran out of their 100 minutes), and a clean clone's run of 289a0dc, with the cuts below,
+  took 148 minutes (2026-12-24, 03:51 to 06:19 UTC, exit 0) and 1084 core-minutes. Cause:
+  the same runs take ~1.45 times the processor time they took in the CI run of 1b5dabe (the loop
+  at tt 144.4 and ss 138.1 core-minutes against ~98), and the whole top alone takes ~150 ms a
+  point (a copy of the ff step deck cut to 3 and 8 ns, 89.5 and 188.3 s of processor time for
+  406 and 1031 points, 2026-12-24), so the ff step run (275 ns at 8 ps) is ~90 minutes on a core
+  of its own (95 minutes in that run); with the loop's six runs at nice -20 for the first hour,
+  ~40 others share two cores. Fix, in part, every printed figure the same: the preset's .ic holds (above, preset), the
+  operating points of bench array, ring, phases and model by gmin stepping at once where the
+  plain Newton try failed at every corner, the unread tails of the phases read and the model's
+  PFD run, the model's repeated held run, and the loop's unread runs (design notes of each).
+  Not enough on such a day: the ff step run alone is ~90 of CI's 120 minutes, and a clean
+  clone's run of d740e12 (2026-12-24, 08:45 to 11:07 UTC) took 142 minutes and 1037
+  core-minutes, its rows ending 130 minutes in, bound by all runs' processor time over the 8
+  cores. The phase buffers and sampler dummies are 34 % of the whole top's time (Closed loop:
+  design notes, Time) but are the array's next stages, so they stay. Open: ci-time.
 
 ## bring-up
 - First build of the harness (2026-12-22): Verilator stopped on two ZERODLY warnings in

@@ -33,7 +33,7 @@ run:
 | R7 window against the PMOS threshold; corners | array bench `sink_vds_margin_v`, `hbt_vbc_max_v`, `tail_vds_margin_v` at both ends of every corner | met: tail margin >= 0.646 V, sink >= 0.425 V, V_BC <= 0.423 V (CI run) |
 | R8 gain trim against the slope at lock | bench model: the trim's count difference and code, bandwidth and peaking at the trim point, one code either side, and the ramp's worst point; PFD-pump gain (pump_pulse `cp_gain_min_pct`, `cp_gain_max_pct`) | met: see R2; PFD-pump gain 90.8 to 114 % of Icp (pump final runs). Listed thin: pump-trim-range (code 0 at ff 125 C) |
 | R9 DNL and spur on the schematic array | the array's layout key in both configurations, so every bench that lists it simulates the extracted netlist; the loop bench prints `spur_dbc` only when `spice.array_extracted` is true, else `spur_schematic_dbc` (tests/test_loop.py, SpurName); benches/phases.py prints `dnl_rms_lsb` only on the extracted array and `dnl_schematic_lsb` on the schematic (tests/test_phases.py); spice.array_extracted (tests/test_spice.py) | met on the extracted array in the CI run: spur_dbc -76.72 dBc at tt; dnl_rms_lsb 0.1734 to 0.3143 LSB over five fixed-seed samples at tt, ss and ff (worst ff sample 5; dnl_stretch missed, a stretch row); lock 8.101 ppm at tt and lock_corners 5.076 (ss) and 7.697 (ff) with the extracted array in the whole-top runs; a scratch schematic run printed only dnl_schematic_lsb (0.2202) |
-| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: make test 100 minutes, 729 core-minutes of processor time, the loop's ff run 115 core-minutes, every run started at once so that walls count shared time (longest 90.6 minutes, bench preset at tt 125 C) in the CI run; see Sign-off time; pending ci-time |
+| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: make test 100 minutes, 729 core-minutes of processor time, the loop's ff run 115 core-minutes, every run started at once so that walls count shared time (longest 90.6 minutes, bench preset at tt 125 C) in the CI run; CI's run of 465343f did not finish in 120 minutes, and clean clones' runs of 289a0dc and d740e12 (the benches' waste cut) took 148 and 142 minutes, 1084 and 1037 core-minutes (2026-12-24), the ff step run 95 minutes alone on a core; see Sign-off time; pending ci-time |
 | R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 143.3 to 170.6 Hz/rtHz on the extracted array (CI run; 456, then 225 to 272, 180 to 186 on the schematic array, Tamsel design failures, vco); the path gives 6.32 to 7.66 ps of the model's 6.72 to 8.15 ps (CI run). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
 | R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.63 to 1.19 ns (CI run); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |
 | R13 pump offset +-0.25 ns across the window | pump_offset and pump_pulse: static offset at V_LO, V_MID, V_HI (rows pump_offset_*, +-30 ps), PFD-pump gain at +-10 and +-100 ps (rows pump_gain_min, pump_gain_max); `cp_overlap_ns` printed; bench pump_match, three mismatch samples a corner (rows pump_match_*); fault cp_dump_from_fb (the dump node driven from fb) | offsets met: -21.3 to +15.0 ps; gain 91.1 to 112.4 % (pump runs of 2026-12-23 00:29 UTC, Pump group, Measured); overlap cut to 0.37 to 0.72 ns from 0.58 to 1.15 (pending pump-overlap, ~0.4 ns aimed for). Under mismatch pump_match_updn (3.14 to 4.09 %), pump_match_offset_vlo (30.2 ps) and pump_match_offset_vhi (41.7 ps) miss (pump_match runs of 2026-12-23 05:13 to 05:30 UTC; pending). The fault reads -557.3 and -975.3 ps at V_LO and V_HI and fails (tt -40 C, patched copy, 2026-12-23 00:46 UTC) |
@@ -50,6 +50,20 @@ run:
 | R24 to R28 the two-part control path | none yet | not answered yet: the issues on the array's 3 ps share and the control path's rebuild. Pending: review-r24-r28, tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control |
 
 ## Sign-off time (R10)
+
+Since that run the same code takes ~1.4 times its processor time on this machine, and CI's run
+of commit 465343f did not finish in 120 minutes. The whole top alone takes 141 ms a point (a
+copy of the ff step deck cut to 4 ns, 2026-12-24; Closed loop: design notes, Time), so the ff
+step run, 34 431 points at 8 ps, is ~81 minutes on a core of its own. We cut the benches' waste
+with every printed figure the same (Tamsel design failures, benches). A clean clone's `.ci/run`
+of commit d740e12 (2026-12-24, 08:45 to 11:07 UTC) then took 142 minutes (make test 8503 s, exit
+0; SIGNOFF OPEN on tamsel.toml with every failed item on signoff/pending, SIGNOFF PASS on
+array.toml, the faults caught; 148 minutes for 289a0dc that morning, every value of
+spec/values.csv equal) and 1036.8 core-minutes of processor time: loop 449.3 (177.0 at ff, its
+step run 95 minutes, its chain 109.5), preset 175.1, model 87.4 (and 10.8 for the fault
+lpf_half_r), array 67.2, phases 62.2, ring 28.0, pump_match 25.4, flow 24.1, the others under 22
+each. The rows ended 130 minutes in (7796 s), bound by all runs' processor time over the 8
+cores, and the faults took 655 s more. What follows is the CI run of 1b5dabe.
 
 The CI run (`.ci/run` on a clean clone of commit 1b5dabe, 2026-12-23, started 05:40 UTC, ended
 07:22 UTC, 102 minutes; `make test` exited 0 after 5976 s): unit tests (OK), bring-up, the

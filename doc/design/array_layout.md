@@ -340,8 +340,8 @@ decks of 2026-12-22, each cut to its operating point and 40 ps; build/work/extra
 held and step at tt, ss and ff (27 C, the loop's transistor temperature) and probe_held and
 probe_step at tt; preset release_shared at all six corners and ends and check at tt 125 C: every
 one passes with KLU as it stands (each with the NaN line and gmin stepping). The preset's
-release_v0 to v3 start from the shared run's .ic, written with the schematic's node names, and
-were not run.
+release_v0 to v3 start from the shared run's node voltages, written with the schematic's node
+names, and were not run.
 
 ### The floating nets
 

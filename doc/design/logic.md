@@ -96,7 +96,8 @@ and returns to acquire with the band and pump code unchanged; locked comes back 
 the lock rule and the mode check again. The window flags vc_hi and vc_lo only reach STATUS.
 
 There is no time limit on acquisition: a loop that never meets the lock rule stays in acquire
-with busy high, and the driver decides when to restart.
+with busy high, and the driver decides when to restart. V_CTRL can then sit above V_HI (vc_hi in
+STATUS), where the replica's lv input PMOS is above its rating.
 
 ## Lock time
 

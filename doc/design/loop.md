@@ -18,11 +18,13 @@ is preceded by a comment line that names the run it comes from.
    NO_BAND_MARGIN, the TRIM_D table): binary search from band 8 over fbclk/2 counts, the
    closest-band check, no_band, then the count difference between V_B and V_A and the pump code
    from the RTL's thresholds. The search runs the oscillator deck only where the logic's
-   answer needs a count: band 8 (its first trial), then the pair of bands that a step of 3.8 %
-   a code puts around the target; a trial that a measured band already decides (counts rise
-   with the code) takes that decision without a run, and the band and its closest-band
-   neighbour are always measured. Three runs in place of four in the runs of 2026-12-21 (the
-   unit tests check the answer against the plain search on 400 count tables). Figures:
+   answer needs a count: band 8 (its first trial), then side by side the bands that a step of
+   3.5 to 4.5 % a code puts around the target (two, or more where that spread spans a code);
+   a trial that a measured band already decides (counts rise with the code) takes that
+   decision without a run and is not run later, and the two bands that the closest-band check
+   compares are always measured. Three runs in place of four in the runs of 2026-12-21, and
+   at tt and ff of 2026-12-23; ss's four in one round after band 8 (the unit tests check the
+   answer against the plain search on 400 count tables). Figures:
    search_runs, band_code, search_count, pump_code, trim_count_diff.
 3. **Fit runs.** The parabola through the band's three points gives a first lock point. Two
    runs of the oscillator deck with the whole top's feedback path (divin, two div2, cml2cmos,
@@ -53,8 +55,8 @@ is preceded by a comment line that names the run it comes from.
    is enabled and idle), settle_vctrl_v, settle_static_error_ps, settle_perr_flags (cycles that
    the pfd's flag marks), phase_drift_ps_per_cycle, and freq_err_ppm, which is printed last and
    only when both whole-top runs pass (design review R17). A settling run that does not lock,
-   or that did not start displaced, stops the step run, skips the held run and prints its freq_err_ppm,
-   which then fails the row.
+   or that did not start displaced, stops the step run, skips the held run and prints its
+   freq_err_ppm, which then fails the row.
 5. **Whole-top runs.** The whole top (cells/tamsel_pll.spice) on transistors, in two runs
    that share the bench's search, trim and fit runs: the step run starts right after the fit
    runs, beside the settling run, and the held run follows the settling run (see Time: one run
@@ -80,27 +82,29 @@ is preceded by a comment line that names the run it comes from.
      perr_flags_held.
    - **Step run**, started at the fit runs' lock point: V_CTRL and C1's plate at v_lock_v (the
      point where the settling run's oscillator, fitted to the same runs, settles too), and the
-     reference's buffered edge on the first feedback edge (the buffer's delay from a short
-     deck of the buffer loaded by the pfd). It cannot take the settling run's static error,
-     which runs beside it, so its first edge is off by the whole top's settled error (D(0)
-     below). Two reference cycles, then every reference edge 100 ps later, followed for the
-     specification's 40 cycles: 42 cycles, ~274 ns at 8 ps. Figures: step_count_min and
-     step_count_max, step_start_error_ps, step_perr_flags, step_correction_sign, step_peak_ps,
-     step_err_settle_base_pct and step_err_pct. For the last, D(k) is each feedback edge's
-     displacement from where the settled whole top would put it (the reference edge without
-     the step, plus the held run's mean error, the whole top's own settled error; Results
-     gives how well that is known); it starts at the start's own error D(0), and the model's is
-     D(0) (1 - h(k)) + 100 ps h(k - 2), h being model.loop.Loop's edge response to a unit
-     reference step with this run's parameters (Icp at the chosen code with the pump's output
-     at the lock point, the PFD-pump gain as the mean of +100 and -100 ps from the pump
-     bench's pulse deck (the real pfd, pump and filter at the mid code), R, C1 and C2 from the
-     pump bench's AC deck, Kvco from the fit runs, and the delay from V_CTRL to the
-     oscillator's frequency: osc.ctrl_noise's .ac of the oscillator group at the band and lock
-     point, its lag at 6 MHz over 360 x 6 MHz (model.loop.delay_from_lag, which fails when the
-     gain there looks like a pole's rather than a delay's); printed as model_*). step_err_pct
-     is the largest difference over the 40 cycles from the step, as a share of 100 ps;
-     step_err_settle_base_pct is the same with the settling run's static error in place of
-     the held run's mean.
+     reference's buffered edge on the first feedback edge (the buffer's delay from a short deck
+     of the buffer loaded by the pfd, run beside the window and the search). It cannot take the
+     settling run's static error, which runs beside it, so its first edge is off by the whole
+     top's settled error (D(0) below). Two reference cycles, then every reference edge 100 ps
+     later, followed for the specification's 40 cycles: 42 cycles, ~274 ns at 8 ps. Figures:
+     step_count_min and step_count_max, step_start_error_ps, step_perr_flags,
+     step_correction_sign, step_peak_ps, step_err_settle_base_pct and step_err_pct. For the
+     last, D(k) is each feedback edge's displacement from where the settled whole top would put
+     it (the reference edge without the step, plus the held run's mean error, the whole top's
+     own settled error; Results gives how well that is known); it starts at the start's own
+     error D(0), and the model's is D(0) (1 - h(k)) + 100 ps h(k - 2), h being model.loop.Loop's
+     edge response to a unit reference step with this run's parameters (Icp at the chosen code
+     with the pump's output at the lock point, the PFD-pump gain as the mean of +100 and -100 ps
+     from the pump bench's pulse deck (the real pfd, pump and filter at the mid code; not its
+     offset deck, which the model does not read), R, C1 and C2 from the pump bench's AC deck,
+     Kvco from the fit runs, and the delay from V_CTRL to the oscillator's frequency:
+     osc.ctrl_noise's .ac of the oscillator group at the band and lock point (without its
+     .noise, which no figure here reads; the .ac's response is the same to the bit with it), its
+     lag at 6 MHz over 360 x 6 MHz (model.loop.delay_from_lag, which fails when the gain there
+     looks like a pole's rather than a delay's); printed as model_*). step_err_pct is the
+     largest difference over the 40 cycles from the step, as a share of 100 ps;
+     step_err_settle_base_pct is the same with the settling run's static error in place of the
+     held run's mean.
 
 The reference reaches the pfd through a kit buffer on its own supply, from a smooth wave (tanh
 of a sine, ~0.5 ns edges): a PWL or pulse source sets breakpoints at each corner, and every
@@ -121,6 +125,17 @@ all stopped within 4 ns at a VBIC npn (Tamsel design failures, loop), and gear, 
 runs, 19:15 UTC). The specification's least cycles (8 held, 40 followed) are therefore ~330 ns
 of the whole top a corner, 55 to 72 minutes of one core at CI's load.
 
+On 2026-12-24 the machine (8 cores, AMD EPYC at 2.0 GHz as /proc/cpuinfo reads) took ~1.4 times
+the processor time of the CI run of 1b5dabe for the same runs. A copy of the ff step deck of
+commit 289a0dc's CI run (extracted array), cut to 4 ns and run alone with ngspice's acct: 141 ms
+a point (531 points, 5.4 Newton iterations a point, 26 ms an iteration, 88 % of it the devices'
+load), 24 s of operating point and 14 s of parsing (08:35 UTC). The same deck cut to 2 ns, eight
+copies at once: without the 30 phase buffers 25 % less transient time, without the 27 sampler
+dummies 9 % less; reltol 2e-3, abstol 1e-10 and gear left the iterations a point within 3 %,
+vntol 1e-5 added 24 %. The phase buffers and dummies are the array's next stages, which the
+specification has every bench keep, so they stay; the ff step run, 34 431 points (95 minutes in
+that CI run), is ~81 minutes of a core alone on such a day.
+
 So the bench runs two simulations at once after its fit runs: the step run (the 42 cycles of
 step 5) starts with the settling run and runs beside it and the held run; the held run follows
 the settling run, whose settled state it starts from; the model's decks follow the held run.
@@ -131,6 +146,16 @@ counts where it exceeds the wall time. Its ngspice processes run at nice -20 (a 
 where the system refuses it), so that the step run, the longest chain, keeps a core of its own
 while the other benches' runs share the rest.
 
+Ahead of the step run the chain is the window, band 8, one round of bands side by side, the
+trim's pair, the fit runs' pair and the step run's probe; the reference buffer's deck runs
+beside the window and the search. Nothing runs that no figure reads: the closest-band check's
+pair is measured and no other neighbour, and the model's decks leave out the pump bench's
+offset deck and ctrl_noise's .noise. At ff (scratch runs of 2026-12-24 02:42 and 02:46 UTC,
+up to the step run's start, side by side on a machine shared with other work) the step run
+started 15.9 minutes in before and 15.3 after (band 4's run and the buffer's deck, 1.9
+minutes of the first, are off the chain; the second's trim and fit runs met a heavier load);
+the decks of every run equal the CI run's of 2026-12-23.
+
 `signoff run` starts runs in the limits' row order, one a core, and 33 runs (array, phases,
 preset, model) come before the loop's three. In the CI run of 2026-12-22 06:01 UTC the loop's
 runs therefore started ~30 minutes in, the ff run's chain (~88 minutes on the extracted array)
@@ -138,10 +163,10 @@ ended ~116 minutes in, and CI took 131 minutes, over its 120 (Tamsel design fail
 make test now starts every run of the main sign-off at once (`signoff run -j 40`): the loop's
 chains run from the start, the sign-off's wall time is about the larger of the ff chain and all
 runs' processor time over the 8 cores, and a run's wall time can be several times its time
-alone, so each time-out is ten times the bench's minutes (patience = 10 in the configurations). In the
-CI run of 2026-12-22 14:42 UTC (commit 778e8b9) the loop's runs took 50.1 (tt), 51.0 (ss) and
-65.7 (ff) minutes, 95.4, 95.3 and 117.3 core-minutes, on the extracted array, and make test 81
-minutes.
+alone, so each time-out is ten times the bench's minutes (patience = 10 in the
+configurations). In the CI run of 2026-12-22 14:42 UTC (commit 778e8b9) the loop's runs took
+50.1 (tt), 51.0 (ss) and 65.7 (ff) minutes, 95.4, 95.3 and 117.3 core-minutes, on the
+extracted array, and make test 81 minutes.
 
 The runs of 2026-12-21 18:08 UTC (`signoff sim signoff/tamsel.toml loop --corner C --out
 build/work/design/v_C -j 1` for tt, ss and ff side by side, with the preset bench's runs beside
@@ -171,9 +196,9 @@ ci-time). signoff/loop.toml sets minutes = 100.
 the chosen codes with V_CTRL and C1's plate 27 mV above the fitted lock point and the reference
 1.2 ns after the probe's first feedback edge, for 1.1 us, with the same figures over its last 64
 reference cycles (freq_err_ppm, phase_drift_ps_per_cycle, power_mw, the spur named as in the
-held run and the start offsets). It prints its progress (simulated time against the total) about every minute
-on stderr, from the raw file that ngspice writes as it goes. No row reads it, so the sign-off
-does not run it.
+held run and the start offsets). It prints its progress (simulated time against the total)
+about every minute on stderr, from the raw file that ngspice writes as it goes. No row reads
+it, so the sign-off does not run it.
 
 It was started at tt on 2026-12-21 06:26 UTC (`signoff sim signoff/tamsel.toml loop_long
 --corner tt`, cells as in the working tree then) and showed its progress (9.3 of 1100 ns after
@@ -401,8 +426,8 @@ cycle at ff: within what the fit runs can read (the array is within 0.05 % by 5 
 Fitted on the 9 held cycles alone the two terms are not separable (ff: s = 21 ps, 4.4 ps a
 cycle), so the bench keeps its comparison: D(0) decaying as the model's 1 - h(k), the step
 as 100 ps h(k - 9); with delays of 5 to 10 ns it reads 11.7 to 12.0 % at tt and 8.3 to 8.9 %
-at ff on those runs (scratch analysis, build/work/loop2/cmp.py). A longer fit run (25 ns, read from 12 ns) would narrow
-the offset at ~3 minutes a corner more; not done.
+at ff on those runs (scratch analysis, build/work/loop2/cmp.py). A longer fit run (25 ns,
+read from 12 ns) would narrow the offset at ~3 minutes a corner more; not done.
 
 ### loop-start-step (design review R12)
 

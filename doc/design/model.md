@@ -252,6 +252,13 @@ them (load average 8 to 10 on 8 cores), against 8 minutes a run under CI's load:
 every corner and end, by 0.4 to 4.9 minutes. The time of a run alone was not measured (the
 machine was never idle). The bench's time-out is 20 minutes.
 
+A later cut (2026-12-24) takes the held run at this end from the window's own held run where
+the two decks match line by line, starts every operating point of a deck with the bias cell
+at gmin stepping (its plain Newton try failed at every corner and end in CI's logs), and
+stops the PFD run one reference cycle after perr first sets, the last cycle it reads: at tt
+125 C 10.4 core-minutes against 10.8 for the bench as it was, run side by side, with all 47
+printed figures the same.
+
 The fault lpf_half_r has its own row, model_peaking_tt_hot (the specification's peaking limit
 at tt, 125 C), so that it reruns bench model once (12.6 min, below), not at the peaking row's
 six runs (~60 core-minutes).

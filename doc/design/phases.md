@@ -189,6 +189,14 @@ from other work), took 3.9 minutes wall: 5,832 points at 39.6 ms. A one-read run
 with -j 1 its wall column counts the queue too, so the core-minutes are given). Under CI's
 load, ~30 % slower a point, that is ~58 core-minutes, none over 7 minutes.
 
+The read runs to a few steps past 21 periods at 3 % below the frequency estimate (the estimate
+was within 1.2 % in CI's runs), and reads edges only from points more than three steps before
+its stop, which a longer run shares; where those hold too few edges it runs again to the old
+stop time. The array runs' operating points go to gmin stepping at once where they use KLU,
+and a sample whose KLU operating point has failed runs its later decks without KLU. At tt
+samples 1 and 2 this took the read from 1,397 and 1,427 points to 1,274 and 1,301, with every
+printed line the same (`signoff sim signoff/tamsel.toml phases`, 2026-12-24).
+
 ## Open
 
 - The stretch row is missed by four samples of fifteen (0.258 to 0.322 LSB). The spacing is

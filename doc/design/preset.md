@@ -59,7 +59,7 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
 | trial | what is run | error when |
 |---|---|---|
 | shared run | try 1 of the preset with the logic's timing, rings 0 to 3 released and kicked, to 0.2 ns before ring 4's release; its end state (every node's voltage, ngspice's wrnodev) and ring 3's mean period over its last 3 ns | (no verdict: the bench fails if rings 0 to 3 are not running) |
-| release v0 .. v3 | from the shared run's state (.ic on every node, held through the operating point and let go at the run's start): ring 4 released and kicked v quarters of that mean period after the logic's time, then on to the logic's sampling edge | the check's verdict is wrong, or after the retries the array is not in mode -2 |
+| release v0 .. v3 | from the shared run's state (every node held through the operating point by a switch to a source at its voltage, opened at the run's first step): ring 4 released and kicked v quarters of that mean period after the logic's time, then on to the logic's sampling edge | the check's verdict is wrong, or after the retries the array is not in mode -2 |
 | after lock | v0 continued: from 1 ns after its check the array's load nodes are driven in the 96 degree mode at 2.5 GHz (0.25 V differential), and the second check is taken on the next clk edge, 12.8 ns later | the check reads mode -2 |
 | check 96, 168, -120, -48 | the check alone on the array started in that mode: rings on from the operating point, each load node pair's differential set to 50 mV in the mode's pattern until 20 ps, the check on the clk edge 12.8 ns later | the verdict differs from the phases' |
 
@@ -182,6 +182,16 @@ core-minutes (`signoff sim signoff/tamsel.toml preset --corner tt`, 2026-12-21 1
 the loop bench's three runs: ~8 processes on 8 cores, then ~11 for the second); the verdicts,
 errors and period_ps equal those of the CI run of 2026-12-21 line for line. The core time is
 the same as before; only the wall time falls, where cores are free.
+
+The timings first held the shared run's state with .ic. ngspice applies .ic by clearing each
+held node's row at every iteration of the operating point, and it searches every node for
+each of the 2,366 held ones, so an iteration took ~1 s against ~20 ms. At -40 C the held
+operating point takes ~23 iterations (~21 s a timing), but at 125 C it needs gmin stepping
+(~255 iterations, ~4 minutes a timing). Switches to sources at the nodes' voltages, on
+through the operating point and open from the first step, hold the same state at the cost of
+an ordinary iteration: ss and tt 125 C took 19.9 and 22.4 core-minutes, and tt -40 C read the
+same verdicts and figures as before (`signoff sim signoff/tamsel.toml preset`, 2026-12-24,
+with other benches beside it).
 
 This is over the bench's share of CI (12 minutes a run alone, ~15 under CI's load). What
 would cut it further changes a trial, and is not done:

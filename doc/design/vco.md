@@ -396,6 +396,10 @@ array is drawn, then the extracted array):
   slow wave, or an array that does not run, leaves fewer than 11 edges on most outputs, and the
   bench exits non-zero, as it does when a simulation fails.
 - **Steps**: KLU, trap, 20 ps, as the preset bench's runs (Tamsel preset design notes, Steps).
+  KLU's operating point goes to gmin stepping at once (osc.OP_GMIN): on the extracted array its
+  plain Newton try failed at tt and ss 125 C, and each run was then made again with the default
+  solver (6.4 and 6.2 core-minutes in the CI run of 2026-12-23, 3.3 and 3.2 with the gmin
+  stepping at once, 0 order errors at both; `signoff sim signoff/array.toml ring`, 2026-12-24).
   A run whose operating point fails is run again without KLU (KLU took 22 s for 12 ns of the
   schematic's run at tt 125 C, the default solver 27 s; scratch, 2026-12-22 00:09 UTC), and one
   that stops with 'timestep too small' again at 8 ps; each prints a comment line. No run of the
