@@ -6,6 +6,8 @@ import argparse
 import json
 import math
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
@@ -60,7 +62,66 @@ class ModelError(RuntimeError):
 
 
 def log(msg):
-    print(f"# {msg}", flush=True)
+    held = getattr(_HELD, "lines", None)
+    if held is not None:
+        held.append(msg)
+    else:
+        print(f"# {msg}", flush=True)
+
+
+# ---- runs side by side --------------------------------------------------------------------------
+
+_HELD = threading.local()          # a side run's log lines, printed where its value is taken
+_FAILED = []                       # the first side run to fail: the bench's failure
+_FAILED_LOCK = threading.Lock()
+
+
+class Side:
+    """fn() in a thread beside the bench's own runs (each ngspice process one thread).
+
+    Its log lines are held and given out by result(), where the bench takes its value, so the
+    output keeps the order of the runs one after another. The first side run to fail stops
+    every simulation (spice.stop_all); result() raises its error, in that run and in every run
+    it stopped."""
+
+    def __init__(self, fn):
+        self._out, self._lines = {}, []
+        self._thread = threading.Thread(target=self._run, args=(fn,), daemon=True)
+        self._thread.start()
+
+    def _run(self, fn):
+        _HELD.lines = self._lines
+        try:
+            self._out["value"] = fn()
+        except BaseException as err:  # handed to result()
+            with _FAILED_LOCK:
+                if not _FAILED:
+                    _FAILED.append(err)
+            self._out["error"] = _FAILED[0]
+            spice.stop_all()
+
+    def result(self):
+        self._thread.join()
+        for line in self._lines:
+            log(line)
+        self._lines.clear()
+        if "error" in self._out:
+            raise self._out["error"]
+        return self._out["value"]
+
+    def drop(self):
+        """Wait for a run made moot; its log lines go, a failure still fails the bench."""
+        self._thread.join()
+        self._lines.clear()
+        if "error" in self._out:
+            raise self._out["error"]
+
+
+def first_failure(err):
+    """The error that fails the bench: the first side run's where one failed (err may be a
+    simulation that it stopped)."""
+    with _FAILED_LOCK:
+        return _FAILED[0] if _FAILED else err
 
 
 # ---- oscillator runs ----------------------------------------------------------------------------
@@ -402,20 +463,24 @@ def probe_line(w_vbn, w_vbp):
             f"+({w_vbp:.6e})*v(vbp)")
 
 
-def control_noise(cells, band, v, f_base, kvco, slopes):
+def vbn_freq(cells, band, v):
+    """The array's frequency with every tail line DV_SENSE up (control_noise's df/dvbn)."""
+    return osc.measure(cells, band, v, tag=f"noise_b{band}_vbn", f_guess=F_OUT,
+                       offsets={"vbn": osc.DV_SENSE}, extra=[OP])[0]
+
+
+def control_noise(cells, band, v, f_base, f1, kvco, slopes):
     """Control-path and bias densities at V_CTRL (V^2/Hz on F_NOISE) and at SPOTS (V/rtHz).
 
     The probe is osc.ctrl_noise's: the array's frequency as df/dvbn times the mean tail line
     plus df/dvbp times vbp, so that its noise over its gain from V_CTRL is the path's density
-    at V_CTRL. df/dvbn comes from one run with every tail line DV_SENSE up against the base run
-    (f_base: the ISF run's settled part before its kicks, osc.measure's deck at f_guess F_OUT
-    up to then); df/dvbp from Kvco = df/dvbn dvbn/dV + df/dvbp dvbp/dV, the lines' slopes
+    at V_CTRL. df/dvbn comes from one run with every tail line DV_SENSE up (f1, vbn_freq)
+    against the base run (f_base: the ISF run's settled part before its kicks, osc.measure's
+    deck at f_guess F_OUT up to then); df/dvbp from Kvco = df/dvbn dvbn/dV + df/dvbp dvbp/dV, the lines' slopes
     against V_CTRL from the control points' run. The .noise sweep splits the density by device
     into the bias cell's share and the rest; its gain at its lowest frequency must be Kvco. An .ac
     of the same probe over the same sweep gives the path's lag and gain at osc.F_LAG, and so its
     delay (ctrl_lag)."""
-    f1 = osc.measure(cells, band, v, tag=f"noise_b{band}_vbn", f_guess=F_OUT,
-                     offsets={"vbn": osc.DV_SENSE}, extra=[OP])[0]
     w_vbn = (f1 - f_base) / osc.DV_SENSE
     w_vbp = (kvco - w_vbn * slopes["vbn"]) / slopes["vbp"]
     d = osc.deck(cells, band=band, vctrl=v, t_stop=1e-9, extra=[probe_line(w_vbn, w_vbp), OP],
@@ -649,18 +714,24 @@ def isf_and_array_noise(cells, band, v_lock, head, net):
     buf_net, buf_from = buffer_cells(net)
     log(f"array noise: .noise of one buffer from {buf_from}, at {NOISE_POINTS} bias points "
         "of the kicked run's cycle")
-    s_load, s_out = [], []
-    for j, (phase, vals) in enumerate(pts):
+    def buffer_noise(j, node):
+        vals = pts[j][1]
         body = (f"vi1 inp 0 {vals['xarr.l02n']:.5f}\nvi2 inn 0 {vals['xarr.l02p']:.5f}\n"
                 f"vi3 cp 0 {vals['xarr.l41n']:.5f}\nvi4 cn 0 {vals['xarr.l41p']:.5f}\n"
                 f"vsbp vbp 0 {vals['vbp']:.5f}\nvsbn vbn 0 {vals['vbn0']:.5f}\n"
                 "xb inp inn cp cn lp ln outp outn vbp vbn vdda 0 abuf\n")
-        fl, pl = small_noise(head, buf_net, body + "iin 0 lp dc 0 ac 1\n", f"abuf_l{j}", "lp",
-                             "iin")
-        fo, po = small_noise(head, buf_net, body + "iin 0 outp dc 0 ac 1\n", f"abuf_o{j}",
-                             "outp", "iin")
-        s_load.append(np.abs(pl["inoise_spectrum"]) ** 2)
-        s_out.append(np.abs(po["inoise_spectrum"]) ** 2)
+        kind = "l" if node == "lp" else "o"
+        return small_noise(head, buf_net, body + f"iin 0 {node} dc 0 ac 1\n",
+                           f"abuf_{kind}{j}", node, "iin")
+
+    # the twelve runs four at a time (half a second each)
+    jobs = [(j, node) for j in range(len(pts)) for node in ("lp", "outp")]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        got = dict(zip(jobs, pool.map(lambda a: buffer_noise(*a), jobs)))
+    last = len(pts) - 1
+    fl, fo = got[(last, "lp")][0], got[(last, "outp")][0]
+    s_load = [np.abs(got[(j, "lp")][1]["inoise_spectrum"]) ** 2 for j in range(len(pts))]
+    s_out = [np.abs(got[(j, "outp")][1]["inoise_spectrum"]) ** 2 for j in range(len(pts))]
     ph_pts = np.array([q[0] for q in pts])
     s_load, s_out = np.array(s_load), np.array(s_out)
 
@@ -748,35 +819,38 @@ def main():
         f"vddd {c['vdd_logic']} V")
     rec = {"corner": c["name"], "temp": t0, "run": run_name}
 
-    # the window here; at the other end, vhold's levels there and this end's comparator offsets
-    # (window.measure's held deck is held_levels' here: its plot is read, not run again)
+    # the window here; at the other end, vhold's levels there (beside the window) and this
+    # end's comparator offsets (window.measure's held deck is held_levels' here: its plot is
+    # read, not run again)
+    there = Side(lambda: held_levels(osc.header_at(t1), net, c, "there"))
     w0 = window.measure(spice.workdir() / "window", head, net)
     w1 = other_window(w0, held_levels(head, net, c, "here",
                                       ran=spice.workdir() / "window" / "window_held.sp"),
-                      held_levels(osc.header_at(t1), net, c, "there"))
+                      there.result())
     for key in ("v_lo", "v_mid", "v_hi", "v_a", "v_b"):
         rec[key] = w0[key]
     log(f"window {t0:g} C: V_LO {w0['v_lo']:.4f} V_MID {w0['v_mid']:.4f} V_HI {w0['v_hi']:.4f}; "
         f"{t1:g} C: V_LO {w1['v_lo']:.4f} V_HI {w1['v_hi']:.4f} (vhold's levels there)")
 
     # iband at every band and level, then the oscillator at band 8 and V_MID (the search's
-    # first count) and at a second point across 2.5 GHz from it
+    # first count; beside the control points) and at a second point across 2.5 GHz from it
     levels = (w0["v_a"], w0["v_mid"], w0["v_b"])
     points_run = []
+    band8 = Side(lambda: osc_freq(NET, 8, w0["v_mid"], "band8"))
     ib = osc.control_points(NET, range(16), levels, tag="points", plot=points_run,
                             saves=["v(vbp)"] + [f"v(vbn{i})" for i in range(5)])
     runs = {}
 
-    def run_at(band, v, tag, f_guess=F_GUESS):
-        runs[iband_at(ib, levels, band, v)] = f = osc_freq(NET, band, v, tag, f_guess=f_guess)
+    def ran_at(band, v, f):
+        runs[iband_at(ib, levels, band, v)] = f
         log(f"oscillator: band {band} at {v:.4f} V runs {f / 1e9:.5f} GHz")
         return f
 
-    f8 = run_at(8, w0["v_mid"], "band8")
+    f8 = ran_at(8, w0["v_mid"], band8.result())
     target = F_OUT * (REACH if f8 < F_OUT else 1 / REACH)
     i_target = ib[(8, w0["v_mid"])] * (target / f8) ** (1 / ALPHA_GUESS)
     second = min(ib, key=lambda key: abs(math.log(ib[key] / i_target)))
-    run_at(*second, "second", f_guess=min(F_GUESS, 0.9 * target))
+    ran_at(*second, osc_freq(NET, *second, "second", f_guess=min(F_GUESS, 0.9 * target)))
     pre = calibrate(log_fit(runs), ib, levels, w0)
 
     # the ISF run at the lock point that those two predict: its settled frequency before the
@@ -790,6 +864,16 @@ def main():
         inf.update({"band": cal["band"], "v": v, "check": err})
         return sx, inf
 
+    # beside it, what needs its band and point alone: the control path's df/dvbn run there and
+    # the ramp's two runs in its band at the other end
+    def vbn_at(cal):
+        return Side(lambda: vbn_freq(NET, cal["band"], round(cal["v_lock"], 6)))
+
+    def ramp_runs(k):
+        return [Side(lambda v=v, tag=tag: osc_freq(NET, k, w1[v], tag, temp=t1))
+                for v, tag in (("v_a", "ramp_a"), ("v_b", "ramp_b"))]
+
+    vbn, ramps = vbn_at(pre), ramp_runs(pre["band"])
     sx_arr, info = isf_at(pre)
     cal = calibrate(log_fit(runs), ib, levels, w0)
     # again at the lock point of the fit that holds it, where the band moves or the check misses
@@ -798,6 +882,13 @@ def main():
             f"the fit with it puts the lock at band {cal['band']}, {cal['v_lock']:.4f} V: "
             "the ISF run again there")
         print(f"spline_check_first_pct = {100 * info['check']:.4f}")
+        # the runs beside it again there (the ramp's where the band moved)
+        vbn.drop()
+        vbn = vbn_at(cal)
+        if cal["band"] != pre["band"]:
+            for r in ramps:
+                r.drop()
+            ramps = ramp_runs(cal["band"])
         sx_arr, info = isf_at(cal)
         cal = calibrate(log_fit(runs), ib, levels, w0)
         if cal["band"] != info["band"]:
@@ -828,10 +919,31 @@ def main():
     log(f"noise runs at band {info['band']}, {info['v']:.4f} V ({1e3 * (info['v'] - v_lock):+.2f} "
         "mV from the lock point)")
 
+    # side by side from here: what needs the band, the trim's code and the lock point, each
+    # taken where the bench prints it
+    hd1 = osc.header_at(t1)
+    pump_run = Side(lambda: pump_noise(head, net, c, code, v_lock))
+    filter_run = Side(lambda: filter_noise(head, net))
+    phbuf_run = Side(lambda: phbuf_noise(head, net, info["v_cm"], info["in_slew"]))
+    # the filter at both ends one after the other: both decks are lpf_ac
+    lpf_ends = Side(lambda: (filter_figures(head, net), filter_figures(hd1, net)))
+    icp_run = Side(lambda: icp_codes(head, net, [k for k in (code - 1, code, code + 1,
+                                                             pump.MID_CODE) if 0 <= k <= 7],
+                                     v_lock))
+    pfd_run = Side(lambda: pfd_figures(head, net, c, code, w0["v_mid"], "this"))
+
     # noise densities
     ctrl, spots, detail = control_noise(
-        NET, info["band"], info["v"], info["f_base"], kvco,
+        NET, info["band"], info["v"], info["f_base"], vbn.result(), kvco,
         line_slopes(points_run[0], levels, info["band"], info["v"]))
+
+    # the ramp (the band at the other end, its two runs beside the ISF run) and the V_CTRL
+    # delay at its last lock point, beside what follows
+    def other_end():
+        f_a1, f_b1 = (r.result() for r in ramps)
+        rows = ramp(t0, t1, w0, w1, coef0, (w1["v_a"], f_a1), (w1["v_b"], f_b1))
+        return rows, ctrl_lag_at(NET, band, round(rows[-1]["v"], 6), detail, t1)
+    ramp_run = Side(other_end)
     log(f"probe weights: df/dvbn {detail['df_dvbn'] / 1e9:.4f} GHz/V (five lines together), "
         f"df/dvbp {detail['df_dvbp'] / 1e9:.4f} GHz/V")
     for fs, v in spots.items():
@@ -844,17 +956,16 @@ def main():
     rec["ctrl_delay_s"] = tau0
     print(f"isf_h_load_rms_ps_per_fc = {info['h_load_rms'] * 1e-3:.4f}")
     print(f"isf_h_out_rms_ps_per_fc = {info['h_out_rms'] * 1e-3:.4f}")
-    fp, sp = pump_noise(head, net, c, code, v_lock)
-    ff, sf = filter_noise(head, net)
-    phbuf_sx, sigma_pb, f3_pb = phbuf_noise(head, net, info["v_cm"], info["in_slew"])
+    fp, sp = pump_run.result()
+    ff, sf = filter_run.result()
+    phbuf_sx, sigma_pb, f3_pb = phbuf_run.result()
     print(f"phbuf_edge_jitter_fs = {1e15 * sigma_pb:.2f}")
     print(f"phbuf_noise_bw_ghz = {f3_pb / 1e9:.2f}")
 
     # pump, filter, PFD at both ends
-    pm0 = filter_figures(head, net)
-    pm0["icp"] = icp_codes(head, net, [k for k in (code - 1, code, code + 1, pump.MID_CODE)
-                                       if 0 <= k <= 7], v_lock)
-    pf0 = pfd_figures(head, net, c, code, w0["v_mid"], "this")
+    pm0, pm1 = lpf_ends.result()
+    pm0["icp"] = icp_run.result()
+    pf0 = pfd_run.result()
     icp = pm0["icp"][code]
     gain0 = pfd_gain(pf0, icp)
     rec.update({"icp_a": pm0["icp"], "r_ohm": pm0["r"],
@@ -867,8 +978,6 @@ def main():
     # the other end: the filter measured; Icp there from Icp * R, a ratio of rppd by design
     # (design review R3; the pump bench's icp_r_v holds it within 1 % over both ends), and the
     # PFD-pump gain taken as this end's (not measured there: CI's time)
-    hd1 = osc.header_at(t1)
-    pm1 = filter_figures(hd1, net)
     pm1["icp"] = {k: x * pm0["r"] / pm1["r"] for k, x in pm0["icp"].items()}
     gain1 = gain0
 
@@ -890,10 +999,7 @@ def main():
             print(f"peaking_db_code_{name} = {lp.peaking_db():.3f}")
 
     # the ramp: the band at the other end
-    f_a1 = osc_freq(NET, band, w1["v_a"], "ramp_a", temp=t1)
-    f_b1 = osc_freq(NET, band, w1["v_b"], "ramp_b", temp=t1)
-    rows = ramp(t0, t1, w0, w1, coef0, (w1["v_a"], f_a1), (w1["v_b"], f_b1))
-    lag1 = ctrl_lag_at(NET, band, round(rows[-1]["v"], 6), detail, t1)
+    rows, lag1 = ramp_run.result()
     tau[1.0] = lag1["delay_s"]
     print(f"ctrl_delay_ns_other_end = {1e9 * tau[1.0]:.3f}")
     log(f"V_CTRL delay at {t1:g} C: lag {lag1['lag_deg']:.2f} deg, gain {lag1['gain_rel']:.4f} "
@@ -975,5 +1081,8 @@ if __name__ == "__main__":
         main()
     except (ModelError, mlock.LockError, osc.OscError, spice.SpiceError, waves.WaveError,
             pump.BenchError, ValueError, KeyError, IndexError) as err:
-        print(f"model bench failed: {err}", file=sys.stderr)
+        print(f"model bench failed: {first_failure(err)}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # side runs still going when the bench ends on an error
+        spice.stop_all()

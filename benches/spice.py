@@ -39,6 +39,8 @@ RUNNING = set()
 NICE = None
 _STOPPED = threading.Event()
 _RUN_LOCK = threading.Lock()
+# (folder, name) of the decks now running: two runs of one name at once share their files
+_NAMES = set()
 
 
 class SpiceError(RuntimeError):
@@ -272,10 +274,25 @@ def run(deck, name, folder=None, expect_plots=1):
 
     The deck is written as folder/name.sp with its own start-up file beside it; results go to
     folder/name.raw.  Raises SpiceError when ngspice exits non-zero, prints an error, writes
-    fewer plots than expect_plots, or the raw file cannot be read.
+    fewer plots than expect_plots, or the raw file cannot be read, and at once when a deck of
+    that name is running in that folder.
     """
     folder = Path(folder) if folder else workdir()
     folder.mkdir(parents=True, exist_ok=True)
+    key = (str(folder.resolve()), name)
+    with _RUN_LOCK:
+        if key in _NAMES:
+            raise SpiceError(f"{folder / name}.sp is running: two runs of one deck name at once "
+                             "would read each other's files")
+        _NAMES.add(key)
+    try:
+        return _run_named(deck, name, folder, expect_plots)
+    finally:
+        with _RUN_LOCK:
+            _NAMES.discard(key)
+
+
+def _run_named(deck, name, folder, expect_plots):
     write_spiceinit(folder)
     sp = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"

@@ -1,9 +1,12 @@
 """Unit tests of the phase-domain model (model/) and the model bench's own measurements."""
 
+import contextlib
 import importlib.util
+import io
 import math
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -529,6 +532,82 @@ class PfdDeck(unittest.TestCase):
                      "write pfd_this.raw i(vmg) v(eg) v(xcg.ul) v(xcg.dl) v(vcg)"):
             self.assertIn(line, deck.splitlines())
         self.assertIn("+ 6.4e-09", deck)
+
+
+class SideRuns(unittest.TestCase):
+    """Runs side by side: their log lines where the bench takes their values, and the first
+    failure fails the bench with its own message."""
+
+    def setUp(self):
+        self.mb = bench_module()
+        self.addCleanup(self.mb.spice._STOPPED.clear)    # stop_all holds for the process
+
+    def printed(self, fn):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            fn()
+        return out.getvalue().splitlines()
+
+    def test_lines_come_where_the_value_is_taken(self):
+        mb = self.mb
+
+        def slow():
+            mb.log("side: first")
+            mb.log("side: second")
+            return 7
+
+        def bench():
+            side = mb.Side(slow)
+            mb.log("bench: before")
+            self.assertEqual(side.result(), 7)
+            mb.log("bench: after")
+        self.assertEqual(self.printed(bench), ["# bench: before", "# side: first",
+                                               "# side: second", "# bench: after"])
+
+    def test_a_side_taking_another_holds_its_lines(self):
+        mb = self.mb
+
+        def bench():
+            inner = mb.Side(lambda: mb.log("inner") or 1)
+            outer = mb.Side(lambda: (mb.log("outer"), inner.result() + 1)[1])
+            mb.log("bench")
+            self.assertEqual(outer.result(), 2)
+        self.assertEqual(self.printed(bench), ["# bench", "# outer", "# inner"])
+
+    def test_the_first_failure_is_raised_in_every_run_it_stopped(self):
+        mb = self.mb
+        failed = threading.Event()
+
+        def bad():
+            raise mb.ModelError("pump code 3: the pump is not running")
+
+        def stopped():
+            failed.wait(5)
+            raise mb.spice.SpiceError("ngspice exited -9")
+        first = mb.Side(bad)
+        first._thread.join()
+        failed.set()
+        second = mb.Side(stopped)
+        self.assertTrue(mb.spice._STOPPED.is_set())
+        for side in (second, first):
+            with self.assertRaisesRegex(mb.ModelError, "not running"):
+                side.result()
+        own = mb.spice.SpiceError("ngspice exited -9")
+        self.assertIn("not running", str(mb.first_failure(own)))
+
+    def test_without_a_side_failure_the_own_error_stands(self):
+        own = self.mb.ModelError("no band")
+        self.assertIs(self.mb.first_failure(own), own)
+
+    def test_a_moot_run_drops_its_lines_not_its_failure(self):
+        mb = self.mb
+        quiet = mb.Side(lambda: mb.log("moot") or 1)
+        self.assertEqual(self.printed(quiet.drop), [])
+
+        def bad():
+            raise mb.osc.OscError("too few rising edges")
+        with self.assertRaisesRegex(mb.osc.OscError, "rising edges"):
+            mb.Side(bad).drop()
 
 
 if __name__ == "__main__":

@@ -165,6 +165,20 @@ class Runner(unittest.TestCase):
         finally:
             spice._STOPPED.clear()
 
+    def test_one_name_twice_at_once_raises(self):
+        # the second run of a name still running fails before it writes a file
+        with tempfile.TemporaryDirectory() as d:
+            key = (str(Path(d).resolve()), "twice")
+            spice._NAMES.add(key)
+            try:
+                with self.assertRaisesRegex(spice.SpiceError, "running"):
+                    spice.run("* ok\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", "twice", folder=d)
+                self.assertFalse((Path(d) / "twice.sp").exists())
+            finally:
+                spice._NAMES.discard(key)
+            plots, _ = spice.run("* ok\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", "twice", folder=d)
+            self.assertEqual(spice._NAMES, set())
+
 
 if __name__ == "__main__":
     unittest.main()
