@@ -847,6 +847,12 @@ within each block's section.
   the fit that holds the first one, and the check on that run (spline_check_first_pct prints the
   first): 0.3247 % then -0.0026 % (`signoff sim signoff/tamsel.toml model --corner ss --at
   temp=125 --out build/work/lead/m_ss125 -j 1`, 2026-12-22 14:33 UTC, 6.6 core-minutes alone).
+- Bench model, runs side by side, first cut: the filter's decks at both ends share the name
+  lpf_ac and ran at once in one folder, so either run could read the other's deck or raw file
+  (the figures came out the same in that run: `signoff sim signoff/tamsel.toml model --corner tt
+  --at temp=125 --out /work/runs/model/tt125_a -j 1`, 2026-12-24 17:31 UTC). Cause: two side
+  runs of one deck name. Fix: the two filter decks one after the other in one side run, and
+  spice.run refuses a deck name already running in its folder.
 
 ## phases
 - Phase spacing, one phase late by 1 LSB read as a wrong order: waves.circular_dnl took each

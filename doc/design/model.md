@@ -259,6 +259,50 @@ stops the PFD run one reference cycle after perr first sets, the last cycle it r
 125 C 10.4 core-minutes against 10.8 for the bench as it was, run side by side, with all 47
 printed figures the same.
 
+### Runs side by side
+The fault lpf_half_r's run of this bench at tt 125 C is the last that CI waits for, so its wall
+time counts as it stands. Its simulations ran one after another, though many need only what
+is known earlier; they now run side by side in threads (each ngspice process one thread), and
+the bench takes each value and prints its lines where it did before (class Side in
+benches/model.py: a side run's log lines are held until its value is taken; the first side run
+to fail stops every simulation, and the bench fails with that run's message). What runs
+beside what:
+
+- vhold's levels at the other end beside the window;
+- band 8 at V_MID (it needs V_MID alone) beside the control points;
+- beside the ISF run, the control path's df/dvbn run at the same point and the ramp's two runs
+  in its band at the other end. Where the ISF run is made again (the check misses or the band
+  moves), the df/dvbn run is made again at its new point and the ramp's two where the band
+  moved; a run so made moot is waited for, and its failure still fails the bench;
+- once the calibration is known, beside the control path's .noise sweep: the pump's, filter's
+  and phase buffer's .noise, the filter at both ends (one after the other: both decks are
+  lpf_ac), Icp at its codes and the PFD run; then the ramp's lock points and the .ac at the
+  other end;
+- the buffer's twelve .noise runs of the ISF, four at a time.
+
+No deck changed: the same 35 simulations, sim_points 11680. spice.run now refuses a deck name
+that is already running in its folder (doc/failures.md, model). What is left in a row is the
+window, band 8, the second point, the ISF run, then the PFD run or the sweep and the .ac at the
+other end (9, 58, 45, 134 and 38 s in run b below).
+
+Runs at tt 125 C, the machine shared with other benches (load average 5 to 9 on 8 cores):
+
+| run | wall | core_minutes |
+|---|---|---|
+| before (tree at 9100ffe): `signoff sim signoff/tamsel.toml model --corner tt --at temp=125 --out /work/runs/model_tt125 -j 1`, 2026-12-24 17:22 UTC | 580 s | 9.6 |
+| after, first cut: the same with `--out /work/runs/model/tt125_a`, 17:31 UTC | 323 s | 9.3 |
+| after: the same with `--out /work/runs/model/tt125_b`, 17:39 UTC | 289 s | 8.9 |
+
+Every printed line of runs a and b is the run before's (51 figures and 14 log lines, in the same
+order), but ms_per_point and core_minutes, which are times; model_params.json and
+phase_noise.json are the same byte for byte. The run alone on an idle machine was not
+measured.
+
+Left as they are: each oscillator deck takes ~6 s of processor time before its analysis (band
+8's deck with its .tran taken out ran 6.4 s in ngspice), eight decks a run; window.measure's
+coarse and fine ramps do not depend on each other (4 s), but benches/window.py is the loop
+bench's too.
+
 The fault lpf_half_r has its own row, model_peaking_tt_hot (the specification's peaking limit
 at tt, 125 C), so that it reruns bench model once (12.6 min, below), not at the peaking row's
 six runs (~60 core-minutes).
