@@ -436,6 +436,10 @@ def loop_deck(cells, *, top, band, icp, t_stop, ref_lines, v_start, vc1_start, s
         return "\n".join(lines) + "\n"
     for extra, _ in stops:
         lines += list(extra)
+    # saved: the written vectors and those the conditions watch (a .control run otherwise keeps
+    # every node in memory, ~1 GB over the settling run; the solution is the same to the bit)
+    watched = [v for _, cond in stops for v in re.findall(r"[vi]\([^()]*\)", cond)]
+    lines.append(".save " + " ".join(dict.fromkeys(save + watched)))
     lines.append(".control")
     lines += [f"stop when {cond}" for _, cond in stops]
     lines.append(f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e}")

@@ -146,6 +146,43 @@ class Slip(Setup):
             loop.slipped(Plot({"time": t, "v(slip)": 0 * t + 0.2}), 2e-6)
 
 
+class DeckSaves(Setup):
+    """A run halted by 'stop when' saves the written vectors and the watched ones only."""
+
+    def deck(self, stops=()):
+        fd, header = tempfile.mkstemp(suffix=".spice")
+        os.write(fd, b"* tt\n.temp 27\n")
+        os.close(fd)
+        self.addCleanup(os.unlink, header)
+        old = os.environ.get("SIGNOFF_HEADER")
+        os.environ["SIGNOFF_HEADER"] = header
+        try:
+            return loop.loop_deck("", top=loop.settle_cells(), band=9, icp=2, t_stop=1e-6,
+                                  ref_lines=[], v_start=1.29, vc1_start=1.29, step=1e-10,
+                                  title="t", saves=("v(slip)",), stops=stops, name="t")
+        finally:
+            if old is None:
+                os.environ.pop("SIGNOFF_HEADER")
+            else:
+                os.environ["SIGNOFF_HEADER"] = old
+
+    def test_stopped_run_saves_written_and_watched(self):
+        lines = self.deck(stops=[(["bprobe probe 0 v='v(fbclk)'"], "v(probe) > 1.08"),
+                                 ([], "v(slip) > 0.5")]).splitlines()
+        save = [ln for ln in lines if ln.lower().startswith(".save")]
+        self.assertEqual(len(save), 1)
+        written = next(ln for ln in lines if ln.startswith("write t.raw ")).split()[2:]
+        self.assertEqual(save[0].split()[1:], written + ["v(probe)"])
+        self.assertLess(lines.index(save[0]), lines.index(".control"))
+
+    def test_plain_run_keeps_its_save_line(self):
+        lines = self.deck().splitlines()
+        save = [ln for ln in lines if ln.lower().startswith(".save")]
+        self.assertEqual(len(save), 1)
+        self.assertEqual(lines[-2], save[0])
+        self.assertTrue(lines[-3].startswith(".tran "))
+
+
 class Counts(unittest.TestCase):
     def test_feedback_edge_on_an_oscillator_edge(self):
         osc = 0.4e-9 * np.arange(400)

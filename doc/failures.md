@@ -587,6 +587,13 @@ within each block's section.
   of the two equal buffers, and the settling run takes trtol=1 so that the pfd's flip-flops
   behind the buffers are resolved too (with trtol 7 the settled error still wandered by
   +-5 ps, tt).
+- Settling run, cheaper steps (tt, 2026-12-24): trtol 7 halved its processor time (468 s
+  against 913) and moved settle_static_error_ps from 18.92 to 13.81 and
+  phase_drift_ps_per_cycle from 0.0254 to 0.0659; ngspice's own solver in place of KLU moved
+  the edges by up to 3.4 ps (static error 19.53, drift 0.0497). Cause: the run's numerical
+  noise is above the printed digits, so any change of its steps or rounding changes the
+  figures. Kept: trtol=1, KLU, 100 ps; only the vectors it keeps in memory were cut (design
+  notes, loop, Time).
 - Transistor run, first cut at ss: the reference met the first feedback edge 200 ps late and
   the 8 held cycles spread over 167 ps (V_CTRL ripple 21 mV). Cause: the reference's kit buffer
   (~190 ps at ss with a 0.5 ns input edge) was not counted when the wave was placed. Fix: the

@@ -190,6 +190,62 @@ equal), so ff's run is the longest. Every run is over CI's 40 minutes, and the t
 ~367 core-minutes, against the 400 that CI allows for every bench together (signoff/pending,
 ci-time). signoff/loop.toml sets minutes = 100.
 
+### The settling run's time
+
+Deck: the tt settling run's, as `signoff sim signoff/tamsel.toml loop --corner tt -j 1` wrote it
+(2026-12-24 17:28 UTC; the bench was stopped there), run alone with `ngspice -b` at one thread
+and the run's start-up file, with rusage, from 17:36 UTC, 2 to 7 of the machine's 8 cores busy
+with other runs. The bench's own lock_figures and the lines of main read each raw file.
+
+- 1.705 us in 40 757 accepted and 13 195 rejected time points (24 %), 214 265 Newton
+  iterations (5.3 an accepted point), 3 528 equations: 913 s of processor time (15.2
+  core-minutes; 15.3 minutes wall), 22 ms an accepted point, 4.3 ms an iteration. Device load
+  88.6 %, KLU's factor 4.8 % and solve 1.6 %, truncation error 1.4 %, the rest 3.6 %, of which
+  ~1.7 % was ngspice keeping every node's wave in memory (1.19 GB); operating point 3 s,
+  parsing 2 s.
+- Points: the 205 ns lead (pump enabled, no edges) 2 123 at ~100 ps; the 233 reference cycles
+  165 a cycle against 64 at the largest step: ~92 in the 1.6 ns after the reference's rising
+  edge (buffer, pfd, the pump's pulses and shifters, perr's delay chain), ~28 about the falling
+  edges, 100 ps steps elsewhere. The deck has no XSPICE device, and its only breakpoints are
+  the PWL corners of cp_en and the reset, in the lead.
+
+Blocks and features, on 400 ns cuts of that deck run in pairs beside a copy of the cut
+(17:42 to 18:20 UTC; the load time an iteration of identical copies ranged over 25 % with the
+machine's load, so the shares are rough, and they overlap):
+
+| the cut's change | accepted points | iterations | load time an iteration | processor time |
+|---|---|---|---|---|
+| none | 7 846 | 36 540 | 3.5 to 4.3 ms | 148 to 182 s |
+| pfd behavioural (benches/ideal.spice) | 6 938 | 27 511 | -47 % | -57 % |
+| cp behavioural | 6 972 | 32 341 | -29 % | -39 % |
+| bias behavioural | 7 840 | 36 492 | -26 % | -25 % |
+| vhold and wincmp behavioural | 7 836 | 36 439 | -22 % | -23 % |
+| trtol 7 | 4 526 | 20 819 | the same | -41 % |
+| ngspice's own solver in place of KLU | 7 837 | 36 411 | the same | factor and solve 18.9 s against 10.7 |
+
+The blocks stay (the specification's loop is on transistors but for the oscillator group), so
+the levers are the steps and the solver. None keeps the printed figures: the run's own
+numerical noise is above their last digits. ngspice's own solver in place of KLU, a change of
+rounding alone, moved the per-cycle error by up to 1.0 ps and V_CTRL by 44 uV within the cut's
+30 cycles, and over the whole run (18:32 UTC; 871 s, factor and solve 96 s against 58) by up
+to 3.4 ps, reading settle_static_error_ps 19.53 against 18.92, phase_drift_ps_per_cycle 0.0497
+against 0.0254, freq_err_ppm 5.206 against 8.101, settle_vctrl_v 1.26669, settle_ref_buffer_ps
+149.8 against 149.3 and settle_start_dv_mv 27.03 against 27.04: two runs that differ in
+rounding alone differ by 0.024 ps a cycle in the drift (its row allows 0.1), 2.9 ppm and
+0.6 ps. trtol 7, the largest lever, took 468 s (20 109 points, 113 520 iterations; 18:24 UTC)
+and read settle_static_error_ps 13.81 against 18.92, phase_drift_ps_per_cycle 0.0659 against
+0.0254, freq_err_ppm 4.112 against 8.101, settle_vctrl_v 1.26669 against 1.26668,
+settle_ref_buffer_ps 148.5 against 149.3 and settle_start_dphase_ns -1.204 against -1.209
+(Tamsel design failures, loop).
+
+Kept: trtol=1, KLU and 100 ps steps. Changed: a run halted by 'stop when' saves the vectors it
+writes and those its conditions watch (.save), as the plain decks do. The whole run then took
+903 s (15.1 minutes wall, 18:09 UTC) against 913, in 78 MB against 1.19 GB, with every saved
+wave equal to the bit and so every figure the same; the whole top's first-edge probe, 231 MB
+against 403, equal to the bit too. The bench's settle.sp from `signoff sim signoff/tamsel.toml
+loop --corner tt -j 1` (18:27 UTC, stopped in the settling run) differs from the earlier one by
+the .save line alone, and its lines up to the settling run equal the earlier run's.
+
 ## make loop (bench loop_long)
 
 `make loop CORNER=C` runs bench loop_long: steps 1 to 3, then the whole top on transistors from
