@@ -341,20 +341,23 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
     a breakpoint near its end). ic: {node: V} held through each run's operating point
     (hold_lines) and let go at its start. state, a file name: the last run writes every node's
     voltage at its end there (wrnodev, as .ic lines). A session whose operating point fails
-    with KLU is run again without it, as in bench model; one that stops with 'timestep too
-    small' at STEP is run again at STEP_SAFE, the whole top's safe step. Returns one plot a
-    run."""
-    klu = True
+    is run again with the next of OP_METHODS (KLU, KLU with gmin stepping at once in steps of
+    3, the default solver); one that stops with 'timestep too small' at STEP is run again at
+    STEP_SAFE, the whole top's safe step. Returns one plot a run."""
+    op = OP_METHODS[0]
     while True:
         try:
-            return _session(cells, vmid, extra, runs, name, title, step, ic, state, klu)
+            return _session(cells, vmid, extra, runs, name, title, step, ic, state, op)
         except spice.SpiceError as why:
             text = str(why)
             if any(words in text.lower() for words in OP_FAILED):
-                if not klu:
+                k = OP_METHODS.index(op) + 1
+                if k == len(OP_METHODS):
                     raise
-                NOTES.append(f"# {name}: the operating point failed with KLU; run again without it")
-                klu, name = False, name + "_noklu"
+                op = OP_METHODS[k]
+                NOTES.append(f"# {name}: the operating point failed with "
+                             f"{OP_WORDS[OP_METHODS[k - 1]]}; run again with {OP_WORDS[op]}")
+                name = f"{name}_{op}"
             elif step != STEP_SAFE and "timestep too small" in text.lower():
                 NOTES.append(f"# {name}: 'timestep too small' at {step * 1e12:.0f} ps "
                              f"({' '.join(text.splitlines()[1:2]).strip()[:100]}); run again at "
@@ -367,16 +370,44 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
 # ngspice's words when a run's operating point fails (the first fatal line, or a later one)
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
 
+# The operating point's methods, tried in this order while a session's operating point fails.
+# klu: KLU, and where nothing is held (the shared run, the checks alone) noopiter: there the
+#   plain Newton attempt fails at every corner and end (the kit's self-heating npn13G2 gives
+#   NaN on its first step) and dynamic gmin stepping starts again from zero, so the point is
+#   the same to the bit, ~100 iterations sooner (tt 125 C and every other corner-end, scratch
+#   .op copies, 2026-12-24). The timings' held point converges without gmin stepping at -40 C,
+#   so they keep the attempt.
+# klu_gmin3: KLU with gmin stepping at once in steps of 3 (osc.OP_GMIN, as the array and ring
+#   benches): KLU's dynamic gmin stepping in steps of 10 fails on the shared run at tt 125 C,
+#   in steps of 3 it holds (390 iterations, the default solver's point within 1.7 uV).
+# default: the default solver (SPARSE), whose operating point held wherever KLU's failed, at
+#   about twice KLU's time a point.
+OP_METHODS = ("klu", "klu_gmin3", "default")
+OP_WORDS = {"klu": "KLU", "klu_gmin3": "KLU's gmin stepping at once in steps of 3",
+            "default": "the default solver"}
+
+
+def op_options(op, held):
+    """The .options line of a session's operating point method (OP_METHODS); held: nodes
+    held through it."""
+    if op == "klu":
+        return ".options gmin=1e-11 klu" + ("" if held else " noopiter")
+    if op == "klu_gmin3":
+        return f".options gmin=1e-11 klu {osc.OP_GMIN}"
+    if op == "default":
+        return ".options gmin=1e-11"
+    raise BenchError(f"no operating point method {op!r}")
+
 
 # gmin 1e-11 (junction shunts of 10 pA/V), as bench model and bench ring: with the default
 # gmin the operating point failed at ff MOS with wcs passives, 125 C (corner crossings). KLU's
 # operating point failed at tt 125 C and at that crossing once the outputs were AC-coupled
 # (signoff sim of bench preset at tt 125 C, 2026-12-23 05:13 UTC); the default solver's held
 # at both (scratch .op of those decks).
-def _session(cells, vmid, extra, runs, name, title, step, ic, state, klu):
+def _session(cells, vmid, extra, runs, name, title, step, ic, state, op):
     t_end = max(t for t, _ in runs) + T_TAIL
     text = osc.deck(cells, band=BAND, vctrl=vmid, t_stop=t_end, step=step, rings="off",
-                    extra=list(extra) + [".options gmin=1e-11" + (" klu" if klu else ""),
+                    extra=list(extra) + [op_options(op, bool(ic)),
                                          "btr tramp 0 v=time * 1e9"],
                     saves=SAVES, title=title)
     keep = [ln for ln in text.splitlines()

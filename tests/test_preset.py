@@ -229,14 +229,15 @@ if __name__ == "__main__":
 
 
 class SessionRetries(unittest.TestCase):
-    """A session's operating point failed with KLU runs again without it; a step too small runs
-    again at the safe step; any other failure stops the bench."""
+    """A session whose operating point fails runs again with the next method (KLU, KLU's gmin
+    stepping at once in steps of 3, the default solver); a step too small runs again at the
+    safe step; any other failure stops the bench."""
 
     def calls(self, errors):
         seen = []
 
-        def fake(cells, vmid, extra, runs, name, title, step, ic, state, klu):
-            seen.append((name, step, klu))
+        def fake(cells, vmid, extra, runs, name, title, step, ic, state, op):
+            seen.append((name, step, op))
             if len(seen) <= len(errors):
                 raise spice.SpiceError(errors[len(seen) - 1])
             return ["plot"]
@@ -248,27 +249,40 @@ class SessionRetries(unittest.TestCase):
             got = preset.session("cells", 1.25, [], [(1e-9, [])], "s", "title")
         return got, seen
 
-    def test_op_failure_drops_klu(self):
+    def test_op_failure_takes_gmin_steps_of_3(self):
         got, seen = self.run_session(["ngspice exited 1 on s.sp:\nError: Transient op failed, "
                                       "timestep too small"])
         self.assertEqual(got, ["plot"])
-        self.assertEqual(seen, [("s", preset.STEP, True), ("s_noklu", preset.STEP, False)])
+        self.assertEqual(seen, [("s", preset.STEP, "klu"),
+                                ("s_klu_gmin3", preset.STEP, "klu_gmin3")])
 
-    def test_later_op_line_drops_klu(self):
+    def test_second_op_failure_drops_klu(self):
+        got, seen = self.run_session(["Transient op failed, timestep too small"] * 2)
+        self.assertEqual(got, ["plot"])
+        self.assertEqual(seen[2], ("s_klu_gmin3_default", preset.STEP, "default"))
+
+    def test_later_op_line_retries(self):
         _, seen = self.run_session(["ngspice reported on s.sp: Warning\nError: The operating "
                                     "point could not be simulated successfully."])
-        self.assertEqual(seen[1], ("s_noklu", preset.STEP, False))
+        self.assertEqual(seen[1], ("s_klu_gmin3", preset.STEP, "klu_gmin3"))
 
     def test_op_failure_without_klu_stops(self):
-        seen, fake = self.calls(["Transient op failed, timestep too small"] * 2)
+        seen, fake = self.calls(["Transient op failed, timestep too small"] * 3)
         with mock.patch.object(preset, "_session", fake), mock.patch.object(preset, "NOTES", []):
             with self.assertRaises(spice.SpiceError):
                 preset.session("cells", 1.25, [], [(1e-9, [])], "s", "title")
-        self.assertEqual(len(seen), 2)
+        self.assertEqual(len(seen), 3)
+
+    def test_op_options(self):
+        self.assertEqual(preset.op_options("klu", False), ".options gmin=1e-11 klu noopiter")
+        self.assertEqual(preset.op_options("klu", True), ".options gmin=1e-11 klu")
+        self.assertEqual(preset.op_options("klu_gmin3", True),
+                         ".options gmin=1e-11 klu noopiter gminfactor=3")
+        self.assertEqual(preset.op_options("default", False), ".options gmin=1e-11")
 
     def test_step_too_small_takes_safe_step(self):
         _, seen = self.run_session(["doAnalyses: TRAN: Timestep too small; trouble with q1"])
-        self.assertEqual(seen, [("s", preset.STEP, True), ("s_safe", preset.STEP_SAFE, True)])
+        self.assertEqual(seen, [("s", preset.STEP, "klu"), ("s_safe", preset.STEP_SAFE, "klu")])
 
     def test_other_failure_stops(self):
         seen, fake = self.calls(["s.sp: 1 plots written, 2 expected"])
