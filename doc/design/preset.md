@@ -39,12 +39,28 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
   behavioural sources with straight 50 ps (kicks 10 ps) edges, which set no breakpoint. Each run
   is halted by 'stop when' on a ramp node, and a session that still stops so is run again at
   8 ps, the step at which every whole-top run has finished. A session whose operating point
-  fails with KLU (tt 125 C and the ff_wcs 125 C crossing, on the AC-coupled outputs) is run
-  again with the default solver, whose operating point held there, at the same step. Those
-  two runs took 24 and 28 core-minutes (122 to 139 ms a point, on a machine running ten
-  processes on its eight cores; 2026-12-23 05:13 and 05:29 UTC), mode errors 0 at both; the
-  crossing's run with KLU took 9.6 (47 ms a point) on the cells before. The bench prints a
-  comment line for each such rerun.
+  fails with KLU (tt 125 C's shared run, and the ff_wcs 125 C crossing's checks on
+  2026-12-23, on the AC-coupled outputs) is run again with KLU's gmin stepping at once in
+  steps of 3 (osc.OP_GMIN, as the array and ring benches), and only if that fails too with
+  the default solver, at the same step. At tt 125 C KLU's dynamic gmin stepping in steps of
+  10 fails on the shared run (then true gmin and source stepping fail: ~37 s lost), in steps
+  of 3 it holds in 390 iterations, within 1.7 uV of the default solver's point (583
+  iterations; scratch copies of the deck, 2026-12-24), and the shared run is then on KLU's
+  time a point: `signoff sim signoff/tamsel.toml preset --corner tt --at temp=125`
+  printed the same lines, figures and verdicts as with the default solver's rerun, at 17.6
+  against 20.2 core-minutes (83 against 112 ms a point) and 6.8 against 9.0 minutes of wall
+  time (2026-12-24 17:27 and 17:40 UTC, the same machine). The crossing has not been run
+  again since. The bench prints a comment line for each such rerun.
+- **The operating point's first attempt.** The sessions that hold nothing (the shared run,
+  the checks alone) skip ngspice's plain Newton attempt (`noopiter`): the kit's self-heating
+  npn13G2 gives NaN on its first step, so the attempt fails at every corner and end and
+  ngspice goes on to dynamic gmin stepping, which starts again from zero. Without it the
+  point is the same to the bit (every saved vector at the first and last point, shared and
+  check decks at tt -40 and 125 C) and ~100 iterations shorter: the shared run's and first
+  check's KLU operating points took 450 to 760 iterations at tt, ss and ff, -40 and 125 C,
+  each going on to gmin stepping (scratch copies, V_CTRL at tt's V_MID, 2026-12-24). The timings keep the attempt:
+  their held point is where the attempt may hold (at -40 C it did with .ic, ~23 iterations),
+  and a point found by gmin stepping instead would not be the same.
 - **Sessions.** Six ngspice sessions a run: the shared run of the preset up to ring 4's
   release, then from there the four timings, a session each, side by side, and the four checks
   alone in a sixth, which needs no shared run and runs beside the others from the start. Each
@@ -201,9 +217,13 @@ would cut it further changes a trial, and is not done:
   the check from the operating point.
 - A larger step: 20 ps already takes half the points of 8 ps, and the -120 degree start went
   into the slow wave at 25 ps.
-- `noopiter` on the checks' operating points saved 17 % on one (8.2 against 9.9 s, tt -40 C
-  scratch), ~7 s a run. Not taken, since it drops the direct solution that may converge at
-  another corner.
+
+`noopiter` on the checks' operating points (17 % of one, 8.2 against 9.9 s, tt -40 C
+scratch) was left out until 2026-12-24 for the direct solution that might converge at
+another corner. It did not converge at any corner and end (scratch copies of the shared
+and first check decks at tt, ss and ff, -40 and 125 C, V_CTRL at tt's V_MID), so it is
+taken where nothing is held (What the bench runs, The operating point's first attempt):
+the same point to the bit.
 
 ## Open
 
