@@ -373,10 +373,10 @@ OP_FAILED = ("transient op failed", "operating point could not be simulated")
 # The operating point's methods, tried in this order while a session's operating point fails.
 # klu: KLU, and where nothing is held (the shared run, the checks alone) noopiter: there the
 #   plain Newton attempt fails at every corner and end (the kit's self-heating npn13G2 gives
-#   NaN on its first step) and dynamic gmin stepping starts again from zero, so the point is
-#   the same to the bit, ~100 iterations sooner (tt 125 C and every other corner-end, scratch
-#   .op copies, 2026-12-24). The timings' held point converges without gmin stepping at -40 C,
-#   so they keep the attempt.
+#   NaN on its first step; gmin stepping followed at tt, ss and ff, -40 and 125 C in scratch
+#   copies, 2026-12-24) and dynamic gmin stepping starts again from zero, so the point is the
+#   same to the bit (tt -40 and 125 C), ~100 iterations sooner. The timings' held point is
+#   found by the attempt at -40 C (no gmin stepping at tt -40 C), so they keep it.
 # klu_gmin3: KLU with gmin stepping at once in steps of 3 (osc.OP_GMIN, as the array and ring
 #   benches): KLU's dynamic gmin stepping in steps of 10 fails on the shared run at tt 125 C,
 #   in steps of 3 it holds (390 iterations, the default solver's point within 1.7 uV).

@@ -58,9 +58,13 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
   point is the same to the bit (every saved vector at the first and last point, shared and
   check decks at tt -40 and 125 C) and ~100 iterations shorter: the shared run's and first
   check's KLU operating points took 450 to 760 iterations at tt, ss and ff, -40 and 125 C,
-  each going on to gmin stepping (scratch copies, V_CTRL at tt's V_MID, 2026-12-24). The timings keep the attempt:
-  their held point is where the attempt may hold (at -40 C it did with .ic, ~23 iterations),
-  and a point found by gmin stepping instead would not be the same.
+  each going on to gmin stepping (scratch copies, V_CTRL at tt's V_MID, 2026-12-24). The
+  timings keep the attempt: their held point is found by it at -40 C (no gmin stepping in any of the four timings at tt
+  -40 C), and a point found by gmin stepping instead would not be the same. At tt -40 C, where
+  no session is run again, `signoff sim signoff/tamsel.toml preset --corner tt --at
+  temp=-40` printed the same lines as before the change, at 22.4 against 21.5 core-minutes
+  (2026-12-24 18:08 and 17:53 UTC): the five skipped attempts are 10 to 15 s of processor time,
+  less than what other sessions' runs on the same machine moved a run's time by.
 - **Sessions.** Six ngspice sessions a run: the shared run of the preset up to ring 4's
   release, then from there the four timings, a session each, side by side, and the four checks
   alone in a sixth, which needs no shared run and runs beside the others from the start. Each
