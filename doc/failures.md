@@ -757,16 +757,17 @@ within each block's section.
   errors 0 at 19.9 and 22.4 core-minutes (`signoff sim signoff/tamsel.toml preset`, 2026-12-24).
 - Preset's processor time at tt 125 C (175 core-minutes for the six corner-ends in the CI run
   of 2026-12-24, the most after the loop): the shared run's KLU operating point failed (~37 s),
-  and the 51 ns shared run was then made again with the default solver, at 112 ms a point
-  against KLU's ~83. Cause: KLU's dynamic gmin stepping in steps of 10 fails on that deck at
+  and the 51 ns shared run was then made again with the default solver. Cause: KLU's dynamic gmin stepping in steps of 10 fails on that deck at
   tt 125 C; the default solver's steps held. In steps of 3 from the start (osc.OP_GMIN) KLU's
   holds in 390 iterations, within 1.7 uV of the default solver's point; `noopiter` alone, in
   steps of 10, fails as before. Fix: a session whose KLU operating point fails runs again
   with KLU and OP_GMIN, and only then with the default solver (tests/test_preset.py,
   SessionRetries); the sessions that hold nothing skip the plain Newton attempt, which failed
   at every corner and end, for the same point to the bit. tt 125 C printed the same figures
-  and verdicts at 17.6 against 20.2 core-minutes (`signoff sim signoff/tamsel.toml preset
-  --corner tt --at temp=125`, 2026-12-24 17:27 and 17:40 UTC).
+  and verdicts (`signoff sim signoff/tamsel.toml preset --corner tt --at temp=125`, twice),
+  at 17.0 against 17.3 core-minutes and 6.7 against 7.7 minutes of wall time back to back
+  (2026-12-24 18:31 and 18:39 UTC): the default solver cost the shared run ~15 %, not the
+  bench's processor time. Open: the bench's processor time (preset design notes, Cost).
 
 ## model
 - Bench model, PFD-pump gain run, first deck (three pfd, lvlup and cp chains and a perr sweep,

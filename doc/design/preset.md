@@ -47,10 +47,12 @@ figure is `errors`, and each trial's verdict is printed as a comment line.
   of 3 it holds in 390 iterations, within 1.7 uV of the default solver's point (583
   iterations; scratch copies of the deck, 2026-12-24), and the shared run is then on KLU's
   time a point: `signoff sim signoff/tamsel.toml preset --corner tt --at temp=125`
-  printed the same lines, figures and verdicts as with the default solver's rerun, at 17.6
-  against 20.2 core-minutes (83 against 112 ms a point) and 6.8 against 9.0 minutes of wall
-  time (2026-12-24 17:27 and 17:40 UTC, the same machine). The crossing has not been run
-  again since. The bench prints a comment line for each such rerun.
+  printed the same lines, figures and verdicts as with the default solver's rerun, twice.
+  Back to back on a quiet machine it took 17.0 against 17.3 core-minutes and 6.7 against 7.7
+  minutes of wall time (the shared run 182 against 212 s; 2026-12-24 18:31 and 18:39 UTC);
+  a first pair, 17.6 against 20.2, had scratch runs beside the run before the change. So KLU
+  saves ~15 % of the shared run's time here, not half: most of the wall time, little of the
+  processor time. The crossing has not been run again since. The bench prints a comment line for each such rerun.
 - **The operating point's first attempt.** The sessions that hold nothing (the shared run,
   the checks alone) skip ngspice's plain Newton attempt (`noopiter`): the kit's self-heating
   npn13G2 gives NaN on its first step, so the attempt fails at every corner and end and
