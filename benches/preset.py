@@ -380,8 +380,8 @@ OP_FAILED = ("transient op failed", "operating point could not be simulated")
 # klu_gmin3: KLU with gmin stepping at once in steps of 3 (osc.OP_GMIN, as the array and ring
 #   benches): KLU's dynamic gmin stepping in steps of 10 fails on the shared run at tt 125 C,
 #   in steps of 3 it holds (390 iterations, the default solver's point within 1.7 uV).
-# default: the default solver (SPARSE), whose operating point held wherever KLU's failed (the shared
-#   run at tt 125 C took ~15 % longer with it than with KLU).
+# default: the default solver (SPARSE), whose operating point held wherever KLU's failed
+#   (the shared run at tt 125 C took ~15 % longer with it than with KLU).
 OP_METHODS = ("klu", "klu_gmin3", "default")
 OP_WORDS = {"klu": "KLU", "klu_gmin3": "KLU's gmin stepping at once in steps of 3",
             "default": "the default solver"}
