@@ -510,8 +510,10 @@ def figures_offsets(head, net, w, icp_mid, out, nodeset="", levels=("v_lo", "v_h
     zeros = (0,) * (WARM + 2)
     for (tag, name), ib in zip(chans, pins):
         body += pulse_channel(tag, zeros, t0, w[name], f"ba_{ib}")
-    # KLU and 1 pA/V shunts: 88 s against 142 s, offsets within 0.12 ps (tt -40 C)
+    # KLU and 1 pA/V shunts: 88 s against 142 s, offsets within 0.12 ps (tt -40 C); only the
+    # read currents saved: the same run to the bit, 74 s against 97 s (ss)
     body += (".options method=gear reltol=1e-4 klu rshunt=1e12\n"
+             f".save {' '.join(f'i(vm{tag})' for tag, _ in chans)}\n"
              f".tran 50p {t0 + len(zeros) * T_REF - 1.5e-9:.6g}\n")
     p = spice.run(deck("pfd and pump: offset at the window's levels", head, net, body),
                   "cp_offset")[0][0]
@@ -603,8 +605,10 @@ def figures_match_sweep(head, net, c, w, out):
     body += "".join(f"vb{n} b{n} 0 {pwl(bits[n])}\n" for n in range(3))
     body += ("xm su sd b0 b1 b2 vddd ba_vref ba_ib_cp om vdda_cp vddd 0 cp\n"
              "em om 0 vs 0 1\n")
-    # KLU, gear and 1 pA/V shunts as in cp_sweep; 10 ns steps keep cp_sweep's 7 mV a point
-    body += f".options klu method=gear rshunt=1e12\n.tran 10n {t_end:.9g}\n"
+    # KLU, gear and 1 pA/V shunts as in cp_sweep; 10 ns steps keep cp_sweep's 7 mV a point;
+    # only the read vectors saved
+    body += (f".options klu method=gear rshunt=1e12\n.save v(vs) i(em)\n"
+             f".tran 10n {t_end:.9g}\n")
     p = spice.run(deck("up and dn currents of one pump over V_CTRL, codes 0, 4, 7", head, net,
                        body), "cp_match")[0][0]
     t = p.scale

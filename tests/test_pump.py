@@ -331,5 +331,71 @@ class MatchSchedule(unittest.TestCase):
         self.assertGreater(t_end, last)
 
 
+def saved(deck):
+    """The vectors that a deck's .save line lists (lower case); none when it saves all."""
+    lines = [ln.split()[1:] for ln in deck.lower().splitlines() if ln.startswith(".save")]
+    return [v for ln in lines for v in ln]
+
+
+class SavedVectors(unittest.TestCase):
+    """The offset and sweep decks save only what their readings read: figures from plots that
+    hold those vectors alone, and a reading of any other vector would fail (FakePlot)."""
+    W = {"v_lo": 0.85, "v_mid": 1.25, "v_hi": 1.65}
+
+    def test_offsets_from_the_saved_currents(self):
+        decks = {}
+        n = pump.WARM + 2
+
+        def run(deck, name):
+            decks[name] = deck
+            if name == "pfd_nodeset":
+                names = [f"v(xp{tag}.n{k})" for tag in "lmh" for k in range(12)]
+                return [FakePlot([0.0], {k: [0.5] for k in names})], ""
+            # channel l gains ~1 fC a cycle, m none, h loses ~2 fC (100 uA of Icp)
+            vec = {}
+            for v, amp in zip(saved(deck), (1e-4, 0.0, -2e-4)):
+                t, i = pulse_train(n, [[(0.1e-9, 10e-12, amp)]] * n)
+                vec[v] = i
+            return [FakePlot(t, vec)], ""
+        out = {}
+        with mock.patch.object(pump.spice, "run", run):
+            pump.figures_offsets("* head", "* net", self.W, 100.0, out,
+                                 levels=("v_lo", "v_mid", "v_hi"))
+        self.assertEqual(saved(decks["cp_offset"]), ["i(vml)", "i(vmm)", "i(vmh)"])
+        self.assertEqual(saved(decks["pfd_nodeset"]), [])
+        # a 10 ps pulse on a 1 ps grid integrates to 11 ps of charge
+        self.assertAlmostEqual(out["cp_offset_vlo_ps"], 11.0, places=6)
+        self.assertAlmostEqual(out["cp_offset_vmid_ps"], 0.0, places=6)
+        self.assertAlmostEqual(out["cp_offset_vhi_ps"], -22.0, places=6)
+
+    def test_sweep_from_the_saved_vectors(self):
+        c = {"vdd": 2.5, "vdd_logic": 1.2}
+        lo, hi, top = 0.4, 2.2, 1.9
+        rows, t_end = pump.match_schedule(lo, hi, top)
+        decks = {}
+
+        def run(deck, name):
+            decks[name] = deck
+            pw = next(ln for ln in deck.splitlines() if ln.startswith("vsw "))
+            pts = np.array(pw[pw.index("(") + 1:pw.rindex(")")].split(), dtype=float)
+            t = np.arange(0.0, t_end + 5e-9, 10e-9)
+            v = np.interp(t, pts[0::2], pts[1::2])
+            i = np.zeros_like(t)
+            for _, (a, b), (c0, d), _, _ in rows:
+                up, dn = (t >= a) & (t <= b), (t >= c0) & (t <= d)
+                # flat 101 uA up and 99 uA dn, each falling off at its own end of the range
+                i[up] = 101e-6 * np.clip((hi - v[up]) / 0.2, 0, 1)
+                i[dn] = -99e-6 * np.clip((v[dn] - lo) / 0.2, 0, 1)
+            return [FakePlot(t, dict(zip(saved(deck), (v, i))))], ""
+        out = {}
+        with mock.patch.object(pump.spice, "run", run), \
+                mock.patch("builtins.print"):
+            icp = pump.figures_match_sweep("* head", "* net", c, self.W, out)
+        self.assertEqual(saved(decks["cp_match"]), ["v(vs)", "i(em)"])
+        self.assertAlmostEqual(icp, 100.0, places=6)
+        self.assertAlmostEqual(out["cp_mismatch_pct"], 2.0, places=6)
+        self.assertGreater(out["cp_compl_margin_mv"], 0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -871,7 +871,10 @@ within each block's section.
 - Phases bench, ss sample 2 (CI runs of 2026-12-23): KLU's operating point failed at band 8 and
   again at band 13, and each run was made again without KLU (~45 s of processor time lost each
   time). Cause: not investigated. Fix, in part: once it has failed, the sample's later runs go
-  without KLU at once; the same figures before and after (2026-12-24).
+  without KLU at once; the same figures before and after (2026-12-24). With the operating point
+  by gmin stepping at once (commit 9100ffe), ss sample 2 ran both its array decks with KLU and
+  no failure (`signoff sim signoff/tamsel.toml phases --corner ss --samples 2`, 2026-12-24
+  18:07 UTC); the fallback stays for a sample where it still fails.
 
 ## array layout
 - First drawing, DRC: 60 Metal1 notches of 0.05 um (M1.b) at the npn13G2 collectors. Cause: the

@@ -197,6 +197,28 @@ and a sample whose KLU operating point has failed runs its later decks without K
 samples 1 and 2 this took the read from 1,397 and 1,427 points to 1,274 and 1,301, with every
 printed line the same (`signoff sim signoff/tamsel.toml phases`, 2026-12-24).
 
+Where a run's time goes now, by the ngspice logs of `signoff sim signoff/tamsel.toml phases
+--corner ss --samples 2 --out /work/runs/phases/base_ss -j 1` (2026-12-24, 18:07 to 18:14 UTC,
+commit 9100ffe, the machine's load 2 to 4 of 8 from other work): 2.9 and 3.0 core-minutes and
+2.9 and 3.0 minutes wall for samples 1 and 2 (4,302 and 4,295 points). Of sample 1's 175 s,
+the run at band 8 is 64 s (873 points), the read at band 13 93 s (1,289 points), the
+control-point run 9 s and the window's three decks 9 s. Every array run steps at its 8 ps
+bound (one point a step, none rejected). Of an array run, reading the deck (the kit's model
+sections and the extracted array) takes 5 to 6.5 s (elapsed less analysis time) and the
+operating point ~4 s (a copy of the read cut to `.op`: 4.0 s of analysis, 9.3 s in all); the
+rest is the transient at ~60 ms a point. Every deck already saves only what is read.
+
+- Sample 2, whose operating point had failed with KLU at bands 8 and 13 in CI's runs of
+  2026-12-23, ran both its array decks with KLU and gmin stepping at once: no failure, no run
+  made twice, since the operating points go straight to gmin stepping (Design failures,
+  phases).
+- Not cut: the run at band 8 stops 6.5 periods of 1.2 GHz (osc.F_LOWEST) past the read's
+  start, while the band itself runs at 2.0 to 2.9 GHz; its frequency is read from the last four
+  periods before the stop, so a shorter run reads other periods and can move the printed
+  frequency of band 8 (and through the prediction, the bands run). The repeated reading of the
+  deck in each run (~6 s a deck, four ngspice sessions a sample) would need one session kept
+  open between the search's runs, which this bench does not do.
+
 ## Open
 
 - The stretch row is missed by four samples of fifteen (0.258 to 0.322 LSB). The spacing is

@@ -434,6 +434,36 @@ point; one run at a time on a machine shared with other runs). Of a run, the off
 ~55 s (three channels, four cycles), the pfds' operating point for .nodeset ~15 s, cp_match
 ~8 s and the window ~7 s.
 
+Where a run's time goes, by the ngspice logs of `signoff sim signoff/tamsel.toml pump_match
+--corner ss --out /work/runs/phases/pm_base_ss -j 1` (2026-12-24, 18:14 to 18:20 UTC, commit
+9100ffe, ss samples 1 to 3, the machine's load 2 to 4 of 8 from other work): the offset deck
+74 to 87 s of analysis (1 297 points), cp_match 8.7 to 12.5 s (2 062 points), the window's three
+decks ~8 s, the pfds' operating point 1.9 to 2.5 s and the bias cell's 0.2 s. Of the offset
+deck, its operating point (gmin stepping, after the .nodeset Newton try fails) is ~15 s: a copy
+cut to `.op` took 14.8 s, and 16.1 s with noopiter, so the failed try costs nothing and was
+left as it is. Both transients saved every vector (7 386 in the offset deck, a 76 MB raw file;
+1 870 in cp_match, 31 MB) where the bench reads three currents and two vectors. They now save
+those alone (`.save`): the same runs to the bit, every saved vector equal to the last bit in
+scratch copies of ss sample 1's decks (73.7 s against 97.2 s for the offset deck, 12.8 s
+against 14.3 s for cp_match, one after the other on the same machine). The whole bench, the
+same command with this change (`--out /work/runs/phases/pm_save_ss`, 18:33 to 18:38 UTC), printed
+every figure and comment line of the three samples as before, the cost lines aside:
+
+| ss sample | core-min before | after | ms a point before | after |
+|---|---|---|---|---|
+| 1 | 2.0 | 1.7 | 28.0 | 23.3 |
+| 2 | 1.8 | 1.7 | 25.2 | 24.2 |
+| 3 | 1.7 | 1.6 | 23.6 | 22.0 |
+
+5.5 core-minutes against 5.0 and 5.6 minutes of wall time against 5.0 (about 9 %; the load
+moved by one to two cores between the runs, so a single deck's time moves by ~15 %). The same
+cut reaches bench pump_offset, which runs the same offset deck with two channels: `signoff sim
+signoff/tamsel.toml pump_offset --corner tt --at temp=-40 -j 1`, before and after (18:54 and
+18:55 UTC), printed the same lines, at 1.1 core-minutes both (28.6 and 27.8 ms a point). Not
+changed: bench pump_pulse's
+gain deck and bench pump's decks also save every vector (cp_sweep's raw feeds the
+pump_currents plot).
+
 ## Open problems
 
 - Both currents flow 0.37 to 0.72 ns a cycle in lock (cp_overlap_ns; Overlap, above), 34 to
