@@ -21,7 +21,10 @@ design review R11, R19) and the settling of the frequency after a band step of f
 
 The whole group's operating point comes from gmin stepping at once, in steps of 3 (osc.deck's
 op_gmin): the plain Newton attempt fails on it at every corner and end, and steps of 10 took
-twice as long to the same point (within 6 uV, CI decks of 2026-12-23 at every corner).
+twice as long to the same point (within 6 uV, CI decks of 2026-12-23 at every corner). The
+whole group's transients take KLU, a run whose operating point fails with it made again with
+the default solver (a comment line says which); the .noise deck and the runs without the array
+keep the default solver (Tamsel VCO design notes, The bench and its time).
 
 Figures (Tamsel specification, part 2, Definitions, Band figures; design review R1, R5, R7, R11,
 R16, R19; second review of the plan, cases 1 and 2):
@@ -243,7 +246,7 @@ def transient(cells, code, vctrl, f_guess, tag, lv, vdd):
     nm, conn = Names(cells), connections(cells)
     f, (w0, w1), pl = osc.measure(cells, code, vctrl, tag=tag, f_guess=f_guess,
                                   step=step_for(f_guess), saves=save_list(lv, nm, conn),
-                                  op_gmin=True)
+                                  op_gmin=True, klu=True)
     tt = pl["time"]
     res = {"f": f, "f_guess": f_guess, "where": where}
     w = (tt >= w0) & (tt <= w1)
@@ -508,7 +511,7 @@ def main():
     detail = {}
     dens = osc.ctrl_noise(cells, lock, v_mid, NOISE_FREQS, detail=detail,
                           f_guess=at_lock["f_guess"], f_base=at_lock["f"],
-                          step=step_for(at_lock["f_guess"]), op_gmin=True)
+                          step=step_for(at_lock["f_guess"]), op_gmin=True, klu=True)
     fr, sweep = detail["sweep"]
     inband = (fr >= FNOISE_BAND[0] * 0.9999) & (fr <= FNOISE_BAND[1] * 1.0001)
     if inband.sum() < 10:
@@ -535,6 +538,8 @@ def main():
     print(f"ctrl_fnoise_max_hz = {fnoise:.2f}")
     print(f"# band step {b_from} -> {lock}: {1e9 * t_up:.1f} ns; back: {1e9 * t_down:.1f} ns")
     print(f"band_settle_ns = {1e9 * max(t_up, t_down):.2f}")
+    for line in osc.NOTES:
+        print(line)
     for line in spice.cost_lines():
         print(line)
 

@@ -71,6 +71,9 @@ SUPPLY_SOURCES = {"array": "vdda", "replica": "vdda_rep", "banddac": "vdda_dac",
                   "bias": "vdda_bias"}
 DUMMY_CELLS = ("divin_dummy", "sampler_dummy")
 OP_GMIN = "noopiter gminfactor=3"   # deck(op_gmin=True): gmin stepping at once, steps of 3
+# ngspice's words when a run's operating point fails
+OP_FAILED = ("transient op failed", "operating point could not be simulated")
+NOTES = []                          # runs made again without KLU, for the bench to print
 
 
 class OscError(RuntimeError):
@@ -187,7 +190,8 @@ def dummy_cells(cells):
 
 
 def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra=(),
-         saves=(), title="osc", analysis=None, offsets=None, kick=True, op_gmin=False):
+         saves=(), title="osc", analysis=None, offsets=None, kick=True, op_gmin=False,
+         klu=False):
     """The oscillator group on transistors with a transient (or the given analysis line).
 
     band: a code, or a schedule [(t, code), ...]. vctrl: volts, or a PWL / PULSE string.
@@ -200,7 +204,10 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
     op_gmin: the operating point by gmin stepping from the start, in steps of 3 (OP_GMIN; the
     plain Newton attempt fails on this group at every corner and end, and steps of 10 take
     longer to the same point); off by default.
+    klu: KLU as the linear solver (never with a .noise); off by default.
     """
+    if klu and analysis is not None and ".noise" in analysis.lower():
+        raise OscError("KLU with .noise: the noise deck takes the default solver")
     offsets = dict(offsets or {})
     if set(offsets) - {"vbp", "vbn"}:
         raise OscError(f"offsets on {sorted(offsets)}: only vbp and vbn can be offset")
@@ -237,7 +244,8 @@ def deck(cells, *, band, vctrl, t_stop, step=8e-12, temp=None, rings="on", extra
 
     # rshunt: 1 TOhm from every node to ground, a guard for the operating point at the
     # temperature ends (doc/failures.md, vco)
-    s.append(".options method=trap rshunt=1e12" + (f" {OP_GMIN}" if op_gmin else ""))
+    s.append(".options method=trap rshunt=1e12" + (" klu" if klu else "")
+             + (f" {OP_GMIN}" if op_gmin else ""))
     if analysis is None:
         s.append(f".tran {step:.4g} {t_stop:.6g} 0 {step:.4g}")
         sv = {"v(ph0)", "v(ph15)", "i(vm_ibrep)", "i(vm_ibdac)", "i(vm_iband)"} | set(saves)
@@ -313,22 +321,39 @@ def run_length(f_guess, n_meas=N_MEAS):
 
 
 def measure(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, step=None,
-            extra=(), saves=(), folder=None, n_meas=N_MEAS, offsets=None, op_gmin=False):
+            extra=(), saves=(), folder=None, n_meas=N_MEAS, offsets=None, op_gmin=False,
+            klu=False):
     """One kick-started transient: (settled frequency, its read window, the plot), mode -2
     checked. step defaults to 50 a period of f_guess, at most 8 ps; the run lasts
-    run_length(f_guess); op_gmin as deck()'s."""
+    run_length(f_guess); op_gmin as deck()'s. klu: KLU, and the same deck again with the
+    default solver when its operating point fails (noted in NOTES)."""
     if step is None:
         step = min(8e-12, 1.0 / (50 * f_guess))
     t_stop = run_length(f_guess, n_meas)
     sv = sorted({f"v({p})" for p in PH} | set(saves))
-    d = deck(cells, band=band, vctrl=vctrl, t_stop=t_stop, step=step, temp=temp,
-             extra=extra, saves=sv, offsets=offsets, title=f"osc run {tag}",
-             op_gmin=op_gmin)
-    plots, _ = spice.run(d, f"osc_{tag}", folder=folder)
+
+    def run(solver):
+        d = deck(cells, band=band, vctrl=vctrl, t_stop=t_stop, step=step, temp=temp,
+                 extra=extra, saves=sv, offsets=offsets, title=f"osc run {tag}",
+                 op_gmin=op_gmin, klu=solver)
+        return spice.run(d, f"osc_{tag}" + ("" if solver or not klu else "_noklu"),
+                         folder=folder)[0]
+    plots = without_klu_on_op_failure(run, tag) if klu else run(False)
     where = f"band {band}, V_CTRL {vctrl}" + (f", offsets {offsets}" if offsets else "")
     check_bias(plots[0], where)
     f, w0, w1 = plateau(plots[0], T_SETTLE, t_stop, where, n_meas=n_meas)
     return f, (w0, w1), plots[0]
+
+
+def without_klu_on_op_failure(run, tag):
+    """run(True), with KLU; run(False) once more if its operating point failed."""
+    try:
+        return run(True)
+    except spice.SpiceError as err:
+        if not any(w in str(err).lower() for w in OP_FAILED):
+            raise
+        NOTES.append(f"# {tag}: the operating point failed with KLU: run again without")
+        return run(False)
 
 
 def frequency(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, step=None,
@@ -340,7 +365,7 @@ def frequency(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, ste
 
 def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None,
                points_per_decade=20, f_guess=F_LOWEST / 0.8, f_base=None, step=None,
-               op_gmin=False, noise=True):
+               op_gmin=False, noise=True, klu=False):
     """.noise of the V_CTRL-to-tail path at (band, vctrl), referred to V_CTRL: {Hz: V/rtHz}.
 
     The array's frequency moves with its tail lines (vbn0..4) and with its loads' bias (vbp),
@@ -358,7 +383,8 @@ def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None
     receives the weights, the base frequency, the probe's gain from V_CTRL (Hz/V, a small-
     signal Kvco), the whole sweep (Hz, V/rtHz) and, from an .ac of the same probe over the
     same sweep, the path's phase lag (degrees) and gain at F_LAG against its lowest point
-    (f_ac_lo, lag_deg_at_f_lag, gain_rel_at_f_lag). op_gmin, deck()'s, goes to every run.
+    (f_ac_lo, lag_deg_at_f_lag, gain_rel_at_f_lag). op_gmin, deck()'s, goes to every run;
+    klu, measure()'s, to the transients (the .noise deck keeps the default solver).
     noise False: the .ac alone (its response is the same with or without the .noise), detail
     without the sweep and gain_hz_per_v, and None returned.
     """
@@ -367,12 +393,13 @@ def ctrl_noise(cells, band, vctrl, freqs, *, temp=None, folder=None, detail=None
         raise OscError(f"frequencies {freqs!r}: positive values are needed")
     if f_base is None:
         f_base = measure(cells, band, vctrl, tag=f"noise_b{band}_base", temp=temp,
-                         folder=folder, f_guess=f_guess, step=step, op_gmin=op_gmin)[0]
+                         folder=folder, f_guess=f_guess, step=step, op_gmin=op_gmin,
+                         klu=klu)[0]
     sens = {}
     for which in ("vbn", "vbp"):
         f1 = measure(cells, band, vctrl, tag=f"noise_b{band}_{which}", temp=temp,
                      folder=folder, f_guess=f_guess, step=step,
-                     offsets={which: DV_SENSE}, op_gmin=op_gmin)[0]
+                     offsets={which: DV_SENSE}, op_gmin=op_gmin, klu=klu)[0]
         sens[which] = (f1 - f_base) / DV_SENSE
     if detail is not None:
         detail.update({"f0": f_base, "df_dvbn": sens["vbn"], "df_dvbp": sens["vbp"]})

@@ -198,9 +198,6 @@ class CtrlLag(unittest.TestCase):
         self.assertEqual(sorted(out), [1e4, 1e7])
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class OpOptions(unittest.TestCase):
     """osc.deck's op_gmin: the options line, and nothing else, changes."""
@@ -223,3 +220,73 @@ class OpOptions(unittest.TestCase):
         self.assertEqual(len(plain), len(fast))
         self.assertEqual(diff, [(".options method=trap rshunt=1e12",
                                  ".options method=trap rshunt=1e12 noopiter gminfactor=3")])
+
+    def test_klu_adds_the_solver_only(self):
+        plain, klu = self.deck(op_gmin=True), self.deck(op_gmin=True, klu=True)
+        diff = [(a, b) for a, b in zip(plain, klu) if a != b]
+        self.assertEqual(len(plain), len(klu))
+        self.assertEqual(diff, [(".options method=trap rshunt=1e12 noopiter gminfactor=3",
+                                 ".options method=trap rshunt=1e12 klu noopiter gminfactor=3")])
+
+    def test_no_klu_with_noise(self):
+        with self.assertRaises(osc.OscError):
+            self.deck(klu=True, analysis=".noise v(probe) vctl dec 10 1e6 1e7\n.ac dec 10 1e6 1e7")
+
+
+class KluFallback(unittest.TestCase):
+    """osc.measure(klu=True): the same deck without KLU when, and only when, the operating
+    point fails; ctrl_noise's .noise deck never takes KLU."""
+
+    def measure(self, failure):
+        decks = []
+
+        def run(deck, name, folder=None):
+            decks.append((name, deck))
+            if deck.endswith(" klu") and failure:
+                raise spice.SpiceError(f"ngspice reported on {name}.sp: {failure}")
+            return [{"time": np.zeros(3)}], ""
+
+        def deck(cells, **kw):
+            return "options" + (" klu" if kw["klu"] else "")
+
+        with mock.patch.object(osc, "deck", deck), mock.patch.object(osc.spice, "run", run), \
+                mock.patch.object(osc, "check_bias"), \
+                mock.patch.object(osc, "plateau", return_value=(2.5e9, 1e-9, 2e-9)), \
+                mock.patch.object(osc, "NOTES", []):
+            f = osc.measure("", 8, 1.25, tag="b8_m", klu=True)[0]
+            return f, decks, list(osc.NOTES)
+
+    def test_klu_when_it_holds(self):
+        f, decks, notes = self.measure(None)
+        self.assertEqual(decks, [("osc_b8_m", "options klu")])
+        self.assertEqual((f, notes), (2.5e9, []))
+
+    def test_default_solver_after_an_op_failure(self):
+        f, decks, notes = self.measure("Transient op failed, timestep too small")
+        self.assertEqual(decks, [("osc_b8_m", "options klu"), ("osc_b8_m_noklu", "options")])
+        self.assertEqual(len(notes), 1)
+        self.assertIn("b8_m", notes[0])
+
+    def test_other_failures_stop(self):
+        with self.assertRaises(spice.SpiceError):
+            self.measure("timestep too small")
+
+    def test_noise_deck_keeps_the_default_solver(self):
+        seen = []
+
+        def measure(*a, **k):
+            seen.append(k["klu"])
+            return 2.5e9 + (1e6 if k.get("offsets") else 0.0), None, None
+
+        def deck(cells, **kw):
+            seen.append(("deck", kw.get("klu", False)))
+            raise osc.OscError("stop here")
+
+        with mock.patch.object(osc, "measure", measure), mock.patch.object(osc, "deck", deck):
+            with self.assertRaises(osc.OscError):
+                osc.ctrl_noise("", 5, 1.3, [1e6], f_base=2.5e9, klu=True)
+        self.assertEqual(seen, [True, True, ("deck", False)])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -941,6 +941,13 @@ within each block's section.
   gmin=1e-11 with KLU, which passed the failing deck, its three failing variants and the ring
   bench itself with KLU (same figures, 2026-12-22 02:27 UTC). The loop's and preset's KLU decks
   on this extraction did not fail.
+- Array bench with KLU in the whole group's transients, tt 125 C (`signoff sim
+  signoff/tamsel.toml array --corner tt --at temp=125`, 2026-12-24 18:34 UTC): the operating
+  point of band 15 at V_HI failed with KLU (dynamic and true gmin stepping, then source
+  stepping; 'trouble with xbias.xqs'), ~40 s lost; the other six held. Cause: KLU's gmin
+  stepping at the bias cell's start-up HBT, as in the ring, preset and model decks. Fix: a run
+  whose operating point fails with KLU is made again with the default solver (osc.measure,
+  with a comment line); the same figures.
 
 ## benches
 - The array bench on the extracted array (scratch configuration with the drawn array, tt -40 C

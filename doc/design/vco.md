@@ -205,6 +205,31 @@ beside the other groups' runs (load average ~7 on 8 cores), each took 5.2 to 6.9
 wall time (from its command's start to its log's last write), 36 core-minutes for the six
 (the first cut's bench: 38.7; the bench before it, 253 in CI). ms_per_point is 30 to 41.
 
+KLU in the whole group's transients (2026-12-24). At tt 125 C, `nice -n 5 signoff sim
+signoff/tamsel.toml array --corner tt --at temp=125 --out /work/runs/array/base -j 1` (17:58:43
+to 18:06:10 UTC) took 7.4 core-minutes and 7.5 minutes of wall time, ms_per_point 43.6. Its
+seven transients of the whole group (five of the spline, the two weighing runs) took 41 to 58 s
+of analysis each, ~85 % of the run; each also spent ~5 s reading its deck and ~5 s on its
+operating point (gmin stepping at once, no failed attempt, no run again). The rest: the window
+10 s, the control run 20 s, the .noise and .ac 19 s (an operating point each), the band step
+8 s. With KLU in those seven transients (osc.measure's klu), the same command with --out
+/work/runs/array/klu (18:32:44 to 18:38:45 UTC) took 5.9 core-minutes and 6.0 minutes, ms_per_point
+30.9, and printed every figure and comment line of the first run unchanged; it added one
+comment line: the operating point of band 15 at V_HI failed with KLU (doc/failures.md, vco) and
+that run was made again with the default solver, ~40 s lost. The lock run's deck alone, the
+default solver against KLU (scratch copies, 2026-12-24): the same 488 time points, frequencies
+2507190632.47 and 2507190632.65 Hz at tt 125 C, 2200946704.11 and 2200946704.91 Hz at ss 125 C,
+2807271634.58 and 2807271636.20 Hz at ff -40 C, no node more than 0.8 uV apart; 37.1 against
+27.5 s of analysis at ss 125 C and 58.3 against 48.6 s at ff -40 C. The printed figures' finest
+step is 5 kHz of frequency (df/dvbn's last digit over the 5 mV offset), so a figure moves only
+where it sits within ~2 Hz of a rounding edge; only tt 125 C was run whole. Left with the
+default solver: the .noise deck (the model bench keeps KLU out of .noise, which it breaks; not
+tried here), and the control
+run and band step, which took 17.9 and 9.2 s of analysis with KLU against 19.2 and 7.3 s. Not
+cut: the .ac's second operating point in the noise deck (~5 s; the .noise gives no phase), the
+~5 s of deck reading in each of the 13 runs, and a start of the weighing runs from the lock
+run's state (their frequencies would move by more than the 5 kHz of a printed digit).
+
 The tuning curves (doc/plots/tuning_curves.png) are the bench's six runs, drawn by `python
 benches/array.py --plot doc/plots/tuning_curves.png build/work/vco2/final2/spec/array/*/command.log`.
 
@@ -447,6 +472,14 @@ signoff/array.toml ring --corner tt --at temp=-40 --out build/work/ring/alone -j
 2026-12-21 23:56 UTC), over the ~2 minutes asked of the bench. Most of it is the 38.4 ns from
 ring 1's release to ring 4's; shorter gaps would start the array differently from the PLL, so
 the logic's are kept.
+
+At tt 125 C on the extracted array, `nice -n 5 signoff sim signoff/array.toml ring --corner tt
+--at temp=125 --out /work/runs/array/ringbase -j 1` (2026-12-24, 18:11:37 to 18:14:57 UTC) took
+3.2 core-minutes and 3.3 minutes, 3517 points: the array's transient 185 s (2518 points at 20 ps,
+KLU, its operating point by gmin stepping at once with no failed attempt and no run again), the
+window's three decks 11 s, the bias run 1.4 s. Nothing was cut: the run is the releases' 38.7 ns,
+the 6 ns of settling and the read window, whose last ~3 periods are the 11 edges an output must
+show (a shorter run would weaken that check).
 
 ## Phase spacing code
 
