@@ -222,7 +222,11 @@ default solver against KLU (scratch copies, 2026-12-24): the same 488 time point
 2807271634.58 and 2807271636.20 Hz at ff -40 C, no node more than 0.8 uV apart; 37.1 against
 27.5 s of analysis at ss 125 C and 58.3 against 48.6 s at ff -40 C. The printed figures' finest
 step is 5 kHz of frequency (df/dvbn's last digit over the 5 mV offset), so a figure moves only
-where it sits within ~2 Hz of a rounding edge; only tt 125 C was run whole. Left with the
+where it sits within ~2 Hz of a rounding edge. At ff -40 C, `nice -n 5 signoff sim
+signoff/tamsel.toml array --corner ff --at temp=-40 -j 1`, the bench before the change (19:01:03
+to 19:08:48 UTC) and with it (18:54:30 to 19:00:45 UTC) printed the same lines but the cost lines:
+7.7 against 6.2 core-minutes, 7.8 against 6.3 minutes, no operating point failed with KLU. The
+other four corner and end pairs were not run. Left with the
 default solver: the .noise deck (the model bench keeps KLU out of .noise, which it breaks; not
 tried here), and the control
 run and band step, which took 17.9 and 9.2 s of analysis with KLU against 19.2 and 7.3 s. Not
