@@ -1020,7 +1020,14 @@ within each block's section.
   clone's run of d740e12 (2026-12-24, 08:45 to 11:07 UTC) took 142 minutes and 1037
   core-minutes, its rows ending 130 minutes in, bound by all runs' processor time over the 8
   cores. The phase buffers and sampler dummies are 34 % of the whole top's time (Closed loop:
-  design notes, Time) but are the array's next stages, so they stay. Open: ci-time.
+  design notes, Time) but are the array's next stages, so they stay. Then, every figure the
+  same again: bench model's independent runs side by side, KLU's gmin stepping before the
+  default solver in bench preset, KLU in bench array's transients, and only the read vectors
+  saved in pump_match's decks and the loop's halted runs (design notes of each). A clean
+  clone's run of 42704a3 (2026-12-24, 19:15 to 20:51 UTC) took 96 minutes and 730
+  core-minutes, the faults 265 s; the cuts explain only part of that (Tamsel review
+  table, Sign-off time). CI's 120 minutes held there; the budget of 60 minutes and 400
+  core-minutes did not. Open: ci-time.
 
 ## bring-up
 - First build of the harness (2026-12-22): Verilator stopped on two ZERODLY warnings in

@@ -33,7 +33,7 @@ run:
 | R7 window against the PMOS threshold; corners | array bench `sink_vds_margin_v`, `hbt_vbc_max_v`, `tail_vds_margin_v` at both ends of every corner | met: tail margin >= 0.646 V, sink >= 0.425 V, V_BC <= 0.423 V (CI run) |
 | R8 gain trim against the slope at lock | bench model: the trim's count difference and code, bandwidth and peaking at the trim point, one code either side, and the ramp's worst point; PFD-pump gain (pump_pulse `cp_gain_min_pct`, `cp_gain_max_pct`) | met: see R2; PFD-pump gain 90.8 to 114 % of Icp (pump final runs). Listed thin: pump-trim-range (code 0 at ff 125 C) |
 | R9 DNL and spur on the schematic array | the array's layout key in both configurations, so every bench that lists it simulates the extracted netlist; the loop bench prints `spur_dbc` only when `spice.array_extracted` is true, else `spur_schematic_dbc` (tests/test_loop.py, SpurName); benches/phases.py prints `dnl_rms_lsb` only on the extracted array and `dnl_schematic_lsb` on the schematic (tests/test_phases.py); spice.array_extracted (tests/test_spice.py) | met on the extracted array in the CI run: spur_dbc -76.72 dBc at tt; dnl_rms_lsb 0.1734 to 0.3143 LSB over five fixed-seed samples at tt, ss and ff (worst ff sample 5; dnl_stretch missed, a stretch row); lock 8.101 ppm at tt and lock_corners 5.076 (ss) and 7.697 (ff) with the extracted array in the whole-top runs; a scratch schematic run printed only dnl_schematic_lsb (0.2202) |
-| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: make test 100 minutes, 729 core-minutes of processor time, the loop's ff run 115 core-minutes, every run started at once so that walls count shared time (longest 90.6 minutes, bench preset at tt 125 C) in the CI run; CI's run of 465343f did not finish in 120 minutes, and clean clones' runs of 289a0dc and d740e12 (the benches' waste cut) took 148 and 142 minutes, 1084 and 1037 core-minutes (2026-12-24), the ff step run 95 minutes alone on a core; see Sign-off time; pending ci-time |
+| R10 sign-off time | every bench prints `sim_points`, `ms_per_point`, `sim_runs`, `core_minutes`; make test prints each run's wall time and the total in core-minutes against CI's budget (benches/bench_times.py) | not held: make test 96 minutes, 730 core-minutes of processor time, the loop's ff run 122.7 core-minutes, every run started at once so that walls count shared time (longest 90.7 minutes, bench flow and bench preset at ff -40 C) in the CI run of 42704a3 (2026-12-24), within CI's 120; the clean clone's run of d740e12 that morning took 142 minutes and 1037 core-minutes, and CI's run of 465343f did not finish in 120; see Sign-off time; pending ci-time |
 | R11 V_CTRL-to-tail path ~30 times too noisy | array bench: `.noise` of the path at the lock band's operating point with the bias cell in the deck, densities at 1, 3, 10 and 30 MHz, `ctrl_fnoise_max_hz` (row vco_ctrl_fnoise, Kvco times the density <= 22 Hz/rtHz from 1 to 40 MHz); bench model's jitter by source | not met after three recorded attempts: 143.3 to 170.6 Hz/rtHz on the extracted array (CI run; 456, then 225 to 272, 180 to 186 on the schematic array, Tamsel design failures, vco); the path gives 6.32 to 7.66 ps of the model's 6.72 to 8.15 ps (CI run). Pending: tamsel:spec:vco_ctrl_fnoise, tamsel:spec:model_jitter_control, tamsel:spec:jitter |
 | R12 the pump starts ~70 ns after cp_en | pump_pulse `cp_en_settle_ns` (row pump_enable_settle <= 50 ns); the logic's CP_LEAD_CLK = 16 clk (204.8 ns) before hold release, checked by the logic bench's monitor; the loop's settling run prints `settle_cp_lead_step_mv` | met: 0.63 to 1.19 ns (CI run); V_CTRL moved 2 to 3 uV over the pump's lead at every corner, and the tt transistor run held 11.2 to 4.9 ps of error over its 9 held cycles with no kick (loop final runs) |
 | R13 pump offset +-0.25 ns across the window | pump_offset and pump_pulse: static offset at V_LO, V_MID, V_HI (rows pump_offset_*, +-30 ps), PFD-pump gain at +-10 and +-100 ps (rows pump_gain_min, pump_gain_max); `cp_overlap_ns` printed; bench pump_match, three mismatch samples a corner (rows pump_match_*); fault cp_dump_from_fb (the dump node driven from fb) | offsets met: -21.3 to +15.0 ps; gain 91.1 to 112.4 % (pump runs of 2026-12-23 00:29 UTC, Pump group, Measured); overlap cut to 0.37 to 0.72 ns from 0.58 to 1.15 (pending pump-overlap, ~0.4 ns aimed for). Under mismatch pump_match_updn (3.14 to 4.09 %), pump_match_offset_vlo (30.2 ps) and pump_match_offset_vhi (41.7 ps) miss (pump_match runs of 2026-12-23 05:13 to 05:30 UTC; pending). The fault reads -557.3 and -975.3 ps at V_LO and V_HI and fails (tt -40 C, patched copy, 2026-12-23 00:46 UTC) |
@@ -51,60 +51,56 @@ run:
 
 ## Sign-off time (R10)
 
-Since that run the same code takes ~1.4 times its processor time on this machine, and CI's run
-of commit 465343f did not finish in 120 minutes. The whole top alone takes 141 ms a point (a
-copy of the ff step deck cut to 4 ns, 2026-12-24; Closed loop: design notes, Time), so the ff
-step run, 34 431 points at 8 ps, is ~81 minutes on a core of its own. We cut the benches' waste
-with every printed figure the same (Tamsel design failures, benches). A clean clone's `.ci/run`
-of commit d740e12 (2026-12-24, 08:45 to 11:07 UTC) then took 142 minutes (make test 8503 s, exit
-0; SIGNOFF OPEN on tamsel.toml with every failed item on signoff/pending, SIGNOFF PASS on
-array.toml, the faults caught; 148 minutes for 289a0dc that morning, every value of
-spec/values.csv equal) and 1036.8 core-minutes of processor time: loop 449.3 (177.0 at ff, its
-step run 95 minutes, its chain 109.5), preset 175.1, model 87.4 (and 10.8 for the fault
-lpf_half_r), array 67.2, phases 62.2, ring 28.0, pump_match 25.4, flow 24.1, the others under 22
-each. The rows ended 130 minutes in (7796 s), bound by all runs' processor time over the 8
-cores, and the faults took 655 s more. What follows is the CI run of 1b5dabe.
-
-The CI run (`.ci/run` on a clean clone of commit 1b5dabe, 2026-12-23, started 05:40 UTC, ended
-07:22 UTC, 102 minutes; `make test` exited 0 after 5976 s): unit tests (OK), bring-up, the
+The CI run (`.ci/run` on a clean clone of commit 42704a3, 2026-12-24, started 19:15 UTC, ended
+20:51 UTC, 96 minutes; `make test` exited 0 after 5760 s): unit tests (OK), bring-up, the
 array's drawing, then signoff/array.toml (SIGNOFF PASS: DRC 0, LVS match, extraction,
 array_order on the extracted array at all six corner-ends, the layout fault caught) beside
 signoff/tamsel.toml (SIGNOFF OPEN: every failed item on signoff/pending). The tamsel run's spec
-check took 5438 s and its faults 490 s; the three faults were caught (logic_loss_window by
-logic, cp_dump_from_fb by pump_offset_vhi, lpf_half_r by model_peaking_tt_hot). The clone's
-run had no ../shared/lock beside it, so its lock check read N/A; CI's own run compares it.
+check took 5443 s and its faults 265 s; the three faults were caught (logic_loss_window by
+logic, cp_dump_from_fb by pump_offset_vhi, lpf_half_r by model_peaking_tt_hot). Its worst
+figures equal those of the clean clone's run of d740e12 that morning (doc/results.md, made again
+from it with no row changed).
 
 make test starts every run of the tamsel sign-off at once (`signoff run -j 40`), and the loop
-bench runs its ngspice at nice -20, so its three runs keep cores of their own (the ff run,
-115 core-minutes, the longest chain). The other runs share the remaining cores, so their wall
-times count shared time: the table's wall totals are not processor time, which the last line
-gives (729 core-minutes, 295 of them the loop's). Against the CI run of 2026-12-22 14:42 UTC
-(81 minutes, 603 core-minutes) the new runs pump_match (16.6 core-minutes of processor time),
-outputs_match (12.2) and flow (13.8), the outputs' dummies in the oscillator group's decks, and
-bench preset's reruns with the default solver where KLU's operating point failed add the
-difference; bench preset alone took 153.6 (20.8 to 31.4 a run, the most at tt 125 C). The budget is not held (signoff/pending, ci-time). make
-test's totals of that run:
+bench runs its ngspice at nice -20, so its three runs keep cores of their own (the ff run, 78.8
+minutes and 122.7 core-minutes, the longest chain). The other runs share the remaining cores,
+so their wall times count shared time: the table's wall totals are not processor time, which
+the last line gives (730 core-minutes, 310 of them the loop's; preset 128.0, model 65.5,
+phases 46.7, array 41.6, ring 21.6, the others under 20 each). The budget is not held
+(signoff/pending, ci-time).
+
+The run of d740e12 took 142 minutes and 1037 core-minutes (the loop 449.3, 177.0 at ff), and
+CI's run of 465343f did not finish in 120 minutes. Between that run and this one the benches
+changed only where every printed figure stayed the same: bench model runs its independent
+simulations side by side (580 s against 289 s at tt 125 C, the fault's run 265 s against 655),
+a preset session whose operating point fails with KLU tries KLU's gmin stepping first, bench
+array's transients use KLU (~20 % less at two corners), pump_match's decks save only what they
+read, and the loop's halted runs save only what they write (1.19 GB against 78 MB for the
+settling run). Measured alone, those cuts are a small part of the difference; the rest is not
+attributed (bench pump_pulse took 2.1 core-minutes at tt -40 C both alone that afternoon and in
+this run, while the loop's runs took ~0.7 times their processor time of the morning). make
+test's totals of this run:
 
 ```
-array          ring         6 runs,   356.1 core-min in all, longest   62.9 min
-tamsel         array        6 runs,   517.8 core-min in all, longest   88.3 min
-tamsel         fbpath       6 runs,    86.7 core-min in all, longest   16.0 min
-tamsel         flow         1 runs,    87.2 core-min in all, longest   87.2 min
-tamsel         logic        1 runs,    12.5 core-min in all, longest   12.5 min
-tamsel         loop         3 runs,   294.6 core-min in all, longest   72.6 min
+array          ring         6 runs,   371.9 core-min in all, longest   68.4 min
+tamsel         array        6 runs,   521.5 core-min in all, longest   89.8 min
+tamsel         fbpath       6 runs,   105.1 core-min in all, longest   19.4 min
+tamsel         flow         1 runs,    90.7 core-min in all, longest   90.7 min
+tamsel         logic        1 runs,    14.7 core-min in all, longest   14.7 min
+tamsel         loop         3 runs,   310.0 core-min in all, longest   78.8 min
 tamsel         loop_ideal   1 runs,     0.1 core-min in all, longest    0.1 min
-tamsel         model        6 runs,   535.8 core-min in all, longest   90.5 min
-tamsel         outputs      6 runs,    66.6 core-min in all, longest   11.5 min
-tamsel         outputs_match 9 runs,    81.4 core-min in all, longest    9.7 min
-tamsel         phases       15 runs,   808.0 core-min in all, longest   66.0 min
-tamsel         preset       6 runs,   526.8 core-min in all, longest   90.6 min
-tamsel         pump         6 runs,   156.0 core-min in all, longest   37.7 min
-tamsel         pump_match   9 runs,   139.9 core-min in all, longest   16.4 min
-tamsel         pump_offset  6 runs,    61.6 core-min in all, longest   11.1 min
-tamsel         pump_pulse   6 runs,    84.8 core-min in all, longest   15.7 min
+tamsel         model        6 runs,   488.8 core-min in all, longest   89.4 min
+tamsel         outputs      6 runs,    81.0 core-min in all, longest   14.5 min
+tamsel         outputs_match 9 runs,    81.2 core-min in all, longest   11.8 min
+tamsel         phases       15 runs,   860.7 core-min in all, longest   71.2 min
+tamsel         preset       6 runs,   536.1 core-min in all, longest   90.7 min
+tamsel         pump         6 runs,   174.9 core-min in all, longest   39.9 min
+tamsel         pump_match   9 runs,   170.3 core-min in all, longest   20.1 min
+tamsel         pump_offset  6 runs,    69.2 core-min in all, longest   12.6 min
+tamsel         pump_pulse   6 runs,   100.1 core-min in all, longest   18.8 min
 tamsel/faults  logic        1 runs,     0.7 core-min in all, longest    0.7 min
-tamsel/faults  model        1 runs,     8.1 core-min in all, longest    8.1 min
-tamsel/faults  pump_offset  6 runs,     7.7 core-min in all, longest    1.4 min
-all runs: 101, 3832.4 core-minutes (budget 400); longest 90.6 min, preset tt_temp_125 (budget 40): BUDGET NOT HELD
-processor time: 729.1 core-minutes in the 99 runs that print it; 2 runs print none
+tamsel/faults  model        1 runs,     8.0 core-min in all, longest    4.4 min
+tamsel/faults  pump_offset  6 runs,     6.9 core-min in all, longest    1.3 min
+all runs: 101, 3992.1 core-minutes (budget 400); longest 90.7 min, flow tt (budget 40): BUDGET NOT HELD
+processor time: 730.2 core-minutes in the 99 runs that print it; 2 runs print none
 ```

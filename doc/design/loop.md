@@ -134,7 +134,10 @@ copies at once: without the 30 phase buffers 25 % less transient time, without t
 dummies 9 % less; reltol 2e-3, abstol 1e-10 and gear left the iterations a point within 3 %,
 vntol 1e-5 added 24 %. The phase buffers and dummies are the array's next stages, which the
 specification has every bench keep, so they stay; the ff step run, 34 431 points (95 minutes in
-that CI run), is ~81 minutes of a core alone on such a day.
+that CI run), is ~81 minutes of a core alone on such a day. In the CI run of commit 42704a3
+(2026-12-24, 19:15 UTC) the loop's three runs took 94.7 (tt), 92.6 (ss) and 122.7 (ff)
+core-minutes, the ff run 78.8 minutes of wall, with decks that differ from the morning's only
+in the halted runs' .save lines, so a point's processor time varies with the machine's state.
 
 So the bench runs two simulations at once after its fit runs: the step run (the 42 cycles of
 step 5) starts with the settling run and runs beside it and the held run; the held run follows
