@@ -99,7 +99,7 @@ make test took 96 minutes against the 60 asked of it (CI's whole limit is 120), 
 counts time shared with the others (the longest, bench flow and bench preset at ff -40 C, 90.7
 minutes against 40; signoff/pending, ci-time). The loop's ff run, the longest chain, took 78.8
 minutes and 122.7 core-minutes. The clean clone's run of d740e12 that morning took 142 minutes
-for the same worst figures (doc/review.md, Sign-off time).
+for the same worst figures (Tamsel review table, Sign-off time).
 
 ## Set-up and the two commands
 

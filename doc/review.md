@@ -58,8 +58,8 @@ array_order on the extracted array at all six corner-ends, the layout fault caug
 signoff/tamsel.toml (SIGNOFF OPEN: every failed item on signoff/pending). The tamsel run's spec
 check took 5443 s and its faults 265 s; the three faults were caught (logic_loss_window by
 logic, cp_dump_from_fb by pump_offset_vhi, lpf_half_r by model_peaking_tt_hot). Its worst
-figures equal those of the clean clone's run of d740e12 that morning (doc/results.md, made again
-from it with no row changed).
+figures equal those of the clean clone's run of d740e12 that morning (Results of every row, made
+again from it with no row changed).
 
 make test starts every run of the tamsel sign-off at once (`signoff run -j 40`), and the loop
 bench runs its ngspice at nice -20, so its three runs keep cores of their own (the ff run, 78.8

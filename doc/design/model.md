@@ -50,7 +50,7 @@ low-frequency value (as a pole with 18 degrees or more of lag would put it); the
 it on osc.ctrl_noise's detail. The gain's drop at 6 MHz, 0.6 to 3.4 % in the final runs, stays
 out (Kvco is the low-frequency slope). Its first cut asked the gain to lie nearer 1 than
 cos(lag), which at 11 degrees (ff -40 C) put a 0.9 % drop on the pole's side by 0.0001 and
-stopped a run (doc/failures.md, model).
+stopped a run (Tamsel design failures, model).
 
 Bench model measures the lag where it already runs the control path's .noise: an .ac of the
 same probe over the same sweep (10 kHz to 40 MHz), read at osc.F_LAG = 6 MHz against its lowest
@@ -281,7 +281,7 @@ beside what:
 - the buffer's twelve .noise runs of the ISF, four at a time.
 
 No deck changed: the same 35 simulations, sim_points 11680. spice.run now refuses a deck name
-that is already running in its folder (doc/failures.md, model). What is left in a row is the
+that is already running in its folder (Tamsel design failures, model). What is left in a row is the
 window, band 8, the second point, the ISF run, then the PFD run or the sweep and the .ac at the
 other end (9, 58, 45, 134 and 38 s in run b below).
 
@@ -312,7 +312,7 @@ Bench model on the schematic cells as they stood in the tree at 10:55 UTC on 202
 pump cells frozen at 10:55, the oscillator group's since 10:12), two runs side by side and the
 team's final runs beside them: `signoff sim signoff/tamsel.toml model --corner tt,ss,ff --out
 build/work/model4/final -j 2`, started 10:55 UTC. Its ff 125 C run stopped on the delay's first
-check (doc/failures.md, model) and was made again with the check as it now stands, the rest of
+check (Tamsel design failures, model) and was made again with the check as it now stands, the rest of
 the tree unchanged: `signoff sim signoff/tamsel.toml model --corner ff --at temp=125 --out
 build/work/model4/final_ff125 -j 1`, 11:27 UTC. Wall times: tt 9.4 / 8.4 min (-40 / 125 C), ss
 10.1 / 9.2 min, ff 10.5 / 12.9 min, 60.4 core-minutes for the six. model/params.py and

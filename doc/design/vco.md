@@ -215,7 +215,7 @@ operating point (gmin stepping at once, no failed attempt, no run again). The re
 8 s. With KLU in those seven transients (osc.measure's klu), the same command with --out
 /work/runs/array/klu (18:32:44 to 18:38:45 UTC) took 5.9 core-minutes and 6.0 minutes, ms_per_point
 30.9, and printed every figure and comment line of the first run unchanged; it added one
-comment line: the operating point of band 15 at V_HI failed with KLU (doc/failures.md, vco) and
+comment line: the operating point of band 15 at V_HI failed with KLU (Tamsel design failures, vco) and
 that run was made again with the default solver, ~40 s lost. The lock run's deck alone, the
 default solver against KLU (scratch copies, 2026-12-24): the same 488 time points, frequencies
 2507190632.47 and 2507190632.65 Hz at tt 125 C, 2200946704.11 and 2200946704.91 Hz at ss 125 C,
