@@ -142,13 +142,9 @@ KLU = [".options klu gmin=1e-11", OP]
 
 def without_klu_on_op_failure(run, tag):
     """run(extra) with KLU; once more without it if its operating point failed."""
-    try:
-        return run(KLU)
-    except spice.SpiceError as err:
-        if "operating point could not be simulated" not in str(err):
-            raise
-        log(f"{tag}: the operating point failed with KLU; again without it")
-        return run([OP])
+    return osc.without_klu_on_op_failure(
+        lambda klu: run(KLU if klu else [OP]),
+        lambda: log(f"{tag}: the operating point failed with KLU; again without it"))
 
 
 def osc_freq(cells, band, v, tag, temp=None, f_guess=F_GUESS):

@@ -338,21 +338,23 @@ def measure(cells, band, vctrl, *, tag, temp=None, f_guess=F_LOWEST / 0.8, step=
                  op_gmin=op_gmin, klu=solver)
         return spice.run(d, f"osc_{tag}" + ("" if solver or not klu else "_noklu"),
                          folder=folder)[0]
-    plots = without_klu_on_op_failure(run, tag) if klu else run(False)
+    plots = (without_klu_on_op_failure(run, lambda: NOTES.append(
+        f"# {tag}: the operating point failed with KLU: run again without"))
+             if klu else run(False))
     where = f"band {band}, V_CTRL {vctrl}" + (f", offsets {offsets}" if offsets else "")
     check_bias(plots[0], where)
     f, w0, w1 = plateau(plots[0], T_SETTLE, t_stop, where, n_meas=n_meas)
     return f, (w0, w1), plots[0]
 
 
-def without_klu_on_op_failure(run, tag):
-    """run(True), with KLU; run(False) once more if its operating point failed."""
+def without_klu_on_op_failure(run, note):
+    """run(True), with KLU; note() and run(False) once more if its operating point failed."""
     try:
         return run(True)
     except spice.SpiceError as err:
         if not any(w in str(err).lower() for w in OP_FAILED):
             raise
-        NOTES.append(f"# {tag}: the operating point failed with KLU: run again without")
+        note()
         return run(False)
 
 

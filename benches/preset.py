@@ -350,7 +350,7 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
             return _session(cells, vmid, extra, runs, name, title, step, ic, state, op)
         except spice.SpiceError as why:
             text = str(why)
-            if any(words in text.lower() for words in OP_FAILED):
+            if any(words in text.lower() for words in osc.OP_FAILED):
                 k = OP_METHODS.index(op) + 1
                 if k == len(OP_METHODS):
                     raise
@@ -367,8 +367,6 @@ def session(cells, vmid, extra, runs, name, title, step=STEP, ic=None, state=Non
                 raise
 
 
-# ngspice's words when a run's operating point fails (the first fatal line, or a later one)
-OP_FAILED = ("transient op failed", "operating point could not be simulated")
 
 # The operating point's methods, tried in this order while a session's operating point fails.
 # klu: KLU, and where nothing is held (the shared run, the checks alone) noopiter: there the

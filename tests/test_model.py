@@ -610,6 +610,40 @@ class SideRuns(unittest.TestCase):
             mb.Side(bad).drop()
 
 
+class KluRetry(unittest.TestCase):
+    """A deck whose operating point fails with KLU runs once more with the plain options."""
+
+    def retry(self, failure):
+        mb = bench_module()
+        seen = []
+
+        def run(extra):
+            seen.append(list(extra))
+            if failure and extra == mb.KLU:
+                raise mb.spice.SpiceError(f"ngspice reported on isf.sp: {failure}")
+            return "plot"
+
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            got = mb.without_klu_on_op_failure(run, "isf")
+        return mb, got, seen, out.getvalue()
+
+    def test_klu_when_it_holds(self):
+        mb, got, seen, out = self.retry(None)
+        self.assertEqual((got, seen, out), ("plot", [mb.KLU], ""))
+
+    def test_either_op_failure_runs_again(self):
+        for words in ("Transient op failed, timestep too small",
+                      "DC operating point could not be simulated"):
+            mb, got, seen, out = self.retry(words)
+            self.assertEqual((got, seen), ("plot", [mb.KLU, [mb.OP]]))
+            self.assertIn("isf: the operating point failed with KLU", out)
+
+    def test_other_failures_stop(self):
+        mb = bench_module()
+        with self.assertRaises(mb.spice.SpiceError):
+            self.retry("timestep too small")
+
+
 if __name__ == "__main__":
     unittest.main()
 
